@@ -1,0 +1,121 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from .kit import Kit, KitError
+
+
+class PlanError(Exception):
+    pass
+
+
+@dataclass
+class Plan:
+    name: str
+    cell: str
+    kit: Kit
+    bits: int
+    differential: bool
+    vref: float
+    unit_device: str
+    unit_w: float
+    unit_l: float
+    pitch: float
+    dummy_rings: int
+    centroid: str
+    source: Path
+
+    @property
+    def side(self):
+        return 2 ** (self.bits // 2)
+
+    @property
+    def positions(self):
+        return self.side + 2 * self.dummy_rings
+
+
+REQUIRED = {
+    "name": str,
+    "cell": str,
+    "kit": str,
+    "bits": int,
+    "differential": bool,
+    "vref": (int, float),
+    "unit": dict,
+    "pitch_um": (int, float),
+    "dummy_rings": int,
+    "centroid": str,
+}
+
+
+def min_pitch(kit, side):
+    """MIM side plus the Metal5 enclosure on both plates and the wide Metal5 space."""
+    return side + 2 * kit.rule("Mim_c") + kit.rule("Mn_e")
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PlanError(f"plan {path} does not exist")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise PlanError(f"plan {path} is not valid YAML: {error}") from None
+    if not isinstance(data, dict):
+        raise PlanError(f"plan {path} does not hold a mapping of keys")
+
+    for key, kind in REQUIRED.items():
+        if key not in data:
+            raise PlanError(f"plan {path} has no '{key}'")
+        if not isinstance(data[key], kind) or (kind is int and isinstance(data[key], bool)):
+            raise PlanError(f"plan {path}: '{key}' has the wrong type ({data[key]!r})")
+    unknown = set(data) - set(REQUIRED)
+    if unknown:
+        raise PlanError(f"plan {path} has unknown keys: {', '.join(sorted(unknown))}")
+
+    unit = data["unit"]
+    for key in ("device", "w_um", "l_um"):
+        if key not in unit:
+            raise PlanError(f"plan {path}: unit has no '{key}'")
+    if unit["device"] != "cap_cmim":
+        raise PlanError(f"plan {path}: unit device '{unit['device']}' is not cap_cmim")
+
+    try:
+        kit = Kit(data["kit"])
+    except KitError as error:
+        raise PlanError(f"plan {path}: {error}") from None
+
+    bits = data["bits"]
+    if bits < 4 or bits % 2:
+        raise PlanError(f"plan {path}: bits must be even and at least 4 (got {bits})")
+    if data["centroid"] not in ("2d", "1d"):
+        raise PlanError(f"plan {path}: centroid must be 2d or 1d (got {data['centroid']})")
+    if data["dummy_rings"] < 0:
+        raise PlanError(f"plan {path}: dummy_rings must not be negative")
+
+    w = float(unit["w_um"])
+    l = float(unit["l_um"])
+    if w != l:
+        raise PlanError(f"plan {path}: the unit must be square (w {w}, l {l})")
+    least = min_pitch(kit, w)
+    if data["pitch_um"] < least - 1e-9:
+        raise PlanError(f"plan {path}: pitch {data['pitch_um']} um is below the rule minimum {least:.3f} um")
+    if w < kit.rule("Mim_a"):
+        raise PlanError(f"plan {path}: unit side {w} um is below the MIM width rule {kit.rule('Mim_a')} um")
+
+    return Plan(
+        name=data["name"],
+        cell=data["cell"],
+        kit=kit,
+        bits=bits,
+        differential=data["differential"],
+        vref=float(data["vref"]),
+        unit_device=unit["device"],
+        unit_w=w,
+        unit_l=l,
+        pitch=float(data["pitch_um"]),
+        dummy_rings=data["dummy_rings"],
+        centroid=data["centroid"],
+        source=path,
+    )

@@ -1,0 +1,15 @@
+# written by hand for now; cacmatch size will write this plan
+name: cdac4
+cell: cdac4_array
+kit: ihp-sg13g2
+bits: 4
+differential: true
+vref: 1.2
+unit:
+  device: cap_cmim
+  w_um: 2.0
+  l_um: 2.0
+# side plus the Metal5 enclosure of MIM on both plates and the wide Metal5 space
+pitch_um: 3.44
+dummy_rings: 2
+centroid: 2d
