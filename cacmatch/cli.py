@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import layout, picture, schematic
+from . import centroid, inspect, layout, picture, schematic
 from . import plan as plans
 from .kit import KitError
 from .pattern import PatternError
@@ -26,6 +26,23 @@ def place(arguments):
     return 0
 
 
+def check_centroid(arguments):
+    try:
+        sides = inspect.read(arguments.gds, arguments.kit, arguments.cell)
+    except inspect.InspectError as error:
+        print(f"cacmatch centroid: FAULT {error}", file=sys.stderr)
+        return 1
+    rows, faults = centroid.check(sides, arguments.rings)
+    print(centroid.table(rows))
+    for letter, side in sorted(sides.items()):
+        print(f"side {letter}: {len(side.units)} active units, {len(side.dummies)} dummies, "
+              f"{inspect.complete_rings(side)} complete dummy rings, pitch {side.pitch_x:.3f} by {side.pitch_y:.3f} um")
+    for fault in faults:
+        print(f"FAULT {fault}")
+    print("centroid check failed" if faults else "centroid check passed")
+    return 1 if faults else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cacmatch", description="binary capacitor DACs for SAR ADCs")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -36,6 +53,13 @@ def main(argv=None):
     placer.add_argument("--dummy-rings", type=int)
     placer.add_argument("--build", default="build")
     placer.set_defaults(run=place)
+
+    checker = commands.add_parser("centroid", help="check the centroid of every weight and the dummy rings, from the GDS alone")
+    checker.add_argument("gds")
+    checker.add_argument("--rings", type=int, default=2)
+    checker.add_argument("--kit", default="ihp-sg13g2")
+    checker.add_argument("--cell")
+    checker.set_defaults(run=check_centroid)
 
     arguments = parser.parse_args(argv)
     try:

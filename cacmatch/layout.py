@@ -50,7 +50,8 @@ class Rules:
         self.metal_area = kit.rule("Mn_d")
 
         # trunk tracks under the plate, three each side of the centre via
-        self.track_width = snap_up(self.via + 4 * self.via_side, grid)
+        # widths are even multiples of the grid, so a shape centred on a grid point stays on it
+        self.track_width = snap_up(self.via + 4 * self.via_side, 2 * grid)
         reach = self.plate_half - self.track_width / 2 - self.metal_space
         self.track_pitch = snap_down(reach / (TRACKS // 2), grid)
         if self.track_pitch < self.track_width + self.metal_space:
@@ -63,9 +64,9 @@ class Rules:
         # branch stub on Metal4, wide enough for the area rule on the shortest one
         shortest = self.track_pitch + self.via + 2 * self.via_end
         self.branch_width = max(self.track_width,
-                                snap_up(1.05 * self.metal_area / shortest, grid))
+                                snap_up(1.05 * self.metal_area / shortest, 2 * grid))
 
-        self.bus_width = snap_up(1.5 * self.metal_width, grid)
+        self.bus_width = snap_up(1.5 * self.metal_width, 2 * grid)
         self.bus_pitch = snap_up(self.bus_width + 1.4 * self.metal_space, grid)
 
         self.tm1_width = kit.rule("TM1_a")
@@ -84,6 +85,13 @@ class Rules:
         self.tv1_offset = snap_up(self.tm1_to_mim + self.tv1 / 2 + self.tv1_in_m5, grid)
         self.margin = snap_up(self.tv1_offset + self.tv1 / 2 + self.tv1_in_tm1, grid)
         self.side_gap = snap_up(2 * self.tm1_space, grid)
+
+        # VSS shields under the plate gaps: Metal3 under the column gaps, Metal4 under the row gaps
+        self.shield3 = snap_down(self.pitch - self.side - 2 * self.enclosure, 2 * grid)
+        self.shield4 = snap_up(self.shield3 + 2 * self.via_end + 2 * self.metal_space / 2, 2 * grid)
+        outer_track = self.track_offsets[-2] + self.track_width / 2
+        if self.pitch / 2 - self.shield3 / 2 - outer_track < self.metal_space - 1e-9:
+            raise LayoutError("no room for the Metal3 shield beside the outer trunk track")
 
 
 @dataclass
@@ -158,6 +166,7 @@ class Side:
         self.draw_trunks()
         self.draw_top_plate()
         if self.rings:
+            self.draw_shields()
             self.draw_dummy_wiring()
         self.info.box = self.cell.bounding_box()
         return self.cell, self.info
@@ -233,8 +242,9 @@ class Side:
             y = self.centre(b + self.rings)
             self.rect("topmetal1", first + inset, y - r.tm1_width / 2, last - inset, y + r.tm1_width / 2)
 
-        # two spines, point images of each other, join the straps
-        spines = [self.active // 4 - 1, self.active - self.active // 4]
+        # spines over the first and last active columns join the straps. A spine adds coupling
+        # to the plates under it, which makes up for the shorter strap over those edge units
+        spines = [0, self.active - 1]
         bottom = self.centre(self.rings) - r.tm1_width / 2
         top = self.centre(self.rings + self.active - 1) + r.tm1_width / 2
         for a in spines:
@@ -250,6 +260,26 @@ class Side:
         self.rect("topmetal2", x - r.tm2_width / 2, self.edge, x + r.tm2_width / 2,
                   y + r.tv2 / 2 + r.tv2_in_tm2)
         self.info.top_exit = (x, self.edge)
+
+    def draw_shields(self):
+        """A VSS mesh under every gap between active plates, tied to the ring sheet."""
+        r = self.rules
+        first = self.rings
+        last = self.rings + self.active - 1
+        gaps = [self.corner(i) - r.enclosure - r.plate_space / 2 for i in range(first, last + 2)]
+        # the Metal4 lines reach under the inner dummies, where Via4 ties them to the sheet
+        near = self.centre(first - 1)
+        far = self.centre(last + 1)
+        reach = r.via / 2 + r.via_end
+        for x in gaps:
+            self.rect("metal3", x - r.shield3 / 2, gaps[0] - r.shield4 / 2,
+                      x + r.shield3 / 2, gaps[-1] + r.shield4 / 2)
+        for y in gaps:
+            self.rect("metal4", near - reach, y - r.shield4 / 2, far + reach, y + r.shield4 / 2)
+            for x in gaps:
+                self.square("via3", x, y, r.via)
+            for x in (near, far):
+                self.square("via4", x, y, r.via)
 
     def draw_dummy_wiring(self):
         r = self.rules

@@ -1,4 +1,4 @@
-# written by hand for now; cacmatch size will write this plan
+# test case: the 4-bit array, for quick layout and fault tests
 name: cdac4
 cell: cdac4_array
 kit: ihp-sg13g2

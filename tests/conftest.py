@@ -1,0 +1,36 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from cacmatch import inspect
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def place(plan, build, *options, package_root=ROOT):
+    command = [sys.executable, "-m", "cacmatch", "place", str(plan), "--build", str(build), *options]
+    return subprocess.run(command, cwd=package_root, capture_output=True, text=True)
+
+
+def patched_package(folder, patch):
+    """A copy of the package with a test patch applied, for planted faults."""
+    shutil.copytree(ROOT / "cacmatch", folder / "cacmatch")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=folder, check=True)
+    return folder
+
+
+@pytest.fixture(scope="session")
+def cdac10_build(tmp_path_factory):
+    build = tmp_path_factory.mktemp("cdac10")
+    result = place(ROOT / "designs" / "cdac10.yaml", build, "--centroid", "2d", "--dummy-rings", "2")
+    assert result.returncode == 0, result.stderr
+    return build
+
+
+@pytest.fixture(scope="session")
+def cdac10_sides(cdac10_build):
+    return inspect.read(cdac10_build / "cdac10_array.gds")

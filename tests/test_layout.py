@@ -1,0 +1,175 @@
+import re
+
+import pytest
+
+from cacmatch import inspect
+from cacmatch.kit import Kit
+
+from conftest import CASES, ROOT, place
+
+BITS = 10
+
+
+def codes():
+    return list(range(BITS)) + ["T"]
+
+
+def weight(code):
+    return 1 if code == "T" else 2 ** code
+
+
+def test_both_sides_are_found(cdac10_sides):
+    assert sorted(cdac10_sides) == ["N", "P"]
+
+
+@pytest.mark.parametrize("letter", ["P", "N"])
+def test_unit_count_of_every_bit(cdac10_sides, letter):
+    side = cdac10_sides[letter]
+    assert sorted(side.bits, key=str) == sorted(codes(), key=str)
+    for code in codes():
+        assert len(side.bits[code]) == weight(code), code
+    assert len(side.units) == 1024
+
+
+@pytest.mark.parametrize("letter", ["P", "N"])
+def test_bits_are_point_symmetric(cdac10_sides, letter):
+    side = cdac10_sides[letter]
+    for code in codes():
+        for unit in side.bits[code]:
+            image = inspect.point_image(side, unit)
+            assert image is not None and image in side.units
+            image_bit = [c for c in codes() if image in side.bits[c]][0]
+            if weight(code) >= 2:
+                assert image_bit == code
+            else:
+                # the single units are each other's images
+                assert image_bit == {0: "T", "T": 0}[code]
+
+
+@pytest.mark.parametrize("letter", ["P", "N"])
+def test_centroids_at_the_centre(cdac10_sides, letter):
+    side = cdac10_sides[letter]
+    for code in codes():
+        dx, dy = inspect.centroid_offset(side, code)
+        if weight(code) >= 2:
+            assert abs(dx) <= 0.01 and abs(dy) <= 0.01, code
+        else:
+            assert abs(dx) == pytest.approx(0.5) and abs(dy) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("letter", ["P", "N"])
+def test_quadrant_balance(cdac10_sides, letter):
+    side = cdac10_sides[letter]
+    for code in codes():
+        if weight(code) >= 4:
+            counts = inspect.quadrants(side, code)
+            assert counts == [weight(code) // 4] * 4, (code, counts)
+
+
+@pytest.mark.parametrize("letter", ["P", "N"])
+def test_central_positions_hold_the_smallest_bits(cdac10_sides, letter):
+    side = cdac10_sides[letter]
+    centre = {side.grid[(c, r)] for c in (15, 16) for r in (15, 16)}
+    assert centre == set(side.bits[0] + side.bits["T"] + side.bits[1])
+
+
+@pytest.mark.parametrize("letter", ["P", "N"])
+def test_two_complete_dummy_rings(cdac10_sides, letter):
+    side = cdac10_sides[letter]
+    assert inspect.complete_rings(side) == 2
+    assert len(side.dummies) == 36 * 36 - 32 * 32
+    for unit in side.dummies:
+        assert unit.top == "VSS" and unit.bottom == "VSS"
+
+
+@pytest.mark.parametrize("letter", ["P", "N"])
+def test_branches_equal_within_each_bit(cdac10_sides, letter):
+    side = cdac10_sides[letter]
+    for code in codes():
+        shapes = {unit.branch for unit in side.bits[code]}
+        assert len(shapes) == 1, (code, shapes)
+        (branch,) = shapes
+        assert branch is not None and len(branch) == 1
+        layer, length, width, bends = branch[0]
+        assert layer == "metal4" and length > width > 0 and bends == 0
+
+
+def test_dummies_have_no_branch(cdac10_sides):
+    for side in cdac10_sides.values():
+        assert all(unit.branch is None for unit in side.dummies)
+
+
+def test_sides_are_mirror_images(cdac10_sides):
+    p, n = cdac10_sides["P"], cdac10_sides["N"]
+    last = p.active_box[2]
+    for code in codes():
+        mirrored = {(last - u.column, u.row) for u in p.bits[code]}
+        assert mirrored == {(u.column, u.row) for u in n.bits[code]}, code
+
+
+def test_pitch_follows_the_rules(cdac10_sides):
+    kit = Kit("ihp-sg13g2")
+    expected = 2.0 + 2 * kit.rule("Mim_c") + kit.rule("Mn_e")
+    for side in cdac10_sides.values():
+        assert side.pitch_x == pytest.approx(expected, abs=1e-6)
+        assert side.pitch_y == pytest.approx(expected, abs=1e-6)
+
+
+def test_every_port_is_labelled_in_the_top_cell(cdac10_build):
+    import klayout.db as db
+
+    spice = (cdac10_build / "cdac10_array.spice").read_text()
+    ports = re.search(r"^\.subckt cdac10_array (.*)$", spice, re.M).group(1).split()
+    layout = db.Layout()
+    layout.read(str(cdac10_build / "cdac10_array.gds"))
+    top = layout.cell("cdac10_array")
+    labels = set()
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                labels.add(shape.text.string)
+    assert set(ports) <= labels
+    for code in range(BITS):
+        assert f"BP<{code}>" in labels and f"BN<{code}>" in labels
+
+
+def test_schematic_lists_every_active_unit(cdac10_build):
+    lines = (cdac10_build / "cdac10_array.spice").read_text().splitlines()
+    units = [line for line in lines if line.startswith("X")]
+    assert len(units) == 2048
+    for line in units:
+        fields = line.split()
+        assert fields[3] == "cap_cmim"
+        assert fields[1] in ("TOPP", "TOPN")
+        assert not any(field.startswith("m=") for field in fields)
+    for letter in "PN":
+        for code in codes():
+            net = f"B{letter}T" if code == "T" else f"B{letter}<{code}>"
+            assert sum(1 for line in units if line.split()[2] == net) == weight(code)
+
+
+def test_picture_is_a_png(cdac10_build):
+    assert (cdac10_build / "cdac10_array.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_one_dimensional_pattern(tmp_path):
+    result = place(ROOT / "designs" / "cdac10.yaml", tmp_path, "--centroid", "1d", "--dummy-rings", "2")
+    assert result.returncode == 0, result.stderr
+    sides = inspect.read(tmp_path / "cdac10_array.gds")
+    side = sides["P"]
+    for code in codes():
+        assert len(side.bits[code]) == weight(code)
+        assert len({unit.branch for unit in side.bits[code]}) == 1
+    # row-wise ABBA: every row of the MSB repeats the first one
+    rows = {}
+    for unit in side.bits[9]:
+        rows.setdefault(unit.row, set()).add(unit.column)
+    assert len(set(map(frozenset, rows.values()))) == 1
+    assert inspect.complete_rings(side) == 2
+
+
+def test_dummy_rings_option(tmp_path):
+    result = place(CASES / "cdac4.yaml", tmp_path, "--dummy-rings", "1")
+    assert result.returncode == 0, result.stderr
+    sides = inspect.read(tmp_path / "cdac4_array.gds")
+    assert all(inspect.complete_rings(side) == 1 for side in sides.values())
