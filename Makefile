@@ -6,7 +6,7 @@ INSTALLED = $(VENV)/.installed
 SOURCES = $(wildcard cacmatch/*.py) designs/cdac10.yaml
 ARRAY = build/cdac10_array.gds build/cdac10_array.spice build/cdac10_array.png
 
-.PHONY: all venv test centroid extract signoff clean
+.PHONY: all venv test centroid extract report signoff clean
 
 all: $(ARRAY)
 
@@ -33,6 +33,10 @@ extract: build/cdac10_array_ext.spice
 build/cdac10_array_ext.spice: build/cdac10_array.gds build/cdac10_array.spice
 	signoff extract signoff/cdac10.toml cdac10_array
 	cp build/extracted/cdac10_array.spice $@
+
+# the study of the extracted arrays, committed as doc/cdac10_array.md
+report: $(INSTALLED) build/cdac10_array_ext.spice
+	$(BIN)/python -m cacmatch.report
 
 signoff: $(ARRAY)
 	signoff run signoff/cdac10.toml

@@ -286,3 +286,12 @@ def complete_rings(side):
             rings = k
         else:
             return rings
+
+
+def nets_at(gds, layer, points, kit_name="ihp-sg13g2", cell=None):
+    """Names of the nets on a layer at the given points (um), None where there is no shape."""
+    layout, top, kit = load(gds, kit_name, cell)
+    flat, flat_top, l2n, layers = trace(layout, top, kit)
+    if layer not in layers:
+        raise InspectError(f"layer {layer} is not traced")
+    return [net_name(l2n.probe_net(layers[layer], db.DPoint(x, y))) for x, y in points]

@@ -173,3 +173,42 @@ def test_dummy_rings_option(tmp_path):
     assert result.returncode == 0, result.stderr
     sides = inspect.read(tmp_path / "cdac4_array.gds")
     assert all(inspect.complete_rings(side) == 1 for side in sides.values())
+
+
+def gap_points(side, horizontal):
+    """Centres of the gaps between neighbouring active plates of a side, in um."""
+    c0, r0, c1, r1 = side.active_box
+    points = []
+    for column in range(c0, c1 + 1):
+        for row in range(r0, r1 + 1):
+            x = side.origin[0] + column * side.pitch_x
+            y = side.origin[1] + row * side.pitch_y
+            if horizontal and row < r1:
+                points.append((x, y + side.pitch_y / 2))
+            if not horizontal and column < c1:
+                points.append((x + side.pitch_x / 2, y))
+    return points
+
+
+def test_trunks_are_shielded_under_every_plate_gap(cdac10_build, cdac10_sides):
+    gds = cdac10_build / "cdac10_array.gds"
+    for side in cdac10_sides.values():
+        column_gaps = gap_points(side, horizontal=False)
+        row_gaps = gap_points(side, horizontal=True)
+        assert len(column_gaps) == len(row_gaps) == 31 * 32
+        assert set(inspect.nets_at(gds, "metal3", column_gaps)) == {"VSS"}
+        assert set(inspect.nets_at(gds, "metal4", row_gaps)) == {"VSS"}
+
+
+def test_branch_lengths_against_the_rules(cdac10_sides):
+    # a branch runs from the Via4 at the plate centre to the Via3 on its track, with the
+    # endcap enclosure beyond both vias: offset + via + 2 endcaps. The tracks sit at 1, 2 and 3
+    # track pitches each side of the centre, 0.425 um apart for a 2 um unit:
+    # 0.425 + 0.19 + 0.1 = 0.715, 0.85 + 0.29 = 1.14, 1.275 + 0.29 = 1.565 um
+    kit = Kit("ihp-sg13g2")
+    extra = kit.rule("Vn_a") + 2 * kit.rule("Vn_c1")
+    allowed = {round(step * 0.425 + extra, 4) for step in (1, 2, 3)}
+    assert allowed == {0.715, 1.14, 1.565}
+    lengths = {unit.branch[0][1] for side in cdac10_sides.values() for unit in side.units}
+    assert lengths <= allowed
+    assert {unit.branch[0][1] for unit in cdac10_sides["P"].bits[9]} == {0.715}

@@ -1,0 +1,126 @@
+Design review findings
+======================
+
+The shared review of the cacmatch plan lists twelve findings, R1 to R12. This table keeps,
+for each, the failing case, its severity, the fix and the test or run that covers it. Most of
+the benches and the switched block are not built yet, so several rows name a part that does
+not exist. Those rows say so, and the part stands as an ``unbuilt:`` row in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 25 25 37
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - Switching bit k up on both sides and reading the step of ``v(TOPP,TOPN)`` gives a
+       differential step of about zero, so every weight reads as noise.
+     - Top plates rest at ``VCM``. Each bit is switched up and down on each side in turn, and
+       the steps of ``v(TOPP)`` and ``v(TOPN)`` are read separately. The differential weight is
+       the mean of the two single-ended weights.
+     - Not covered yet. The linearity bench is not built (``unbuilt:bench:linearity``).
+   * - R2
+     - high
+     - ``.noise`` at the top plate during sampling integrates the voltage across the switch
+       network and overstated the sampled noise by up to seven times.
+     - The bench forms the charge-referred voltage of each side with noiseless B sources and
+       takes ``.noise`` on the difference of the two sides. Doubling the upper frequency must
+       change the result by less than 1 %.
+     - Not covered yet. The noise bench is not built (``unbuilt:bench:noise``).
+   * - R3
+     - high
+     - A unit 20 % larger in side adds 0.44 unit (0.21 LSB of differential DNL), and LVS merges
+       parallel units within 1 %, so any bit of 64 or more units passes.
+     - The patch grows the MIM of one unit of a bit of at most 32 units to 1.4 times the side,
+       inside its Metal5 plate.
+     - Fault ``unit_enlarged_lvs`` in ``signoff run signoff/cdac10.toml``. Its patch grows
+       the first unit of bit 5 (32 units) from 2.0 to 2.8 um, and LVS then refuses the bit
+       (128 against 131.84 um2 of MIM, 3 %). The same patch also breaks MIM.c in DRC. Fault
+       ``unit_enlarged_dnl`` is not built, because it needs the linearity bench
+       (``unbuilt:fault:unit_enlarged_dnl``).
+   * - R4
+     - high
+     - The TopMetal1 straps alone are about 0.3 pF a side, far above the kT/C bound of 62 to
+       81 fF, so removing units never cuts the total below the bound.
+     - The patch joins only a short row of at most six units to the top-plate net, trims the
+       straps to it and ties every other top plate to ``VSS``.
+     - Not covered yet. The fault needs the noise bench and the top-plate switches
+       (``unbuilt:fault:ktc_cut``).
+   * - R5
+     - high
+     - The centroid check traced bottom plates to pins reached only through switch diffusion,
+       and the kit's connectivity has no MIM or Vmim layer, so every unit came out unconnected.
+     - The top cell labels every trunk (``BP<k>``, ``BN<k>``, ``BPT``, ``BNT``) and every port.
+       The check traces its own connectivity, groups units by labelled bottom-plate net,
+       counts each bit and infers the grid per axis.
+     - ``cacmatch centroid`` (``cacmatch/inspect.py`` traces MIM, Vmim and TopMetal1 for the
+       top plate and Metal5 down to Metal2 for the bottom plate). Tests:
+       ``tests/test_layout.py::test_every_port_is_labelled_in_the_top_cell``, the layout tests
+       that group the 2048 units by net, and ``tests/test_centroid.py`` with the hand-worked
+       4 by 4 case. Faults ``msb_unit_at_edge`` (the MSB centroid moves by 0.0401 pitch) and
+       ``dummy_ring_deleted`` run in ``signoff run signoff/cdac10.toml``.
+   * - R6
+     - medium
+     - Reading the held charge with every bottom plate at ``VREFN`` drives a top plate to about
+       -0.6 V at full scale, which forward-biases the NMOS top-plate switch.
+     - The held charge is read in the first conversion state, with the input at -1 dBFS.
+     - Not covered yet. The SFDR bench is not built (``unbuilt:bench:sfdr``).
+   * - R7
+     - medium
+     - Averaging the up and down steps still leaves about 0.04 LSB of DNL from off-switch
+       leakage at ff and 85 C.
+     - Top plates rest at ``VCM``, each state is sampled twice and the step is extrapolated to
+       the switching edge. The bench is compared once with an ideal top-plate switch outside
+       the signed-off block.
+     - Not covered yet. The switches and the linearity bench are not built
+       (``unbuilt:cell:cdac10``, ``unbuilt:bench:linearity``).
+   * - R8
+     - medium
+     - A project pending row ``cdac10:*`` covers nothing, so every failing item counts as
+       failed and the run is FAIL.
+     - One row per failing item, each removed as soon as nothing fails under it.
+     - ``signoff/pending`` holds one ``cdac10:spec:ROW`` row for each of the six spec rows
+       without a bench, and no wildcard. The lock check of ``signoff run`` in ``.ci/run``
+       compares it with the locked list, and the run ends OPEN only through those rows.
+   * - R9
+     - medium
+     - Per-unit mismatch sources added to the schematic for the stated-A_C path make LVS
+       refuse the block.
+     - The sources live only in cacmatch's own decks, never in the signed-off netlist.
+     - ``tests/test_layout.py::test_schematic_lists_every_active_unit`` requires every
+       instance of the signed-off schematic to be a ``cap_cmim``, and LVS in ``signoff run``
+       passes on it. The stated-A_C decks belong to ``cacmatch size``, which is not built
+       (``unbuilt:step:size``).
+   * - R10
+     - low
+     - ``cacmatch weights build/cdac10_ext.spice`` names a file that nothing writes.
+     - ``make extract`` runs ``signoff extract`` and copies the netlist.
+     - ``make extract`` writes ``build/cdac10_array_ext.spice`` from
+       ``build/extracted/cdac10_array.spice``, and ``python -m cacmatch.report`` reads it.
+       ``cacmatch weights`` is not built (``unbuilt:step:weights``).
+   * - R11
+     - high
+     - ``reltol=1e-6 abstol=1e-15`` on a full-size array gave no operating point in ten
+       minutes, so 40 samples cannot fit in CI.
+     - ``reltol=1e-4 abstol=1e-12 vntol=1e-6`` with a maximum step of about 1 ns, one thread a
+       run, and a full extracted sample timed before the 30 s budget is fixed.
+     - ``doc/cdac10_array.md`` records the time of one transient of the extracted arrays at
+       these settings (``benches/array_step.sp``, run by ``python -m cacmatch.report``). The
+       test that runs the linearity deck at two tolerance settings belongs to the linearity
+       bench, which is not built.
+   * - R12
+     - low
+     - The plan set the pitch from TopMetal1 width and space, and overstated the noise margin.
+     - Pitch is side + 1.44 um (MIM enclosure by Metal5 on both plates and the wide Metal5
+       space), unit 5.7 to 7.6 fF, both arrays about 0.031 mm2, noise about 40 uV.
+     - ``tests/test_layout.py::test_pitch_follows_the_rules`` (3.44 um read from the drawn
+       units against the kit's rules) and ``tests/test_plan.py`` (a plan pitch of 3.435 um
+       fails against the rule minimum of 3.440 um). The unit capacitance against area and
+       perimeter is in ``doc/cdac10_array.md``. ``signoff run signoff/cdac10.toml`` gives
+       ``cdac10_array.area_um2`` = 32511 for both arrays, against about 31000 expected. The
+       noise figure waits for the noise bench.

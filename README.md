@@ -10,10 +10,18 @@ cacmatch sizes, places, routes and verifies binary-weighted capacitor DACs for S
 | `make test` | runs the tests in tests/ |
 | `make centroid` | checks the centroid of every weight and the dummy rings, from the GDS alone |
 | `make extract` | extracts the layout into build/cdac10_array_ext.spice |
+| `make report` | extracts the layout and writes doc/cdac10_array.md, the study of its capacitances |
 | `make signoff` | builds the layout when needed and runs `signoff run signoff/cdac10.toml` |
 | `make clean` | removes build/ |
 
 Both `make` and `make test` create the virtual environment in .venv when it is missing and install the package there with its test extra. The interpreter that creates it is set by `PYTHON` (Python 3.11 or later). A second `make` does nothing until a source file or the plan changes.
+
+`cacmatch place PLAN --centroid 1d` places the row-wise ABBA pattern instead of the 2D common centroid, for comparison, and `cacmatch centroid GDS --rings N` checks a layout from its GDS alone. It exits 1 on a fault.
+
+| document | contents |
+| --- | --- |
+| doc/cdac10_array.md | extracted capacitances of the arrays, bit errors, systematic DNL and INL, and the time of one transient |
+| doc/design_review.rst | the findings of the plan's review, with the test or run that covers each |
 
 Test cases that fail and are kept as known misses are listed in tests/misses.txt, one a line.
 
