@@ -182,6 +182,9 @@ def read_netlist(path, cell):
 
 
 def two_terminal(tokens, where):
+    # Magic marks a capacitor to an untied substrate with a trailing **FLOATING
+    if len(tokens) == 5 and tokens[4] == "**FLOATING":
+        tokens = tokens[:4]
     if len(tokens) != 4:
         raise ExtractedError(f"{where}: unparsed line '{' '.join(tokens)}'")
     try:

@@ -24,22 +24,23 @@ HAND_AREA = 1.5e-15        # F/um^2
 HAND_PERIMETER = 40e-18    # F/um
 
 MAGIC_SCRIPT = """crashbackups stop
-if {{[catch {{
 drc off
-gds read "{gds}"
-load "{cell}"
-select top cell
-expand
-extract do local
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-extract no resistance
-extract do aliases
-extract all
-ext2spice -o "{out}"
-}} problem]}} {{ puts "Error: $problem" }} else {{ puts "SCRIPT FINISHED" }}
+if {{[catch {{
+    gds read "{gds}"
+    load "{cell}"
+    select top cell
+    expand
+    extract no resistance
+    extract all
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice cthresh 0
+    ext2spice -o "{out}"
+}} problem]}} {{
+    puts "extraction failed: $problem"
+}} else {{
+    puts "extraction done"
+}}
 quit -noprompt
 """
 
@@ -219,7 +220,7 @@ def magic(gds, cell, folder):
     result = subprocess.run([program, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
                             cwd=folder, capture_output=True, text=True)
     (folder / "magic.log").write_text(result.stdout + result.stderr)
-    if "SCRIPT FINISHED" not in result.stdout or not out.is_file():
+    if "extraction done" not in result.stdout or not out.is_file():
         raise ReportError(f"Magic did not extract {gds}; see {folder / 'magic.log'}")
     return out
 
@@ -344,7 +345,7 @@ def render(data):
         rows.append([name] + [femto(figure(s, data["straps"][s.letter]), 1) for s in columns])
     out.append(table(["quantity"] + [f"{s.top} (fF)" for s in columns], rows) + "\n")
     rc = "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
-    out.append(f"The TopMetal1 figure is a second C-only Magic extraction with the sign-off's commands "
+    out.append(f"The TopMetal1 figure comes from a second C-only Magic extraction written by the project "
                f"(`magic -dnull -noconsole -rcfile {rc} {shown(data['strap_gds'].parent / 'extract.tcl')}`, "
                f"{data['magic_time']:.1f} s) of a flat copy of the layout without TopVia2 and TopMetal2, "
                f"with the top-plate labels moved onto TopMetal1 (`{shown(data['strap_gds'])}`). It covers "

@@ -110,3 +110,16 @@ def test_model_files_missing_or_garbled(tmp_path):
     models.write_text(models.read_text().replace("CJSW=40E-18", ""))
     with pytest.raises(extracted.ExtractedError, match="no CJSW"):
         extracted.unit_model(folder=tmp_path)
+
+
+def test_floating_annotation_of_magic(unit):
+    # Magic's own runs mark the substrate capacitor with a bare **FLOATING
+    plain = extracted.read(CASES / "array2_ext.spice", "array2", 2, model=unit)["P"]
+    marked = extracted.read(CASES / "array2_floating.spice", "array2", 2, model=unit)["P"]
+    assert marked.top_total == pytest.approx(plain.top_total)
+    assert marked.wiring == pytest.approx(plain.wiring)
+
+
+def test_other_trailing_words_fail(unit):
+    with pytest.raises(extracted.ExtractedError, match="unparsed line 'Cw5"):
+        extracted.read(CASES / "array2_bad_annotation.spice", "array2", 2, model=unit)
