@@ -100,7 +100,6 @@ class SideInfo:
     top_exit: tuple = None
     vss_point: tuple = None
     box: tuple = None
-    branches: dict = field(default_factory=dict)
 
 
 def unit_cell(plan, build):
@@ -110,7 +109,7 @@ def unit_cell(plan, build):
     out.parent.mkdir(parents=True, exist_ok=True)
     klayout = shutil.which("klayout")
     if klayout is None:
-        raise LayoutError("klayout is not on PATH; it is needed to run the kit's PCells")
+        raise LayoutError("klayout, which runs the kit's PCells, is not on PATH")
     script = Path(__file__).with_name("pcells.py")
     environment = dict(os.environ, KLAYOUT_PATH=str(plan.kit.klayout_path))
     command = [klayout, "-zz", "-r", str(script), "-rd", f"out={out}",
@@ -136,7 +135,7 @@ class Side:
         self.info = SideInfo()
         kit = plan.kit
         self.layer = {
-            name: kit.layer(name) for name in
+            layer: kit.layer(layer) for layer in
             ("metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5",
              "topvia1", "topmetal1", "topvia2", "topmetal2")
         }
@@ -298,20 +297,18 @@ class Side:
 
         # VSS TopMetal1: a frame over the outer ring and a strap or stub over every other dummy
         half = r.tm1_width / 2
-        frame_low = low
-        frame_high = high
         left_edge = self.centre(0) + half
         right_edge = self.centre(n - 1) - half
-        self.rect("topmetal1", frame_low, self.centre(0) - half, left_edge, self.centre(n - 1) + half)
-        self.rect("topmetal1", right_edge, self.centre(0) - half, frame_high, self.centre(n - 1) + half)
+        self.rect("topmetal1", low, self.centre(0) - half, left_edge, self.centre(n - 1) + half)
+        self.rect("topmetal1", right_edge, self.centre(0) - half, high, self.centre(n - 1) + half)
         for j in range(n):
             y = self.centre(j)
             if j < self.rings or j >= self.rings + self.active:
-                self.rect("topmetal1", frame_low, y - half, frame_high, y + half)
+                self.rect("topmetal1", low, y - half, high, y + half)
             else:
-                self.rect("topmetal1", frame_low, y - half, self.centre(self.rings - 1) + half, y + half)
+                self.rect("topmetal1", low, y - half, self.centre(self.rings - 1) + half, y + half)
                 self.rect("topmetal1", self.centre(self.rings + self.active) - half, y - half,
-                          frame_high, y + half)
+                          high, y + half)
 
         # TopVia1 down to the sheet in the margin, one a row on both sides
         for j in range(n):
