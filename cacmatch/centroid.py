@@ -31,7 +31,7 @@ def expected_count(code):
 
 
 def check(sides, rings):
-    """Rows of the centroid table and the faults found, worst first."""
+    """Rows of the centroid table, and the faults in the order they were found."""
     rows = []
     faults = []
     if not sides:

@@ -117,7 +117,7 @@ def net_name(net):
     return name if name else None
 
 
-def read(gds, kit_name="ihp-sg13g2", cell=None, rings=None):
+def read(gds, kit_name="ihp-sg13g2", cell=None):
     layout, top, kit = load(gds, kit_name, cell)
     flat, flat_top, l2n, layers = trace(layout, top, kit)
     dbu = flat.dbu
@@ -245,10 +245,6 @@ def group(units, gds):
         side.dummies.append(unit)
         side.grid[(unit.column, unit.row)] = unit
     return sides
-
-
-def weight(code, bits):
-    return 1 if code == "T" else 2 ** code
 
 
 def centroid_offset(side, code):

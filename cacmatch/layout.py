@@ -88,8 +88,8 @@ class Rules:
 
         # VSS shields under the plate gaps: Metal3 under the column gaps, Metal4 under the row gaps
         self.shield3 = snap_down(self.pitch - self.side - 2 * self.enclosure, 2 * grid)
-        self.shield4 = snap_up(self.shield3 + 2 * self.via_end + 2 * self.metal_space / 2, 2 * grid)
-        outer_track = self.track_offsets[-2] + self.track_width / 2
+        self.shield4 = snap_up(self.shield3 + 2 * self.via_end + self.metal_space, 2 * grid)
+        outer_track = max(self.track_offsets) + self.track_width / 2
         if self.pitch / 2 - self.shield3 / 2 - outer_track < self.metal_space - 1e-9:
             raise LayoutError("no room for the Metal3 shield beside the outer trunk track")
 
