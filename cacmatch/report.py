@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -12,7 +11,7 @@ from pathlib import Path
 import gdstk
 import numpy as np
 
-from . import extracted, model
+from . import extracted, model, spice
 from . import plan as plans
 from .kit import KitError, kit_path
 
@@ -58,8 +57,6 @@ print unit_c
 .end
 """
 
-PRINTED = re.compile(r"^\s*(\w+)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$", re.I)
-
 
 class ReportError(Exception):
     pass
@@ -69,62 +66,12 @@ def hand_unit(w_um, l_um):
     return HAND_AREA * w_um * l_um + HAND_PERIMETER * 2 * (w_um + l_um)
 
 
-def printed(text, names):
-    """Values that ngspice printed as 'name = value'; every name must be there once."""
-    found = {}
-    for line in text.splitlines():
-        match = PRINTED.match(line)
-        if match and match.group(1).lower() in names:
-            name = match.group(1).lower()
-            if name in found:
-                raise ReportError(f"ngspice printed {name} twice")
-            found[name] = float(match.group(2))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ReportError(f"ngspice printed no {', '.join(missing)}")
-    return found
-
-
-def ngspice(deck, folder):
-    """One batch run on one thread, from its own folder; returns the log and the wall time."""
-    program = shutil.which("ngspice")
-    if program is None:
-        raise ReportError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    # a local .spiceinit keeps the user's own out, and the kit's one loads OSDI models no deck here needs
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    start = time.perf_counter()
-    result = subprocess.run([program, "-b", str(Path(deck).resolve())], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    wall = time.perf_counter() - start
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"^\s*(error|fatal)", line, re.I)]
-    if result.returncode != 0 or errors:
-        detail = "; ".join(errors[:3]) or " ".join(log.strip().splitlines()[-1:])
-        raise ReportError(f"ngspice failed on {deck} (exit {result.returncode}): {detail}")
-    return log, wall
-
-
-def ngspice_version():
-    program = shutil.which("ngspice")
-    if program is None:
-        raise ReportError("ngspice is not on PATH")
-    text = subprocess.run([program, "--version"], capture_output=True, text=True).stdout
-    match = re.search(r"ngspice-(\S+)", text)
-    if not match:
-        raise ReportError("ngspice --version printed no version")
-    return match.group(1)
-
-
 def unit_ac(folder, w_um, l_um, corner="cap_typ"):
     deck = Path(folder) / "unit_ac.sp"
     deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text(UNIT_DECK.format(corner=corner, w=f"{w_um:g}", l=f"{l_um:g}"))
-    log, _ = ngspice(deck, deck.parent)
-    return printed(log, ["unit_c"])["unit_c"]
+    log, _ = spice.run(deck, deck.parent)
+    return spice.printed(log, ["unit_c"])["unit_c"]
 
 
 def included(deck):
@@ -139,8 +86,8 @@ def included(deck):
 
 
 def step(deck, folder):
-    log, wall = ngspice(deck, folder)
-    values = printed(log, ["step", "bottom", "drift", "topn_end"])
+    log, wall = spice.run(deck, folder)
+    values = spice.printed(log, ["step", "bottom", "drift", "topn_end"])
     if values["bottom"] <= 0 or values["step"] <= 0:
         raise ReportError(f"the step run gave no positive step ({values})")
     match = re.search(r"Total analysis time \(seconds\)\s*=\s*(\S+)", log)
@@ -286,7 +233,7 @@ def gather(plan_path, build):
     return dict(plan=plan, unit=unit, netlist=netlist, sides=sides, work=work, layout=layout,
                 straps=straps, strap_gds=strap_gds, magic_time=magic_time,
                 measured_unit=unit_ac(work / "unit", plan.unit_w, plan.unit_l),
-                run=step(DECK, work / "array_step"), version=ngspice_version())
+                run=step(DECK, work / "array_step"), version=spice.version())
 
 
 def render(data):
@@ -458,7 +405,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return write(arguments)
-    except (ReportError, extracted.ExtractedError, model.ModelError, plans.PlanError, KitError) as error:
+    except (ReportError, spice.SpiceError, extracted.ExtractedError, model.ModelError, plans.PlanError, KitError) as error:
         print(f"cacmatch report: {error}", file=sys.stderr)
         return 2
 

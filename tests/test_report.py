@@ -5,7 +5,7 @@ import gdstk
 import numpy as np
 import pytest
 
-from cacmatch import extracted, report
+from cacmatch import extracted, report, spice
 from cacmatch.kit import Kit
 
 CASES = Path(__file__).parent / "cases"
@@ -25,17 +25,6 @@ def array2():
 def test_hand_unit():
     # 1.5 fF/um^2 x 4 um^2 + 40 aF/um x 8 um
     assert report.hand_unit(2, 2) == pytest.approx(6.32 * FF)
-
-
-def test_printed_values():
-    text = "step = 5.9563148431e-01\nbottom = 1.2e+00\nother = 3\n"
-    assert report.printed(text, ["step", "bottom"]) == {"step": pytest.approx(0.59563148431), "bottom": 1.2}
-    with pytest.raises(report.ReportError, match="no drift"):
-        report.printed(text, ["step", "drift"])
-    with pytest.raises(report.ReportError, match="twice"):
-        report.printed(text + "step = 1\n", ["step"])
-    with pytest.raises(report.ReportError, match="no step"):
-        report.printed("step = nan\n", ["step"])
 
 
 def test_included_netlist(tmp_path):
@@ -63,12 +52,12 @@ def test_step_against_the_summed_capacitances(array2, tmp_path):
 
 
 def test_step_fails_on_a_missing_netlist(tmp_path):
-    with pytest.raises(report.ReportError, match="Could not find include file"):
+    with pytest.raises(spice.SpiceError, match="Could not find include file"):
         report.step(CASES / "array2_step_no_netlist.sp", tmp_path)
 
 
 def test_step_fails_on_a_missing_print(tmp_path):
-    with pytest.raises(report.ReportError, match="no topn_end"):
+    with pytest.raises(spice.SpiceError, match="no topn_end"):
         report.step(CASES / "array2_step_short.sp", tmp_path)
 
 
