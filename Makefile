@@ -6,7 +6,7 @@ INSTALLED = $(VENV)/.installed
 SOURCES = $(wildcard cacmatch/*.py) designs/cdac10.yaml
 ARRAY = build/cdac10_array.gds build/cdac10_array.spice build/cdac10_array.png
 
-.PHONY: all venv test centroid extract report signoff clean
+.PHONY: all venv plan test centroid extract report signoff clean
 
 all: $(ARRAY)
 
@@ -21,6 +21,10 @@ $(INSTALLED): pyproject.toml
 # tree it was made in, and signoff plants its faults in a copy of the tree
 $(ARRAY) &: $(SOURCES) $(INSTALLED)
 	$(BIN)/python -m cacmatch place designs/cdac10.yaml --centroid 2d --dummy-rings 2
+
+# the plan is committed, and a test requires this command to write it unchanged
+plan: $(INSTALLED)
+	$(BIN)/python -m cacmatch size --kit ihp-sg13g2 --bits 10 --vref 1.2 --diff --ktc-max 0.35m --dnl3s 0.5
 
 test: $(INSTALLED) $(ARRAY)
 	$(BIN)/python -m pytest -q tests

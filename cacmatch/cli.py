@@ -2,10 +2,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import centroid, inspect, layout, picture, schematic
+from . import centroid, extracted, inspect, layout, mismatch, model, picture, schematic, size, spice, theory
 from . import plan as plans
 from .kit import KitError
 from .pattern import PatternError
+
+KEPT_OUT = ("--out", "--build")
 
 
 def place(arguments):
@@ -43,6 +45,37 @@ def check_centroid(arguments):
     return 1 if faults else 0
 
 
+def recorded(argv):
+    """The sizing options as given, without the ones that only say where files go."""
+    kept, skip = [], False
+    for word in argv:
+        if skip:
+            skip = False
+        elif word in KEPT_OUT:
+            skip = True
+        elif not word.startswith(tuple(f"{name}=" for name in KEPT_OUT)):
+            kept.append(word)
+    return " ".join(kept)
+
+
+def voltage(text):
+    try:
+        return extracted.value(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a voltage such as 0.35m") from None
+
+
+def size_plan(arguments):
+    result = size.size(arguments)
+    for line in result.lines:
+        print(line)
+    out = Path(arguments.out or f"designs/{arguments.name or f'cdac{arguments.bits}'}.yaml")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(result.plan)
+    print(f"wrote {out}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cacmatch", description="binary capacitor DACs for SAR ADCs")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -61,10 +94,40 @@ def main(argv=None):
     checker.add_argument("--cell")
     checker.set_defaults(run=check_centroid)
 
+    sizer = commands.add_parser("size", help="size the unit, the array and the switches from a specification")
+    sizer.add_argument("--kit", required=True)
+    sizer.add_argument("--bits", type=int, required=True)
+    sizer.add_argument("--vref", type=float, required=True)
+    sizer.add_argument("--diff", dest="differential", action="store_true")
+    sizer.add_argument("--ktc-max", type=voltage, required=True, help="sampled noise limit in V rms, as 0.35m")
+    sizer.add_argument("--dnl3s", type=float, required=True, help="mean + 3 sigma of max |DNL| over 40 samples, LSB")
+    sizer.add_argument("--inl3s", type=float, help="the same for INL; default from the specification")
+    sizer.add_argument("--systematic", type=float, default=0.1, help="allowance for the layout's own error, LSB")
+    sizer.add_argument("--ac", type=float, nargs="?", const=2.0,
+                       help="stated A_C in %%·um instead of the kit's (2 when given bare)")
+    sizer.add_argument("--spec", default="signoff/cdac10.limits.toml")
+    sizer.add_argument("--settle-ns", type=float, help="MSB settling limit; default from the specification")
+    sizer.add_argument("--track-ns", type=float, default=250.0, help="track phase for the input to settle in")
+    sizer.add_argument("--margin", type=float, default=2.0, help="factor between each time budget and its use")
+    sizer.add_argument("--sets", type=int, default=200, help="sets of 40 samples in the Monte Carlo model")
+    sizer.add_argument("--mc-samples", type=int, default=200, help="ngspice samples of one unit for A_C")
+    sizer.add_argument("--seed", type=int, default=1)
+    sizer.add_argument("--step", type=float, default=0.05, help="unit side step, um")
+    sizer.add_argument("--largest", type=float, default=20.0, help="largest unit side tried, um")
+    sizer.add_argument("--dummy-rings", type=int, default=2)
+    sizer.add_argument("--centroid", choices=["2d", "1d"], default="2d")
+    sizer.add_argument("--name")
+    sizer.add_argument("--out")
+    sizer.add_argument("--build", default="build")
+    sizer.set_defaults(run=size_plan)
+
+    argv = sys.argv[1:] if argv is None else list(argv)
     arguments = parser.parse_args(argv)
+    arguments.command_line = recorded(argv[1:])
     try:
         return arguments.run(arguments)
-    except (plans.PlanError, KitError, PatternError, layout.LayoutError) as error:
+    except (plans.PlanError, KitError, PatternError, layout.LayoutError, size.SizeError, mismatch.MismatchError,
+            theory.TheoryError, spice.SpiceError, model.ModelError, extracted.ExtractedError) as error:
         print(f"cacmatch {arguments.command}: {error}", file=sys.stderr)
         return 2
 

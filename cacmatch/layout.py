@@ -81,6 +81,12 @@ class Rules:
         self.tv2_in_tm2 = kit.rule("TV2_d")
         self.tm2_width = kit.rule("TM2_a")
 
+        # the TopVia2 landing pad sits on a strap row, so it sets a least pitch of its own
+        pad = self.tv2 + 2 * self.tv2_in_tm1
+        if self.pitch - pad / 2 - self.tm1_width / 2 < self.tm1_space - 1e-9:
+            raise LayoutError(f"pitch {self.pitch} um leaves less than the TopMetal1 space between the "
+                              f"TopVia2 pad and the next strap")
+
         # outer margin of the dummy rings, where TopVia1 ties the VSS TopMetal1 to the Metal5 sheet
         self.tv1_offset = snap_up(self.tm1_to_mim + self.tv1 / 2 + self.tv1_in_m5, grid)
         self.margin = snap_up(self.tv1_offset + self.tv1 / 2 + self.tv1_in_tm1, grid)

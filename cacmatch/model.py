@@ -86,3 +86,95 @@ def worst(values):
     if values.size == 0:
         raise ModelError("no values to pick a worst from")
     return float(values[np.argmax(np.abs(values))])
+
+
+def check_batch(weights):
+    try:
+        array = np.asarray(weights, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError("weights must be numbers") from None
+    if array.ndim != 2 or array.shape[0] == 0 or array.shape[1] < 2:
+        raise ModelError("a batch of weights must be one row a sample and at least two bits")
+    if not np.all(np.isfinite(array)) or np.any(array <= 0):
+        raise ModelError("every weight of every sample must be positive and finite")
+    return array
+
+
+def batch_worst(weights):
+    """Max |DNL| and max |INL| of every row of weights, as linearity() finds them."""
+    weights = check_batch(weights)
+    samples, bits = weights.shape
+    codes = code_bits(bits).astype(bool)
+
+    # levels summed MSB first, as in levels()
+    level = np.zeros((samples, 2 ** bits))
+    for bit in range(bits - 1, -1, -1):
+        level = np.where(codes[:, bit], level + weights[:, bit:bit + 1], level)
+    thresholds = np.sort(level[:, 1:], axis=1)
+
+    trial = np.zeros(thresholds.shape)
+    reached = np.zeros(thresholds.shape, dtype=np.int64)
+    for bit in range(bits - 1, -1, -1):
+        keep = thresholds >= trial + weights[:, bit:bit + 1]
+        trial = np.where(keep, trial + weights[:, bit:bit + 1], trial)
+        reached |= keep.astype(np.int64) << bit
+    if np.any(np.diff(reached, axis=1) < 0):
+        raise ModelError("the SAR transfer function is not monotonic")
+
+    # one search over all rows, each row offset past the codes of the one before
+    offset = (np.arange(samples) * 2 ** bits)[:, None]
+    wanted = np.arange(1, 2 ** bits)[None, :] + offset
+    index = np.searchsorted((reached + offset).ravel(), wanted.ravel(), side="left")
+    edges = thresholds.ravel()[index].reshape(samples, -1)
+
+    lsb = (edges[:, -1] - edges[:, 0]) / (edges.shape[1] - 1)
+    if np.any(lsb <= 0):
+        raise ModelError("the end transitions coincide, so no LSB can be fitted")
+    dnl = np.diff(edges, axis=1) / lsb[:, None] - 1
+    inl = (edges - edges[:, :1]) / lsb[:, None] - np.arange(edges.shape[1])
+    return np.abs(dnl).max(axis=1), np.abs(inl).max(axis=1)
+
+
+def trial_states(bits):
+    """Bottom plates at VREFP in each step of a conventional SAR, [code, step, bit], MSB decided first."""
+    states = np.zeros((2 ** bits, bits, bits), dtype=bool)
+    decisions = code_bits(bits).astype(bool)
+    for step, bit in enumerate(range(bits - 1, -1, -1)):
+        states[:, step, :] = decisions & (np.arange(bits) > bit)
+        states[:, step, bit] = True
+    return states
+
+
+def switching_energy(capacitances, states):
+    """Energy drawn from VREFP over each sequence of states, in units of C·VREF².
+
+    capacitances holds every bottom-plate net of one side, and states[..., step, net]
+    says which nets are at VREFP; the plates start from the sampled input, which
+    moves the top plate exactly as a start with every plate at VREFN would.
+    """
+    capacitances = np.asarray(capacitances, dtype=float)
+    total = capacitances.sum()
+    before = np.zeros(states.shape[:-2] + (capacitances.size,))
+    energy = np.zeros(states.shape[:-2])
+    for step in range(states.shape[-2]):
+        after = states[..., step, :].astype(float)
+        raised = after @ capacitances
+        held = before @ capacitances
+        energy += (after * (1 - before)) @ capacitances - raised * (raised - held) / total
+        before = after
+    return energy
+
+
+def conventional_energy(bits, differential):
+    """Mean energy of one conversion over every code, in units of C_unit·VREF².
+
+    The termination unit stays at VREFN. The N side holds the complement of the
+    P side's bits at every step.
+    """
+    capacitances = np.append(2.0 ** np.arange(bits), 1.0)
+    states = trial_states(bits)
+    termination = np.zeros(states.shape[:-1] + (1,), dtype=bool)
+    energy = switching_energy(capacitances, np.concatenate([states, termination], axis=-1))
+    if differential:
+        energy = energy + switching_energy(capacitances, np.concatenate([~states, termination], axis=-1))
+    return float(energy.mean())

@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import yaml
@@ -25,6 +25,9 @@ class Plan:
     dummy_rings: int
     centroid: str
     source: Path
+    mismatch: dict = field(default_factory=dict)
+    switches: dict = field(default_factory=dict)
+    predicted: dict = field(default_factory=dict)
 
     @property
     def side(self):
@@ -48,6 +51,10 @@ REQUIRED = {
     "centroid": str,
 }
 
+# written by cacmatch size, absent from a plan written by hand
+OPTIONAL = {"mismatch": dict, "switches": dict, "predicted": dict}
+WIDTHS = ("up_w_um", "down_w_um", "input_nmos_w_um", "input_pmos_w_um")
+
 
 def min_pitch(kit, side):
     """MIM side plus the Metal5 enclosure on both plates and the wide Metal5 space."""
@@ -70,7 +77,10 @@ def load(path):
             raise PlanError(f"plan {path} has no '{key}'")
         if not isinstance(data[key], kind) or (kind is int and isinstance(data[key], bool)):
             raise PlanError(f"plan {path}: '{key}' has the wrong type ({data[key]!r})")
-    unknown = set(data) - set(REQUIRED)
+    for key, kind in OPTIONAL.items():
+        if key in data and not isinstance(data[key], kind):
+            raise PlanError(f"plan {path}: '{key}' has the wrong type ({data[key]!r})")
+    unknown = set(data) - set(REQUIRED) - set(OPTIONAL)
     if unknown:
         raise PlanError(f"plan {path} has unknown keys: {', '.join(sorted(unknown))}")
 
@@ -104,6 +114,17 @@ def load(path):
     if w < kit.rule("Mim_a"):
         raise PlanError(f"plan {path}: unit side {w} um is below the MIM width rule {kit.rule('Mim_a')} um")
 
+    mismatch = data.get("mismatch", {})
+    if mismatch:
+        ac = mismatch.get("ac_pct_um")
+        if not isinstance(ac, (int, float)) or isinstance(ac, bool) or ac <= 0:
+            raise PlanError(f"plan {path}: mismatch needs a positive ac_pct_um (got {ac!r})")
+        if mismatch.get("source") not in ("kit", "stated"):
+            raise PlanError(f"plan {path}: mismatch source must be kit or stated (got {mismatch.get('source')!r})")
+    switches = data.get("switches", {})
+    if switches:
+        check_switches(path, switches, kit, bits)
+
     return Plan(
         name=data["name"],
         cell=data["cell"],
@@ -118,4 +139,29 @@ def load(path):
         dummy_rings=data["dummy_rings"],
         centroid=data["centroid"],
         source=path,
+        mismatch=mismatch,
+        switches=switches,
+        predicted=data.get("predicted", {}),
     )
+
+
+def check_switches(path, switches, kit, bits):
+    def number(value):
+        return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+    length = switches.get("l_um")
+    if not number(length) or length < kit.rule("Gat_a") - 1e-9:
+        raise PlanError(f"plan {path}: switch length {length!r} is below the gate length rule {kit.rule('Gat_a')} um")
+    rows = switches.get("bits")
+    if not isinstance(rows, list) or [row.get("bit") if isinstance(row, dict) else None for row in rows] \
+            != list(range(bits)) + ["T"]:
+        raise PlanError(f"plan {path}: switches need one row for each bit from 0 to {bits - 1}, then T")
+    least = kit.rule("Act_a")
+    for row in rows:
+        for key in WIDTHS:
+            if not number(row.get(key)) or row[key] < least - 1e-9:
+                raise PlanError(f"plan {path}: bit {row['bit']} {key} {row.get(key)!r} is below the "
+                                f"active width rule {least} um")
+    top = switches.get("top_w_um")
+    if not number(top) or top < least - 1e-9:
+        raise PlanError(f"plan {path}: top_w_um {top!r} is below the active width rule {least} um")

@@ -94,8 +94,12 @@ not exist. Those rows say so, and the part stands as an ``unbuilt:`` row in
      - The sources live only in cacmatch's own decks, never in the signed-off netlist.
      - ``tests/test_layout.py::test_schematic_lists_every_active_unit`` requires every
        instance of the signed-off schematic to be a ``cap_cmim``, and LVS in ``signoff run``
-       passes on it. The stated-A_C decks belong to ``cacmatch size``, which is not built
-       (``unbuilt:step:size``).
+       passes on it. ``tests/test_size.py::test_stated_path`` runs ``cacmatch size --ac``,
+       finds the ``agauss`` sources in the project's own Monte Carlo deck under ``build/``, and
+       requires the schematic of the plan it writes to hold 2048 ``cap_cmim`` units and no
+       ``agauss``. ``tests/test_mismatch.py`` checks that the stated deck draws 2 %·um and the
+       kit's library 1 %·um. The kit carries statistics for ``cap_cmim``, so the plan takes A_C
+       from the kit and no ``tool:`` row is needed for the Monte Carlo rows.
    * - R10
      - low
      - ``cacmatch weights build/cdac10_ext.spice`` names a file that nothing writes.
@@ -120,7 +124,13 @@ not exist. Those rows say so, and the part stands as an ``unbuilt:`` row in
        space), unit 5.7 to 7.6 fF, both arrays about 0.031 mm2, noise about 40 uV.
      - ``tests/test_layout.py::test_pitch_follows_the_rules`` (3.44 um read from the drawn
        units against the kit's rules) and ``tests/test_plan.py`` (a plan pitch of 3.435 um
-       fails against the rule minimum of 3.440 um). The unit capacitance against area and
-       perimeter is in ``doc/cdac10_array.md``. ``signoff run signoff/cdac10.toml`` gives
-       ``cdac10_array.area_um2`` = 32511 for both arrays, against about 31000 expected. The
-       noise figure waits for the noise bench.
+       fails against the rule minimum of 3.440 um). ``cacmatch size`` now writes the plan, and
+       ``tests/test_size.py::test_committed_plan_matches_its_generator`` runs it again.
+       ``tests/test_size.py::test_predicted_figures_by_hand`` compares its noise, area and
+       energy with hand figures, and ``tests/test_size.py::test_router_sets_the_least_unit``
+       shows why the unit is 2.00 um. The model alone asks for 1.70 um (4.6 fF), below the
+       1.9 to 2.2 um expected here, and the router's TopVia2 pad, which needs a pitch of
+       3.41 um, sets the unit at 2.00 um (6.32 fF, pitch 3.44 um). The predicted sampled noise
+       is 41.1 uV at 85 C, and ``signoff run signoff/cdac10.toml`` gives
+       ``cdac10_array.area_um2`` = 32511 for both arrays against 30673 predicted for the
+       arrays and rings alone. The noise bench, which would measure the noise, is not built.

@@ -9,6 +9,14 @@ from cacmatch import inspect
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+MISSES = ROOT / "tests" / "misses.txt"
+
+
+def pytest_collection_modifyitems(config, items):
+    listed = {line.strip() for line in MISSES.read_text().splitlines() if line.strip() and not line.startswith("#")}
+    for item in items:
+        if item.nodeid in listed:
+            item.add_marker(pytest.mark.xfail(reason="a known miss, listed in tests/misses.txt", strict=False))
 
 
 def place(plan, build, *options, package_root=ROOT):

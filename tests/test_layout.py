@@ -2,7 +2,8 @@ import re
 
 import pytest
 
-from cacmatch import inspect
+from cacmatch import inspect, layout
+from cacmatch import plan as plans
 from cacmatch.kit import Kit
 
 from conftest import CASES, ROOT, place
@@ -212,3 +213,16 @@ def test_branch_lengths_against_the_rules(cdac10_sides):
     lengths = {unit.branch[0][1] for side in cdac10_sides.values() for unit in side.units}
     assert lengths <= allowed
     assert {unit.branch[0][1] for unit in cdac10_sides["P"].bits[9]} == {0.715}
+
+
+@pytest.mark.parametrize("side, refused", [(1.95, True), (1.97, False)])
+def test_topvia2_pad_sets_a_least_pitch(side, refused):
+    # the 1.9 um pad beside a 1.64 um strap needs 0.95 + 0.82 + 1.64 = 3.41 um, so side 1.97
+    plan = plans.load(ROOT / "designs" / "cdac10.yaml")
+    plan.unit_w = plan.unit_l = side
+    plan.pitch = round(side + 1.44, 6)
+    if refused:
+        with pytest.raises(layout.LayoutError, match="TopVia2 pad"):
+            layout.Rules(plan)
+    else:
+        assert layout.Rules(plan).pitch == pytest.approx(3.41)

@@ -25,6 +25,10 @@ def test_the_committed_plan_loads():
     ("plan_pitch_short.yaml", "below the rule minimum 3.440 um"),
     ("plan_unit_narrow.yaml", "below the MIM width rule"),
     ("plan_rfcmim.yaml", "is not cap_cmim"),
+    ("plan_switch_narrow.yaml", "bit 3 input_nmos_w_um 0.145 is below the active width rule 0.15 um"),
+    ("plan_switch_rows.yaml", "switches need one row for each bit from 0 to 9, then T"),
+    ("plan_switch_short.yaml", "switch length 0.125 is below the gate length rule 0.13 um"),
+    ("plan_mismatch_source.yaml", "mismatch source must be kit or stated"),
 ])
 def test_bad_plans_fail_clearly(case, message):
     with pytest.raises(plans.PlanError, match=message.replace("(", r"\(").replace(")", r"\)")):

@@ -14,7 +14,7 @@ def test_printed_values():
         spice.printed("step = nan\n", ["step"])
 
 
-def test_transistor_decks_load_the_kit_models(tmp_path):
+def test_transistor_decks_load_the_kit_models():
     assert "psp103.osdi" in spice.spiceinit(True)
     assert "osdi" not in spice.spiceinit(False)
 

@@ -1,0 +1,483 @@
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import yaml
+
+from . import extracted, layout, mismatch, model, spice, theory
+from . import plan as plans
+from .kit import Kit
+
+BOLTZMANN = 1.380649e-23
+ZERO_CELSIUS = 273.15
+GROUP = 40
+PERCENTILE = 95
+PROBE = 0.005
+LENGTH = 0.13
+REFERENCE_WIDTH = 1.0
+LARGEST_WIDTH = 1000.0
+BISECTIONS = 40
+GROUPS = ("down", "up", "input", "top")
+
+
+class SizeError(Exception):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    cap: str
+    vdd: float
+    temp: float
+
+
+@dataclass
+class Spec:
+    path: Path
+    corners: list
+    limits: dict
+
+
+def read_spec(path):
+    """Corners and row limits of a locked limits file."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"specification {path} does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizeError(f"specification {path} is not valid TOML: {error}") from None
+    corners = []
+    for entry in data.get("corner", []):
+        try:
+            corners.append(Corner(name=entry["name"], process=entry["process"], cap=entry.get("cap", "typ"),
+                                  vdd=float(entry["vdd"]), temp=float(entry["temp"])))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SizeError(f"specification {path}: corner {entry.get('name', '?')} is incomplete ({error})") from None
+    if not corners:
+        raise SizeError(f"specification {path} has no corner")
+    limits = {row["name"]: row for row in data.get("spec", []) if "name" in row}
+    return Spec(path=path, corners=corners, limits=limits)
+
+
+def limit(spec, row, key="max"):
+    if row not in spec.limits or key not in spec.limits[row]:
+        raise SizeError(f"specification {spec.path} has no {key} for the row {row}")
+    return float(spec.limits[row][key])
+
+
+def worst(values):
+    """The key of the largest value; the first such key in a tie."""
+    if not values:
+        raise SizeError("no values to pick a worst from")
+    return max(values, key=lambda key: values[key])
+
+
+# noise
+
+def ktc_bound(temp_c, vn_rms, differential):
+    """Least capacitance of one side for a sampled noise of vn_rms at temp_c."""
+    if vn_rms <= 0:
+        raise SizeError("the noise limit must be positive")
+    return (2 if differential else 1) * BOLTZMANN * (temp_c + ZERO_CELSIUS) / vn_rms ** 2
+
+
+def sampled_noise(temp_c, side_capacitance, differential):
+    return math.sqrt((2 if differential else 1) * BOLTZMANN * (temp_c + ZERO_CELSIUS) / side_capacitance)
+
+
+# matching
+
+class Draws:
+    """Fixed-seed unit errors of every bit of every side, in unit sigmas.
+
+    The units of a bit are independent, so the error of a bit of 2^k units is
+    drawn as one normal of variance 2^k. The termination unit is last.
+    """
+
+    def __init__(self, bits, differential, sets, seed):
+        if sets < 2:
+            raise SizeError("the Monte Carlo model needs at least two sets of samples")
+        self.bits = bits
+        self.counts = np.append(2.0 ** np.arange(bits), 1.0)
+        generator = np.random.default_rng(seed)
+        shape = (2 if differential else 1, sets * GROUP, bits + 1)
+        self.errors = generator.standard_normal(shape) * np.sqrt(self.counts)
+
+    def statistic(self, sigma):
+        """95th percentile over the sets of mean + 3 sigma of max |DNL| and of max |INL|."""
+        capacitance = self.counts + sigma * self.errors
+        weights = capacitance[..., :-1] / capacitance.sum(axis=-1, keepdims=True)
+        dnl, inl = model.batch_worst(weights.mean(axis=0))
+        return tuple(float(np.percentile(three_sigma(figure.reshape(-1, GROUP)), PERCENTILE))
+                     for figure in (dnl, inl))
+
+
+def three_sigma(groups):
+    return groups.mean(axis=1) + 3 * groups.std(axis=1, ddof=1)
+
+
+def first_meeting(candidates, meets):
+    """Index of the first candidate that meets, for a test that once met stays met."""
+    low, high = 0, len(candidates)
+    while low < high:
+        middle = (low + high) // 2
+        if meets(candidates[middle]):
+            high = middle
+        else:
+            low = middle + 1
+    return low if low < len(candidates) else None
+
+
+def candidates(least, largest, step):
+    first = math.ceil(least / step - 1e-9)
+    last = math.floor(largest / step + 1e-9)
+    return [round(index * step, 6) for index in range(first, last + 1)]
+
+
+def least_matching_side(draws, ac, dnl_limit, inl_limit, allowance, grid):
+    """The least side of grid whose statistic and allowance meet both limits."""
+    def meets(side):
+        dnl, inl = draws.statistic(ac / 100 / side)
+        return dnl + allowance <= dnl_limit and inl + allowance <= inl_limit
+
+    index = first_meeting(grid, meets)
+    if index is None:
+        raise SizeError(f"no unit up to {grid[-1]} um meets {dnl_limit} LSB of DNL and {inl_limit} LSB "
+                        f"of INL at A_C {ac} %·um")
+    return grid[index]
+
+
+def routable(kit, side):
+    """Whether the placer can route a unit of this side, at its least pitch."""
+    plan = plans.Plan(name="probe", cell="probe", kit=kit, bits=10, differential=True, vref=1.0,
+                      unit_device="cap_cmim", unit_w=side, unit_l=side, pitch=plans.min_pitch(kit, side),
+                      dummy_rings=2, centroid="2d", source=Path("probe"))
+    try:
+        layout.Rules(plan)
+    except layout.LayoutError:
+        return False
+    return True
+
+
+# switches
+
+SWITCH_DECK = """switch on-resistance at {name}
+.lib {models}/cornerMOSlv.lib mos_{process}
+.temp {temp}
+vdd vdd 0 {vdd}
+vmid mid 0 {mid}
+
+* reference switches, each near the end of its settling
+vdown down 0 {probe}
+xdown down vdd 0 0 sg13_lv_nmos w={down}u l={length}u
+vup up 0 {near_vdd}
+xup up 0 vdd vdd sg13_lv_pmos w={up}u l={length}u
+
+* the two halves of the input gate at mid-range
+vinn inn 0 {near_mid}
+xinn inn vdd mid 0 sg13_lv_nmos w={input_nmos}u l={length}u
+vinp inp 0 {near_mid}
+xinp inp 0 mid vdd sg13_lv_pmos w={input_pmos}u l={length}u
+
+* top-plate switch at the common mode
+vtop top 0 {near_mid}
+xtop top vdd mid 0 sg13_lv_nmos w={top}u l={length}u
+
+.control
+op
+let r_down = {probe} / abs(i(vdown))
+let r_up = {probe} / abs(i(vup))
+let r_inn = {probe} / abs(i(vinn))
+let r_inp = {probe} / abs(i(vinp))
+let r_top = {probe} / abs(i(vtop))
+print r_down r_up r_inn r_inp r_top
+.endc
+.end
+"""
+
+DEVICES = ("down", "up", "input_nmos", "input_pmos", "top")
+PRINTS = ("r_down", "r_up", "r_inn", "r_inp", "r_top")
+
+
+def on_resistance(folder, kit, corner, widths):
+    """Small-signal on-resistance of each switch at a corner, in ohms."""
+    models = kit.path / "libs.tech" / "ngspice" / "models"
+    deck = Path(folder) / f"switches_{corner.name}.sp"
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text(SWITCH_DECK.format(
+        name=corner.name, models=models, process=corner.process, temp=f"{corner.temp:g}",
+        vdd=f"{corner.vdd:g}", mid=f"{corner.vdd / 2:g}", probe=f"{PROBE:g}",
+        near_vdd=f"{corner.vdd - PROBE:g}", near_mid=f"{corner.vdd / 2 + PROBE:g}", length=f"{LENGTH:g}",
+        **{name: f"{widths[name]:g}" for name in DEVICES}))
+    try:
+        log, _ = spice.run(deck, deck.parent / corner.name, transistors=True)
+        values = spice.printed(log, PRINTS)
+    except spice.SpiceError as error:
+        raise SizeError(str(error)) from None
+    resistance = dict(zip(DEVICES, (values[name] for name in PRINTS)))
+    for name, value in resistance.items():
+        if not math.isfinite(value) or value <= 0:
+            raise SizeError(f"ngspice gave an on-resistance of {value} ohm for the {name} switch at {corner.name}")
+    return resistance
+
+
+def snap_up(value, grid):
+    return round(math.ceil(value / grid - 1e-9) * grid, 6)
+
+
+@dataclass
+class Switches:
+    msb: dict           # widths of the MSB's switches and of the top-plate switch, um
+    ratio: float        # input gate PMOS width over NMOS width
+    resistance: dict    # corner -> switch -> ohm, at the chosen widths
+    per_bit: list       # one dict of widths a bit, LSB first, then the termination
+
+
+def factors(resistance, load, targets):
+    """Each switch's RC at one corner over its target; at most 1 where it is met."""
+    gate = 1 / (1 / resistance["input_nmos"] + 1 / resistance["input_pmos"])
+    return {"down": resistance["down"] * load["msb"] / targets["conversion"],
+            "up": resistance["up"] * load["msb"] / targets["conversion"],
+            "input": gate * load["msb"] / targets["input"],
+            "top": resistance["top"] * load["side"] / targets["top"]}
+
+
+def size_switches(folder, kit, corners, loads, targets, bits, least_width):
+    def measure(widths, where):
+        resistance = {c.name: on_resistance(folder / where, kit, c, widths) for c in corners}
+        needs = [factors(resistance[c.name], loads[c.name], targets) for c in corners]
+        return resistance, {group: max(need[group] for need in needs) for group in GROUPS}
+
+    def widths_of(chosen):
+        widths = {name: chosen["input" if name.startswith("input") else name] for name in DEVICES}
+        widths["input_pmos"] = snap_up(max(chosen["input"] * ratio, least_width), kit.grid)
+        return widths
+
+    # equal conductance of the two gate halves at mid-range, at the corner where the PMOS is weakest
+    reference = {c.name: on_resistance(folder / "reference", kit, c, {name: REFERENCE_WIDTH for name in DEVICES})
+                 for c in corners}
+    ratios = {name: r["input_pmos"] / r["input_nmos"] for name, r in reference.items()}
+    ratio = round(ratios[worst(ratios)], 3)
+
+    # near threshold the resistance is far from inverse in width, so each width is found by
+    # bisection on a log scale, every step measured in ngspice at every corner
+    low = {group: least_width for group in GROUPS}
+    high = {group: LARGEST_WIDTH for group in GROUPS}
+    _, needs = measure(widths_of(high), "largest")
+    missed = [group for group, factor in needs.items() if factor > 1]
+    if missed:
+        raise SizeError(f"even {LARGEST_WIDTH} um misses the time constant of the {', '.join(missed)} switch")
+    _, needs = measure(widths_of(low), "least")
+    settled = {group for group, factor in needs.items() if factor <= 1}
+    for group in settled:
+        high[group] = low[group]
+    for _ in range(BISECTIONS):
+        open_groups = [g for g in GROUPS if g not in settled and high[g] - low[g] > kit.grid + 1e-9]
+        if not open_groups:
+            break
+        trial = dict(high)
+        for group in open_groups:
+            trial[group] = min(max(snap_up(math.sqrt(low[group] * high[group]), kit.grid), low[group] + kit.grid),
+                               high[group])
+        _, needs = measure(widths_of(trial), "bisection")
+        for group in open_groups:
+            if needs[group] <= 1:
+                high[group] = trial[group]
+            else:
+                low[group] = trial[group]
+    else:
+        raise SizeError(f"the switch widths were not found within {BISECTIONS} ngspice steps")
+
+    widths = widths_of(high)
+    resistance, needs = measure(widths, "chosen")
+    if any(factor > 1 for factor in needs.values()):
+        raise SizeError(f"the chosen switches miss their time constants ({needs})")
+
+    per_bit = []
+    for bit in list(range(bits)) + [0]:
+        share = 2.0 ** bit / 2.0 ** (bits - 1)
+        per_bit.append({name: snap_up(max(widths[name] * share, least_width), kit.grid)
+                        for name in ("up", "down", "input_nmos", "input_pmos")})
+    return Switches(msb=widths, ratio=ratio, resistance=resistance, per_bit=per_bit)
+
+
+# the command
+
+@dataclass
+class Result:
+    lines: list
+    plan: str
+
+
+def settle_constants(bits):
+    """Time constants for 0.25 LSB of the MSB's step, and of a full-scale input step."""
+    return math.log(2 ** (bits + 1)), math.log(2 ** (bits + 2))
+
+
+def size(options):
+    lines = []
+    say = lines.append
+    spec = read_spec(options.spec)
+    kit = Kit(options.kit)
+    bits = options.bits
+    if bits < 4 or bits % 2:
+        raise SizeError(f"bits must be even and at least 4 (got {bits})")
+    dnl_limit = options.dnl3s
+    inl_limit = options.inl3s if options.inl3s is not None else limit(spec, "inl_3sigma")
+    settle_limit = options.settle_ns if options.settle_ns is not None else limit(spec, "msb_settling")
+    for name, value in (("--dnl3s", dnl_limit), ("--inl3s", inl_limit)):
+        if value <= options.systematic:
+            raise SizeError(f"{name} {value} LSB leaves nothing beyond the systematic allowance "
+                            f"of {options.systematic} LSB")
+
+    try:
+        results = theory.checks()
+    except theory.TheoryError as error:
+        raise SizeError(f"a symbolic check failed, so nothing was sized: {error}") from None
+    say("symbolic checks")
+    for result in results:
+        say(f"  {result.name}: {result.statement}")
+
+    if options.ac is None:
+        read = mismatch.kit_ac(kit.name)
+        ac = read.ac_pct_um
+        say(f"A_C from the kit: {ac:.3f} %·um ({read.library})")
+    else:
+        ac = options.ac
+        if ac <= 0:
+            raise SizeError("--ac must be positive")
+        say(f"A_C stated: {ac:.3f} %·um (mismatch sources in the project's own decks only)")
+
+    # unit side from the model, the noise and the router
+    draws = Draws(bits, options.differential, options.sets, options.seed)
+    allowance = options.systematic
+    least = max(kit.rule("Mim_a"), options.step)
+    grid = candidates(least, options.largest, options.step)
+    matching_side = least_matching_side(draws, ac, dnl_limit, inl_limit, allowance, grid)
+
+    units = {c.name: extracted.unit_model(kit.name, f"cap_{c.cap}") for c in spec.corners}
+
+    def side_capacitance(corner, side):
+        return 2 ** bits * units[corner.name].capacitance(side * 1e-6, side * 1e-6)
+
+    bounds = {c.name: ktc_bound(c.temp, options.ktc_max, options.differential) for c in spec.corners}
+    noise_side = next((s for s in grid if all(side_capacitance(c, s) >= bounds[c.name] for c in spec.corners)),
+                      None)
+    if noise_side is None:
+        raise SizeError(f"no unit up to {options.largest} um meets the kT/C bound of {options.ktc_max} V rms")
+    route_side = next((s for s in grid if routable(kit, s)), None)
+    if route_side is None:
+        raise SizeError(f"the placer can route no unit up to {options.largest} um")
+    sides = {"the DNL and INL model": matching_side, "the kT/C bound": noise_side,
+             "the trunk routing under the plate": route_side}
+    binding = worst(sides)
+    side = sides[binding]
+    pitch = plans.min_pitch(kit, side)
+
+    sigma = ac / 100 / side
+    dnl, inl = draws.statistic(sigma)
+    rule = theory.rule_sigma(bits)
+    carry = theory.carry_unit_limit(bits, dnl_limit, allowance, options.differential)
+    say("unit")
+    say(f"  the rule 1/(2^(N/2)*3) allows sigma_u {rule * 100:.3f} %, a {theory.pelgrom_side(ac, rule * 100):.2f} um "
+        f"unit; printed beside the tool's own figures and not used")
+    say(f"  the major carry alone allows sigma_u {carry * 100:.3f} %, a {theory.pelgrom_side(ac, carry * 100):.2f} um unit")
+    say(f"  the model needs {matching_side:.2f} um, the kT/C bound {noise_side:.2f} um, the router {route_side:.2f} um")
+    say(f"  cap_cmim {side:.2f} um by {side:.2f} um, set by {binding}, sigma_u {sigma * 100:.3f} %, "
+        f"pitch {pitch:.2f} um")
+
+    check = mismatch.monte_carlo(Path(options.build) / "size" / "unit_mc", side, side, samples=options.mc_samples,
+                                 seed=options.seed, ac=options.ac)
+    if not mismatch.agrees(ac, check.ac_pct_um, check.count):
+        low, high = mismatch.interval(check.ac_pct_um, check.count)
+        raise SizeError(f"a {check.count}-sample ngspice Monte Carlo of one unit gives A_C {check.ac_pct_um:.3f} "
+                        f"%·um (95 % interval {low:.3f} to {high:.3f}), which does not hold {ac} %·um")
+    low, high = mismatch.interval(check.ac_pct_um, check.count)
+    say(f"  {check.count}-sample ngspice Monte Carlo of one unit: A_C {check.ac_pct_um:.3f} %·um, "
+        f"95 % interval {low:.3f} to {high:.3f}, which holds {ac:.3f}")
+
+    # switches
+    conversion_tau_count, track_tau_count = settle_constants(bits)
+    track_tau = options.track_ns * 1e-9 / (track_tau_count * options.margin)
+    targets = {"conversion": settle_limit * 1e-9 / (conversion_tau_count * options.margin),
+               "input": track_tau / 2, "top": track_tau / 2}
+    loads = {c.name: {"msb": 2 ** (bits - 1) * units[c.name].capacitance(side * 1e-6, side * 1e-6),
+                      "side": side_capacitance(c, side)} for c in spec.corners}
+    switches = size_switches(Path(options.build) / "size", kit, spec.corners, loads, targets, bits,
+                             kit.rule("Act_a"))
+    taus = {}
+    for c in spec.corners:
+        r = switches.resistance[c.name]
+        gate = 1 / (1 / r["input_nmos"] + 1 / r["input_pmos"])
+        taus[c.name] = {"msb": max(r["down"], r["up"]) * loads[c.name]["msb"],
+                        "track": gate * loads[c.name]["msb"] + r["top"] * loads[c.name]["side"]}
+    slow = worst({name: t["msb"] for name, t in taus.items()})
+    slow_track = worst({name: t["track"] for name, t in taus.items()})
+    say("switches (sg13_lv_nmos, sg13_lv_pmos, L 0.13 um)")
+    say(f"  time constants: conversion {targets['conversion'] * 1e9:.2f} ns, input gate and top switch "
+        f"{targets['input'] * 1e9:.2f} ns each, margin {options.margin:g}")
+    say("  bit  up pmos  down nmos  input nmos  input pmos   (um)")
+    for bit, row in enumerate(switches.per_bit):
+        name = "T" if bit == bits else str(bit)
+        say(f"  {name:>3}  {row['up']:7.3f}  {row['down']:9.3f}  {row['input_nmos']:10.3f}  {row['input_pmos']:10.3f}")
+    say(f"  top-plate nmos {switches.msb['top']:.3f} um, input gate PMOS {switches.ratio:g} times its NMOS")
+
+    # predictions
+    typical = next((c for c in spec.corners if c.process == "tt"), None)
+    if typical is None:
+        raise SizeError(f"specification {spec.path} has no tt corner for the energy figure")
+    noise = {c.name: sampled_noise(c.temp, side_capacitance(c, side), options.differential) for c in spec.corners}
+    positions = 2 ** (bits // 2) + 2 * options.dummy_rings
+    area = (2 if options.differential else 1) * (positions * pitch) ** 2
+    energy = model.conventional_energy(bits, options.differential) * units[typical.name].capacitance(
+        side * 1e-6, side * 1e-6) * options.vref ** 2
+    say("predicted")
+    for c in spec.corners:
+        say(f"  {c.name}: {side_capacitance(c, side) * 1e12:.3f} pF a side against a kT/C bound of "
+            f"{bounds[c.name] * 1e15:.1f} fF at {c.temp:g} C, sampled noise {noise[c.name] * 1e6:.1f} uV rms")
+    say(f"  mean + 3 sigma of max |DNL| over {GROUP} samples {dnl + allowance:.3f} LSB and of max |INL| "
+        f"{inl + allowance:.3f} LSB ({PERCENTILE}th percentile over {options.sets} sets, {allowance} LSB systematic)")
+    say(f"  MSB settling time constant {taus[slow]['msb'] * 1e9:.3f} ns at {slow}, "
+        f"{conversion_tau_count:.2f} of them {taus[slow]['msb'] * conversion_tau_count * 1e9:.1f} ns "
+        f"against {settle_limit:g} ns")
+    say(f"  sampling time constant {taus[slow_track]['track'] * 1e9:.3f} ns at {slow_track}")
+    say(f"  array area {area:.0f} um2 with the dummy rings, switches and routing not counted")
+    say(f"  switching energy {energy * 1e12:.3f} pJ a conversion at {typical.name}, conventional switching")
+
+    plan = {
+        "name": options.name or f"cdac{bits}",
+        "cell": f"{options.name or f'cdac{bits}'}_array",
+        "kit": kit.name,
+        "bits": bits,
+        "differential": options.differential,
+        "vref": options.vref,
+        "unit": {"device": "cap_cmim", "w_um": side, "l_um": side},
+        "pitch_um": round(pitch, 6),
+        "dummy_rings": options.dummy_rings,
+        "centroid": options.centroid,
+        "mismatch": {"ac_pct_um": round(ac, 6), "source": "kit" if options.ac is None else "stated"},
+        "switches": {
+            "l_um": LENGTH,
+            "bits": [{"bit": "T" if k == bits else k, **{f"{name}_w_um": row[name] for name in
+                                                          ("up", "down", "input_nmos", "input_pmos")}}
+                     for k, row in enumerate(switches.per_bit)],
+            "top_w_um": switches.msb["top"],
+        },
+        "predicted": {
+            "noise_uv_rms": {c.name: round(noise[c.name] * 1e6, 2) for c in spec.corners},
+            "dnl_3sigma_lsb": round(dnl + allowance, 3),
+            "inl_3sigma_lsb": round(inl + allowance, 3),
+            "msb_tau_ns": round(taus[slow]["msb"] * 1e9, 3),
+            "area_um2": round(area),
+            "energy_pj": round(energy * 1e12, 3),
+        },
+    }
+    if options.ac is None:
+        plan["mismatch"]["library"] = read.library
+    header = f"# generated by cacmatch size {options.command_line}; run it again rather than edit this file\n"
+    return Result(lines=lines, plan=header + yaml.safe_dump(plan, sort_keys=False, default_flow_style=None))

@@ -1,0 +1,369 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+import yaml
+
+from cacmatch import model, schematic, size, spice
+from cacmatch import pattern as patterns
+from cacmatch import plan as plans
+from cacmatch.kit import Kit
+
+from conftest import CASES, ROOT
+
+SPEC = ROOT / "signoff" / "cdac10.limits.toml"
+PLAN = ROOT / "designs" / "cdac10.yaml"
+COMMAND = ["--kit", "ihp-sg13g2", "--bits", "10", "--vref", "1.2", "--diff", "--ktc-max", "0.35m", "--dnl3s", "0.5"]
+
+
+def run_size(*options, env=None, cwd=ROOT):
+    command = [sys.executable, "-m", "cacmatch", "size", *options]
+    return subprocess.run(command, cwd=cwd, capture_output=True, text=True, env=env)
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit("ihp-sg13g2")
+
+
+@pytest.fixture(scope="module")
+def corners():
+    return {c.name: c for c in size.read_spec(SPEC).corners}
+
+
+# noise
+
+@pytest.mark.parametrize("temp_c, bound_ff", [(0, 61.57), (27, 67.66), (85, 80.73)])
+def test_ktc_bound_by_hand(temp_c, bound_ff):
+    # 2 k T / (0.35 mV)^2, at 85 C 2 x 1.380649e-23 x 358.15 / 1.225e-7 = 80.73 fF
+    assert size.ktc_bound(temp_c, 0.35e-3, True) == pytest.approx(bound_ff * 1e-15, rel=2e-4)
+    assert size.ktc_bound(temp_c, 0.35e-3, False) == pytest.approx(bound_ff / 2 * 1e-15, rel=2e-4)
+
+
+def test_noise_by_hand():
+    # 1024 units of 5.720 fF at bcs, sqrt(2 k 358.15 / 5.857 pF) = 41.09 uV
+    assert size.sampled_noise(85, 5.857e-12, True) == pytest.approx(41.09e-6, rel=2e-4)
+    assert size.sampled_noise(85, 5.857e-12, False) == pytest.approx(41.09e-6 / math.sqrt(2), rel=2e-4)
+
+
+def test_noise_limit_must_be_positive():
+    with pytest.raises(size.SizeError, match="positive"):
+        size.ktc_bound(27, 0, True)
+
+
+# picking a worst
+
+def test_worst_in_both_orders():
+    assert size.worst({"tt": 1.0, "ss": 3.0, "ff": 2.0}) == "ss"
+    assert size.worst({"ff": 2.0, "ss": 3.0, "tt": 1.0}) == "ss"
+    assert size.worst({"ss": -1.0, "ff": -2.0}) == "ss"
+    with pytest.raises(size.SizeError):
+        size.worst({})
+
+
+def test_first_meeting():
+    grid = [1.0, 1.5, 2.0, 2.5]
+    assert size.first_meeting(grid, lambda side: side >= 2.0) == 2
+    assert size.first_meeting(grid, lambda side: side >= 0.5) == 0
+    assert size.first_meeting(grid, lambda side: side >= 2.5) == 3
+    assert size.first_meeting(grid, lambda side: side >= 3.0) is None
+
+
+def test_candidates_start_on_the_step():
+    grid = size.candidates(1.14, 2.0, 0.05)
+    assert grid[0] == 1.15 and grid[-1] == 2.0 and len(grid) == 18
+
+
+# matching model
+
+def test_three_sigma_of_a_group():
+    # 1, 2, 3 have mean 2 and sample sigma 1
+    assert size.three_sigma(np.array([[1.0, 2.0, 3.0], [3.0, 2.0, 1.0]])).tolist() == [5.0, 5.0]
+
+
+def test_batch_agrees_with_linearity():
+    generator = np.random.default_rng(5)
+    weights = 2.0 ** np.arange(6) * (1 + 0.03 * generator.standard_normal((50, 6)))
+    dnl, inl = model.batch_worst(weights)
+    for row, d, i in zip(weights, dnl, inl):
+        one = model.linearity(row)
+        assert d == np.abs(one[0]).max() and i == np.abs(one[1]).max()
+
+
+def test_batch_by_hand():
+    # rows in both orders: 1, 2, 4.5 gives 5/13 and 3/13; 1, 2, 2.5 misses code 3
+    dnl, inl = model.batch_worst([[1, 2, 4.5], [1, 2, 2.5]])
+    assert dnl == pytest.approx([5 / 13, 1.0])
+    assert inl[0] == pytest.approx(3 / 13)
+    dnl, _ = model.batch_worst([[1, 2, 2.5], [1, 2, 4.5]])
+    assert dnl == pytest.approx([1.0, 5 / 13])
+
+
+@pytest.mark.parametrize("weights", [[1, 2, 4], [[1, -2, 4]], [[1, float("nan"), 4]], [[1]], [["a", 2]]])
+def test_garbled_batches_raise(weights):
+    with pytest.raises(model.ModelError):
+        model.batch_worst(weights)
+
+
+@pytest.fixture(scope="module")
+def draws():
+    return size.Draws(6, True, 20, 3)
+
+
+def test_just_past_a_step_picks_the_next_unit(draws):
+    grid = size.candidates(1.15, 10, 0.05)
+    chosen = size.least_matching_side(draws, 1.0, 0.3, 1.0, 0.1, grid)
+    dnl, _ = draws.statistic(0.01 / chosen)
+    assert size.least_matching_side(draws, 1.0, dnl + 0.1, 1.0, 0.1, grid) == chosen
+    assert size.least_matching_side(draws, 1.0, dnl + 0.1 - 1e-6, 1.0, 0.1, grid) == round(chosen + 0.05, 6)
+
+
+def test_just_past_a_step_on_inl(draws):
+    grid = size.candidates(1.15, 10, 0.05)
+    chosen = size.least_matching_side(draws, 1.0, 1.0, 0.2, 0.1, grid)
+    _, inl = draws.statistic(0.01 / chosen)
+    assert size.least_matching_side(draws, 1.0, 1.0, inl + 0.1, 0.1, grid) == chosen
+    assert size.least_matching_side(draws, 1.0, 1.0, inl + 0.1 - 1e-6, 0.1, grid) == round(chosen + 0.05, 6)
+
+
+def test_no_unit_meets(draws):
+    with pytest.raises(size.SizeError, match="no unit up to 1.2 um"):
+        size.least_matching_side(draws, 1.0, 0.11, 1.0, 0.1, [1.15, 1.2])
+
+
+def test_differential_needs_the_smaller_unit():
+    grid = size.candidates(1.15, 10, 0.05)
+    one = size.least_matching_side(size.Draws(6, False, 20, 3), 2.0, 0.3, 1.0, 0.1, grid)
+    two = size.least_matching_side(size.Draws(6, True, 20, 3), 2.0, 0.3, 1.0, 0.1, grid)
+    assert two < one
+    assert two == pytest.approx(one / math.sqrt(2), abs=0.15)
+
+
+def test_differential_needs_the_smaller_unit_over_400_sets():
+    grid = size.candidates(1.15, 10, 0.05)
+    one = size.least_matching_side(size.Draws(6, False, 400, 3), 2.0, 0.3, 1.0, 0.1, grid)
+    two = size.least_matching_side(size.Draws(6, True, 400, 3), 2.0, 0.3, 1.0, 0.1, grid)
+    assert two == pytest.approx(one / math.sqrt(2), abs=0.05)
+
+
+# energy
+
+def test_energy_of_two_bits_by_hand():
+    # units 1, 2 and a termination of 1, so 4 in all. Codes 0 and 1: the MSB up draws
+    # 2 - 2 x 2 / 4 = 1, then the MSB down and bit 0 up draws 1 - 1 x (1 - 2) / 4 = 1.25.
+    # Codes 2 and 3: 1, then bit 0 up draws 1 - 3 x (3 - 2) / 4 = 0.25. The mean is 1.75
+    states = model.trial_states(2)
+    termination = np.zeros(states.shape[:-1] + (1,), dtype=bool)
+    energy = model.switching_energy([1, 2, 1], np.concatenate([states, termination], axis=-1))
+    assert energy.tolist() == [2.25, 2.25, 1.25, 1.25]
+    assert model.conventional_energy(2, False) == pytest.approx(1.75)
+
+
+def test_energy_against_the_closed_form():
+    # conventional switching, sum over i of 2^(N + 1 - 2i) (2^i - 1), 1363.33 at N = 10 for both sides
+    closed = sum(2.0 ** (10 + 1 - 2 * i) * (2 ** i - 1) for i in range(1, 11))
+    assert model.conventional_energy(10, False) == pytest.approx(closed / 2, rel=1e-9)
+    assert model.conventional_energy(10, True) == pytest.approx(closed, rel=2e-6)
+
+
+# settling and switches
+
+def test_settling_counts():
+    assert size.settle_constants(10) == pytest.approx((math.log(2048), math.log(4096)))
+
+
+def test_router_sets_the_least_unit(kit):
+    # the TopVia2 pad needs a pitch of 3.41 um, so 1.95 um is refused and 2.0 um is not
+    assert not size.routable(kit, 1.95)
+    assert size.routable(kit, 2.0)
+
+
+def test_switch_time_constant_against_a_transient(kit, corners, tmp_path):
+    # the MSB's NMOS of the plan discharges the MSB's capacitance at ss from 10 mV, and the
+    # time to 1/e must match the on-resistance times the capacitance
+    plan = plans.load(PLAN)
+    width = plan.switches["bits"][-2]["down_w_um"]
+    slow = corners["ss"]
+    widths = {name: width for name in size.DEVICES}
+    resistance = size.on_resistance(tmp_path, kit, slow, widths)["down"]
+    capacitance = 3.5e-12
+    tau = resistance * capacitance
+    models = kit.path / "libs.tech" / "ngspice" / "models"
+    deck = tmp_path / "discharge.sp"
+    deck.write_text(f"""msb switch discharge at ss
+.lib {models}/cornerMOSlv.lib mos_ss
+.temp {slow.temp:g}
+vgate gate 0 {slow.vdd:g}
+xdown plate gate 0 0 sg13_lv_nmos w={width:g}u l=0.13u
+cplate plate 0 {capacitance:g}
+.ic v(plate)=0.01
+.tran {tau / 400:g} {4 * tau:g} uic
+.control
+run
+meas tran crossing when v(plate)={0.01 / math.e:.6g} fall=1
+let fall = crossing
+print fall
+.endc
+.end
+""")
+    log, _ = spice.run(deck, tmp_path / "discharge", transistors=True)
+    assert spice.printed(log, ["fall"])["fall"] == pytest.approx(tau, rel=0.05)
+
+
+def test_on_resistance_fails_on_a_missing_print(kit, corners, tmp_path, monkeypatch):
+    monkeypatch.setattr(size.spice, "run", lambda deck, folder, transistors: ("r_down = 1\n", 0.1))
+    with pytest.raises(size.SizeError, match="printed no r_up"):
+        size.on_resistance(tmp_path, kit, corners["tt"], {name: 1.0 for name in size.DEVICES})
+
+
+def test_on_resistance_fails_on_a_negative_value(kit, corners, tmp_path, monkeypatch):
+    log = "".join(f"{name} = 1\n" for name in size.PRINTS).replace("r_top = 1", "r_top = -1")
+    monkeypatch.setattr(size.spice, "run", lambda deck, folder, transistors: (log, 0.1))
+    with pytest.raises(size.SizeError, match="-1.0 ohm for the top switch"):
+        size.on_resistance(tmp_path, kit, corners["tt"], {name: 1.0 for name in size.DEVICES})
+
+
+# the specification
+
+def test_spec_corners(corners):
+    assert list(corners) == ["tt", "ss", "ff"]
+    assert (corners["ss"].process, corners["ss"].cap, corners["ss"].vdd, corners["ss"].temp) == ("ss", "wcs", 1.08, 0)
+    assert corners["tt"].cap == "typ"
+
+
+@pytest.mark.parametrize("case, message", [
+    ("spec_garbled.toml", "is not valid TOML"),
+    ("spec_no_corner.toml", "has no corner"),
+    ("spec_no_vdd.toml", "corner ss is incomplete"),
+])
+def test_bad_specs_fail(case, message):
+    with pytest.raises(size.SizeError, match=message):
+        size.read_spec(CASES / case)
+
+
+def test_missing_spec_fails(tmp_path):
+    with pytest.raises(size.SizeError, match="does not exist"):
+        size.read_spec(tmp_path / "none.toml")
+
+
+# the committed plan and its figures
+
+@pytest.fixture(scope="module")
+def committed():
+    return plans.load(PLAN)
+
+
+def test_committed_plan_matches_its_generator(tmp_path):
+    out = tmp_path / "cdac10.yaml"
+    result = run_size(*COMMAND, "--out", str(out), "--build", str(tmp_path / "build"))
+    assert result.returncode == 0, result.stderr
+    assert out.read_text() == PLAN.read_text()
+    assert PLAN.read_text().startswith("# generated by cacmatch size " + " ".join(COMMAND) + ";")
+    assert "A_C from the kit: 1.000 %·um (ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod_mismatch.lib)" \
+        in result.stdout
+    assert "the rule 1/(2^(N/2)*3) allows sigma_u 1.042 %" in result.stdout
+
+
+def test_readme_states_the_unit(committed):
+    text = (ROOT / "README.md").read_text()
+    assert f"`cap_cmim` of {committed.unit_w:.2f} µm by {committed.unit_l:.2f} µm" in text
+
+
+def test_predicted_figures_by_hand(committed):
+    predicted = committed.predicted
+    side = committed.unit_w
+    # 1.5 fF/um^2 and 40 aF/um at typ, area 0.9 and 1.1 times at bcs and wcs
+    unit = {"tt": 1.5e-15 * side ** 2 + 40e-18 * 4 * side, "ss": 1.65e-15 * side ** 2 + 40e-18 * 4 * side,
+            "ff": 1.35e-15 * side ** 2 + 40e-18 * 4 * side}
+    temps = {"tt": 27, "ss": 0, "ff": 85}
+    for corner, temp in temps.items():
+        hand = math.sqrt(2 * 1.380649e-23 * (temp + 273.15) / (1024 * unit[corner]))
+        assert predicted["noise_uv_rms"][corner] == pytest.approx(hand * 1e6, abs=0.006)
+    assert predicted["area_um2"] == round(2 * (36 * committed.pitch) ** 2)
+    assert predicted["energy_pj"] == pytest.approx(1363.33 * unit["tt"] * 1.2 ** 2 * 1e12, rel=1e-4)
+    assert predicted["dnl_3sigma_lsb"] <= 0.5 and predicted["inl_3sigma_lsb"] <= 1.0
+
+
+def test_switches_scale_with_the_weight(committed):
+    rows = committed.switches["bits"]
+    msb = rows[-2]
+    for row in rows[:-1]:
+        share = 2.0 ** row["bit"] / 512
+        for key in plans.WIDTHS:
+            assert row[key] == pytest.approx(max(msb[key] * share, 0.15), abs=0.005)
+    assert rows[-1] == {**rows[0], "bit": "T"}
+
+
+# failures of the command
+
+def fake_kit(tmp_path, library=None):
+    """A PDK_ROOT whose ihp-sg13g2 is the real one but for the capacitor mismatch library."""
+    real = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    kit = tmp_path / "pdk" / "ihp-sg13g2"
+    (kit / "libs.tech" / "ngspice" / "models").mkdir(parents=True)
+    (kit / "libs.tech" / "klayout").symlink_to(real / "libs.tech" / "klayout")
+    (kit / "libs.tech" / "ngspice" / "osdi").symlink_to(real / "libs.tech" / "ngspice" / "osdi")
+    for path in (real / "libs.tech" / "ngspice" / "models").iterdir():
+        if path.name != "capacitors_mod_mismatch.lib":
+            (kit / "libs.tech" / "ngspice" / "models" / path.name).symlink_to(path)
+    if library:
+        (kit / "libs.tech" / "ngspice" / "models" / "capacitors_mod_mismatch.lib").write_text(library.read_text())
+    return dict(os.environ, PDK_ROOT=str(tmp_path / "pdk"))
+
+
+@pytest.mark.parametrize("case, message", [
+    (None, "mismatch library missing"),
+    ("mismatch_garbled.lib", "agauss line not parsed"),
+    ("mismatch_unscaled.lib", "a scaling other than 1/sqrt(l*w*1e12)"),
+])
+def test_command_stops_on_a_bad_library(tmp_path, case, message):
+    out = tmp_path / "plan.yaml"
+    result = run_size(*COMMAND, "--out", str(out), "--build", str(tmp_path / "build"),
+                      env=fake_kit(tmp_path, CASES / case if case else None))
+    assert result.returncode == 2
+    assert message in result.stderr and "Traceback" not in result.stderr
+    assert not out.exists()
+
+
+def test_command_stops_on_an_unknown_kit(tmp_path):
+    out = tmp_path / "plan.yaml"
+    result = run_size(*[("nokit" if word == "ihp-sg13g2" else word) for word in COMMAND], "--out", str(out))
+    assert result.returncode == 2
+    assert "unknown kit 'nokit'; known kits: ihp-sg13g2" in result.stderr
+    assert not out.exists()
+
+
+def test_command_stops_without_room_for_the_model(tmp_path):
+    result = run_size(*COMMAND, "--systematic", "0.5", "--out", str(tmp_path / "plan.yaml"))
+    assert result.returncode == 2
+    assert "--dnl3s 0.5 LSB leaves nothing beyond the systematic allowance" in result.stderr
+
+
+def test_stated_path(tmp_path):
+    out = tmp_path / "plan.yaml"
+    result = run_size(*COMMAND, "--ac", "--sets", "20", "--out", str(out), "--build", str(tmp_path / "build"))
+    assert result.returncode == 0, result.stderr
+    assert "A_C stated: 2.000 %·um" in result.stdout
+    plan = plans.load(out)
+    assert plan.mismatch == {"ac_pct_um": 2.0, "source": "stated"}
+    assert plan.unit_w > 2.0
+
+    # the ideal mismatch sources live in the project's own decks, and the signed-off
+    # schematic of the same plan holds cap_cmim units alone
+    decks = list((tmp_path / "build" / "size" / "unit_mc").glob("*.sp"))
+    assert any("agauss" in deck.read_text() for deck in decks)
+    spice_file = schematic.write(plan, patterns.make(plan.bits, plan.centroid), tmp_path)
+    instances = [line for line in spice_file.read_text().splitlines() if line.startswith("X")]
+    assert len(instances) == 2048
+    assert all(line.endswith(f"cap_cmim w={plan.unit_w:g}u l={plan.unit_l:g}u") for line in instances)
+    assert "agauss" not in spice_file.read_text()
+
+
+def test_plan_written_by_the_command_loads(committed):
+    data = yaml.safe_load(PLAN.read_text())
+    assert set(data) == set(plans.REQUIRED) | set(plans.OPTIONAL)
+    assert committed.mismatch["source"] == "kit"

@@ -7,6 +7,7 @@ cacmatch sizes, places, routes and verifies binary-weighted capacitor DACs for S
 | command | result |
 | --- | --- |
 | `make` | builds the proof design from source into build/ |
+| `make plan` | writes designs/cdac10.yaml again with `cacmatch size` from the specification |
 | `make test` | runs the tests in tests/ |
 | `make centroid` | checks the centroid of every weight and the dummy rings, from the GDS alone |
 | `make extract` | extracts the layout into build/cdac10_array_ext.spice |
@@ -24,6 +25,34 @@ Both `make` and `make test` create the virtual environment in .venv when it is m
 | doc/design_review.rst | the findings of the plan's review, with the test or run that covers each |
 
 Test cases that fail and are kept as known misses are listed in tests/misses.txt, one a line.
+
+## Sizing
+
+The plan designs/cdac10.yaml is written by `cacmatch size` (also `make plan`), and a test runs the command again and requires the same file.
+
+    cacmatch size --kit ihp-sg13g2 --bits 10 --vref 1.2 --diff --ktc-max 0.35m --dnl3s 0.5
+
+The command first runs the symbolic checks of cacmatch/theory.py and stops if one fails. It then takes A_C from the `agauss` deviation of `cap_cmim` in the kit's capacitors_mod_mismatch.lib and its 1/sqrt(W·L) scaling, and checks it against a 200-sample ngspice Monte Carlo of one unit at the chosen size. `--ac VALUE` states A_C instead (2 %·µm when given bare), and the mismatch sources of that path are then written only into the project's own decks.
+
+The unit side is the least that meets three limits, in steps of 0.05 µm. The numpy model of cacmatch/model.py draws both sides of the array and needs the 95th percentile over 200 fixed-seed sets of 40 samples of mean plus three sigma of max |DNL| (and |INL|), plus 0.1 LSB for systematic error (`--systematic`), to meet `--dnl3s` (and the `inl_3sigma` row of the specification). The kT/C bound `2kT / v_n²` must hold for one side at every corner temperature of signoff/cdac10.limits.toml. The placer must be able to route the unit, which takes a pitch of at least 3.41 µm for the TopVia2 landing pad of the top plate beside the next strap.
+
+The run that wrote the committed plan picked a `cap_cmim` of 2.00 µm by 2.00 µm with A_C from the kit, 1.000 %·µm. The model alone asked for 1.70 µm and the kT/C bound for 1.15 µm, so the routing sets the unit. The same run gave these figures.
+
+| quantity | value |
+| --- | --- |
+| unit sigma | 0.500 % (the rule `1/(2^(N/2)·3)` would allow 1.042 %) |
+| pitch | 3.44 µm |
+| capacitance of a side, units only | 6.472 pF at tt, 7.086 pF at ss, 5.857 pF at ff |
+| sampled noise, differential | 35.8 µV at tt, 32.6 µV at ss, 41.1 µV at ff (85 C) |
+| mean + 3 sigma of max \|DNL\| and \|INL\| | 0.432 LSB and 0.311 LSB, with the 0.1 LSB allowance |
+| MSB settling time constant | 2.622 ns at ss, 20.0 ns to 0.25 LSB |
+| sampling time constant | 15.0 ns at ss |
+| array area | 30673 µm² for both arrays with their dummy rings |
+| switching energy | 12.407 pJ a conversion at tt, conventional switching |
+
+Switch sizes come from the on-resistance that ngspice measures on the kit's models at every corner of the specification, the worst corner deciding. The reference switches of the MSB (`sg13_lv_pmos` to `VREFP`, `sg13_lv_nmos` to `VREFN`) must reach a time constant of 2.62 ns with the MSB's capacitance, which is the 40 ns of the `msb_settling` row over ln(2048) time constants and a margin of two (`--margin`). The input transmission gate and the top-plate `sg13_lv_nmos` to `VCM` share the sampling time constant of 15.0 ns, which settles a full-scale input to 0.25 LSB in half of a 250 ns track phase (`--track-ns`). The gate's PMOS is 1.805 times as wide as its NMOS, which gives the two halves equal conductance at mid-range at the corner where the PMOS is weakest. Every bottom-plate switch scales with its bit's weight down to the least active width of 0.15 µm, and the plan lists every width. Near the threshold the on-resistance is far from inverse in width, so each MSB width is found by bisection, with ngspice at every corner at every step.
+
+The switches are sized but not laid out yet, so none of the figures above is checked by a bench on the extracted block.
 
 ## Layout
 
