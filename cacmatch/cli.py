@@ -76,7 +76,7 @@ def size_plan(arguments):
     return 0
 
 
-def main(argv=None):
+def parser():
     parser = argparse.ArgumentParser(prog="cacmatch", description="binary capacitor DACs for SAR ADCs")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -120,9 +120,12 @@ def main(argv=None):
     sizer.add_argument("--out")
     sizer.add_argument("--build", default="build")
     sizer.set_defaults(run=size_plan)
+    return parser
 
+
+def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    arguments = parser.parse_args(argv)
+    arguments = parser().parse_args(argv)
     arguments.command_line = recorded(argv[1:])
     try:
         return arguments.run(arguments)

@@ -201,28 +201,6 @@ def deck_text(w_um, l_um, samples, seed, ac, nominal, library):
     return "\n".join(lines) + "\n"
 
 
-def nominal_unit(folder, w_um, l_um, library):
-    deck = Path(folder) / "nominal.sp"
-    deck.parent.mkdir(parents=True, exist_ok=True)
-    deck.write_text("\n".join([
-        "cap_cmim nominal unit",
-        f".lib '{library}' cap_typ",
-        f"xunit node 0 cap_cmim w={w_um:g}u l={l_um:g}u",
-        "vdrive node 0 dc 0 ac 1",
-        ".control",
-        "set numdgt=12",
-        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-        f"let unit = -imag(i(vdrive)) / (2 * pi * {FREQUENCY:g})",
-        "print unit",
-        ".endc",
-        ".end"]) + "\n")
-    log, _ = spice.run(deck, deck.parent)
-    value = spice.printed(log, ["unit"])["unit"]
-    if not math.isfinite(value) or value <= 0:
-        raise MismatchError(f"nominal unit capacitance is {value}")
-    return value
-
-
 def monte_carlo(folder, w_um, l_um, samples=200, seed=1, ac=None):
     """Measured A_C of cap_cmim at w by l; with ac given, the kit's mismatch is replaced by that A_C."""
     if w_um <= 0 or l_um <= 0:
@@ -240,7 +218,7 @@ def monte_carlo(folder, w_um, l_um, samples=200, seed=1, ac=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
-    nominal = None if ac is None else nominal_unit(folder / "nominal", w_um, l_um, library)
+    nominal = None if ac is None else spice.unit_ac(folder / "nominal", w_um, l_um)
     deck = folder / ("kit_mismatch.sp" if ac is None else "stated_mismatch.sp")
     deck.write_text(deck_text(w_um, l_um, int(samples), int(seed), ac, nominal, library))
     log, _ = spice.run(deck, folder)

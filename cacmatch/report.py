@@ -43,19 +43,6 @@ if {{[catch {{
 quit -noprompt
 """
 
-UNIT_DECK = """cap_cmim unit at 1 MHz
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib {corner}
-vdrive a 0 dc 0 ac 1
-xunit a 0 cap_cmim w={w}u l={l}u
-.control
-set num_threads=1
-set numdgt=10
-ac lin 1 1meg 1meg
-let unit_c = -imag(i(vdrive)) / (2 * pi * 1e6)
-print unit_c
-.endc
-.end
-"""
 
 
 class ReportError(Exception):
@@ -64,14 +51,6 @@ class ReportError(Exception):
 
 def hand_unit(w_um, l_um):
     return HAND_AREA * w_um * l_um + HAND_PERIMETER * 2 * (w_um + l_um)
-
-
-def unit_ac(folder, w_um, l_um, corner="cap_typ"):
-    deck = Path(folder) / "unit_ac.sp"
-    deck.parent.mkdir(parents=True, exist_ok=True)
-    deck.write_text(UNIT_DECK.format(corner=corner, w=f"{w_um:g}", l=f"{l_um:g}"))
-    log, _ = spice.run(deck, deck.parent)
-    return spice.printed(log, ["unit_c"])["unit_c"]
 
 
 def included(deck):
@@ -232,7 +211,7 @@ def gather(plan_path, build):
 
     return dict(plan=plan, unit=unit, netlist=netlist, sides=sides, work=work, layout=layout,
                 straps=straps, strap_gds=strap_gds, magic_time=magic_time,
-                measured_unit=unit_ac(work / "unit", plan.unit_w, plan.unit_l),
+                measured_unit=spice.unit_ac(work / "unit", plan.unit_w, plan.unit_l),
                 run=step(DECK, work / "array_step"), version=spice.version())
 
 

@@ -391,6 +391,12 @@ def size(options):
     say(f"  cap_cmim {side:.2f} um by {side:.2f} um, set by {binding}, sigma_u {sigma * 100:.3f} %, "
         f"pitch {pitch:.2f} um")
 
+    active = 2 ** (bits // 2)
+    positions = active + 2 * options.dummy_rings
+    say(f"  array: {2 ** bits} units a side, bit k with 2^k and one termination unit, {active} by {active} "
+        f"active positions inside {options.dummy_rings} dummy rings, {positions} by {positions} at "
+        f"{pitch:.2f} um, {options.centroid} common centroid" + (", two mirrored sides" if options.differential else ""))
+
     check = mismatch.monte_carlo(Path(options.build) / "size" / "unit_mc", side, side, samples=options.mc_samples,
                                  seed=options.seed, ac=options.ac)
     if not mismatch.agrees(ac, check.ac_pct_um, check.count):
@@ -432,7 +438,6 @@ def size(options):
     if typical is None:
         raise SizeError(f"specification {spec.path} has no tt corner for the energy figure")
     noise = {c.name: sampled_noise(c.temp, side_capacitance(c, side), options.differential) for c in spec.corners}
-    positions = 2 ** (bits // 2) + 2 * options.dummy_rings
     area = (2 if options.differential else 1) * (positions * pitch) ** 2
     energy = model.conventional_energy(bits, options.differential) * units[typical.name].capacitance(
         side * 1e-6, side * 1e-6) * options.vref ** 2

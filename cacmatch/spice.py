@@ -14,6 +14,20 @@ class SpiceError(Exception):
 
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$", re.I)
 
+UNIT_DECK = """cap_cmim unit at 1 MHz
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib {corner}
+vdrive a 0 dc 0 ac 1
+xunit a 0 cap_cmim w={w}u l={l}u
+.control
+set num_threads=1
+set numdgt=10
+ac lin 1 1meg 1meg
+let unit_c = -imag(i(vdrive)) / (2 * pi * 1e6)
+print unit_c
+.endc
+.end
+"""
+
 # the kit's compact models that a deck with kit transistors needs
 OSDI = ["psp103.osdi"]
 
@@ -80,3 +94,15 @@ def version():
     if not match:
         raise SpiceError("ngspice --version printed no version")
     return match.group(1)
+
+
+def unit_ac(folder, w_um, l_um, corner="cap_typ"):
+    """Capacitance of one cap_cmim at a corner of the kit's cornerCAP.lib, from its current at 1 MHz."""
+    deck = Path(folder) / "unit_ac.sp"
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text(UNIT_DECK.format(corner=corner, w=f"{w_um:g}", l=f"{l_um:g}"))
+    log, _ = run(deck, deck.parent)
+    value = printed(log, ["unit_c"])["unit_c"]
+    if value <= 0:
+        raise SpiceError(f"ngspice gave a unit capacitance of {value} F")
+    return value

@@ -143,8 +143,8 @@ def test_differential_mean(array2):
 
 
 def test_unit_ac_against_the_hand_figure(tmp_path):
-    assert report.unit_ac(tmp_path, 2, 2) == pytest.approx(6.32 * FF, rel=1e-4)
-    assert report.unit_ac(tmp_path, 2.2, 2) == pytest.approx(6.936 * FF, rel=1e-4)
+    assert spice.unit_ac(tmp_path, 2, 2) == pytest.approx(6.32 * FF, rel=1e-4)
+    assert spice.unit_ac(tmp_path, 2.2, 2) == pytest.approx(6.936 * FF, rel=1e-4)
 
 
 def test_magic_fails_on_a_missing_layout(tmp_path):

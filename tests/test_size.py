@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 import yaml
 
-from cacmatch import model, schematic, size, spice
+from cacmatch import cli, model, schematic, size, spice, theory
 from cacmatch import pattern as patterns
 from cacmatch import plan as plans
 from cacmatch.kit import Kit
@@ -341,6 +341,14 @@ def test_command_stops_without_room_for_the_model(tmp_path):
     result = run_size(*COMMAND, "--systematic", "0.5", "--out", str(tmp_path / "plan.yaml"))
     assert result.returncode == 2
     assert "--dnl3s 0.5 LSB leaves nothing beyond the systematic allowance" in result.stderr
+
+
+def test_a_failed_symbolic_check_stops_the_command(tmp_path, monkeypatch):
+    monkeypatch.setattr(theory, "ARTICLE_SIGMA_PCT", "0.53")
+    options = cli.parser().parse_args(["size", *COMMAND, "--build", str(tmp_path / "build")])
+    with pytest.raises(size.SizeError, match="a symbolic check failed, so nothing was sized"):
+        size.size(options)
+    assert not (tmp_path / "build").exists()
 
 
 def test_stated_path(tmp_path):
