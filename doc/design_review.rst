@@ -95,7 +95,7 @@ not exist. Those rows say so, and the part stands as an ``unbuilt:`` row in
      - ``tests/test_layout.py::test_schematic_lists_every_active_unit`` requires every
        instance of the signed-off schematic to be a ``cap_cmim``, and LVS in ``signoff run``
        passes on it. ``tests/test_size.py::test_stated_path`` runs ``cacmatch size --ac``,
-       finds the ``agauss`` sources in the project's own Monte Carlo deck under ``build/``, and
+       finds the ``agauss`` sources in the project's own Monte Carlo deck in its build folder, and
        requires the schematic of the plan it writes to hold 2048 ``cap_cmim`` units and no
        ``agauss``. ``tests/test_mismatch.py`` checks that the stated deck draws 2 %·um and the
        kit's library 1 %·um. The kit carries statistics for ``cap_cmim``, so the plan takes A_C

@@ -36,11 +36,12 @@ The command first runs the symbolic checks of cacmatch/theory.py and stops if on
 
 The unit side is the least that meets three limits, in steps of 0.05 µm. The numpy model of cacmatch/model.py draws both sides of the array and needs the 95th percentile over 200 fixed-seed sets of 40 samples of mean plus three sigma of max |DNL| (and |INL|), plus 0.1 LSB for systematic error (`--systematic`), to meet `--dnl3s` (and the `inl_3sigma` row of the specification). The kT/C bound `2kT / v_n²` must hold for one side at every corner temperature of signoff/cdac10.limits.toml. The placer must be able to route the unit, which takes a pitch of at least 3.41 µm for the TopVia2 landing pad of the top plate beside the next strap.
 
-The run that wrote the committed plan picked a `cap_cmim` of 2.00 µm by 2.00 µm with A_C from the kit, 1.000 %·µm. The model alone asked for 1.70 µm and the kT/C bound for 1.15 µm, so the routing sets the unit. The same run gave these figures.
+The run of the command above that wrote the committed plan (ngspice 45, seed 1) picked a `cap_cmim` of 2.00 µm by 2.00 µm with A_C from the kit, 1.000 %·µm. The model alone asked for 1.70 µm and the kT/C bound for 1.15 µm, so the routing sets the unit. The same run gave these figures.
 
 | quantity | value |
 | --- | --- |
 | unit sigma | 0.500 % (the rule `1/(2^(N/2)·3)` would allow 1.042 %) |
+| A_C from 200 ngspice samples of one unit | 1.015 %·µm, 95 % interval 0.925 to 1.126 %·µm |
 | pitch | 3.44 µm |
 | capacitance of a side, units only | 6.472 pF at tt, 7.086 pF at ss, 5.857 pF at ff |
 | sampled noise, differential | 35.8 µV at tt, 32.6 µV at ss, 41.1 µV at ff (85 C) |
