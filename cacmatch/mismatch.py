@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from statistics import NormalDist
 
-from . import spice
+from . import extracted, spice
 from .kit import KitError, kit_path, pdk_root
 
 KIT = "ihp-sg13g2"
@@ -39,20 +39,6 @@ class Measurement:
     relative_sigma: float
     count: int
     deck: Path
-
-
-def statements(text):
-    """Logical lines with the number of their first line; comments dropped, continuations joined."""
-    joined = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        line = re.split(r";|\s\$\s", line, maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and joined:
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:].strip())
-        else:
-            joined.append((number, line))
-    return joined
 
 
 def bare(expression):
@@ -131,7 +117,10 @@ def kit_ac(kit_name=KIT, models=None):
         path = path / LIBRARY
     if not path.is_file():
         raise MismatchError(f"mismatch library missing: {path}")
-    lines = statements(path.read_text())
+    try:
+        lines = extracted.logical_lines(path.read_text())
+    except extracted.ExtractedError as error:
+        raise MismatchError(f"{path}: {error}") from None
 
     # cap_cmim body
     start = next((index for index, (_, line) in enumerate(lines)

@@ -102,7 +102,6 @@ class Draws:
     def __init__(self, bits, differential, sets, seed):
         if sets < 2:
             raise SizeError("the Monte Carlo model needs at least two sets of samples")
-        self.bits = bits
         self.counts = np.append(2.0 ** np.arange(bits), 1.0)
         generator = np.random.default_rng(seed)
         shape = (2 if differential else 1, sets * GROUP, bits + 1)
@@ -226,10 +225,6 @@ def on_resistance(folder, kit, corner, widths):
     return resistance
 
 
-def snap_up(value, grid):
-    return round(math.ceil(value / grid - 1e-9) * grid, 6)
-
-
 @dataclass
 class Switches:
     msb: dict           # widths of the MSB's switches and of the top-plate switch, um
@@ -255,7 +250,7 @@ def size_switches(folder, kit, corners, loads, targets, bits, least_width):
 
     def widths_of(chosen):
         widths = {name: chosen["input" if name.startswith("input") else name] for name in DEVICES}
-        widths["input_pmos"] = snap_up(max(chosen["input"] * ratio, least_width), kit.grid)
+        widths["input_pmos"] = layout.snap_up(max(chosen["input"] * ratio, least_width), kit.grid)
         return widths
 
     # equal conductance of the two gate halves at mid-range, at the corner where the PMOS is weakest
@@ -282,7 +277,7 @@ def size_switches(folder, kit, corners, loads, targets, bits, least_width):
             break
         trial = dict(high)
         for group in open_groups:
-            trial[group] = min(max(snap_up(math.sqrt(low[group] * high[group]), kit.grid), low[group] + kit.grid),
+            trial[group] = min(max(layout.snap_up(math.sqrt(low[group] * high[group]), kit.grid), low[group] + kit.grid),
                                high[group])
         _, needs = measure(widths_of(trial), "bisection")
         for group in open_groups:
@@ -301,7 +296,7 @@ def size_switches(folder, kit, corners, loads, targets, bits, least_width):
     per_bit = []
     for bit in list(range(bits)) + [0]:
         share = 2.0 ** bit / 2.0 ** (bits - 1)
-        per_bit.append({name: snap_up(max(widths[name] * share, least_width), kit.grid)
+        per_bit.append({name: layout.snap_up(max(widths[name] * share, least_width), kit.grid)
                         for name in ("up", "down", "input_nmos", "input_pmos")})
     return Switches(msb=widths, ratio=ratio, resistance=resistance, per_bit=per_bit)
 
