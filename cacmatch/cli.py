@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import centroid, extracted, inspect, layout, mismatch, model, picture, schematic, size, spice, theory
+from . import block, centroid, extracted, inspect, layout, mismatch, model, picture, schematic, size, spice, theory
 from . import plan as plans
 from .kit import KitError
 from .pattern import PatternError
@@ -21,9 +21,13 @@ def place(arguments):
     gds, grid, colours, rules = layout.build(plan, build)
     spice = schematic.write(plan, grid, build)
     png = picture.write(plan, grid, build)
+    written = [gds, spice, png]
+    if plan.switches and plan.differential:
+        written += [build / f"{plan.name}.gds",
+                    schematic.write_block(plan, grid, block.switch_devices(plan), build)]
     print(f"pattern {plan.centroid}, {plan.side} by {plan.side} active units a side, "
           f"{plan.dummy_rings} dummy rings, pitch {rules.pitch:.3f} um")
-    for path in (gds, spice, png):
+    for path in written:
         print(f"wrote {path}")
     return 0
 

@@ -6,7 +6,7 @@ the via stack to the labelled trunk.
 """
 
 import re
-from collections import defaultdict
+from collections import defaultdict, namedtuple
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -37,7 +37,7 @@ class Unit:
     bottom: str
     column: int = None
     row: int = None
-    branch: tuple = None
+    branch: tuple = None            # a Branch for each Via4 on the plate
 
 
 @dataclass
@@ -144,32 +144,110 @@ def read(gds, kit_name="ihp-sg13g2", cell=None):
     return group(units, gds)
 
 
+Stub = namedtuple("Stub", "layer length width bends")
+Via = namedtuple("Via", "layer count sizes")
+Landing = namedtuple("Landing", "layer width near far along")
+Branch = namedtuple("Branch", "stub via landing")
+
+
+def shapes(flat, top, kit, name):
+    return db.Region(top.begin_shapes_rec(flat.layer(*kit.layer(name))))
+
+
+def bounds(polygons):
+    if not polygons:
+        return np.zeros((0, 4), dtype=np.int64)
+    return np.array([[p.bbox().left, p.bbox().bottom, p.bbox().right, p.bbox().top] for p in polygons])
+
+
+def holder(polygons, boxes, point):
+    candidates = np.flatnonzero((boxes[:, 0] <= point.x) & (point.x <= boxes[:, 2])
+                                & (boxes[:, 1] <= point.y) & (point.y <= boxes[:, 3]))
+    for index in candidates:
+        if polygons[index].inside(point):
+            return polygons[index]
+    return None
+
+
+def edges(polygon, via):
+    """Edges of the largest run of a shape through a via, across (x) and along (y)."""
+    box = polygon.bbox()
+    centre = via.center()
+    left, right, bottom, top = box.left, box.right, box.bottom, box.top
+    shape = db.Region(polygon)
+    for gap in (db.Region(db.Box(box.left, via.bottom, box.right, via.top)) - shape).each():
+        if gap.bbox().center().x < centre.x:
+            left = max(left, gap.bbox().right)
+        else:
+            right = min(right, gap.bbox().left)
+    for gap in (db.Region(db.Box(via.left, box.bottom, via.right, box.top)) - shape).each():
+        if gap.bbox().center().y < centre.y:
+            bottom = max(bottom, gap.bbox().top)
+        else:
+            top = min(top, gap.bbox().bottom)
+    return left, right, bottom, top
+
+
 def branches(flat, top, kit, units, dbu):
-    """The Metal4 piece that holds each plate's Via4: its layer, length, width and bends."""
+    """Each plate's branch: the Metal4 stub under its Via4, the Via3 at the far end and the Metal3 landing."""
     enclosure = kit.rule("Mim_c")
+    # The landing is the Metal3 width across the trunk at the Via3 and the via's enclosure on the
+    # stub side and the far side, and along the trunk the enclosure at both ends clipped at the
+    # endcap rule Vn_c1, so a via at a trunk end drawn to the rule measures like one mid-trunk.
+    endcap = round(kit.rule("Vn_c1") / dbu)
     centres = np.array([(u.x, u.y) for u in units])
     halves = np.array([(u.width / 2 + enclosure, u.height / 2 + enclosure) for u in units])
-    metal4 = list(db.Region(top.begin_shapes_rec(flat.layer(*kit.layer("metal4")))).merged().each())
-    boxes = np.array([[p.bbox().left, p.bbox().bottom, p.bbox().right, p.bbox().top] for p in metal4]) * dbu \
-        if metal4 else np.zeros((0, 4))
+
+    metal4 = list(shapes(flat, top, kit, "metal4").merged().each())
+    metal3 = list(shapes(flat, top, kit, "metal3").merged().each())
+    # vias as drawn and not merged, so a via drawn twice counts twice
+    vias = list(shapes(flat, top, kit, "via3").each())
+    metal4_boxes = bounds(metal4)
+    metal3_boxes = bounds(metal3)
+    via_centres = np.array([(v.bbox().center().x, v.bbox().center().y) for v in vias]).reshape(-1, 2)
+
+    def um(value):
+        return round(value * dbu, 4)
+
+    def measure(stub):
+        box = stub.bbox()
+        # turn a vertical stub onto x, so x runs along the stub and across the trunk
+        turn = db.Trans(db.Trans.M45) if box.height() > box.width() else db.Trans()
+        turned = stub.transformed(turn).bbox()
+        inside = np.flatnonzero((via_centres[:, 0] >= box.left) & (via_centres[:, 0] <= box.right)
+                                & (via_centres[:, 1] >= box.bottom) & (via_centres[:, 1] <= box.top))
+        sizes, landings = [], []
+        for index in inside:
+            centre = vias[index].bbox().center()
+            if not stub.inside(centre):
+                continue
+            landing = holder(metal3, metal3_boxes, centre)
+            if landing is None:
+                continue
+            via = vias[index].bbox().transformed(turn)
+            left, right, bottom, top = edges(landing.transformed(turn), via)
+            enclosures = (via.left - left, right - via.right)
+            near, far = enclosures if turned.center().x < via.center().x else enclosures[::-1]
+            along = sorted(min(value, endcap) for value in (via.bottom - bottom, top - via.top))
+            sizes.append((um(via.width()), um(via.height())))
+            landings.append(Landing("metal3", um(right - left), um(near), um(far), tuple(um(v) for v in along)))
+        return Branch(
+            Stub("metal4", um(max(box.width(), box.height())), um(min(box.width(), box.height())),
+                 max(0, (stub.num_points_hull() - 4) // 2)),
+            Via("via3", len(sizes), tuple(sorted(sizes))),
+            tuple(sorted(landings)),
+        )
+
     found = defaultdict(list)
-    for via in db.Region(top.begin_shapes_rec(flat.layer(*kit.layer("via4")))).each():
+    for via in shapes(flat, top, kit, "via4").each():
         centre = via.bbox().center()
         x, y = centre.x * dbu, centre.y * dbu
         inside = np.flatnonzero((np.abs(centres[:, 0] - x) <= halves[:, 0]) & (np.abs(centres[:, 1] - y) <= halves[:, 1]))
         if len(inside) != 1:
             continue
-        holders = np.flatnonzero((boxes[:, 0] <= x) & (x <= boxes[:, 2]) & (boxes[:, 1] <= y) & (y <= boxes[:, 3]))
-        for index in holders:
-            polygon = metal4[index]
-            if polygon.inside(centre):
-                box = polygon.bbox()
-                found[int(inside[0])].append((
-                    "metal4",
-                    round(max(box.width(), box.height()) * dbu, 4),
-                    round(min(box.width(), box.height()) * dbu, 4),
-                    max(0, (polygon.num_points_hull() - 4) // 2),
-                ))
+        stub = holder(metal4, metal4_boxes, centre)
+        if stub is not None:
+            found[int(inside[0])].append(measure(stub))
     for index, unit in enumerate(units):
         pieces = found.get(index)
         unit.branch = tuple(sorted(pieces)) if pieces else None

@@ -1,7 +1,9 @@
+import json
 import math
 import os
 import shutil
 import subprocess
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -108,26 +110,40 @@ class SideInfo:
     box: tuple = None
 
 
-def unit_cell(plan, build):
-    """The kit's cmim PCell at the plan's size, made by KLayout and read back."""
-    name = f"cmim_{plan.unit_w:.2f}".replace(".", "u")
-    out = Path(build) / "cells" / f"{name}.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
+def kit_cells(plan, build, wanted, name):
+    """Static copies of the kit's SG13_dev PCells, made by KLayout in one run and read back.
+
+    wanted maps a cell name to (pcell, parameters). The kit's PCell loader writes and
+    deletes fixed-name files in the temporary folder, so every run gets a folder of its own.
+    """
+    folder = Path(build) / "cells"
+    folder.mkdir(parents=True, exist_ok=True)
+    out = folder / f"{name}.gds"
     klayout = shutil.which("klayout")
     if klayout is None:
         raise LayoutError("klayout, which runs the kit's PCells, is not on PATH")
+    listing = folder / f"{name}.json"
+    listing.write_text(json.dumps([[cell, pcell, parameters] for cell, (pcell, parameters) in wanted.items()]))
     script = Path(__file__).with_name("pcells.py")
-    environment = dict(os.environ, KLAYOUT_PATH=str(plan.kit.klayout_path))
-    command = [klayout, "-zz", "-r", str(script), "-rd", f"out={out}",
-               "-rd", f"w={plan.unit_w}", "-rd", f"l={plan.unit_l}", "-rd", f"name={name}"]
-    result = subprocess.run(command, env=environment, capture_output=True, text=True)
+    with tempfile.TemporaryDirectory(prefix="klayout-", dir=folder) as scratch:
+        environment = dict(os.environ, KLAYOUT_PATH=str(plan.kit.klayout_path), TMPDIR=scratch)
+        command = [klayout, "-zz", "-r", str(script), "-rd", f"cells={listing}", "-rd", f"out={out}"]
+        result = subprocess.run(command, env=environment, capture_output=True, text=True)
     if result.returncode != 0 or not out.is_file():
-        raise LayoutError(f"the cmim PCell failed: {result.stderr.strip() or result.stdout.strip()}")
+        raise LayoutError(f"the kit's PCells failed: {result.stderr.strip() or result.stdout.strip()}")
     library = gdstk.read_gds(str(out))
-    cells = [cell for cell in library.cells if cell.name == name]
-    if not cells:
-        raise LayoutError(f"the PCell output {out} has no cell {name}")
-    return cells[0]
+    found = {cell.name: cell for cell in library.cells}
+    missing = sorted(set(wanted) - set(found))
+    if missing:
+        raise LayoutError(f"the PCell output {out} has no cell {', '.join(missing)}")
+    return {cell: found[cell] for cell in wanted}
+
+
+def unit_cell(plan, build):
+    """The kit's cmim PCell at the plan's size."""
+    name = f"cmim_{plan.unit_w:.2f}".replace(".", "u")
+    parameters = {"w": f"{plan.unit_w}u", "l": f"{plan.unit_l}u"}
+    return kit_cells(plan, build, {name: ("cmim", parameters)}, name)[name]
 
 
 class Side:
@@ -331,10 +347,41 @@ def build(plan, build_dir):
     unit = unit_cell(plan, build_dir)
 
     side_cell, info = Side(plan, rules, grid, colours, unit, f"{plan.cell}_side").build()
-    (x0, y0), (x1, y1) = info.box
-    axis = snap(x1 + rules.side_gap / 2, rules.grid)
+    axis = snap(info.box[1][0] + rules.side_gap / 2, rules.grid)
 
     top = gdstk.Cell(plan.cell)
+    arrays(top, plan, rules, side_cell, info, axis)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(top, side_cell, unit)
+    out = Path(build_dir) / f"{plan.cell}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+
+    if plan.switches and plan.differential:
+        from . import block
+        devices = block.switch_devices(plan)
+        cells = block.device_cells(plan, build_dir, devices)
+        half = block.Switches(plan, rules, info, devices, cells, "P", axis).build()
+        whole = gdstk.Cell(plan.name)
+        arrays(whole, plan, rules, side_cell, info, axis)
+        whole.add(gdstk.Reference(half.cell, (0, 0)))
+        whole.add(gdstk.Reference(half.cell, (2 * axis, 0), rotation=math.pi, x_reflection=True))
+        kit = plan.kit
+        for pin in half.pins:
+            label(whole, kit, pin.layer, pin.name, pin.x, pin.y + 0.1)
+            mirrored = pin.name[:2] + "N" + pin.name[3:] if pin.name[:2] in ("UP", "DN") else pin.name[:-1] + "N"
+            label(whole, kit, pin.layer, mirrored, 2 * axis - pin.x, pin.y + 0.1)
+        for pin in block.draw_shared_pins(whole, plan, half, axis):
+            label(whole, kit, pin.layer, pin.name, pin.x, pin.y + 0.1)
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(whole, side_cell, unit, half.cell, *cells.values())
+        library.write_gds(str(Path(build_dir) / f"{plan.name}.gds"))
+    return out, grid, colours, rules
+
+
+def arrays(top, plan, rules, side_cell, info, axis):
+    """Both arrays in a top cell, with the labels of their trunks and top plates."""
+    (_, y0), (x1, y1) = info.box
     top.add(gdstk.Reference(side_cell, (0, 0)))
     sides = [("P", lambda x: x)]
     if plan.differential:
@@ -346,22 +393,16 @@ def build(plan, build_dir):
         for code, (x, y) in info.exits.items():
             name = f"B{letter}T" if code == plan.bits else f"B{letter}<{code}>"
             label(top, kit, "metal3", name, place(x), y + rules.track_width)
-        x, y = info.top_exit
-        label(top, kit, "topmetal2", f"TOP{letter}", place(x), y + rules.tm2_width / 2)
+        if top.name == plan.cell:
+            x, y = info.top_exit
+            label(top, kit, "topmetal2", f"TOP{letter}", place(x), y + rules.tm2_width / 2)
     if plan.dummy_rings and plan.differential:
         # the two Metal5 sheets are joined across the gap, so VSS is one piece
         number, datatype = kit.layer("metal5")
         top.add(gdstk.rectangle((x1, y0), (2 * axis - x1, y1), layer=number, datatype=datatype))
-    if plan.dummy_rings:
+    if plan.dummy_rings and top.name == plan.cell:
         x, y = info.vss_point
         label(top, kit, "metal5", "VSS", x, y)
-
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(top, side_cell, unit)
-    out = Path(build_dir) / f"{plan.cell}.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(out))
-    return out, grid, colours, rules
 
 
 def label(cell, kit, layer, text, x, y):

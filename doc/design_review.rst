@@ -2,8 +2,8 @@ Design review findings
 ======================
 
 The shared review of the cacmatch plan lists twelve findings, R1 to R12. This table keeps,
-for each, the failing case, its severity, the fix and the test or run that covers it. Most of
-the benches and the switched block are not built yet, so several rows name a part that does
+for each, the failing case, its severity, the fix and the test or run that covers it. The noise,
+settling, SFDR and energy benches are not built yet, so several rows name a part that does
 not exist. Those rows say so, and the part stands as an ``unbuilt:`` row in
 ``signoff/pending``.
 
@@ -23,7 +23,13 @@ not exist. Those rows say so, and the part stands as an ``unbuilt:`` row in
      - Top plates rest at ``VCM``. Each bit is switched up and down on each side in turn, and
        the steps of ``v(TOPP)`` and ``v(TOPN)`` are read separately. The differential weight is
        the mean of the two single-ended weights.
-     - Not covered yet. The linearity bench is not built (``unbuilt:bench:linearity``).
+     - ``benches/linearity.sp`` measures each side's step on ``v(TOPP)`` or ``v(TOPN)``
+       alone and prints ``sp0`` to ``spt`` and ``sn0`` to ``snt``, and
+       ``cacmatch/post.py`` forms the differential weights from them.
+       ``tests/test_linearity_bench.py::test_each_side_read_on_its_own`` requires every
+       single-ended share to lie within 1 % of its binary value on the extracted block and
+       the deck to read no ``v(TOPP,TOPN)``. ``tests/test_post.py`` checks the weights
+       formed from the steps.
    * - R2
      - high
      - ``.noise`` at the top plate during sampling integrates the voltage across the switch
@@ -41,8 +47,8 @@ not exist. Those rows say so, and the part stands as an ``unbuilt:`` row in
      - Fault ``unit_enlarged_lvs`` in ``signoff run signoff/cdac10.toml``. Its patch grows
        the first unit of bit 5 (32 units) from 2.0 to 2.8 um, and LVS then refuses the bit
        (128 against 131.84 um2 of MIM, 3 %). The same patch also breaks MIM.c in DRC. Fault
-       ``unit_enlarged_dnl`` is not built, because it needs the linearity bench
-       (``unbuilt:fault:unit_enlarged_dnl``).
+       ``unit_enlarged_dnl`` plants the same change and is caught by ``spec:dnl_nominal``
+       at 0.86 to 0.88 LSB over tt, ss and ff in the sign-off run of the linearity issue.
    * - R4
      - high
      - The TopMetal1 straps alone are about 0.3 pF a side, far above the kT/C bound of 62 to
@@ -77,8 +83,16 @@ not exist. Those rows say so, and the part stands as an ``unbuilt:`` row in
      - Top plates rest at ``VCM``, each state is sampled twice and the step is extrapolated to
        the switching edge. The bench is compared once with an ideal top-plate switch outside
        the signed-off block.
-     - Not covered yet. The switches and the linearity bench are not built
-       (``unbuilt:cell:cdac10``, ``unbuilt:bench:linearity``).
+     - ``benches/linearity.sp`` samples each state at 75 % and 95 % of its length and
+       takes each step at the middle of the edge.
+       ``tests/test_linearity_bench.py::test_leakage_at_ff_drops_out`` runs the deck at ff
+       and 85 C on the extracted block with its drawn top-plate switches and with ideal
+       switches in their place (the ideal ones only in the test's own deck), and the weights
+       differ by at most 0.0142 LSB, at bit 9. The same pattern appears at tt (0.013 LSB at
+       bit 9), where it comes from the voltage-dependent drain junction of the top-plate
+       switch, so the leakage itself drops out.
+       ``tests/test_linearity_bench.py::test_ideal_top_switch_leaves_the_summed_capacitances``
+       shows the ideal-switch weights within 0.0011 LSB of the summed capacitances.
    * - R8
      - medium
      - A project pending row ``cdac10:*`` covers nothing, so every failing item counts as
@@ -104,8 +118,9 @@ not exist. Those rows say so, and the part stands as an ``unbuilt:`` row in
      - low
      - ``cacmatch weights build/cdac10_ext.spice`` names a file that nothing writes.
      - ``make extract`` runs ``signoff extract`` and copies the netlist.
-     - ``make extract`` writes ``build/cdac10_array_ext.spice`` from
-       ``build/extracted/cdac10_array.spice``, and ``python -m cacmatch.report`` reads it.
+     - ``make extract`` writes ``build/cdac10_ext.spice`` and
+       ``build/cdac10_array_ext.spice`` from ``build/extracted/``. ``python -m
+       cacmatch.report`` reads the second, and ``tests/test_linearity_bench.py`` the first.
        ``cacmatch weights`` is not built (``unbuilt:step:weights``).
    * - R11
      - high
@@ -113,10 +128,12 @@ not exist. Those rows say so, and the part stands as an ``unbuilt:`` row in
        minutes, so 40 samples cannot fit in CI.
      - ``reltol=1e-4 abstol=1e-12 vntol=1e-6`` with a maximum step of about 1 ns, one thread a
        run, and a full extracted sample timed before the 30 s budget is fixed.
-     - ``doc/cdac10_array.md`` records the time of one transient of the extracted arrays at
-       these settings (``benches/array_step.sp``, run by ``python -m cacmatch.report``). The
-       test that runs the linearity deck at two tolerance settings belongs to the linearity
-       bench, which is not built.
+     - ``tests/test_linearity_bench.py::test_weights_agree_across_solver_tolerances`` runs
+       the linearity deck on the extracted block at the deck's settings and at
+       ``reltol=1e-5 abstol=1e-13 vntol=1e-7``, and requires the weights to agree within
+       0.001 LSB. ``tests/test_linearity_bench.py::test_one_sample_within_its_budget``
+       fails a sample of the extracted block at tt over 30 s of wall time, and ``.ci/run``
+       prints the wall time of one Monte Carlo sample of the sign-off run.
    * - R12
      - low
      - The plan set the pitch from TopMetal1 width and space, and overstated the noise margin.

@@ -1,4 +1,7 @@
+import dataclasses
 import re
+import subprocess
+import sys
 
 import pytest
 
@@ -6,6 +9,7 @@ from cacmatch import inspect, layout
 from cacmatch import plan as plans
 from cacmatch.kit import Kit
 
+from cases.branch_faults import plant
 from conftest import CASES, ROOT, place
 
 BITS = 10
@@ -87,12 +91,16 @@ def test_two_complete_dummy_rings(cdac10_sides, letter):
 def test_branches_equal_within_each_bit(cdac10_sides, letter):
     side = cdac10_sides[letter]
     for code in codes():
-        shapes = {unit.branch for unit in side.bits[code]}
-        assert len(shapes) == 1, (code, shapes)
-        (branch,) = shapes
-        assert branch is not None and len(branch) == 1
-        layer, length, width, bends = branch[0]
-        assert layer == "metal4" and length > width > 0 and bends == 0
+        branches = [unit.branch for unit in side.bits[code]]
+        assert all(branch is not None and len(branch) == 1 for branch in branches), code
+        for part in inspect.Branch._fields:
+            assert len({getattr(branch[0], part) for branch in branches}) == 1, (code, part)
+        assert len(set(branches)) == 1, code
+        stub, via, landing = branches[0][0]
+        assert stub.layer == "metal4" and stub.length > stub.width > 0 and stub.bends == 0
+        assert via.layer == "via3" and via.count == 1
+        (land,) = landing
+        assert land.layer == "metal3" and land.near > 0 and land.far > 0 and min(land.along) > 0
 
 
 def test_dummies_have_no_branch(cdac10_sides):
@@ -205,14 +213,24 @@ def test_branch_lengths_against_the_rules(cdac10_sides):
     # a branch runs from the Via4 at the plate centre to the Via3 on its track, with the
     # endcap enclosure beyond both vias: offset + via + 2 endcaps. The tracks sit at 1, 2 and 3
     # track pitches each side of the centre, 0.425 um apart for a 2 um unit:
-    # 0.425 + 0.19 + 0.1 = 0.715, 0.85 + 0.29 = 1.14, 1.275 + 0.29 = 1.565 um
+    # 0.425 + 0.19 + 0.1 = 0.715, 0.85 + 0.29 = 1.14, 1.275 + 0.29 = 1.565 um.
+    # The stub is 1.05 * 0.144 / 0.715 = 0.2115 um wide for the area rule on the shortest one,
+    # rounded up to 0.22 um. The trunk is 0.19 + 4 * 0.005 = 0.21 um wide, so the Via3 has
+    # 0.01 um of Metal3 each side across it, and along it the endcap 0.05 um
     kit = Kit("ihp-sg13g2")
-    extra = kit.rule("Vn_a") + 2 * kit.rule("Vn_c1")
+    size = kit.rule("Vn_a")
+    endcap = kit.rule("Vn_c1")
+    extra = size + 2 * endcap
     allowed = {round(step * 0.425 + extra, 4) for step in (1, 2, 3)}
     assert allowed == {0.715, 1.14, 1.565}
-    lengths = {unit.branch[0][1] for side in cdac10_sides.values() for unit in side.units}
-    assert lengths <= allowed
-    assert {unit.branch[0][1] for unit in cdac10_sides["P"].bits[9]} == {0.715}
+    pieces = [unit.branch[0] for side in cdac10_sides.values() for unit in side.units]
+    assert {piece.stub.length for piece in pieces} <= allowed
+    assert {unit.branch[0].stub.length for unit in cdac10_sides["P"].bits[9]} == {0.715}
+    assert {piece.stub.width for piece in pieces} == {0.22}
+    assert {piece.via for piece in pieces} == {inspect.Via("via3", 1, ((size, size),))}
+    landings = {piece.landing for piece in pieces}
+    assert landings == {(inspect.Landing("metal3", 0.21, 0.01, 0.01, (endcap, endcap)),)}
+    assert 0.01 >= kit.rule("Vn_c")
 
 
 @pytest.mark.parametrize("side, refused", [(1.95, True), (1.97, False)])
@@ -226,3 +244,98 @@ def test_topvia2_pad_sets_a_least_pitch(side, refused):
             layout.Rules(plan)
     else:
         assert layout.Rules(plan).pitch == pytest.approx(3.41)
+
+
+@pytest.fixture(scope="module")
+def cdac4_gds(tmp_path_factory):
+    build = tmp_path_factory.mktemp("cdac4")
+    result = place(CASES / "cdac4.yaml", build)
+    assert result.returncode == 0, result.stderr
+    return build / "cdac4_array.gds"
+
+
+def planted(gds, tmp_path, fault):
+    """The clean sides, the unit of bit 2 whose branch is changed, and the changed layout."""
+    sides = inspect.read(gds)
+    unit = min(sides["P"].bits[2], key=lambda u: (u.column, u.row))
+    return sides, unit, plant(gds, tmp_path / f"{fault}.gds", unit.x, unit.y, fault)
+
+
+def measured(gds, units):
+    layout, top, kit = inspect.load(gds)
+    copies = [dataclasses.replace(unit, branch=None) for unit in units]
+    inspect.branches(layout, top, kit, copies, layout.dbu)
+    return copies
+
+
+def across(piece):
+    (landing,) = piece.landing
+    return landing.width, landing.near, landing.far
+
+
+def test_cdac4_branches_equal_within_each_bit(cdac4_gds):
+    for side in inspect.read(cdac4_gds).values():
+        for code, units in side.bits.items():
+            assert len({unit.branch for unit in units}) == 1, code
+            assert None not in {unit.branch for unit in units}
+
+
+@pytest.mark.parametrize("fault, parts, change", [
+    ("via_doubled", {"via", "landing"}, lambda piece: piece.via.count == 2),
+    ("landing_narrow", {"landing"}, lambda piece: across(piece) == (0.205, 0.01, 0.005)),
+    ("via_off_centre", {"landing"}, lambda piece: across(piece) == (0.21, 0.015, 0.005)),
+    ("stub_longer", {"stub"}, lambda piece: piece.stub.length == 0.815),
+], ids=["via_doubled", "landing_narrow", "via_off_centre", "stub_longer"])
+def test_changed_branch_makes_its_bit_unequal(cdac4_gds, tmp_path, fault, parts, change):
+    clean, unit, gds = planted(cdac4_gds, tmp_path, fault)
+    sides = inspect.read(gds)
+    bit = sides["P"].bits[2]
+    assert len({other.branch for other in bit}) == 2
+    changed = sides["P"].grid[(unit.column, unit.row)]
+    assert [other for other in bit if other.branch != unit.branch] == [changed]
+    (before,), (after,) = unit.branch, changed.branch
+    assert {part for part in inspect.Branch._fields if getattr(before, part) != getattr(after, part)} == parts
+    assert change(after)
+    for letter, side in sides.items():
+        for code, units in side.bits.items():
+            if (letter, code) != ("P", 2):
+                assert {other.branch for other in units} == {clean[letter].bits[code][0].branch}, (letter, code)
+
+
+def test_missing_via3_makes_its_bit_unequal(cdac4_gds, tmp_path):
+    # the plate floats without its Via3, so the reader refuses it and the branches are
+    # measured against the units of the clean layout
+    clean, unit, gds = planted(cdac4_gds, tmp_path, "via_missing")
+    with pytest.raises(inspect.InspectError, match="bottom plate on an unlabelled net"):
+        inspect.read(gds)
+    bit = clean["P"].bits[2]
+    branches = {(other.column, other.row): other.branch for other in measured(gds, bit)}
+    assert len(set(branches.values())) == 2
+    (piece,) = branches.pop((unit.column, unit.row))
+    assert piece.stub == unit.branch[0].stub
+    assert piece.via == inspect.Via("via3", 0, ()) and piece.landing == ()
+    assert set(branches.values()) == {unit.branch}
+
+
+def test_missing_branch_shows_as_none(cdac4_gds, tmp_path):
+    clean, unit, gds = planted(cdac4_gds, tmp_path, "stub_missing")
+    with pytest.raises(inspect.InspectError, match="bottom plate on an unlabelled net"):
+        inspect.read(gds)
+    branches = {(other.column, other.row): other.branch for other in measured(gds, clean["P"].bits[2])}
+    assert branches.pop((unit.column, unit.row)) is None
+    assert set(branches.values()) == {unit.branch}
+
+
+def test_two_placements_at_once(tmp_path):
+    # the kit's PCell loader writes and deletes fixed-name files in the temporary folder,
+    # and two builds at once once lost one of them
+    command = [sys.executable, "-m", "cacmatch", "place", str(ROOT / "designs" / "cdac10.yaml")]
+    runs = [subprocess.Popen(command + ["--build", str(tmp_path / name)], cwd=ROOT,
+                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+            for name in ("first", "second")]
+    for run in runs:
+        _, error = run.communicate(timeout=600)
+        assert run.returncode == 0, error
+    for name in ("first", "second"):
+        assert (tmp_path / name / "cdac10.gds").is_file()
+        assert not list((tmp_path / name / "cells").glob("klayout-*"))

@@ -1,0 +1,601 @@
+import argparse
+import json
+import math
+import re
+import statistics
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+from xml.sax.saxutils import escape
+
+from . import model, post, spice
+from . import plan as plans
+from .extracted import ExtractedError, logical_lines
+from .kit import KitError
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = "linearity"
+VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL")
+
+# report.json holds the full float that signoff computed from the same post.log values,
+# while post.log itself keeps seven digits
+SAME_FIGURE = 1e-9
+SAME_PRINTED = 1e-6
+
+ROLES = (
+    ("UP", "up_w_um", "pmos"),
+    ("DN", "down_w_um", "nmos"),
+    ("INN", "input_nmos_w_um", "nmos"),
+    ("INP", "input_pmos_w_um", "pmos"),
+)
+DEVICE = re.compile(r"XM(UP|DN|INN|INP)([PN])(\d+|T)|XMTOP([PN])", re.I)
+MICRONS = re.compile(r"(\d+\.?\d*|\.\d+)(e[-+]?\d+)?u", re.I)
+PLACEMENT = {"2d": "a two-dimensional common-centroid pattern", "1d": "the row-wise ABBA pattern"}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+@dataclass
+class Row:
+    name: str
+    about: str
+    quantity: str
+    limit: float
+    unit: str
+    corners: list
+    samples: int = 0
+    values: dict = field(default_factory=dict)
+    mean: float = None
+    sigma: float = None
+    worst: float = None
+    where: str = ""
+
+    @property
+    def met(self):
+        return self.worst <= self.limit
+
+
+@dataclass
+class Switch:
+    model: str
+    width: float
+    length: float
+    fingers: int
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def read_text(path, what):
+    path = Path(path)
+    try:
+        return path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise DatasheetError(f"{what} {shown(path)} does not exist") from None
+    except OSError as error:
+        raise DatasheetError(f"cannot read {shown(path)}: {error.strerror}") from None
+
+
+def git(*arguments):
+    try:
+        result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+    except OSError:
+        return None
+    return result.stdout.strip() if result.returncode == 0 else None
+
+
+def commit():
+    head = git("rev-parse", "--short", "HEAD")
+    changes = git("status", "--porcelain")
+    if not head or changes is None:
+        raise DatasheetError(f"git gives no commit for {ROOT}")
+    return head + " with uncommitted changes" * bool(changes)
+
+
+# report.json
+
+def read_report(path):
+    path = Path(path)
+    text = read_text(path, "the sign-off report")
+    try:
+        report = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{shown(path)} is not JSON ({error.msg} at line {error.lineno})") from None
+    if not isinstance(report, dict) or not all(isinstance(report.get(key), dict) for key in ("figures", "checks")):
+        raise DatasheetError(f"{shown(path)} has no figures and checks, so it is not a signoff report")
+    if report.get("verdict") not in VERDICTS:
+        raise DatasheetError(f"{shown(path)} has the verdict {report.get('verdict')!r}, not one of {', '.join(VERDICTS)}")
+    for key in ("name", "version"):
+        if not isinstance(report.get(key), str) or not report[key]:
+            raise DatasheetError(f"{shown(path)} has no {key}")
+    report["path"] = path
+    return report
+
+
+def report_figure(report, name):
+    if name not in report["figures"]:
+        raise DatasheetError(f"{shown(report['path'])} has no figure {name}")
+    value = report["figures"][name]
+    if not number(value):
+        raise DatasheetError(f"{shown(report['path'])} gives {name} as {value!r}, not a finite number")
+    return float(value)
+
+
+def report_items(report, check):
+    result = report["checks"].get(check)
+    if not isinstance(result, dict) or not isinstance(result.get("items"), list):
+        raise DatasheetError(f"{shown(report['path'])} has no items of the {check} check")
+    return result["items"]
+
+
+def check_against_report(report, row):
+    figure = report_figure(report, f"spec.{row.name}")
+    if not math.isclose(figure, row.worst, rel_tol=SAME_FIGURE):
+        raise DatasheetError(f"{shown(report['path'])} gives spec.{row.name} = {figure!r}, "
+                             f"but the runs beside it give {row.worst!r}")
+    items = [item for item in report_items(report, "spec") if isinstance(item, dict) and item.get("name") == row.name]
+    if len(items) != 1:
+        raise DatasheetError(f"{shown(report['path'])} has {len(items)} spec items named {row.name}, not one")
+    if (items[0].get("status") == "pass") != row.met:
+        raise DatasheetError(f"{shown(report['path'])} has {row.name} {items[0].get('status')!r}, "
+                             f"but {row.worst:.7g} {row.unit} against at most {row.limit:g} says otherwise")
+
+
+# limits and runs
+
+def typical(corners):
+    for corner in corners:
+        if corner["process"] == "tt" and all(corner.get(part, "typ") == "typ" for part in ("res", "cap", "hbt")):
+            return corner["name"]
+    raise DatasheetError("no [[corner]] is typical (process tt with typical passives)")
+
+
+def read_limits(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(read_text(path, "the limits file"))
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{shown(path)} is not TOML ({error})") from None
+
+    corners = data.get("corner")
+    if not isinstance(corners, list) or not corners:
+        raise DatasheetError(f"{shown(path)} has no [[corner]]")
+    for corner in corners:
+        if not isinstance(corner.get("name"), str) or not isinstance(corner.get("process"), str) \
+                or not number(corner.get("vdd")) or not number(corner.get("temp")):
+            raise DatasheetError(f"{shown(path)}: every [[corner]] needs a name, process, vdd and temp")
+    names = [corner["name"] for corner in corners]
+
+    rows = []
+    for entry in data.get("spec", []):
+        bench, _, quantity = str(entry.get("figure", "")).rpartition(".")
+        if bench != BENCH:
+            continue
+        name = entry.get("name", "")
+        samples = entry.get("samples", 0)
+        statistic = entry.get("statistic", "worst")
+        if "min" in entry or not number(entry.get("max")):
+            raise DatasheetError(f"{shown(path)}: row {name} needs a max and no min")
+        if (statistic, bool(samples)) not in (("worst", False), ("3sigma", True)):
+            raise DatasheetError(f"{shown(path)}: row {name} takes statistic {statistic} over {samples} samples; "
+                                 f"only the worst corner and the 3sigma of samples are read")
+        corners_of = entry.get("corners") or ([typical(corners)] if samples else names)
+        if unknown := [corner for corner in corners_of if corner not in names]:
+            raise DatasheetError(f"{shown(path)}: row {name} names the unknown corners {', '.join(unknown)}")
+        rows.append(Row(name, entry.get("about", name), quantity.lower(), float(entry["max"]),
+                        entry.get("unit", ""), list(corners_of), samples))
+    if not rows:
+        raise DatasheetError(f"{shown(path)} has no [[spec]] row of bench {BENCH}")
+    return corners, rows
+
+
+def printed(path, names):
+    text = read_text(path, "the log")
+    try:
+        return post.printed(text, names)
+    except post.PostError as error:
+        raise DatasheetError(f"{shown(path)}: {error}") from None
+
+
+def corner_run(folder, corner):
+    run = Path(folder) / corner
+    if not run.is_dir():
+        raise DatasheetError(f"there is no run at {corner} in {shown(folder)}")
+    return run
+
+
+def sample_runs(folder, corner, count):
+    found = []
+    for path in Path(folder).glob(f"{corner}_sample_*"):
+        match = re.fullmatch(rf"{re.escape(corner)}_sample_(\d+)", path.name)
+        if match and path.is_dir():
+            found.append((int(match.group(1)), path))
+    if len(found) != count:
+        raise DatasheetError(f"{shown(folder)} holds {len(found)} sample runs at {corner}, and the rows ask for {count}")
+    return [path for _, path in sorted(found)]
+
+
+def monte_carlo(values):
+    """Mean, sample sigma (n - 1) and mean + 3 sigma, as signoff forms its 3sigma rows."""
+    if len(values) < 2:
+        raise DatasheetError("a sigma needs two samples or more")
+    mean = statistics.fmean(values)
+    sigma = statistics.stdev(values)
+    return mean, sigma, mean + 3 * sigma
+
+
+def measure(rows, folder):
+    quantities = sorted({row.quantity for row in rows})
+    for row in rows:
+        if not row.samples:
+            row.values = {corner: printed(corner_run(folder, corner) / "post.log", quantities)[row.quantity]
+                          for corner in row.corners}
+            row.worst = max(row.values.values())
+            row.where = next(corner for corner, value in row.values.items() if value == row.worst)
+            continue
+        corner = row.corners[0]
+        if len(row.corners) > 1:
+            raise DatasheetError(f"row {row.name} takes samples at {', '.join(row.corners)}, and one corner is read")
+        runs = sample_runs(folder, corner, row.samples)
+        row.values = {run.name: printed(run / "post.log", quantities)[row.quantity] for run in runs}
+        row.mean, row.sigma, row.worst = monte_carlo(list(row.values.values()))
+        row.where = f"{corner}, {row.samples} samples"
+    return rows
+
+
+def tt_curves(folder, corner, bits):
+    run = corner_run(folder, corner)
+    names = [f"w{bit}" for bit in range(bits)]
+    found = printed(run / "run.log", names)
+    weights = [found[name] for name in names]
+    dnl, inl = model.linearity(weights)
+
+    # the curves must be the ones behind the figures in the tables
+    figures = printed(run / "post.log", ["dnl_max_lsb", "inl_max_lsb"])
+    for name, values in (("dnl_max_lsb", dnl), ("inl_max_lsb", inl)):
+        peak = post.worst(values)[0]
+        if not math.isclose(peak, figures[name], rel_tol=SAME_PRINTED):
+            raise DatasheetError(f"the weights of {shown(run / 'run.log')} give {name} = {peak:.7g}, "
+                                 f"but {shown(run / 'post.log')} has {figures[name]:.7g}")
+    return weights, dnl, inl
+
+
+# schematic
+
+def port_table(bits):
+    top = bits - 1
+
+    def bus(*names):
+        return [f"{name}<{bit}>" for name in names for bit in range(bits)]
+
+    return [
+        ("`TOPP`, `TOPN`", ["TOPP", "TOPN"], "inout", "top plates of the P and N arrays"),
+        ("`VINP`, `VINN`", ["VINP", "VINN"], "input", "differential input, sampled on the bottom plates"),
+        ("`VREFP`, `VREFN`", ["VREFP", "VREFN"], "input", "high and low references"),
+        ("`VCM`", ["VCM"], "input", "voltage of the top plates during sampling"),
+        ("`SAMPLE`, `SAMPLE_B`", ["SAMPLE", "SAMPLE_B"], "input",
+         "input switches of every bottom plate, on while SAMPLE is high and SAMPLE_B low"),
+        ("`TOPSAMPLE`", ["TOPSAMPLE"], "input", "top-plate switches to VCM, on while high"),
+        (f"`UPP<{top}:0>`, `UPN<{top}:0>`", bus("UPP", "UPN"), "input",
+         "bit k of side P or N to VREFP while low (PMOS gate)"),
+        (f"`DNP<{top}:0>`, `DNN<{top}:0>`", bus("DNP", "DNN"), "input",
+         "bit k of side P or N to VREFN while high (NMOS gate)"),
+        ("`UPPT`, `UPNT`", ["UPPT", "UPNT"], "input", "termination unit to VREFP while low"),
+        ("`DNPT`, `DNNT`", ["DNPT", "DNNT"], "input", "termination unit to VREFN while high"),
+        ("`VDD`", ["VDD"], "supply", "bulk of the PMOS switches"),
+        ("`VSS`", ["VSS"], "supply", "bulk of the NMOS switches and both plates of the dummy units"),
+    ]
+
+
+def microns(text, device, where):
+    match = MICRONS.fullmatch(text or "")
+    if not match:
+        raise DatasheetError(f"{where}: {device} has {text!r}, not a size in um")
+    return float(text[:-1])
+
+
+def read_schematic(path, cell):
+    path = Path(path)
+    try:
+        lines = logical_lines(read_text(path, "the schematic"))
+    except ExtractedError as error:
+        raise DatasheetError(f"{shown(path)}: {error}") from None
+    ports, devices, inside = None, {}, False
+    for line_number, line in lines:
+        tokens = line.split()
+        head = tokens[0].lower()
+        if head == ".subckt":
+            inside = len(tokens) > 1 and tokens[1] == cell
+            if inside:
+                ports = tokens[2:]
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        match = DEVICE.fullmatch(tokens[0])
+        if not inside or not match:
+            continue
+        where = f"{shown(path)} line {line_number}"
+        settings = dict(re.findall(r"(\w+)=(\S+)", " ".join(tokens[6:])))
+        fingers = settings.get("ng", "")
+        if len(tokens) < 6 or not fingers.isdigit() or int(fingers) < 1:
+            raise DatasheetError(f"{where}: {tokens[0]} needs four nets, a model, w, l and ng")
+        role, side, bit = (match[1].upper(), match[2].upper(), match[3].upper()) if match[1] else ("TOP", match[4].upper(), "")
+        switch = Switch(tokens[5], microns(settings.get("w"), tokens[0], where),
+                        microns(settings.get("l"), tokens[0], where), int(fingers))
+        if side in devices.setdefault((role, bit), {}):
+            raise DatasheetError(f"{where}: {tokens[0]} is there twice")
+        devices[role, bit][side] = switch
+    if ports is None:
+        raise DatasheetError(f"{shown(path)} has no subcircuit {cell}")
+    return ports, devices
+
+
+def drawn_switch(devices, role, bit, kind, length, path):
+    name = f"XM{role}P{bit}"
+    sides = devices.get((role, bit), {})
+    if lacking := [f"XM{role}{side}{bit}" for side in ("P", "N") if side not in sides]:
+        raise DatasheetError(f"{shown(path)} has no {' or '.join(lacking)}")
+    switch = sides["P"]
+    if sides["N"] != switch:
+        raise DatasheetError(f"{shown(path)}: {name} and its side N twin differ")
+    if switch.model != f"sg13_lv_{kind}":
+        raise DatasheetError(f"{shown(path)}: {name} is {switch.model}, not sg13_lv_{kind}")
+    if not math.isclose(switch.length, length, abs_tol=1e-6):
+        raise DatasheetError(f"{shown(path)}: {name} has l={switch.length:g}u, and the plan {length:g} um")
+    return switch
+
+
+def switches(plan, path):
+    ports, devices = read_schematic(path, plan.name)
+    described = [port for _, names, _, _ in port_table(plan.bits) for port in names]
+    if sorted(ports) != sorted(described):
+        extra = sorted(set(ports) - set(described))
+        lacking = sorted(set(described) - set(ports))
+        raise DatasheetError(f"the ports of {plan.name} in {shown(path)} differ from the datasheet's "
+                             f"(extra: {', '.join(extra) or 'none'}, lacking: {', '.join(lacking) or 'none'})")
+
+    length = plan.switches["l_um"]
+    table = []
+    for entry in plan.switches["bits"]:
+        bit = str(entry["bit"])
+        table.append((bit, [(entry[key], drawn_switch(devices, role, bit, kind, length, path))
+                            for role, key, kind in ROLES]))
+    top = (plan.switches["top_w_um"], drawn_switch(devices, "TOP", "", "nmos", length, path))
+    return table, top
+
+
+# rendering
+
+def markdown_table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell).replace("|", r"\|") for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def drawn(switch):
+    return f"{switch.width:g} ({switch.fingers})"
+
+
+def render(data):
+    plan, report, rows, corners = data["plan"], data["report"], data["rows"], data["corners"]
+    bits, corner = plan.bits, data["typical"]
+    nominal = [row for row in rows if not row.samples]
+    sampled = [row for row in rows if row.samples]
+    shown_corners = [name for name in (corner_["name"] for corner_ in corners) if any(name in row.corners for row in nominal)]
+    out = []
+
+    out.append(f"# {plan.name} datasheet\n")
+    out.append(f"This file is generated by `python -m cacmatch.datasheet` and must not be edited by hand. "
+               f"It was made at commit {data['commit']}, from the run `signoff run signoff/{report['name']}.toml` "
+               f"(signoff {report['version']}, ngspice {data['ngspice']}) that wrote `{shown(report['path'])}`.\n")
+
+    out.append(f"`{plan.name}` is the {bits}-bit differential capacitor DAC of a SAR ADC on the {plan.kit.name} kit, "
+               f"built from the plan `{shown(plan.source)}`. Each side holds a binary array of `{plan.unit_device}` "
+               f"units of {plan.unit_w:g} µm by {plan.unit_l:g} µm at {plan.pitch:g} µm pitch, 2^k units for bit k "
+               f"and one termination unit, placed in {PLACEMENT.get(plan.centroid, plan.centroid)} inside "
+               f"{plan.dummy_rings} dummy rings. Every bottom plate has its own switches, an `sg13_lv_pmos` to VREFP, "
+               f"an `sg13_lv_nmos` to VREFN and a transmission gate to the input of its side. An `sg13_lv_nmos` on "
+               f"each top plate connects it to VCM.\n")
+    out.append(f"While SAMPLE is high, the bottom plates of each side track its input, and while TOPSAMPLE is high "
+               f"the top plates are held at VCM. During conversion bit k of side P is driven to VREFP (UPP<k> low) "
+               f"or to VREFN (DNP<k> high), and side N likewise, so the top plate moves by the bit's share of "
+               f"VREFP − VREFN = {plan.vref:g} V. The up and down switches of one plate must not be on together, "
+               f"because they would short VREFP to VREFN. In conventional switching the termination unit stays "
+               f"at VREFN.\n")
+
+    out.append("## Ports\n")
+    out.append(markdown_table(["port", "direction", "function"],
+                              [(label, direction, words) for label, _, direction, words in port_table(bits)]) + "\n")
+
+    out.append("## Switches\n")
+    table, (top_plan, top_switch) = data["switches"]
+    out.append(f"Widths are in µm, and every switch has a length of {plan.switches['l_um']:g} µm. The plan width "
+               f"is the one in `{shown(plan.source)}`. The drawn width is the total over all fingers in "
+               f"`{shown(data['schematic'])}`, with the number of fingers in parentheses, and it is slightly wider "
+               f"because the layout rounds every finger up to a multiple of 10 nm. The up switch is the PMOS to "
+               f"VREFP and the down switch the NMOS to VREFN. The input NMOS and PMOS form the transmission gate. "
+               f"Both sides are alike, and bit T is the termination unit.\n")
+    header = ["bit"] + [f"{role}, {kind}" for role in ("up", "down", "input NMOS", "input PMOS") for kind in ("plan", "drawn")]
+    out.append(markdown_table(header, [[bit] + [cell for width, switch in sizes for cell in (f"{width:g}", drawn(switch))]
+                                       for bit, sizes in table]) + "\n")
+    out.append(f"The top-plate switch of each side is an `sg13_lv_nmos` of {top_plan:g} µm in the plan, drawn "
+               f"{top_switch.width:g} µm wide in {top_switch.fingers} fingers.\n")
+
+    out.append("## Corners\n")
+    out.append(markdown_table(["corner", "process", "resistors", "capacitors", "VDD (V)", "temperature (°C)"],
+                              [(corner_["name"], corner_["process"], corner_.get("res", "typ"), corner_.get("cap", "typ"),
+                                f"{corner_['vdd']:g}", f"{corner_['temp']:g}") for corner_ in corners]) + "\n")
+
+    out.append("## Linearity\n")
+    out.append(f"The linearity testbench (`benches/{BENCH}.sp`) measures the weight of every bit on the extracted "
+               f"block, and `cacmatch.post` finds max |DNL| and max |INL| from the weights with the ideal-comparator "
+               f"SAR of `cacmatch/model.py` and an endpoint fit. A row is met when its worst value is at most its "
+               f"limit, which comes from `{shown(data['limits'])}`.\n")
+    out.append(markdown_table(
+        ["row", "quantity", *shown_corners, "worst", "limit", "result"],
+        [(f"`{row.name}`", f"{row.about} ({row.unit})",
+          *[f"{row.values[name]:.4f}" if name in row.values else "not run" for name in shown_corners],
+          f"{row.worst:.4f} at {row.where}", f"{row.limit:g}", "pass" if row.met else "fail") for row in nominal]) + "\n")
+
+    if sampled:
+        counts = sorted({row.samples for row in sampled})
+        places = sorted({row.corners[0] for row in sampled})
+        out.append(f"The mismatch rows take {' and '.join(map(str, counts))} samples at {' and '.join(places)}, each "
+                   f"with its own fixed seed. Their statistic is the mean plus three times the sample standard deviation, "
+                   f"with n − 1 in the denominator as signoff forms it.\n")
+        out.append(markdown_table(
+            ["row", "quantity", "samples", "mean", "sigma", "mean + 3 sigma", "limit", "result"],
+            [(f"`{row.name}`", f"{row.about} ({row.unit})", row.samples, f"{row.mean:.4f}", f"{row.sigma:.4f}",
+              f"{row.worst:.4f}", f"{row.limit:g}", "pass" if row.met else "fail") for row in sampled]) + "\n")
+
+    out.append(f"## Bit weights at {corner}\n")
+    out.append(f"Each weight of the {corner} run is the mean of the two sides' shares of their whole step, "
+               f"scaled to {2 ** bits} LSB, and the curves below follow from these weights.\n")
+    out.append(markdown_table(["bit", "weight (LSB)", "2^k", "error (LSB)"],
+                              [(bit, f"{weight:.4f}", 2 ** bit, f"{round(weight - 2 ** bit, 4) + 0.0:+.4f}")
+                               for bit, weight in enumerate(data["weights"])]) + "\n")
+
+    dnl_peak, dnl_code = post.worst(data["dnl"])
+    inl_peak, inl_code = post.worst(data["inl"])
+    out.append(f"![DNL and INL against code at {corner}]({data['plot'].name})\n")
+    out.append(f"DNL is shown for codes 1 to {2 ** bits - 2} and INL for codes 1 to {2 ** bits - 1}. At {corner} "
+               f"the largest |DNL| is {dnl_peak:.4f} LSB at code {dnl_code} and the largest |INL| is "
+               f"{inl_peak:.4f} LSB at code {inl_code}.\n")
+
+    out.append("## Area\n")
+    out.append(f"The bounding box of the `{plan.name}` layout covers {data['area']:.0f} µm².\n")
+
+    out.append("## Sign-off\n")
+    out.append(f"The verdict of the sign-off run is {report['verdict']}.\n")
+    checks = [(name, result) for name, result in report["checks"].items() if isinstance(result, dict)]
+    out.append(markdown_table(["check", "status", "items passed"],
+                              [(name, result.get("status", "unknown"),
+                                f"{sum(item.get('status') == 'pass' for item in result.get('items', []))} of "
+                                f"{len(result.get('items', []))}") for name, result in checks]) + "\n")
+    missed = [(name, item) for name, result in checks for item in result.get("items", [])
+              if isinstance(item, dict) and item.get("status") != "pass"]
+    if missed:
+        out.append("These items did not pass. An open item is listed in `signoff/pending` with its reason.\n")
+        out.append(markdown_table(["check", "item", "status", "text"],
+                                  [(name, item.get("name", ""), "open" if "pending" in item else item.get("status", ""),
+                                    item.get("text", "")) for name, item in missed]) + "\n")
+    return "\n".join(out)
+
+
+def nice_span(peak):
+    if peak <= 0:
+        return 1.0
+    power = 10.0 ** math.floor(math.log10(peak))
+    return next(step * power for step in (1, 1.5, 2, 2.5, 3, 4, 5, 6, 8, 10) if step * power >= peak * (1 - 1e-12))
+
+
+def plot(curves, codes):
+    """Stacked panels, one for each curve, whose values[i] belongs to code i + 1."""
+    width, left, right = 640, 64, 16
+    height, above, below = 150, 30, 44
+    inner = width - left - right
+    total = len(curves) * (above + height + below)
+    parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{total}" '
+             f'viewBox="0 0 {width} {total}" font-family="sans-serif" font-size="11">',
+             f'<rect x="0" y="0" width="{width}" height="{total}" fill="white"/>']
+
+    for index, (title, values) in enumerate(curves):
+        top = index * (above + height + below) + above
+        span = nice_span(max(abs(value) for value in values))
+
+        def x_of(code):
+            return left + inner * code / codes
+
+        def y_of(value):
+            return top + height * (span - value) / (2 * span)
+
+        parts.append(f'<text x="{left}" y="{top - 10}" font-size="13">{escape(title)}</text>')
+        for tick in (-span, -span / 2, 0.0, span / 2, span):
+            y = y_of(tick)
+            parts.append(f'<line x1="{left}" y1="{y:.2f}" x2="{left + inner}" y2="{y:.2f}" '
+                         f'stroke="{"#888" if tick == 0 else "#ddd"}" stroke-width="1"/>')
+            parts.append(f'<text x="{left - 6}" y="{y + 4:.2f}" text-anchor="end">{tick:g}</text>')
+        for step in range(5):
+            code = codes * step // 4
+            x = x_of(code)
+            parts.append(f'<line x1="{x:.2f}" y1="{top + height}" x2="{x:.2f}" y2="{top + height + 5}" stroke="black"/>')
+            parts.append(f'<text x="{x:.2f}" y="{top + height + 18}" text-anchor="middle">{code}</text>')
+        parts.append(f'<rect x="{left}" y="{top}" width="{inner}" height="{height}" fill="none" stroke="black"/>')
+        points = " ".join(f"{x_of(code):.2f},{y_of(value):.2f}" for code, value in enumerate(values, 1))
+        parts.append(f'<polyline points="{points}" fill="none" stroke="#1f5fa8" stroke-width="1"/>')
+        parts.append(f'<text x="{left + inner / 2:.0f}" y="{top + height + 34}" text-anchor="middle">code</text>')
+    parts.append("</svg>")
+    return "\n".join(parts) + "\n"
+
+
+# command
+
+def gather(arguments):
+    report = read_report(arguments.report)
+    corners, rows = read_limits(arguments.limits)
+    plan = plans.load(arguments.plan)
+    if not plan.differential or not plan.switches:
+        raise DatasheetError(f"plan {shown(plan.source)} must be differential and list its switches")
+
+    folder = report["path"].parent / "spec" / BENCH
+    measure(rows, folder)
+    for row in rows:
+        check_against_report(report, row)
+    corner = typical(corners)
+    weights, dnl, inl = tt_curves(folder, corner, plan.bits)
+
+    return dict(report=report, corners=corners, rows=rows, plan=plan, typical=corner, weights=weights,
+                dnl=dnl, inl=inl, switches=switches(plan, arguments.schematic), schematic=Path(arguments.schematic),
+                limits=Path(arguments.limits), area=report_figure(report, f"{plan.name}.area_um2"),
+                commit=commit(), ngspice=spice.version())
+
+
+def write(arguments):
+    data = gather(arguments)
+    target = Path(arguments.out)
+    data["plot"] = target.with_name(f"{target.stem}_linearity.svg")
+    corner = data["typical"]
+    text = render(data)
+    picture = plot([(f"DNL at {corner} (LSB)", data["dnl"]), (f"INL at {corner} (LSB)", data["inl"])],
+                   2 ** data["plan"].bits)
+
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    data["plot"].write_text(picture)
+    print(f"wrote {shown(target)} and {shown(data['plot'])}")
+    for row in data["rows"]:
+        print(f"{row.name}: {row.worst:.4f} {row.unit} at {row.where}, at most {row.limit:g}, "
+              f"{'pass' if row.met else 'fail'}")
+    print(f"verdict {data['report']['verdict']}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m cacmatch.datasheet",
+                                     description="write the datasheet of cdac10 from a finished sign-off run")
+    parser.add_argument("--report", default=str(ROOT / "build" / "signoff" / "cdac10" / "report.json"))
+    parser.add_argument("--out", default=str(ROOT / "doc" / "cdac10.md"))
+    parser.add_argument("--plan", default=str(ROOT / "designs" / "cdac10.yaml"))
+    parser.add_argument("--schematic", default=str(ROOT / "build" / "cdac10.spice"))
+    parser.add_argument("--limits", default=str(ROOT / "signoff" / "cdac10.limits.toml"))
+    arguments = parser.parse_args(argv)
+    try:
+        return write(arguments)
+    except (DatasheetError, plans.PlanError, KitError, model.ModelError, spice.SpiceError) as error:
+        print("cacmatch datasheet: " + " ".join(str(error).split()), file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

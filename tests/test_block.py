@@ -1,0 +1,86 @@
+import re
+
+import klayout.db as db
+import pytest
+
+from cacmatch import block, schematic
+from cacmatch import plan as plans
+from cacmatch.kit import Kit
+
+from conftest import ROOT
+
+BITS = 10
+
+
+@pytest.fixture(scope="module")
+def plan():
+    return plans.load(ROOT / "designs" / "cdac10.yaml")
+
+
+@pytest.fixture(scope="module")
+def lines(cdac10_build):
+    return (cdac10_build / "cdac10.spice").read_text().splitlines()
+
+
+def test_ports_in_the_order_of_the_port_table(plan):
+    ports = schematic.block_ports(plan)
+    assert ports[:10] == ["TOPP", "TOPN", "VINP", "VINN", "VREFP", "VREFN", "VCM", "SAMPLE", "SAMPLE_B", "TOPSAMPLE"]
+    assert ports[10] == "UPP<9>" and ports[19] == "UPP<0>" and ports[-7] == "DNN<0>"
+    assert ports[-7:] == ["DNN<0>", "UPPT", "DNPT", "UPNT", "DNNT", "VDD", "VSS"]
+    assert len(ports) == len(set(ports)) == 56
+
+
+def test_every_unit_and_switch_its_own_instance(lines):
+    units = [line for line in lines if line.endswith("w=2u l=2u") and " cap_cmim " in line]
+    switches = [line for line in lines if " sg13_lv_" in line]
+    assert len(units) == 2 * 1024
+    # four bottom-plate switches for each of 11 nets a side, and one top-plate switch a side
+    assert len(switches) == 2 * (4 * (BITS + 1) + 1)
+    assert not [line for line in lines if re.search(r"\bm=", line)]
+
+
+def test_switch_terminals(lines):
+    found = {line.split()[0]: line.split()[1:] for line in lines if " sg13_lv_" in line}
+    assert found["XMUPP9"][:5] == ["BP<9>", "UPP<9>", "VREFP", "VDD", "sg13_lv_pmos"]
+    assert found["XMDNN9"][:5] == ["BN<9>", "DNN<9>", "VREFN", "VSS", "sg13_lv_nmos"]
+    assert found["XMINNPT"][:5] == ["BPT", "SAMPLE", "VINP", "VSS", "sg13_lv_nmos"]
+    assert found["XMINPN0"][:5] == ["BN<0>", "SAMPLE_B", "VINN", "VDD", "sg13_lv_pmos"]
+    assert found["XMTOPN"][:5] == ["TOPN", "TOPSAMPLE", "VCM", "VSS", "sg13_lv_nmos"]
+
+
+def test_drawn_widths_against_the_plan(plan):
+    devices = block.switch_devices(plan)
+    for (code, role), item in devices.items():
+        # each finger is rounded up to 10 nm, never down
+        assert item.width - 1e-9 <= item.total <= item.width + item.fingers * block.FINGER_GRID + 1e-9, (code, role)
+        assert item.finger <= block.FINGER[item.kind] + 1e-9
+    msb = devices[9, "input_p"]
+    assert (msb.fingers, msb.finger) == (7, 3.44)
+
+
+def test_finger_split_just_past_the_limit():
+    assert block.device("nmos", 4.0, 0.13).fingers == 1
+    assert block.device("nmos", 4.005, 0.13).fingers == 2
+    assert block.device("pmos", 0.151, 0.13).finger == 0.16
+
+
+def test_plan_without_switches_is_refused(plan):
+    bare = plans.load(ROOT / "tests" / "cases" / "cdac4.yaml")
+    with pytest.raises(block.LayoutError, match="no switch sizes"):
+        block.switch_devices(bare)
+
+
+def test_every_port_labelled_on_the_bottom_edge(cdac10_build, plan):
+    layout = db.Layout()
+    layout.read(str(cdac10_build / "cdac10.gds"))
+    top = layout.cell("cdac10")
+    kit = Kit("ihp-sg13g2")
+    bottom = top.dbbox().bottom
+    labels = {}
+    for name in ("metal3", "topmetal2"):
+        index = layout.layer(*kit.layer(name, "text"))
+        for shape in top.shapes(index).each():
+            labels.setdefault(shape.text.string, []).append(shape.text.y * layout.dbu)
+    for port in schematic.block_ports(plan):
+        assert port in labels, port
+        assert min(labels[port]) - bottom < 0.5, port

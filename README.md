@@ -10,9 +10,10 @@ cacmatch sizes, places, routes and verifies binary-weighted capacitor DACs for S
 | `make plan` | writes designs/cdac10.yaml again with `cacmatch size` from the specification |
 | `make test` | runs the tests in tests/ |
 | `make centroid` | checks the centroid of every weight and the dummy rings, from the GDS alone |
-| `make extract` | extracts the layout into build/cdac10_array_ext.spice |
+| `make extract` | extracts the block and the arrays into build/cdac10_ext.spice and build/cdac10_array_ext.spice |
 | `make report` | extracts the layout and writes doc/cdac10_array.md, the study of its capacitances |
 | `make signoff` | builds the layout when needed and runs `signoff run signoff/cdac10.toml` |
+| `make datasheet` | writes doc/cdac10.md and its plot from the last sign-off run in build/signoff/cdac10 |
 | `make clean` | removes build/ |
 
 Both `make` and `make test` create the virtual environment in .venv when it is missing and install the package there with its test extra. The interpreter that creates it is set by `PYTHON` (Python 3.11 or later). A second `make` does nothing until a source file or the plan changes.
@@ -21,6 +22,7 @@ Both `make` and `make test` create the virtual environment in .venv when it is m
 
 | document | contents |
 | --- | --- |
+| doc/cdac10.md | datasheet of the block: ports, switch sizes, the linearity rows at each corner and over mismatch, weights, DNL and INL against code |
 | doc/cdac10_array.md | extracted capacitances of the arrays, bit errors, systematic DNL and INL, and the time of one transient |
 | doc/design_review.rst | the findings of the plan's review, with the test or run that covers each |
 
@@ -53,26 +55,47 @@ The run of the command above that wrote the committed plan (ngspice 45, seed 1) 
 
 Switch sizes come from the on-resistance that ngspice measures on the kit's models at every corner of the specification, the worst corner deciding. The reference switches of the MSB (`sg13_lv_pmos` to `VREFP`, `sg13_lv_nmos` to `VREFN`) must reach a time constant of 2.62 ns with the MSB's capacitance, which is the 40 ns of the `msb_settling` row over ln(2048) time constants and a margin of two (`--margin`). The input transmission gate and the top-plate `sg13_lv_nmos` to `VCM` share the sampling time constant of 15.0 ns, which settles a full-scale input to 0.25 LSB in half of a 250 ns track phase (`--track-ns`). The gate's PMOS is 1.805 times as wide as its NMOS, which gives the two halves equal conductance at mid-range at the corner where the PMOS is weakest. Every bottom-plate switch scales with its bit's weight down to the least active width of 0.15 µm, and the plan lists every width. Near the threshold the on-resistance is far from inverse in width, so each MSB width is found by bisection, with ngspice at every corner at every step.
 
-The switches are sized but not laid out yet, so none of the figures above is checked by a bench on the extracted block.
+The linearity rows are measured on the extracted block by the linearity testbench (see below). The noise and settling figures above are not yet checked by a bench.
 
 ## Layout
 
-`cacmatch place` currently builds the cell `cdac10_array`, which contains the two 1024-unit capacitor arrays of cdac10 and no switches yet. Each array has 32 by 32 active units inside two dummy rings, and the two are placed as mirror images of each other. The command writes three files.
+`cacmatch place` builds the block `cdac10` and, as a cell of its own, the two capacitor arrays `cdac10_array`. Each array has 32 by 32 active units inside two dummy rings, and the two are placed as mirror images of each other. The switch rows lie along the bottom edges of the arrays, and every port is a labelled pin on the bottom edge of the block.
 
 | file | contents |
 | --- | --- |
-| build/cdac10_array.gds | the layout |
-| build/cdac10_array.spice | the schematic, one `cap_cmim` for each active unit |
+| build/cdac10.gds | the block with both arrays, the switch rows, taps, buses and pins |
+| build/cdac10.spice | its schematic, every unit its own `cap_cmim` and every switch its own device |
+| build/cdac10_array.gds | the two arrays alone |
+| build/cdac10_array.spice | their schematic, one `cap_cmim` for each active unit |
 | build/cdac10_array.png | a picture of the unit pattern, one colour for each bit and grey for the dummies |
 
-| port | net |
-| --- | --- |
-| `TOPP`, `TOPN` | top plates of the P and N arrays |
-| `BP<k>`, `BN<k>` | bottom plates of bit k (2^k units), k from 0 to 9 |
-| `BPT`, `BNT` | bottom plate of the termination unit |
-| `VSS` | the dummy units and their Metal5 sheet |
+The ports of `cdac10` follow the table of doc/cdac10.md. The bit trunks also carry text labels (`BP<k>`, `BN<k>`, `BPT`, `BNT`), which the centroid check and the probes of a layout fault use.
 
-The layout is drawn and routed with gdstk (from PyPI), and the unit cell comes from the kit's own PCell run in KLayout. The project plan names both, so no other package stands in for either. The PNG picture is written by the package's own PNG writer.
+Under each array the trunks leave the bottom edge on Metal3, drop to a Metal2 level of their own and cross to their bit's switch group. A group holds the PMOS to `VREFP` above the NMOS to `VREFN` in one column and the transmission gate in the next, with the bit's trunk between the two columns on the drain strips. The PMOS row lies in one NWell with its tie along the top, and a substrate tie runs under the NMOS row. Sources and shared gates go down on Metal3 to horizontal Metal2 buses (`VREFP`, `VINP` or `VINN`, `SAMPLE_B`, `SAMPLE`, `VREFN`, `VCM`, `TOPSAMPLE`, `VDD`, `VSS`), and the gates of each bit go down to their pins. The top-plate switch sits beside the top plate's TopMetal2 exit, which drops through a via stack onto its drains and goes on to the `TOPP` or `TOPN` pin. The VSS sheet of the dummy rings drops to the substrate tie and the `VSS` bus.
+
+Each device is the kit's `nmos` or `pmos` PCell, made by `klayout -zz -r` in one run for all sizes, with fingers of at most 4 µm. The generator joins the fingers: sources to a Metal1 bar below the active, gates through a poly bar with one contact a finger above it, drains through Via1 onto a Metal2 strip. A finger width is the plan's width over the number of fingers, rounded up to 10 nm, because the PCell draws no contacts on a narrower finger that is not a multiple of 10 nm. The schematic gives the drawn width. The kit's PCell loader writes and deletes files of fixed names in the temporary folder, so every KLayout run gets a temporary folder of its own under build/cells.
+
+The layout is drawn and routed with gdstk (from PyPI), and the unit and switch cells come from the kit's own PCells run in KLayout. The project plan names both, so no other package stands in for either. The PNG picture is written by the package's own PNG writer.
+
+## Linearity testbench
+
+benches/linearity.sp drives the extracted block from ideal sources. Every bottom plate samples `VREFN` through the input switches while the top plates are held at `VCM`. `TOPSAMPLE` falls first and `SAMPLE` next, and the down switches then hold every bottom plate at `VREFN`. Each bit of side P, then the termination, then side N is switched up and back down in turn, with the down switch opening 2 ns before the up switch closes and the other way round. A state lasts 120 ns for bits 0 to 3 and the termination, 160 ns for bits 4 to 6 and 200 ns for bits 7 to 9, and is sampled at 75 % and 95 % of its length. The straight line through the two samples is taken to the middle of the edges on either side, which removes the leakage of the off top-plate switch. A bit's step on its own side is the mean of its up and down steps, and its differential weight is the mean of the two sides' shares of their whole step, times 1024. `python3 -m cacmatch.post linearity` then finds max |DNL| and max |INL| with the model of cacmatch/model.py and an endpoint fit.
+
+The states are long because the trunks run under the Metal5 plates of other bits, which adds up to about 1 pF of coupling to other bottom plates on bit 7 (1012 fF to bit 9 and 378 fF to bit 5 in the extraction). The bit-7 plate then settles with a time constant near 6 ns rather than the 2 ns that its own units and switch would give. Against states of 200 ns for every bit, 160 ns states for every bit moved the weight of bit 7 by 0.006 LSB at ss, 240 ns states moved no weight by more than 0.0002 LSB, and the lengths above moved none by more than 0.0005 LSB at tt or ss. States of 80 ns for bits 0 to 4 moved bit 4 by 0.025 LSB at ss.
+
+The sign-off run of this issue (signoff 1.6c, ngspice 45, 8 cores) gave these figures. doc/cdac10.md holds all of them and the DNL and INL against code at tt.
+
+| row | figure | limit |
+| --- | --- | --- |
+| `dnl_nominal` | 0.0264 LSB at tt, 0.0238 at ss, 0.0277 at ff | 0.25 LSB |
+| `inl_nominal` | 0.0160 LSB at tt, 0.0146 at ss, 0.0174 at ff | 0.25 LSB |
+| `dnl_3sigma` | 0.274 LSB (mean 0.121, sigma 0.051, 40 samples at tt) | 0.5 LSB |
+| `inl_3sigma` | 0.184 LSB (mean 0.093, sigma 0.030) | 1 LSB |
+| `area` | 41355 µm² | 100000 µm² |
+
+One sample took 26.5 s of ngspice analysis time and 31.3 s from its deck being written to its log closing, with eight runs at once. The whole `signoff run` took 4 min 22 s on eight cores, 24 min of processor time.
+
+tests/test_linearity_bench.py runs the deck at tt around build/cdac10_ext.spice with the kit's models. At `reltol=1e-5 abstol=1e-13 vntol=1e-7` the weights agree with the deck's own settings within 0.001 LSB. With the two top-plate switches replaced by ideal switches the weights agree with the capacitances summed from the extracted netlist within 0.0011 LSB. With the drawn switches bit 9 reads 0.013 LSB above the summed capacitances, because the drain junction of the top-plate switch is a capacitance on the top plate that depends on its voltage and that the sums leave out. That test case asks for 0.005 LSB and is kept as a listed miss. At ff and 85 C the drawn and the ideal switch differ by at most 0.0142 LSB (bit 9), the same pattern as at tt, so the off-switch leakage drops out.
 
 ## Machine tools
 
@@ -80,11 +103,11 @@ These tools come with the machine and are not installed by the project. `PDK_ROO
 
 | tool | used for |
 | --- | --- |
-| KLayout (`klayout`) | runs the kit's SG13_dev cmim PCell for the unit cell |
+| KLayout (`klayout`) | runs the kit's SG13_dev cmim, nmos and pmos PCells for the unit and the switches |
 | Magic and Netgen | extraction and LVS inside signoff |
 | ngspice | simulation of the extracted netlist |
 | `signoff` | the sign-off command |
 
-A design is signed off only when the last line of `signoff run signoff/cdac10.toml` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, and the design is then not signed off. `make extract` runs `signoff extract signoff/cdac10.toml cdac10_array` and copies build/extracted/cdac10_array.spice to build/cdac10_array_ext.spice.
+A design is signed off only when the last line of `signoff run signoff/cdac10.toml` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, and the design is then not signed off. `make extract` runs `signoff extract signoff/cdac10.toml` for `cdac10` and `cdac10_array` and copies each netlist from build/extracted/ to build/cdac10_ext.spice and build/cdac10_array_ext.spice.
 
-CI runs .ci/run, which creates the virtual environment, builds every layout from a clean build/, runs `make test` and then the whole sign-off. It fails when the tests or signoff fail, and closes with signoff/pending, tests/misses.txt and the time of each stage.
+CI runs .ci/run, which creates the virtual environment, builds every layout from a clean build/, runs `make test` and then the whole sign-off. It fails when the tests or signoff fail, and closes with the wall time of one Monte Carlo sample of the linearity testbench, signoff/pending, tests/misses.txt and the time of each stage.
