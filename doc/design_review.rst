@@ -48,7 +48,7 @@ not exist. Those rows say so, and the part stands as an ``unbuilt:`` row in
        the first unit of bit 5 (32 units) from 2.0 to 2.8 um, and LVS then refuses the bit
        (128 against 131.84 um2 of MIM, 3 %). The same patch also breaks MIM.c in DRC. Fault
        ``unit_enlarged_dnl`` plants the same change and is caught by ``spec:dnl_nominal``
-       at 0.86 to 0.88 LSB over tt, ss and ff in the sign-off run of the linearity issue.
+       at 0.86 to 0.88 LSB over tt, ss and ff in ``.ci/run`` on a clean clone of 84d6bb7.
    * - R4
      - high
      - The TopMetal1 straps alone are about 0.3 pF a side, far above the kT/C bound of 62 to

@@ -83,17 +83,17 @@ benches/linearity.sp drives the extracted block from ideal sources. Every bottom
 
 The states are long because the trunks run under the Metal5 plates of other bits, which adds up to about 1 pF of coupling to other bottom plates on bit 7 (1012 fF to bit 9 and 378 fF to bit 5 in the extraction). The bit-7 plate then settles with a time constant near 6 ns rather than the 2 ns that its own units and switch would give. Against states of 200 ns for every bit, 160 ns states for every bit moved the weight of bit 7 by 0.006 LSB at ss, 240 ns states moved no weight by more than 0.0002 LSB, and the lengths above moved none by more than 0.0005 LSB at tt or ss. States of 80 ns for bits 0 to 4 moved bit 4 by 0.025 LSB at ss.
 
-The sign-off run of this issue (signoff 1.6c, ngspice 45, 8 cores) gave these figures. doc/cdac10.md holds all of them and the DNL and INL against code at tt.
+`.ci/run` on a clean clone of commit 84d6bb7, held to two cores with `taskset -c 0,1` and run with an empty HOME (signoff 1.6c, ngspice 45), gave these figures. doc/cdac10.md holds all of them and the DNL and INL against code at tt.
 
 | row | figure | limit |
 | --- | --- | --- |
-| `dnl_nominal` | 0.0264 LSB at tt, 0.0238 at ss, 0.0277 at ff | 0.25 LSB |
-| `inl_nominal` | 0.0160 LSB at tt, 0.0146 at ss, 0.0174 at ff | 0.25 LSB |
-| `dnl_3sigma` | 0.274 LSB (mean 0.121, sigma 0.051, 40 samples at tt) | 0.5 LSB |
+| `dnl_nominal` | 0.0267 LSB at tt, 0.0249 at ss, 0.0279 at ff | 0.25 LSB |
+| `inl_nominal` | 0.0164 LSB at tt, 0.0153 at ss, 0.0177 at ff | 0.25 LSB |
+| `dnl_3sigma` | 0.273 LSB (mean 0.121, sigma 0.051, 40 samples at tt) | 0.5 LSB |
 | `inl_3sigma` | 0.184 LSB (mean 0.093, sigma 0.030) | 1 LSB |
 | `area` | 41355 µm² | 100000 µm² |
 
-One sample took 26.5 s of ngspice analysis time and 31.3 s from its deck being written to its log closing, with eight runs at once. The whole `signoff run` took 4 min 22 s on eight cores, 24 min of processor time.
+In that run one Monte Carlo sample took 24.0 s of ngspice analysis time and 25.6 s from its deck being written to its log closing. The whole `signoff run` took 665 s and the whole of `.ci/run` 14 min 36 s. The same sign-off on all eight cores of the machine took 3 min 58 s.
 
 tests/test_linearity_bench.py runs the deck at tt around build/cdac10_ext.spice with the kit's models. At `reltol=1e-5 abstol=1e-13 vntol=1e-7` the weights agree with the deck's own settings within 0.001 LSB. With the two top-plate switches replaced by ideal switches the weights agree with the capacitances summed from the extracted netlist within 0.0011 LSB. With the drawn switches bit 9 reads 0.013 LSB above the summed capacitances, because the drain junction of the top-plate switch is a capacitance on the top plate that depends on its voltage and that the sums leave out. That test case asks for 0.005 LSB and is kept as a listed miss. At ff and 85 C the drawn and the ideal switch differ by at most 0.0142 LSB (bit 9), the same pattern as at tt, so the off-switch leakage drops out.
 
