@@ -1,9 +1,10 @@
 import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import gdstk
 
-from .layout import LayoutError, kit_cells, snap, snap_up
+from .layout import LayoutError, arrays, kit_cells, label, snap, snap_up
 
 # finger width at most, per row
 FINGER = {"pmos": 4.0, "nmos": 4.0}
@@ -456,3 +457,26 @@ def draw_shared_pins(top, plan, half, axis):
         top.add(gdstk.rectangle((x - 0.095, y - 0.095), (x + 0.095, y + 0.095), layer=number, datatype=datatype))
         pins.append(Pin(name, "metal3", x, half.bottom))
     return pins
+
+
+def build(plan, rules, side_cell, unit, info, axis, build_dir):
+    """The block: both arrays, the switch half under side P and its mirror image under side N."""
+    devices = switch_devices(plan)
+    cells = device_cells(plan, build_dir, devices)
+    half = Switches(plan, rules, info, devices, cells, "P", axis).build()
+    whole = gdstk.Cell(plan.name)
+    arrays(whole, plan, rules, side_cell, info, axis, pins=False)
+    whole.add(gdstk.Reference(half.cell, (0, 0)))
+    whole.add(gdstk.Reference(half.cell, (2 * axis, 0), rotation=math.pi, x_reflection=True))
+    kit = plan.kit
+    for pin in half.pins:
+        label(whole, kit, pin.layer, pin.name, pin.x, pin.y + 0.1)
+        mirrored = pin.name[:2] + "N" + pin.name[3:] if pin.name[:2] in ("UP", "DN") else pin.name[:-1] + "N"
+        label(whole, kit, pin.layer, mirrored, 2 * axis - pin.x, pin.y + 0.1)
+    for pin in draw_shared_pins(whole, plan, half, axis):
+        label(whole, kit, pin.layer, pin.name, pin.x, pin.y + 0.1)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(whole, side_cell, unit, half.cell, *cells.values())
+    out = Path(build_dir) / f"{plan.name}.gds"
+    library.write_gds(str(out))
+    return out

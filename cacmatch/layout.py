@@ -350,7 +350,7 @@ def build(plan, build_dir):
     axis = snap(info.box[1][0] + rules.side_gap / 2, rules.grid)
 
     top = gdstk.Cell(plan.cell)
-    arrays(top, plan, rules, side_cell, info, axis)
+    arrays(top, plan, rules, side_cell, info, axis, pins=True)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(top, side_cell, unit)
     out = Path(build_dir) / f"{plan.cell}.gds"
@@ -358,29 +358,14 @@ def build(plan, build_dir):
     library.write_gds(str(out))
 
     if plan.switches and plan.differential:
+        # the block draws its switch rows with this module's helpers, so it is loaded here
         from . import block
-        devices = block.switch_devices(plan)
-        cells = block.device_cells(plan, build_dir, devices)
-        half = block.Switches(plan, rules, info, devices, cells, "P", axis).build()
-        whole = gdstk.Cell(plan.name)
-        arrays(whole, plan, rules, side_cell, info, axis)
-        whole.add(gdstk.Reference(half.cell, (0, 0)))
-        whole.add(gdstk.Reference(half.cell, (2 * axis, 0), rotation=math.pi, x_reflection=True))
-        kit = plan.kit
-        for pin in half.pins:
-            label(whole, kit, pin.layer, pin.name, pin.x, pin.y + 0.1)
-            mirrored = pin.name[:2] + "N" + pin.name[3:] if pin.name[:2] in ("UP", "DN") else pin.name[:-1] + "N"
-            label(whole, kit, pin.layer, mirrored, 2 * axis - pin.x, pin.y + 0.1)
-        for pin in block.draw_shared_pins(whole, plan, half, axis):
-            label(whole, kit, pin.layer, pin.name, pin.x, pin.y + 0.1)
-        library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(whole, side_cell, unit, half.cell, *cells.values())
-        library.write_gds(str(Path(build_dir) / f"{plan.name}.gds"))
+        block.build(plan, rules, side_cell, unit, info, axis, build_dir)
     return out, grid, colours, rules
 
 
-def arrays(top, plan, rules, side_cell, info, axis):
-    """Both arrays in a top cell, with the labels of their trunks and top plates."""
+def arrays(top, plan, rules, side_cell, info, axis, pins):
+    """Both arrays in a top cell with the labels of their trunks, and with pins when they stand alone."""
     (_, y0), (x1, y1) = info.box
     top.add(gdstk.Reference(side_cell, (0, 0)))
     sides = [("P", lambda x: x)]
@@ -393,14 +378,14 @@ def arrays(top, plan, rules, side_cell, info, axis):
         for code, (x, y) in info.exits.items():
             name = f"B{letter}T" if code == plan.bits else f"B{letter}<{code}>"
             label(top, kit, "metal3", name, place(x), y + rules.track_width)
-        if top.name == plan.cell:
+        if pins:
             x, y = info.top_exit
             label(top, kit, "topmetal2", f"TOP{letter}", place(x), y + rules.tm2_width / 2)
     if plan.dummy_rings and plan.differential:
         # the two Metal5 sheets are joined across the gap, so VSS is one piece
         number, datatype = kit.layer("metal5")
         top.add(gdstk.rectangle((x1, y0), (2 * axis - x1, y1), layer=number, datatype=datatype))
-    if plan.dummy_rings and top.name == plan.cell:
+    if plan.dummy_rings and pins:
         x, y = info.vss_point
         label(top, kit, "metal5", "VSS", x, y)
 
