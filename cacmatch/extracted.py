@@ -273,13 +273,26 @@ def bit_nets(letter, bits):
     return [f"B{letter}<{k}>" for k in range(bits)], f"B{letter}T"
 
 
+def inner_name(net):
+    """The name Magic gives a net that is no port of the cell: BP<3> becomes bp[3]."""
+    return net.lower().replace("<", "[").replace(">", "]")
+
+
+def named(netlist, present, net):
+    found = [name for name in dict.fromkeys([net, inner_name(net)]) if name in present]
+    if not found:
+        raise ExtractedError(f"{netlist.path}: {netlist.cell} has no net {net}")
+    if len(found) > 1:
+        raise ExtractedError(f"{netlist.path}: {netlist.cell} has both {found[0]} and {found[1]}")
+    return found[0]
+
+
 def side_of(netlist, model, letter, bits):
-    top = f"TOP{letter}"
-    nets, termination = bit_nets(letter, bits)
     present = netlist.nets()
-    for net in [top, *nets, termination]:
-        if net not in present:
-            raise ExtractedError(f"{netlist.path}: {netlist.cell} has no net {net}")
+    top = named(netlist, present, f"TOP{letter}")
+    nets, termination = bit_nets(letter, bits)
+    nets = [named(netlist, present, net) for net in nets]
+    termination = named(netlist, present, termination)
 
     def bit(net):
         units = [u for u in netlist.units if {u.top, u.bottom} == {top, net}]

@@ -55,6 +55,24 @@ def test_small_array(unit):
     assert n.top_total / FF == pytest.approx(3 * 6.32 + 6.936 + 3.2)
 
 
+def test_inner_nets_named_as_magic_names_them(unit, tmp_path):
+    # bottom plates that are no port of the cell come out of Magic as bp[k] and bpt
+    ports = extracted.read(CASES / "array2_ext.spice", "array2", 2, model=unit)
+    inner = extracted.read(CASES / "array2_inner_ext.spice", "array2", 2, model=unit)
+    for letter in "PN":
+        assert [b.total for b in inner[letter].bits] == pytest.approx([b.total for b in ports[letter].bits])
+        assert inner[letter].termination.total == pytest.approx(ports[letter].termination.total)
+        assert inner[letter].top_total == pytest.approx(ports[letter].top_total)
+    assert inner["P"].bits[1].net == "bp[1]"
+
+    # one net under both names is refused rather than half counted
+    both = tmp_path / "array2_both.spice"
+    text = (CASES / "array2_inner_ext.spice").read_text()
+    both.write_text(text.replace("X2 TOPP bp[1] cap_cmim", "X2 TOPP BP<1> cap_cmim"))
+    with pytest.raises(extracted.ExtractedError, match=r"has both BP<1> and bp\[1\]"):
+        extracted.read(both, "array2", 2, model=unit)
+
+
 def test_single_side(unit):
     sides = extracted.read(CASES / "array2_ext.spice", "array2", 2, letters=("P",), model=unit)
     assert list(sides) == ["P"]

@@ -98,19 +98,14 @@ def test_weights_agree_across_solver_tolerances(bench, others):
     assert np.max(np.abs(bench[0] - others["tight"])) < 0.001
 
 
-def summed_weights(netlist, tmp_path):
-    # Magic names the inner bottom-plate nets bp[k]; the reader wants the schematic's BP<k>
-    text = re.sub(r"\b([bB])([pnPN])\[(\d+)\]", lambda m: f"B{m.group(2).upper()}<{m.group(3)}>", netlist.read_text())
-    text = re.sub(r"\b[bB]([pnPN])[tT]\b", lambda m: f"B{m.group(1).upper()}T", text)
-    copy = tmp_path / "cdac10_ext.spice"
-    copy.write_text(text)
-    sides = extracted.read(copy, "cdac10", BITS)
+def summed_weights(netlist):
+    sides = extracted.read(netlist, "cdac10", BITS)
     shares = [np.array(side.weights()) / side.array_total for side in sides.values()]
     return 2 ** BITS * np.mean(shares, axis=0)
 
 
-def test_bench_weights_against_the_summed_capacitances(bench, netlist, tmp_path):
-    summed = summed_weights(netlist, tmp_path)
+def test_bench_weights_against_the_summed_capacitances(bench, netlist):
+    summed = summed_weights(netlist)
     # a factor of two, a swapped side or a swapped sense moves some weight by far more
     assert np.allclose(summed, 2.0 ** np.arange(BITS), atol=0.05)
     assert np.max(np.abs(bench[0] - summed)) < 0.005, np.round(bench[0] - summed, 4).tolist()
@@ -133,9 +128,9 @@ def test_each_side_read_on_its_own(bench):
     assert "v(topp)" in text and "v(topn)" in text and "v(topp,topn)" not in text
 
 
-def test_ideal_top_switch_leaves_the_summed_capacitances(others, netlist, tmp_path):
+def test_ideal_top_switch_leaves_the_summed_capacitances(others, netlist):
     # without the junction of the top-plate switch the top plate holds only linear capacitors
-    summed = summed_weights(netlist, tmp_path)
+    summed = summed_weights(netlist)
     difference = others["tt ideal"] - summed
     assert np.max(np.abs(difference)) < 0.005, np.round(difference, 4).tolist()
 
