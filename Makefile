@@ -7,7 +7,7 @@ SOURCES = $(wildcard cacmatch/*.py) designs/cdac10.yaml
 ARRAY = build/cdac10_array.gds build/cdac10_array.spice build/cdac10_array.png
 BLOCK = build/cdac10.gds build/cdac10.spice
 
-.PHONY: all venv plan test centroid extract report signoff datasheet clean
+.PHONY: all venv plan loads test centroid extract report signoff datasheet clean
 
 all: $(ARRAY) $(BLOCK)
 
@@ -25,7 +25,12 @@ $(ARRAY) $(BLOCK) &: $(SOURCES) $(INSTALLED)
 
 # the plan is committed, and a test requires this command to write it unchanged
 plan: $(INSTALLED)
-	$(BIN)/python -m cacmatch size --kit ihp-sg13g2 --bits 10 --vref 1.2 --diff --ktc-max 0.35m --dnl3s 0.5
+	$(BIN)/python -m cacmatch size --kit ihp-sg13g2 --bits 10 --vref 1.2 --diff --ktc-max 0.35m --dnl3s 0.5 \
+		--loads designs/cdac10_loads.yaml
+
+# the wiring on each bottom plate, committed for the sizing; after a layout change run this, then make plan
+loads: $(INSTALLED) build/cdac10_ext.spice
+	$(BIN)/python -m cacmatch loads build/cdac10_ext.spice --out designs/cdac10_loads.yaml
 
 test: $(INSTALLED) $(ARRAY) $(BLOCK) build/cdac10_ext.spice
 	$(BIN)/python -m pytest -q tests

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from . import block, centroid, extracted, inspect, layout, mismatch, model, picture, schematic, size, spice, theory
+from . import weights as bit_weights
 from . import plan as plans
 from .kit import KitError
 from .pattern import PatternError
@@ -80,6 +81,32 @@ def size_plan(arguments):
     return 0
 
 
+def bottom_loads(arguments):
+    out = Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    entries = size.write_loads(out, arguments.netlist, arguments.cell, arguments.bits, arguments.command_line)
+    for bit, farad in entries.items():
+        print(f"  bit {bit}: {farad:.1f} fF")
+    print(f"wrote {out}")
+    return 0
+
+
+def measure_weights(arguments):
+    if (arguments.top is None) != (arguments.bottom is None):
+        raise bit_weights.WeightsError("--top and --bottom must be given together")
+    if arguments.top is None:
+        if arguments.termination:
+            raise bit_weights.WeightsError("--termination needs --top and --bottom")
+        sides = bit_weights.project_sides(10 if arguments.bits is None else arguments.bits)
+    else:
+        if arguments.bits is not None and arguments.bits != len(arguments.bottom):
+            raise bit_weights.WeightsError(f"--bits {arguments.bits} but {len(arguments.bottom)} nets after --bottom")
+        sides = [bit_weights.Side(arguments.top, arguments.bottom, arguments.termination)]
+    result = bit_weights.measure(arguments.netlist, sides, arguments.corner, arguments.build)
+    print(bit_weights.table(result))
+    return 0
+
+
 def parser():
     parser = argparse.ArgumentParser(prog="cacmatch", description="binary capacitor DACs for SAR ADCs")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -111,6 +138,7 @@ def parser():
                        help="stated A_C in %%·um instead of the kit's (2 when given bare)")
     sizer.add_argument("--spec", default="signoff/cdac10.limits.toml")
     sizer.add_argument("--settle-ns", type=float, help="MSB settling limit; default from the specification")
+    sizer.add_argument("--loads", help="wiring capacitance of each bottom plate, as cacmatch loads writes it")
     sizer.add_argument("--track-ns", type=float, default=250.0, help="track phase for the input to settle in")
     sizer.add_argument("--margin", type=float, default=2.0, help="factor between each time budget and its use")
     sizer.add_argument("--sets", type=int, default=200, help="sets of 40 samples in the Monte Carlo model")
@@ -124,6 +152,25 @@ def parser():
     sizer.add_argument("--out")
     sizer.add_argument("--build", default="build")
     sizer.set_defaults(run=size_plan)
+
+    loader = commands.add_parser("loads", help="wiring capacitance of each bottom plate, from an extracted netlist")
+    loader.add_argument("netlist")
+    loader.add_argument("--cell", default="cdac10")
+    loader.add_argument("--bits", type=int, default=10)
+    loader.add_argument("--out", default="designs/cdac10_loads.yaml")
+    loader.set_defaults(run=bottom_loads)
+
+    weigher = commands.add_parser("weights", help="measure each bit weight of a netlist by ngspice charge sharing")
+    weigher.add_argument("netlist")
+    weigher.add_argument("--top", metavar="NET", help="top plate of a single-ended array named by --bottom")
+    weigher.add_argument("--bottom", metavar="NET", nargs="+", help="bottom-plate nets of the bits, LSB first")
+    weigher.add_argument("--termination", metavar="NET",
+                         help="bottom plate of the termination unit, stepped and counted in the whole array; "
+                              "without one the LSB is the sum of the bits over 2^N - 1")
+    weigher.add_argument("--bits", type=int, help="bits of the project's names BP<k> and BN<k> (default 10)")
+    weigher.add_argument("--corner", choices=list(bit_weights.CORNERS), default="tt")
+    weigher.add_argument("--build", default="build/weights", help="folder of the deck and the ngspice log")
+    weigher.set_defaults(run=measure_weights)
     return parser
 
 
@@ -134,7 +181,8 @@ def main(argv=None):
     try:
         return arguments.run(arguments)
     except (plans.PlanError, KitError, PatternError, layout.LayoutError, size.SizeError, mismatch.MismatchError,
-            theory.TheoryError, spice.SpiceError, model.ModelError, extracted.ExtractedError) as error:
+            theory.TheoryError, spice.SpiceError, model.ModelError, extracted.ExtractedError,
+            bit_weights.WeightsError) as error:
         print(f"cacmatch {arguments.command}: {error}", file=sys.stderr)
         return 2
 

@@ -10,13 +10,15 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from xml.sax.saxutils import escape
 
+import numpy as np
+
 from . import model, post, spice
 from . import plan as plans
-from .extracted import ExtractedError, logical_lines
+from .extracted import ExtractedError, logical_lines, value as spice_value
 from .kit import KitError
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = "linearity"
+BENCHES = ("linearity", "noise", "settling")
 VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL")
 
 # report.json holds the full float that signoff computed from the same post.log values,
@@ -34,6 +36,18 @@ DEVICE = re.compile(r"XM(UP|DN|INN|INP)([PN])(\d+|T)|XMTOP([PN])", re.I)
 MICRONS = re.compile(r"(\d+\.?\d*|\.\d+)(e[-+]?\d+)?u", re.I)
 PLACEMENT = {"2d": "a two-dimensional common-centroid pattern", "1d": "the row-wise ABBA pattern"}
 
+NOISE_SIDES = ("vn_p_mv", "vn_n_mv", "vn_band_mv", "vn_wide_mv")
+SETTLING_SIDES = ("settle_p_ns", "settle_n_ns", "msb_settle_ns")
+NOISE_SWEEP = re.compile(r"^\s*noise\s+v\(qp,\s*qn\)\s+\w+\s+dec\s+\d+\s+(\S+)\s+\$&(\w+)\s*$", re.I | re.M)
+PLACES = {"ns": 2}
+
+# the default --band of cacmatch.post settling, in LSB. The plot recomputes the settling time
+# with it and compares that with post.log, so a changed default does not pass unseen.
+SETTLING_BAND = 0.25
+BEFORE_EDGE = 10e-9
+AFTER_EDGE = 60e-9
+CLIP_LSB = 2.0
+
 
 class DatasheetError(Exception):
     pass
@@ -42,6 +56,7 @@ class DatasheetError(Exception):
 @dataclass
 class Row:
     name: str
+    bench: str
     about: str
     quantity: str
     limit: float
@@ -179,7 +194,7 @@ def read_limits(path):
     rows = []
     for entry in data.get("spec", []):
         bench, _, quantity = str(entry.get("figure", "")).rpartition(".")
-        if bench != BENCH:
+        if entry.get("stretch") or bench not in BENCHES:
             continue
         name = entry.get("name", "")
         samples = entry.get("samples", 0)
@@ -192,11 +207,50 @@ def read_limits(path):
         corners_of = entry.get("corners") or ([typical(corners)] if samples else names)
         if unknown := [corner for corner in corners_of if corner not in names]:
             raise DatasheetError(f"{shown(path)}: row {name} names the unknown corners {', '.join(unknown)}")
-        rows.append(Row(name, entry.get("about", name), quantity.lower(), float(entry["max"]),
+        rows.append(Row(name, bench, entry.get("about", name), quantity.lower(), float(entry["max"]),
                         entry.get("unit", ""), list(corners_of), samples))
-    if not rows:
-        raise DatasheetError(f"{shown(path)} has no [[spec]] row of bench {BENCH}")
+    for bench in BENCHES:
+        if not any(row.bench == bench for row in rows):
+            raise DatasheetError(f"{shown(path)} has no [[spec]] row of bench {bench}")
     return corners, rows
+
+
+def slow(corners):
+    for corner in corners:
+        if corner["process"] == "ss":
+            return corner["name"]
+    raise DatasheetError("no [[corner]] is slow (process ss)")
+
+
+def read_benches(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(read_text(path, "the sign-off configuration"))
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{shown(path)} is not TOML ({error})") from None
+    entries = {entry.get("name"): entry for entry in data.get("bench", []) if isinstance(entry, dict)}
+    benches = {}
+    for name in BENCHES:
+        entry = entries.get(name, {})
+        if not isinstance(entry.get("deck"), str) or not isinstance(entry.get("post"), str):
+            raise DatasheetError(f"{shown(path)} has no [[bench]] {name} with a deck and a post command")
+        benches[name] = dict(deck=entry["deck"], post=entry["post"])
+    return benches
+
+
+def noise_sweep(path):
+    text = read_text(path, "the noise testbench")
+    params = {}
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            params.update((name.lower(), setting) for name, setting in re.findall(r"(\w+)=(\S+)", line))
+    match = NOISE_SWEEP.search(text)
+    if not match or match[2].lower() not in params:
+        raise DatasheetError(f"{shown(path)} has no differential noise analysis that ends at a .param frequency")
+    try:
+        return spice_value(match[1]), spice_value(params[match[2].lower()])
+    except ValueError as error:
+        raise DatasheetError(f"{shown(path)}: {error}") from None
 
 
 def printed(path, names):
@@ -234,9 +288,10 @@ def monte_carlo(values):
     return mean, sigma, mean + 3 * sigma
 
 
-def measure(rows, folder):
-    quantities = sorted({row.quantity for row in rows})
+def measure(rows, spec):
     for row in rows:
+        folder = Path(spec) / row.bench
+        quantities = sorted({other.quantity for other in rows if other.bench == row.bench})
         if not row.samples:
             row.values = {corner: printed(corner_run(folder, corner) / "post.log", quantities)[row.quantity]
                           for corner in row.corners}
@@ -268,6 +323,70 @@ def tt_curves(folder, corner, bits):
             raise DatasheetError(f"the weights of {shown(run / 'run.log')} give {name} = {peak:.7g}, "
                                  f"but {shown(run / 'post.log')} has {figures[name]:.7g}")
     return weights, dnl, inl
+
+
+def noise_sides(folder, corner):
+    run = corner_run(folder, corner)
+    sides = printed(run / "run.log", NOISE_SIDES)
+    total = printed(run / "post.log", ["vn_diff_mv"])["vn_diff_mv"]
+    if not math.isclose(sides["vn_band_mv"], total, rel_tol=SAME_PRINTED):
+        raise DatasheetError(f"{shown(run / 'run.log')} has vn_band_mv = {sides['vn_band_mv']:.7g}, "
+                             f"but {shown(run / 'post.log')} has vn_diff_mv = {total:.7g}")
+    return sides
+
+
+def settling_sides(folder, corner):
+    run = corner_run(folder, corner)
+    sides = printed(run / "post.log", SETTLING_SIDES)
+    later = max(sides["settle_p_ns"], sides["settle_n_ns"])
+    if not math.isclose(later, sides["msb_settle_ns"], rel_tol=SAME_PRINTED):
+        raise DatasheetError(f"{shown(run / 'post.log')} has msb_settle_ns = {sides['msb_settle_ns']:.7g}, "
+                             f"not the later side at {later:.7g}")
+    return sides
+
+
+def side_figures(spec, rows, corners):
+    covered = {bench: {corner for row in rows if row.bench == bench and not row.samples for corner in row.corners}
+               for bench in ("noise", "settling")}
+    table = {}
+    for corner in (corner_["name"] for corner_ in corners):
+        if corner in covered["noise"] | covered["settling"]:
+            table[corner] = {}
+            if corner in covered["noise"]:
+                table[corner].update(noise_sides(Path(spec) / "noise", corner))
+            if corner in covered["settling"]:
+                table[corner].update(settling_sides(Path(spec) / "settling", corner))
+    return table
+
+
+def settling_wave(folder, corner, bits):
+    run = corner_run(folder, corner)
+    path = run / "settling.txt"
+    try:
+        time, vectors = post.read_wrdata(shown(path), read_text(path, "the settling waveform"), post.SETTLING_VECTORS)
+    except post.PostError as error:
+        raise DatasheetError(str(error)) from None
+    vref = vectors["vrefp"][-1] - vectors["vrefn"][-1]
+    if not vref > 0:
+        raise DatasheetError(f"{shown(path)}: vrefp must end above vrefn, they end {vref:.4g} V apart")
+    lsb = vref / 2 ** bits
+    try:
+        start = max(post.gate_crossing(time, vectors["upp9"], "upp9", falls=True),
+                    post.gate_crossing(time, vectors["dnn9"], "dnn9", falls=False))
+        settle = {side: post.settling_time(time, vectors[plate], plate, start, SETTLING_BAND * lsb)
+                  for side, plate in (("p", "topp"), ("n", "topn"))}
+    except post.PostError as error:
+        raise DatasheetError(f"{shown(path)}: {error}") from None
+
+    # the plot must show the settling times that signoff measured
+    figures = settling_sides(folder, corner)
+    for side, seconds in settle.items():
+        name = f"settle_{side}_ns"
+        if not math.isclose(seconds * 1e9, figures[name], rel_tol=SAME_PRINTED):
+            raise DatasheetError(f"the waveform of {shown(path)} gives {name} = {seconds * 1e9:.7g}, "
+                                 f"but {shown(run / 'post.log')} has {figures[name]:.7g}")
+    return dict(time=time, topp=vectors["topp"], topn=vectors["topn"], start=start, lsb=lsb,
+                settle=max(settle.values()))
 
 
 # schematic
@@ -387,12 +506,35 @@ def drawn(switch):
     return f"{switch.width:g} ({switch.fingers})"
 
 
+def figure(value, unit):
+    return f"{value:.{PLACES.get(unit, 4)}f}"
+
+
+def hertz(value):
+    scale, prefix = next(((scale, prefix) for scale, prefix in ((1e12, "T"), (1e9, "G"), (1e6, "M"), (1e3, "k"))
+                          if value >= scale), (1.0, ""))
+    return f"{value / scale:g} {prefix}Hz"
+
+
+def row_table(rows, corners):
+    names = [name for name in (corner["name"] for corner in corners) if any(name in row.corners for row in rows)]
+    return markdown_table(
+        ["row", "quantity", *names, "worst", "limit", "result"],
+        [(f"`{row.name}`", f"{row.about} ({row.unit})",
+          *[figure(row.values[name], row.unit) if name in row.values else "not run" for name in names],
+          f"{figure(row.worst, row.unit)} at {row.where}", f"{row.limit:g}", "pass" if row.met else "fail")
+         for row in rows])
+
+
+def run_folder(data, bench):
+    return f"`{shown(data['report']['path'].parent / 'spec' / bench)}/`"
+
+
 def render(data):
     plan, report, rows, corners = data["plan"], data["report"], data["rows"], data["corners"]
-    bits, corner = plan.bits, data["typical"]
-    nominal = [row for row in rows if not row.samples]
-    sampled = [row for row in rows if row.samples]
-    shown_corners = [name for name in (corner_["name"] for corner_ in corners) if any(name in row.corners for row in nominal)]
+    bits, corner, benches = plan.bits, data["typical"], data["benches"]
+    nominal = [row for row in rows if row.bench == "linearity" and not row.samples]
+    sampled = [row for row in rows if row.bench == "linearity" and row.samples]
     out = []
 
     out.append(f"# {plan.name} datasheet\n")
@@ -438,15 +580,13 @@ def render(data):
                                 f"{corner_['vdd']:g}", f"{corner_['temp']:g}") for corner_ in corners]) + "\n")
 
     out.append("## Linearity\n")
-    out.append(f"The linearity testbench (`benches/{BENCH}.sp`) measures the weight of every bit on the extracted "
-               f"block, and `cacmatch.post` finds max |DNL| and max |INL| from the weights with the ideal-comparator "
-               f"SAR of `cacmatch/model.py` and an endpoint fit. A row is met when its worst value is at most its "
-               f"limit, which comes from `{shown(data['limits'])}`.\n")
-    out.append(markdown_table(
-        ["row", "quantity", *shown_corners, "worst", "limit", "result"],
-        [(f"`{row.name}`", f"{row.about} ({row.unit})",
-          *[f"{row.values[name]:.4f}" if name in row.values else "not run" for name in shown_corners],
-          f"{row.worst:.4f} at {row.where}", f"{row.limit:g}", "pass" if row.met else "fail") for row in nominal]) + "\n")
+    out.append(f"The linearity testbench (`{benches['linearity']['deck']}`) measures the weight of every bit on the "
+               f"extracted block, and `{benches['linearity']['post']}` finds max |DNL| and max |INL| from the weights "
+               f"with the ideal-comparator SAR of `cacmatch/model.py` and an endpoint fit. Signoff ran the testbench "
+               f"and then the post command for every corner and sample, each in its own folder under "
+               f"{run_folder(data, 'linearity')}, and each value is the one in the post.log of that folder. "
+               f"A row is met when its worst value is at most its limit, which comes from `{shown(data['limits'])}`.\n")
+    out.append(row_table(nominal, corners) + "\n")
 
     if sampled:
         counts = sorted({row.samples for row in sampled})
@@ -472,6 +612,41 @@ def render(data):
     out.append(f"DNL is shown for codes 1 to {2 ** bits - 2} and INL for codes 1 to {2 ** bits - 1}. At {corner} "
                f"the largest |DNL| is {dnl_peak:.4f} LSB at code {dnl_code} and the largest |INL| is "
                f"{inl_peak:.4f} LSB at code {inl_code}.\n")
+
+    out.append("## Noise and settling\n")
+    start, stop = data["noise_sweep"]
+    out.append(f"The noise testbench (`{benches['noise']['deck']}`) runs `.noise` in the sampling phase on the "
+               f"charge-referred voltage of each side, which is the top plate less every bottom plate weighted by its "
+               f"share C_k/C_total. Noiseless B sources form this voltage from the shares, which a transient measures "
+               f"before the noise analysis. The noise is integrated from {hertz(start)} to {hertz(stop)}, and "
+               f"`{benches['noise']['post']}` requires the differential result to move by less than "
+               f"{post.NOISE_RANGE * 100:g} % when the upper frequency doubles.\n")
+    out.append(f"The settling testbench (`{benches['settling']['deck']}`) lets both sides sample mid-range, after "
+               f"which side P holds bit {bits - 2} up and the rest down and side N the complement. At t0 the P-side MSB "
+               f"switches up and the N-side MSB down, where t0 is the later of the times at which UPP<{bits - 1}> falls "
+               f"and DNN<{bits - 1}> rises through half their swing. `{benches['settling']['post']}` finds for each top "
+               f"plate the time after t0 from which it stays within {SETTLING_BAND:g} LSB of its final value, with "
+               f"LSB = VREF/{2 ** bits}, and the row takes the later of the two plates.\n")
+    out.append(f"Signoff ran each testbench and then its post command for every corner, each in its own folder "
+               f"under {run_folder(data, 'noise')} or {run_folder(data, 'settling')}, and each value is the one in "
+               f"the post.log of that folder.\n")
+    out.append(row_table([row for row in rows if row.bench in ("noise", "settling") and not row.samples], corners) + "\n")
+    out.append(f"The noise of each side and the differential noise integrated to {hertz(2 * stop)} come from the "
+               f"run.log of each noise run, and the settling time of each side from the post.log of each settling run.\n")
+    out.append(markdown_table(
+        ["corner", "noise P (mV)", "noise N (mV)", f"noise to {hertz(2 * stop)} (mV)", "settling P (ns)",
+         "settling N (ns)"],
+        [(name, *[figure(sides[quantity], "mV") if quantity in sides else "not run"
+                  for quantity in ("vn_p_mv", "vn_n_mv", "vn_wide_mv")],
+          *[figure(sides[quantity], "ns") if quantity in sides else "not run"
+            for quantity in ("settle_p_ns", "settle_n_ns")]) for name, sides in data["sides"].items()]) + "\n")
+
+    wave, place = data["wave"], data["slow"]
+    out.append(f"![Settling of the MSB at {place}]({data['settling_plot'].name})\n")
+    out.append(f"The upper panel shows both top plates at {place} from {BEFORE_EDGE * 1e9:g} ns before to "
+               f"{wave_window(wave)[1] * 1e9:g} ns after t0, and the lower panel the distance of each plate from its "
+               f"final value, clipped to ±{CLIP_LSB:g} LSB. The dashed lines mark ±{SETTLING_BAND:g} LSB, and the "
+               f"vertical line marks the settling time of {figure(wave['settle'] * 1e9, 'ns')} ns.\n")
 
     out.append("## Area\n")
     out.append(f"The bounding box of the `{plan.name}` layout covers {data['area']:.0f} µm².\n")
@@ -539,6 +714,95 @@ def plot(curves, codes):
     return "\n".join(parts) + "\n"
 
 
+def wave_window(wave):
+    # a slow run still shows its settling time, with room after it
+    after = max(AFTER_EDGE, math.ceil((wave["settle"] + 10e-9) / 10e-9) * 10e-9)
+    return -BEFORE_EDGE, after
+
+
+def ticks(low, high, count=4):
+    step = nice_span((high - low) / count)
+    first, last = math.floor(low / step), math.ceil(high / step)
+    return [index * step for index in range(first, last + 1)]
+
+
+def thinned(points):
+    # a sample within half a pixel of the last one kept changes nothing but the file size
+    kept = [points[0]]
+    for x, y in points[1:-1]:
+        if abs(x - kept[-1][0]) >= 0.5 or abs(y - kept[-1][1]) >= 0.25:
+            kept.append((x, y))
+    return kept + [points[-1]]
+
+
+def settling_plot(wave, corner):
+    width, left, right = 640, 64, 16
+    height, above, below = 150, 30, 44
+    inner = width - left - right
+    total = 2 * (above + height + below)
+    colours = (("TOPP", "topp", "#1f5fa8"), ("TOPN", "topn", "#c8501e"))
+    low, high = wave_window(wave)
+    elapsed = wave["time"] - wave["start"]
+    shown_samples = (elapsed >= low) & (elapsed <= high)
+    seconds = elapsed[shown_samples]
+    plates = {name: wave[name][shown_samples] for _, name, _ in colours}
+    distance = {name: np.clip((plates[name] - wave[name][-1]) / wave["lsb"], -CLIP_LSB, CLIP_LSB)
+                for _, name, _ in colours}
+    volts = ticks(min(values.min() for values in plates.values()), max(values.max() for values in plates.values()))
+    panels = ((f"top plates at {corner} (V)", plates, volts, []),
+              (f"distance from the final value at {corner} (LSB)", distance,
+               [-CLIP_LSB, -CLIP_LSB / 2, 0.0, CLIP_LSB / 2, CLIP_LSB], [-SETTLING_BAND, SETTLING_BAND]))
+
+    parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{total}" '
+             f'viewBox="0 0 {width} {total}" font-family="sans-serif" font-size="11">',
+             f'<rect x="0" y="0" width="{width}" height="{total}" fill="white"/>']
+
+    def x_of(instant):
+        return left + inner * (instant - low) / (high - low)
+
+    for index, (title, curves, levels, dashed) in enumerate(panels):
+        top = index * (above + height + below) + above
+        bottom_level, top_level = levels[0], levels[-1]
+
+        def y_of(level):
+            return top + height * (top_level - level) / (top_level - bottom_level)
+
+        # frame and grid
+        parts.append(f'<text x="{left}" y="{top - 10}" font-size="13">{escape(title)}</text>')
+        for level in levels:
+            y = y_of(level)
+            parts.append(f'<line x1="{left}" y1="{y:.2f}" x2="{left + inner}" y2="{y:.2f}" stroke="#ddd" stroke-width="1"/>')
+            parts.append(f'<text x="{left - 6}" y="{y + 4:.2f}" text-anchor="end">{round(level, 9):g}</text>')
+        for level in dashed:
+            y = y_of(level)
+            parts.append(f'<line x1="{left}" y1="{y:.2f}" x2="{left + inner}" y2="{y:.2f}" stroke="#555" '
+                         f'stroke-width="1" stroke-dasharray="4 3"/>')
+        for instant in np.arange(low, high + 1e-12, 10e-9):
+            x = x_of(instant)
+            parts.append(f'<line x1="{x:.2f}" y1="{top + height}" x2="{x:.2f}" y2="{top + height + 5}" stroke="black"/>')
+            parts.append(f'<text x="{x:.2f}" y="{top + height + 18}" text-anchor="middle">{round(instant * 1e9):d}</text>')
+        parts.append(f'<rect x="{left}" y="{top}" width="{inner}" height="{height}" fill="none" stroke="black"/>')
+
+        # settling time
+        x = x_of(wave["settle"])
+        parts.append(f'<line x1="{x:.2f}" y1="{top}" x2="{x:.2f}" y2="{top + height}" stroke="#2a8a3a" stroke-width="1"/>')
+        if index == 1:
+            parts.append(f'<text x="{x + 4:.2f}" y="{top + 14}" fill="#2a8a3a">'
+                         f'{figure(wave["settle"] * 1e9, "ns")} ns</text>')
+
+        # curves and legend
+        for order, (label, name, colour) in enumerate(colours):
+            points = " ".join(f"{x:.2f},{y:.2f}" for x, y in
+                              thinned([(x_of(instant), y_of(level)) for instant, level in zip(seconds, curves[name])]))
+            parts.append(f'<polyline points="{points}" fill="none" stroke="{colour}" stroke-width="1"/>')
+            parts.append(f'<text x="{left + inner - 6}" y="{top + 14 + 14 * order}" text-anchor="end" '
+                         f'fill="{colour}">{label}</text>')
+        parts.append(f'<text x="{left + inner / 2:.0f}" y="{top + height + 34}" text-anchor="middle">'
+                     f'time after t0 (ns)</text>')
+    parts.append("</svg>")
+    return "\n".join(parts) + "\n"
+
+
 # command
 
 def gather(arguments):
@@ -548,32 +812,38 @@ def gather(arguments):
     if not plan.differential or not plan.switches:
         raise DatasheetError(f"plan {shown(plan.source)} must be differential and list its switches")
 
-    folder = report["path"].parent / "spec" / BENCH
-    measure(rows, folder)
+    spec = report["path"].parent / "spec"
+    measure(rows, spec)
     for row in rows:
         check_against_report(report, row)
-    corner = typical(corners)
-    weights, dnl, inl = tt_curves(folder, corner, plan.bits)
+    corner, place = typical(corners), slow(corners)
+    weights, dnl, inl = tt_curves(spec / "linearity", corner, plan.bits)
+    benches = read_benches(ROOT / "signoff" / f"{report['name']}.toml")
 
     return dict(report=report, corners=corners, rows=rows, plan=plan, typical=corner, weights=weights,
                 dnl=dnl, inl=inl, switches=switches(plan, arguments.schematic), schematic=Path(arguments.schematic),
                 limits=Path(arguments.limits), area=report_figure(report, f"{plan.name}.area_um2"),
-                commit=commit(), ngspice=spice.version())
+                benches=benches, noise_sweep=noise_sweep(ROOT / benches["noise"]["deck"]),
+                sides=side_figures(spec, rows, corners), slow=place,
+                wave=settling_wave(spec / "settling", place, plan.bits), commit=commit(), ngspice=spice.version())
 
 
 def write(arguments):
     data = gather(arguments)
     target = Path(arguments.out)
     data["plot"] = target.with_name(f"{target.stem}_linearity.svg")
+    data["settling_plot"] = target.with_name(f"{target.stem}_settling.svg")
     corner = data["typical"]
     text = render(data)
     picture = plot([(f"DNL at {corner} (LSB)", data["dnl"]), (f"INL at {corner} (LSB)", data["inl"])],
                    2 ** data["plan"].bits)
+    settling_picture = settling_plot(data["wave"], data["slow"])
 
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
     data["plot"].write_text(picture)
-    print(f"wrote {shown(target)} and {shown(data['plot'])}")
+    data["settling_plot"].write_text(settling_picture)
+    print(f"wrote {shown(target)}, {shown(data['plot'])} and {shown(data['settling_plot'])}")
     for row in data["rows"]:
         print(f"{row.name}: {row.worst:.4f} {row.unit} at {row.where}, at most {row.limit:g}, "
               f"{'pass' if row.met else 'fail'}")

@@ -318,3 +318,24 @@ def read(path, cell, bits, letters=("P", "N"), model=None):
     model = model or unit_model()
     netlist = read_netlist(path, cell)
     return {letter: side_of(netlist, model, letter, bits) for letter in letters}
+
+
+def bottom_wiring(path, cell, bits, letters=("P", "N")):
+    """Wiring capacitance on each bottom-plate net, the larger side's, in farad; termination last.
+
+    Every plain capacitor with the net on one side counts, so coupling to the other bottom
+    plates counts in full: those are held by their own switches while this one settles."""
+    if bits < 1:
+        raise ExtractedError(f"bits must be at least 1, got {bits}")
+    netlist = read_netlist(path, cell)
+    present = netlist.nets()
+    wiring = [0.0] * (bits + 1)
+    for letter in letters:
+        nets, termination = bit_nets(letter, bits)
+        for index, net in enumerate(nets + [termination]):
+            name = named(netlist, present, net)
+            if not any(name in (u.top, u.bottom) for u in netlist.units):
+                raise ExtractedError(f"{netlist.path}: no cap_cmim unit has a plate on {net}")
+            total = sum(farad for _, a, b, farad in netlist.capacitors if (a == name) != (b == name))
+            wiring[index] = max(wiring[index], total)
+    return wiring

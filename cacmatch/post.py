@@ -16,6 +16,14 @@ AGREEMENT = 1e-6
 # first code within this much of the worst is reported
 TIE = 1e-9
 
+SETTLING_VECTORS = ("topp", "topn", "upp9", "dnn9", "vrefp", "vrefn")
+
+# ngspice prints seven digits, so two figures of one integral can differ by this much
+ROUNDING = 1e-6
+NOISE_NAMES = ("vn_p_mv", "vn_n_mv", "vn_band_mv", "vn_wide_mv")
+NOISE_RANGE = 0.01
+NOISE_SIDES = 0.10
+
 
 class PostError(ValueError):
     pass
@@ -41,27 +49,42 @@ def weights_from_steps(p_steps, n_steps):
     return 2.0 ** bits * shares.mean(axis=0)
 
 
-def read_log(option):
+def run_file(option, name, flag):
     if option:
-        path = Path(option)
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        raise PostError("SIGNOFF_DIR is not set and no --log is given")
+        return Path(option)
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / name
+    raise PostError(f"SIGNOFF_DIR is not set and no {flag} is given")
+
+
+def read(path):
     try:
-        text = path.read_text(errors="replace")
+        return path.read_text(errors="replace")
     except OSError as error:
         raise PostError(f"cannot read {path}: {error.strerror}") from None
+
+
+def read_run_file(option, name, flag):
+    path = run_file(option, name, flag)
+    text = read(path)
     if not text.strip():
         raise PostError(f"{path} is empty")
-    return text
+    return path, text
+
+
+def read_log(option):
+    return read_run_file(option, "run.log", "--log")[1]
+
+
+def check_line(line):
+    if line.lstrip().lower().startswith(("error", "fatal")):
+        raise PostError(f"ngspice failed: {line.strip()}")
 
 
 def printed(text, names):
     found = {}
     for line in text.splitlines():
-        if line.lstrip().lower().startswith(("error", "fatal")):
-            raise PostError(f"ngspice failed: {line.strip()}")
+        check_line(line)
         match = PRINTED.match(line)
         if not match or match.group(1).lower() not in names:
             continue
@@ -113,15 +136,163 @@ def check_linearity(arguments):
     print(f"inl_code = {inl_code}")
 
 
+def read_wrdata(path, text, names):
+    """Time and one array a vector from ngspice wrdata, which repeats the time before every vector."""
+    columns = 2 * len(names)
+    if not text.endswith("\n"):
+        raise PostError(f"{path} is truncated: its last line is incomplete")
+    numbers, rows = [], []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != columns:
+            if not rows:
+                raise PostError(f"{path} has {len(fields)} columns, {columns} expected "
+                                f"(time and value of {' '.join(names)})")
+            raise PostError(f"{path} line {number} has {len(fields)} columns, {columns} expected")
+        for field in fields:
+            if not NUMBER.fullmatch(field):
+                raise PostError(f"{path} line {number} holds {field!r}, not a number")
+        numbers.append(number)
+        rows.append([float(field) for field in fields])
+    if len(rows) < 2:
+        raise PostError(f"{path} holds too few samples for a waveform ({len(rows)})")
+
+    # time columns
+    data = np.array(rows)
+    time = data[:, 0]
+    for index, name in enumerate(names[1:], 1):
+        disagree = np.flatnonzero(data[:, 2 * index] != time)
+        if disagree.size:
+            raise PostError(f"{path} line {numbers[disagree[0]]}: the time of {name} disagrees "
+                            f"with that of {names[0]}")
+    backward = np.flatnonzero(np.diff(time) <= 0)
+    if backward.size:
+        raise PostError(f"{path} line {numbers[backward[0] + 1]}: time does not increase")
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def interpolate(time, values, before, level):
+    after = before + 1
+    share = (level - values[before]) / (values[after] - values[before])
+    return time[before] + share * (time[after] - time[before])
+
+
+def gate_crossing(time, gate, name, falls):
+    start, end = gate[0], gate[-1]
+    step = end - start
+    if step == 0 or abs(step) < (gate.max() - gate.min()) / 2:
+        raise PostError(f"{name} never crosses half its swing, it starts at {start:.4g} V and ends at {end:.4g} V")
+    if (step < 0) != falls:
+        sense, wanted = ("rises", "fall") if falls else ("falls", "rise")
+        raise PostError(f"{name} {sense} from {start:.4g} V to {end:.4g} V, it must {wanted}")
+    level = (start + end) / 2
+    reached = int(np.flatnonzero((gate - level) * np.sign(step) >= 0)[0])
+    return interpolate(time, gate, reached - 1, level)
+
+
+def check_step(time, plate, name, edge, vref, rises):
+    # the plates move before the MSB edge as the testbench sets up its state, so the
+    # step is taken from the first gate crossing rather than from the first sample
+    step = plate[-1] - np.interp(edge, time, plate)
+    least = vref / 8
+    if (step if rises else -step) < least:
+        sense = "rise" if rises else "fall"
+        raise PostError(f"{name} steps by {step * 1e3:.4g} mV, it must {sense} by at least {least * 1e3:.4g} mV "
+                        "(a quarter of VREF/2)")
+
+
+def settling_time(time, plate, name, start, band):
+    # last sample outside the band, then the crossing of the band edge
+    deviation = plate - plate[-1]
+    outside = np.flatnonzero(np.abs(deviation) > band)
+    if outside.size:
+        last = int(outside[-1])
+        instant = interpolate(time, deviation, last, np.copysign(band, deviation[last]))
+    else:
+        instant = time[0]
+    settle = max(instant - start, 0.0)
+
+    # the last sample stands for the final value only if the plate stays put for a while
+    if time[-1] - instant < settle:
+        raise PostError(f"{name} is undecided: the record ends {(time[-1] - instant) * 1e9:.4g} ns after it settles, "
+                        f"less than its settling time of {settle * 1e9:.4g} ns")
+    return settle
+
+
+def check_settling(arguments):
+    if arguments.levels < 2:
+        raise PostError(f"--levels must be at least 2, got {arguments.levels}")
+    if not 0 < arguments.band < float("inf"):
+        raise PostError(f"--band must be a positive number of LSB, got {arguments.band}")
+
+    # ngspice errors, when the log is there
+    if arguments.log or os.environ.get("SIGNOFF_DIR"):
+        log = run_file(arguments.log, "run.log", "--log")
+        if arguments.log or log.exists():
+            for line in read(log).splitlines():
+                check_line(line)
+
+    path, text = read_run_file(arguments.data, "settling.txt", "--data")
+    time, vectors = read_wrdata(path, text, SETTLING_VECTORS)
+    vref = vectors["vrefp"][-1] - vectors["vrefn"][-1]
+    if not vref > 0:
+        raise PostError(f"vrefp must end above vrefn, they end {vref:.4g} V apart")
+    band = arguments.band * vref / arguments.levels
+
+    # later gate, then both plates
+    edges = (gate_crossing(time, vectors["upp9"], "upp9", falls=True),
+             gate_crossing(time, vectors["dnn9"], "dnn9", falls=False))
+    check_step(time, vectors["topp"], "topp", min(edges), vref, rises=True)
+    check_step(time, vectors["topn"], "topn", min(edges), vref, rises=False)
+    settle_p = settling_time(time, vectors["topp"], "topp", max(edges), band)
+    settle_n = settling_time(time, vectors["topn"], "topn", max(edges), band)
+    print(f"settle_p_ns = {settle_p * 1e9:.6e}")
+    print(f"settle_n_ns = {settle_n * 1e9:.6e}")
+    print(f"msb_settle_ns = {max(settle_p, settle_n) * 1e9:.6e}")
+
+
+def check_noise(arguments):
+    values = printed(read_log(arguments.log), NOISE_NAMES)
+    band, wide = values["vn_band_mv"], values["vn_wide_mv"]
+    if wide < band * (1 - ROUNDING):
+        raise PostError(f"vn_wide_mv = {wide:.7g} is below vn_band_mv = {band:.7g}, "
+                        "though it integrates over a wider range")
+    if wide >= band * (1 + NOISE_RANGE):
+        raise PostError(f"vn_wide_mv is {(wide / band - 1) * 100:.3g} % above vn_band_mv, "
+                        "so the integration range misses part of the noise")
+
+    # independent sides add in power
+    sides = values["vn_p_mv"] ** 2 + values["vn_n_mv"] ** 2
+    excess = band ** 2 / sides - 1
+    if abs(excess) > NOISE_SIDES:
+        raise PostError(f"vn_band_mv squared is {excess * 100:+.3g} % off vn_p_mv squared plus vn_n_mv squared, "
+                        "but the two sides are independent")
+    print(f"vn_diff_mv = {band:.6e}")
+
+
 def main(argv=None):
     parser = Parser(prog="python3 -m cacmatch.post")
     commands = parser.add_subparsers(dest="command", required=True)
     bench = commands.add_parser("linearity", help="max |DNL| and |INL| from the linearity testbench")
     bench.add_argument("--log", help="ngspice output to read instead of $SIGNOFF_DIR/run.log")
     bench.add_argument("--bits", type=int, default=10)
+    bench.set_defaults(check=check_linearity)
+
+    bench = commands.add_parser("settling", help="MSB settling time of both top plates from the settling testbench")
+    bench.add_argument("--data", help="wrdata output to read instead of $SIGNOFF_DIR/settling.txt")
+    bench.add_argument("--log", help="ngspice output to scan instead of $SIGNOFF_DIR/run.log")
+    bench.add_argument("--levels", type=int, default=1024, help="codes in VREF, which sets the LSB")
+    bench.add_argument("--band", type=float, default=0.25, help="settling band in LSB")
+    bench.set_defaults(check=check_settling)
+
+    bench = commands.add_parser("noise", help="differential output noise from the noise testbench")
+    bench.add_argument("--log", help="ngspice output to read instead of $SIGNOFF_DIR/run.log")
+    bench.set_defaults(check=check_noise)
     try:
         arguments = parser.parse_args(argv)
-        check_linearity(arguments)
+        arguments.check(arguments)
     except (PostError, ModelError) as error:
         print(f"cacmatch post: {error}", file=sys.stderr)
         return 2

@@ -2,10 +2,9 @@ Design review findings
 ======================
 
 The shared review of the cacmatch plan lists twelve findings, R1 to R12. This table keeps,
-for each, the failing case, its severity, the fix and the test or run that covers it. The noise,
-settling, SFDR and energy benches are not built yet, so several rows name a part that does
-not exist. Those rows say so, and the part stands as an ``unbuilt:`` row in
-``signoff/pending``.
+for each, the failing case, its severity, the fix and the test or run that covers it. The SFDR
+and energy benches are not built yet, so a row that needs one names a part that does not
+exist. Those rows say so, and the part stands as an ``unbuilt:`` row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +36,15 @@ not exist. Those rows say so, and the part stands as an ``unbuilt:`` row in
      - The bench forms the charge-referred voltage of each side with noiseless B sources and
        takes ``.noise`` on the difference of the two sides. Doubling the upper frequency must
        change the result by less than 1 %.
-     - Not covered yet. The noise bench is not built (``unbuilt:bench:noise``).
+     - ``benches/noise.sp`` forms ``v(TOPx) - sum(C_k / C_total * v(Bx<k>))`` with noiseless
+       B sources, the shares measured by a transient in the same deck, and takes ``.noise`` on
+       each side and on their difference, to 10 THz and to 20 THz. ``python3 -m cacmatch.post
+       noise`` fails when doubling the upper frequency moves the result by 1 % or more
+       (``tests/test_post_noise.py`` tries 0.99 % and 1.01 %).
+       ``tests/test_noise_settling.py::test_noise_band_covers_the_sampling_network`` checks the
+       same on the extracted block at tt, ss and ff, and
+       ``tests/test_noise_settling.py::test_noise_against_kt_over_c`` holds each corner within
+       10 % of ``sqrt(2 kT / C_top)`` from the extracted netlist.
    * - R3
      - high
      - A unit 20 % larger in side adds 0.44 unit (0.21 LSB of differential DNL), and LVS merges
@@ -55,8 +62,11 @@ not exist. Those rows say so, and the part stands as an ``unbuilt:`` row in
        81 fF, so removing units never cuts the total below the bound.
      - The patch joins only a short row of at most six units to the top-plate net, trims the
        straps to it and ties every other top plate to ``VSS``.
-     - Not covered yet. The fault needs the noise bench and the top-plate switches
-       (``unbuilt:fault:ktc_cut``).
+     - Fault ``ktc_cut`` in ``signoff run signoff/cdac10.toml``, caught by
+       ``spec:ktc_noise``. Its patch keeps two units a side on the top plate (one each of bits
+       6 and 9), and its first lines give the extracted top-plate capacitance, 20.6 to 23.0 fF
+       over the corners. A first version with five units (40 to 46 fF) read 0.352 mV at ss,
+       too close to the 0.35 mV row to count as caught, and was cut to two.
    * - R5
      - high
      - The centroid check traced bottom plates to pins reached only through switch diffusion,
@@ -150,4 +160,5 @@ not exist. Those rows say so, and the part stands as an ``unbuilt:`` row in
        3.41 um, sets the unit at 2.00 um (6.32 fF, pitch 3.44 um). The predicted sampled noise
        is 41.1 uV at 85 C, and ``signoff run signoff/cdac10.toml`` gives
        ``cdac10_array.area_um2`` = 32511 for both arrays against 30673 predicted for the
-       arrays and rings alone. The noise bench, which would measure the noise, is not built.
+       arrays and rings alone. The noise bench measures 42.8 uV at ff (85 C) on the extracted
+       block, 7 % above ``sqrt(2 kT / C_top)`` with the wiring in ``C_top``.

@@ -3,16 +3,41 @@ import shutil
 import statistics
 import xml.etree.ElementTree as ElementTree
 
+import numpy as np
 import pytest
 
-from cacmatch import datasheet
+from cacmatch import datasheet, post
+from cacmatch import plan as plans
 
 from conftest import CASES, ROOT
 
 RUN = CASES / "datasheet_run"
 SCHEMATIC = CASES / "datasheet_cdac10.spice"
-LIMITS = CASES / "datasheet_limits.toml"
+LIMITS = RUN / "limits.toml"
+WAVEFORM = RUN / "settling" / "ss.settling.txt"
 SVG = "{http://www.w3.org/2000/svg}"
+
+
+def settling_record():
+    # WAVEFORM was written once with WAVEFORM.write_text(settling_record()), and a test checks that it
+    # still matches. It holds the MSB edge at ss in the column layout of ngspice wrdata, with each top
+    # plate settling exponentially.
+    vref, edge, ramp = 1.08, 140e-9, 100e-12
+    picoseconds = [*range(0, 130000, 5000), *range(130000, 140000, 1000), 139950, 140000, 140050,
+                   *range(140250, 200000, 250), *range(200000, 340001, 5000)]
+    time = np.array(picoseconds) * 1e-12
+
+    def plate(tau, rises):
+        sense = 1 if rises else -1
+        state = vref / 2 - sense * vref / 4 * (1 - np.exp(-np.maximum(time - 40e-9, 0) / 1e-9))
+        step = sense * vref / 2 * (1 - np.exp(-np.maximum(time - edge, 0) / tau))
+        return state + step
+
+    rising = np.clip((time - edge) / ramp + 0.5, 0, 1) * vref
+    vectors = [plate(2.75e-9, True), plate(2.95e-9, False), vref - rising, rising,
+               np.full_like(time, vref), np.zeros_like(time)]
+    return "".join(" ".join(f"{number: .10e}" for vector in vectors for number in (time[row], vector[row])) + " \n"
+                   for row in range(len(time)))
 
 
 @pytest.fixture(autouse=True)
@@ -24,11 +49,12 @@ def ngspice_version(monkeypatch):
 def run(tmp_path):
     # the logs are kept as .out files because git ignores *.log
     folder = tmp_path / "signoff" / "cdac10"
-    bench = folder / "spec" / "linearity"
-    for path in RUN.glob("*.out"):
-        point, kind, _ = path.name.split(".")
-        (bench / point).mkdir(parents=True, exist_ok=True)
-        shutil.copy(path, bench / point / f"{kind}.log")
+    for path in [*RUN.glob("*.out"), *RUN.glob("*/*.out"), *RUN.glob("*/*.txt")]:
+        bench = "linearity" if path.parent == RUN else path.parent.name
+        point, kind, suffix = path.name.split(".")
+        target = folder / "spec" / bench / point / (f"{kind}.log" if suffix == "out" else f"{kind}.{suffix}")
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(path, target)
     shutil.copy(RUN / "report.json", folder / "report.json")
     return folder
 
@@ -47,11 +73,23 @@ def refused(capsys, run, tmp_path, words, schematic=SCHEMATIC):
     assert code == 2
     assert err.startswith("cacmatch datasheet: ") and err.count("\n") == 1, err
     assert words in err
-    assert not out.exists() and not out.with_name("cdac10_linearity.svg").exists()
+    assert not any(path.exists() for path in (out, out.with_name("cdac10_linearity.svg"),
+                                              out.with_name("cdac10_settling.svg")))
 
 
-def log(run, point, kind="post"):
-    return run / "spec" / "linearity" / point / f"{kind}.log"
+def log(run, point, kind="post", bench="linearity"):
+    return run / "spec" / bench / point / f"{kind}.log"
+
+
+def swap_logs(first, second):
+    texts = first.read_text(), second.read_text()
+    first.write_text(texts[1])
+    second.write_text(texts[0])
+
+
+def edit(path, old, new):
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
 
 
 def edit_report(run, change):
@@ -63,7 +101,14 @@ def edit_report(run, change):
 
 def measured(run):
     _, rows = datasheet.read_limits(LIMITS)
-    return {row.name: row for row in datasheet.measure(rows, run / "spec" / "linearity")}
+    return {row.name: row for row in datasheet.measure(rows, run / "spec")}
+
+
+def switch_row(bit, drawn):
+    entry = next(entry for entry in plans.load(ROOT / "designs" / "cdac10.yaml").switches["bits"]
+                 if str(entry["bit"]) == str(bit))
+    widths = [entry[key] for _, key, _ in datasheet.ROLES]
+    return "| " + " | ".join([str(bit)] + [cell for width, size in zip(widths, drawn) for cell in (f"{width:g}", size)]) + " |"
 
 
 def test_fixture_run(capsys, run, tmp_path):
@@ -77,14 +122,42 @@ def test_fixture_run(capsys, run, tmp_path):
     assert "| `dnl_nominal` | extracted nominal max \\|DNL\\| (LSB) | 0.0264 | 0.0238 | 0.0277 | 0.0277 at ff | 0.25 | pass |" in text
     assert "| `dnl_3sigma` | 3 sigma of max \\|DNL\\| over mismatch (LSB) | 3 | 0.1200 | 0.0200 | 0.1800 | 0.5 | pass |" in text
     assert "| `inl_3sigma` | 3 sigma of max \\|INL\\| over mismatch (LSB) | 3 | 0.0800 | 0.0300 | 0.1700 | 1 | pass |" in text
-    assert "| 9 | 3.57 | 3.57 (1) | 1.17 | 1.17 (1) | 13.32 | 13.32 (4) | 24.045 | 24.08 (7) |" in text
+    assert switch_row(9, ["3.57 (1)", "1.17 (1)", "13.32 (4)", "24.08 (7)"]) in text
     assert "20.785 µm in the plan, drawn 20.82 µm wide in 6 fingers" in text
     assert "| 8 | 256.0127 | 256 | +0.0127 |" in text
     assert "| 5 | 32.0000 | 32 | +0.0000 |" in text
     assert "covers 41355 µm²" in text
-    assert "The verdict of the sign-off run is OPEN." in text
-    assert "| spec | ktc_noise | open | there is no [[bench]] named noise yet |" in text
+    assert "The verdict of the sign-off run is PASS." in text
+    assert "These items did not pass." not in text
     assert "![DNL and INL against code at tt](cdac10_linearity.svg)" in text
+
+    # noise and settling
+    assert text.index("## Linearity") < text.index("## Noise and settling") < text.index("## Area")
+    assert "| `ktc_noise` | differential sampled kT/C noise, from .noise on the sampling network (mV) " \
+           "| 0.0373 | 0.0337 | 0.0428 | 0.0428 at ff | 0.35 | pass |" in text
+    assert "| `msb_settling` | MSB top-plate settling to 0.25 LSB (ns) | 16.30 | 22.49 | 14.50 | 22.49 at ss | 40 | pass |" in text
+    assert "| tt | 0.0263 | 0.0263 | 0.0375 | 14.73 | 16.30 |" in text
+    assert "| ss | 0.0238 | 0.0238 | 0.0339 | 20.97 | 22.49 |" in text
+    assert "| corner | noise P (mV) | noise N (mV) | noise to 20 THz (mV) | settling P (ns) | settling N (ns) |" in text
+    assert "integrated from 1 kHz to 10 THz" in text
+    assert "less than 1 % when the upper frequency doubles" in text
+    assert "side P holds bit 8 up" in text and "LSB = VREF/1024" in text
+    for words in ("`benches/noise.sp`", "`python3 -m cacmatch.post noise`", "`benches/settling.sp`",
+                  "`python3 -m cacmatch.post settling`", "`python3 -m cacmatch.post linearity`"):
+        assert words in text
+    assert f"`{datasheet.shown(run / 'spec' / 'settling')}/`" in text
+    assert "![Settling of the MSB at ss](cdac10_settling.svg)" in text
+    assert "the vertical line marks the settling time of 22.49 ns." in text
+
+
+def test_items_that_did_not_pass(capsys, run, tmp_path):
+    def change(report):
+        report["verdict"] = "FAIL"
+        report["checks"]["lvs"]["items"][0].update(status="fail", text="2 nets differ")
+    edit_report(run, change)
+    out = tmp_path / "doc" / "cdac10.md"
+    assert generate(capsys, run, out)[0] == 0
+    assert "| lvs | cdac10 | fail | 2 nets differ |" in out.read_text()
 
 
 def test_svg_is_well_formed(capsys, run, tmp_path):
@@ -99,6 +172,43 @@ def test_svg_is_well_formed(capsys, run, tmp_path):
     assert all(0 <= x <= width and 0 <= y <= height for points in curves for x, y in points)
     labels = [text.text for text in root.iter(f"{SVG}text")]
     assert {"DNL at tt (LSB)", "INL at tt (LSB)", "0", "512", "1024", "code"} <= set(labels)
+
+
+def test_settling_svg_is_well_formed(capsys, run, tmp_path):
+    out = tmp_path / "doc" / "cdac10.md"
+    assert generate(capsys, run, out)[0] == 0
+    root = ElementTree.parse(out.with_name("cdac10_settling.svg")).getroot()
+    assert root.tag == f"{SVG}svg"
+    width, height = float(root.get("width")), float(root.get("height"))
+    curves = [[tuple(map(float, point.split(","))) for point in line.get("points").split()]
+              for line in root.iter(f"{SVG}polyline")]
+    assert len(curves) == 4 and all(len(points) > 100 for points in curves)
+    assert all(0 <= x <= width and 0 <= y <= height for points in curves for x, y in points)
+    labels = [text.text for text in root.iter(f"{SVG}text")]
+    assert {"top plates at ss (V)", "distance from the final value at ss (LSB)", "TOPP", "TOPN", "-10", "0", "60",
+            "time after t0 (ns)", "22.49 ns"} <= set(labels)
+    dashed = [line for line in root.iter(f"{SVG}line") if line.get("stroke-dasharray")]
+    assert len(dashed) == 2
+    upright = [line for line in root.iter(f"{SVG}line") if line.get("stroke") == "#2a8a3a"]
+    assert len(upright) == 2 and upright[0].get("x1") == upright[1].get("x1")
+
+    # band and clipping of the lower panel, 150 px for 4 LSB
+    middle = sum(float(line.get("y1")) for line in dashed) / 2
+    assert abs(float(dashed[0].get("y1")) - float(dashed[1].get("y1"))) == pytest.approx(150 / 8, abs=0.02)
+    assert all(abs(y - middle) <= 75.01 for points in curves[2:] for _, y in points)
+
+
+def test_waveform_fixture_is_its_generator(capsys):
+    assert WAVEFORM.read_text() == settling_record()
+    assert post.main(["settling", "--data", str(WAVEFORM)]) == 0
+    assert capsys.readouterr().out == (RUN / "settling" / "ss.post.out").read_text()
+
+
+def test_rows_of_every_bench():
+    _, rows = datasheet.read_limits(LIMITS)
+    assert [(row.name, row.bench) for row in rows] == [
+        ("dnl_nominal", "linearity"), ("inl_nominal", "linearity"), ("dnl_3sigma", "linearity"),
+        ("inl_3sigma", "linearity"), ("ktc_noise", "noise"), ("msb_settling", "settling")]
 
 
 def test_monte_carlo_uses_the_sample_sigma():
@@ -123,16 +233,35 @@ def test_samples_in_either_order(run, reverse):
 @pytest.mark.parametrize("swap, where", [(False, "ff"), (True, "ss")])
 def test_worst_corner_in_either_order(capsys, run, tmp_path, swap, where):
     if swap:
-        slow, fast = log(run, "ss"), log(run, "ff")
-        texts = slow.read_text(), fast.read_text()
-        slow.write_text(texts[1])
-        fast.write_text(texts[0])
+        swap_logs(log(run, "ss"), log(run, "ff"))
     rows = measured(run)
     assert rows["dnl_nominal"].worst == pytest.approx(0.02769184)
     assert rows["dnl_nominal"].where == where
     assert rows["inl_nominal"].worst == pytest.approx(0.01743454)
     assert rows["inl_nominal"].where == where
     assert generate(capsys, run, tmp_path / "cdac10.md")[0] == 0
+
+
+@pytest.mark.parametrize("bench, name, first, second, worst, where", [
+    ("noise", "ktc_noise", None, None, 0.04275485, "ff"),
+    ("noise", "ktc_noise", "ss", "ff", 0.04275485, "ss"),
+    ("settling", "msb_settling", None, None, 22.49293, "ss"),
+    ("settling", "msb_settling", "ss", "tt", 22.49293, "tt"),
+])
+def test_worst_noise_and_settling_in_either_order(run, bench, name, first, second, worst, where):
+    if first:
+        for kind in ("post", "run") if bench == "noise" else ("post",):
+            swap_logs(log(run, first, kind, bench), log(run, second, kind, bench))
+    row = measured(run)[name]
+    assert (row.worst, row.where) == (pytest.approx(worst), where)
+
+
+def test_noise_in_another_order_renders(capsys, run, tmp_path):
+    for kind in ("post", "run"):
+        swap_logs(log(run, "ss", kind, "noise"), log(run, "ff", kind, "noise"))
+    out = tmp_path / "cdac10.md"
+    assert generate(capsys, run, out)[0] == 0
+    assert "| 0.0373 | 0.0428 | 0.0337 | 0.0428 at ss | 0.35 | pass |" in out.read_text()
 
 
 def test_missing_report(capsys, run, tmp_path):
@@ -161,6 +290,44 @@ def test_garbled_log(capsys, run, tmp_path, point, kind, old, new, words):
 ])
 def test_garbled_report(capsys, run, tmp_path, change, words):
     edit_report(run, change)
+    refused(capsys, run, tmp_path, words)
+
+
+@pytest.mark.parametrize("bench, point, kind, old, new, words", [
+    ("noise", "ff", "post", "vn_diff_mv = 4.275485e-02", "vn_diff_mv = 4.27x5485e-02", "vn_diff_mv is not a number"),
+    ("noise", "ss", "run", "vn_n_mv = 2.3808558048e-02\n", "", "the log lacks vn_n_mv"),
+    ("noise", "tt", "run", "vn_band_mv = 3.7252894708e-02", "vn_band_mv = 3.8252894708e-02", "has vn_band_mv = 0.03825289"),
+    ("settling", "tt", "post", "msb_settle_ns = 1.630274e+01", "msb_settle_ns = 16.3O274", "msb_settle_ns is not a number"),
+    ("settling", "ff", "post", "settle_n_ns = 1.450053e+01\n", "", "the log lacks settle_n_ns"),
+    ("settling", "ff", "post", "settle_p_ns = 7.836685e+00", "settle_p_ns = 1.536685e+01",
+     "msb_settle_ns = 14.50053, not the later side at 15.36685"),
+])
+def test_garbled_noise_or_settling_log(capsys, run, tmp_path, bench, point, kind, old, new, words):
+    edit(log(run, point, kind, bench), old, new)
+    refused(capsys, run, tmp_path, words)
+
+
+def test_missing_waveform(capsys, run, tmp_path):
+    (log(run, "ss", bench="settling").parent / "settling.txt").unlink()
+    refused(capsys, run, tmp_path, "ss/settling.txt does not exist")
+
+
+def test_truncated_waveform(capsys, run, tmp_path):
+    path = log(run, "ss", bench="settling").parent / "settling.txt"
+    path.write_text(path.read_text()[:-40])
+    refused(capsys, run, tmp_path, "settling.txt is truncated")
+
+
+@pytest.mark.parametrize("changes, words", [
+    ([("settle_p_ns = 2.096897e+01", "settle_p_ns = 1.996897e+01")], "gives settle_p_ns = 20.96897, but"),
+    ([("settle_n_ns = 2.249293e+01", "settle_n_ns = 2.349293e+01"),
+      ("msb_settle_ns = 2.249293e+01", "msb_settle_ns = 2.349293e+01")], "gives settle_n_ns = 22.49293, but"),
+])
+def test_settling_time_against_the_waveform(capsys, run, tmp_path, changes, words):
+    for old, new in changes:
+        edit(log(run, "ss", bench="settling"), old, new)
+    figure = datasheet.printed(log(run, "ss", bench="settling"), ["msb_settle_ns"])["msb_settle_ns"]
+    edit_report(run, lambda report: report["figures"].update({"spec.msb_settling": figure}))
     refused(capsys, run, tmp_path, words)
 
 

@@ -1,4 +1,4 @@
-# test case: the linearity rows of cdac10 over 3 samples
+# test case: the linearity rows of cdac10 over 3 samples, the noise and settling rows, and a stretch row
 kind = "analog"
 kit = "ihp-sg13g2"
 
@@ -58,7 +58,22 @@ statistic = "3sigma"
 
 [[spec]]
 name = "ktc_noise"
-about = "differential sampled kT/C noise"
+about = "differential sampled kT/C noise, from .noise on the sampling network"
 figure = "noise.vn_diff_mv"
 max = 0.35
 unit = "mV"
+
+[[spec]]
+name = "msb_settling"
+about = "MSB top-plate settling to 0.25 LSB"
+figure = "settling.msb_settle_ns"
+max = 40
+unit = "ns"
+
+[[spec]]
+name = "sfdr"
+about = "sampled SFDR near 500 kHz at 1 MS/s"
+figure = "sfdr.sfdr_db"
+min = 66
+unit = "dB"
+stretch = true

@@ -1,0 +1,127 @@
+import contextlib
+import io
+import math
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from cacmatch import extracted, post, size, spice
+from cacmatch import plan as plans
+from cacmatch.kit import Kit
+
+from conftest import ROOT
+
+NETLIST = ROOT / "build" / "cdac10_ext.spice"
+MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+BOLTZMANN = 1.380649e-23
+
+# the corner lines that signoff writes ahead of a deck
+CORNERS = {"tt": ("tt", "typ", 27, 1.2), "ss": ("ss", "wcs", 0, 1.08), "ff": ("ff", "bcs", 85, 1.32)}
+
+
+def deck(bench, corner, folder):
+    process, passive, temp, vdd = CORNERS[corner]
+    title, _, body = (ROOT / "benches" / f"{bench}.sp").read_text().partition("\n")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "run.sp"
+    path.write_text(f"{title}\n* {corner}, {vdd} V, {temp} C\n.lib {MODELS}/cornerMOSlv.lib mos_{process}\n"
+                    f".lib {MODELS}/cornerCAP.lib cap_{passive}\n.lib {MODELS}/cornerRES.lib res_{passive}\n"
+                    f".temp {temp}\n.param vdd={vdd}\n.include {NETLIST}\n{body}")
+    return path
+
+
+def run(bench, corner, folder):
+    log, _ = spice.run(deck(bench, corner, folder), folder, transistors=True)
+    return log
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is missing; make test extracts it with signoff")
+    folder = tmp_path_factory.mktemp("benches")
+    jobs = [("settling", "ss")] + [("noise", corner) for corner in CORNERS]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        started = {job: pool.submit(run, *job, folder / f"{job[0]}_{job[1]}") for job in jobs}
+        return {job: (started[job].result(), folder / f"{job[0]}_{job[1]}") for job in jobs}
+
+
+def top_plate(corner):
+    _, passive, _, _ = CORNERS[corner]
+    sides = extracted.read(NETLIST, "cdac10", 10, model=extracted.unit_model(corner=f"cap_{passive}"))
+    return {letter: side.top_total for letter, side in sides.items()}
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_noise_against_kt_over_c(runs, corner):
+    # the charge held on each top plate has kT/C_top of variance, C_top summed from the units
+    # and the plain capacitors of the extracted netlist; the kit's PMOS gives more than thermal
+    # noise at zero drain voltage, which the input gates add
+    log, _ = runs[("noise", corner)]
+    values = post.printed(log, ["vn_p_mv", "vn_n_mv", "vn_band_mv", "vn_wide_mv"])
+    kelvin = CORNERS[corner][2] + 273.15
+    tops = top_plate(corner)
+    hand = math.sqrt(BOLTZMANN * kelvin * (1 / tops["P"] + 1 / tops["N"])) * 1e3
+    assert values["vn_band_mv"] == pytest.approx(hand, rel=0.10)
+    for letter in "pn":
+        side = math.sqrt(BOLTZMANN * kelvin / tops[letter.upper()]) * 1e3
+        assert values[f"vn_{letter}_mv"] == pytest.approx(side, rel=0.10)
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_noise_band_covers_the_sampling_network(runs, corner):
+    log, _ = runs[("noise", corner)]
+    values = post.printed(log, ["vn_band_mv", "vn_wide_mv"])
+    assert abs(values["vn_wide_mv"] / values["vn_band_mv"] - 1) < 0.01
+
+
+def test_noise_shares_sum_to_the_array(runs):
+    # the shares C_k / C_total of one side add up to the array over the whole top plate
+    log, _ = runs[("noise", "tt")]
+    tops = top_plate("tt")
+    sides = extracted.read(NETLIST, "cdac10", 10)
+    for letter in "pn":
+        share = spice.printed(log, [f"share_{letter}"])[f"share_{letter}"]
+        side = sides[letter.upper()]
+        assert share == pytest.approx(side.array_total / tops[letter.upper()], abs=0.002)
+
+
+def test_settling_against_the_switch_time_constant(runs):
+    # ln(2048) time constants of the MSB's slower switch at ss, measured on the kit's models,
+    # with the MSB's units and the wiring of its bottom plate from the extracted netlist
+    _, folder = runs[("settling", "ss")]
+    figures = post_settling(folder)
+    plan = plans.load(ROOT / "designs" / "cdac10.yaml")
+    msb = plan.switches["bits"][-2]
+    corners = {c.name: c for c in size.read_spec(ROOT / "signoff" / "cdac10.limits.toml").corners}
+    widths = {"down": msb["down_w_um"], "up": msb["up_w_um"], "input_nmos": msb["input_nmos_w_um"],
+              "input_pmos": msb["input_pmos_w_um"], "top": plan.switches["top_w_um"]}
+    resistance = size.on_resistance(folder / "switches", Kit("ihp-sg13g2"), corners["ss"], widths)
+    unit = extracted.unit_model(corner="cap_wcs").capacitance(plan.unit_w * 1e-6, plan.unit_l * 1e-6)
+    load = 512 * unit + extracted.bottom_wiring(NETLIST, "cdac10", 10)[9]
+    hand = math.log(2048) * max(resistance["down"], resistance["up"]) * load * 1e9
+    assert figures["msb_settle_ns"] == pytest.approx(hand, rel=0.30)
+
+
+def test_settling_meets_its_margin(runs):
+    _, folder = runs[("settling", "ss")]
+    figures = post_settling(folder)
+    assert figures["msb_settle_ns"] < 30
+    assert abs(figures["settle_p_ns"] - figures["settle_n_ns"]) < 10
+
+
+def post_settling(folder):
+    values = {}
+    arguments = ["settling", "--data", str(folder / "settling.txt"), "--log", str(folder / "ngspice.log")]
+    for line in capture(arguments).splitlines():
+        name, _, number = line.partition(" = ")
+        values[name.strip()] = float(number)
+    return values
+
+
+def capture(arguments):
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        code = post.main(arguments)
+    assert code == 0
+    return out.getvalue()

@@ -8,12 +8,13 @@ cacmatch sizes, places, routes and verifies binary-weighted capacitor DACs for S
 | --- | --- |
 | `make` | builds the proof design from source into build/ |
 | `make plan` | writes designs/cdac10.yaml again with `cacmatch size` from the specification |
+| `make loads` | writes designs/cdac10_loads.yaml, the wiring on each bottom plate, from the extracted block |
 | `make test` | runs the tests in tests/ |
 | `make centroid` | checks the centroid of every weight and the dummy rings, from the GDS alone |
 | `make extract` | extracts the block and the arrays into build/cdac10_ext.spice and build/cdac10_array_ext.spice |
 | `make report` | extracts the layout and writes doc/cdac10_array.md, the study of its capacitances |
 | `make signoff` | builds the layout when needed and runs `signoff run signoff/cdac10.toml` |
-| `make datasheet` | writes doc/cdac10.md and its plot from the last sign-off run in build/signoff/cdac10 |
+| `make datasheet` | writes doc/cdac10.md and its two plots from the last sign-off run in build/signoff/cdac10 |
 | `make clean` | removes build/ |
 
 Both `make` and `make test` create the virtual environment in .venv when it is missing and install the package there with its test extra. The interpreter that creates it is set by `PYTHON` (Python 3.11 or later). A second `make` does nothing until a source file or the plan changes.
@@ -22,7 +23,7 @@ Both `make` and `make test` create the virtual environment in .venv when it is m
 
 | document | contents |
 | --- | --- |
-| doc/cdac10.md | datasheet of the block: ports, switch sizes, the linearity rows at each corner and over mismatch, weights, DNL and INL against code |
+| doc/cdac10.md | datasheet of the block: ports, switch sizes, the linearity rows at each corner and over mismatch, weights, DNL and INL against code, the noise and settling rows and the MSB settling waveform at ss |
 | doc/cdac10_array.md | extracted capacitances of the arrays, bit errors, systematic DNL and INL, and the time of one transient |
 | doc/design_review.rst | the findings of the plan's review, with the test or run that covers each |
 
@@ -32,7 +33,8 @@ Test cases that fail and are kept as known misses are listed in tests/misses.txt
 
 The plan designs/cdac10.yaml is written by `cacmatch size` (also `make plan`), and a test runs the command again and requires the same file.
 
-    cacmatch size --kit ihp-sg13g2 --bits 10 --vref 1.2 --diff --ktc-max 0.35m --dnl3s 0.5
+    cacmatch size --kit ihp-sg13g2 --bits 10 --vref 1.2 --diff --ktc-max 0.35m --dnl3s 0.5 \
+        --loads designs/cdac10_loads.yaml
 
 The command first runs the symbolic checks of cacmatch/theory.py and stops if one fails. It then takes A_C from the `agauss` deviation of `cap_cmim` in the kit's capacitors_mod_mismatch.lib and its 1/sqrt(W·L) scaling, and checks it against a 200-sample ngspice Monte Carlo of one unit at the chosen size. `--ac VALUE` states A_C instead (2 %·µm when given bare), and the mismatch sources of that path are then written only into the project's own decks.
 
@@ -48,14 +50,20 @@ The run of the command above that wrote the committed plan (ngspice 45, seed 1) 
 | capacitance of a side, units only | 6.472 pF at tt, 7.086 pF at ss, 5.857 pF at ff |
 | sampled noise, differential | 35.8 µV at tt, 32.6 µV at ss, 41.1 µV at ff (85 C) |
 | mean + 3 sigma of max \|DNL\| and \|INL\| | 0.432 LSB and 0.311 LSB, with the 0.1 LSB allowance |
-| MSB settling time constant | 2.622 ns at ss, 20.0 ns to 0.25 LSB |
+| MSB settling time constant | 2.623 ns at ss with the wiring of its bottom plate, 20.0 ns to 0.25 LSB |
 | sampling time constant | 15.0 ns at ss |
 | array area | 30673 µm² for both arrays with their dummy rings |
 | switching energy | 12.407 pJ a conversion at tt, conventional switching |
 
-Switch sizes come from the on-resistance that ngspice measures on the kit's models at every corner of the specification, the worst corner deciding. The reference switches of the MSB (`sg13_lv_pmos` to `VREFP`, `sg13_lv_nmos` to `VREFN`) must reach a time constant of 2.62 ns with the MSB's capacitance, which is the 40 ns of the `msb_settling` row over ln(2048) time constants and a margin of two (`--margin`). The input transmission gate and the top-plate `sg13_lv_nmos` to `VCM` share the sampling time constant of 15.0 ns, which settles a full-scale input to 0.25 LSB in half of a 250 ns track phase (`--track-ns`). The gate's PMOS is 1.805 times as wide as its NMOS, which gives the two halves equal conductance at mid-range at the corner where the PMOS is weakest. Every bottom-plate switch scales with its bit's weight down to the least active width of 0.15 µm, and the plan lists every width. Near the threshold the on-resistance is far from inverse in width, so each MSB width is found by bisection, with ngspice at every corner at every step.
+Switch sizes come from the on-resistance that ngspice measures on the kit's models at every corner of the specification, the worst corner deciding. The reference switches of the MSB (`sg13_lv_pmos` to `VREFP`, `sg13_lv_nmos` to `VREFN`) must reach a time constant of 2.62 ns with the MSB's units and the wiring on its bottom plate, which is the 40 ns of the `msb_settling` row over ln(2048) time constants and a margin of two (`--margin`). The input transmission gate and the top-plate `sg13_lv_nmos` to `VCM` share the sampling time constant of 15.0 ns, which settles a full-scale input to 0.25 LSB in half of a 250 ns track phase (`--track-ns`). The gate's PMOS is 1.805 times as wide as its NMOS, which gives the two halves equal conductance at mid-range at the corner where the PMOS is weakest. The up and down switches of every bit scale with the whole load of its bottom plate, its units and its wiring, so that every bit settles with the MSB's time constant. The input gate scales with the bit's units alone. No width falls below the least active width of 0.15 µm, and the plan lists every width. Near the threshold the on-resistance is far from inverse in width, so each MSB width is found by bisection, with ngspice at every corner at every step.
 
-The linearity rows are measured on the extracted block by the linearity testbench (see below). The noise and settling figures above are not yet checked by a bench.
+The wiring comes from designs/cdac10_loads.yaml, which `cacmatch loads build/cdac10_ext.spice` (`make loads`) writes from the extracted block. For each bit it takes the larger side's sum of every plain capacitor on the bottom plate. That includes the coupling to other bottom plates, because those are held by their own switches while the plate settles. The trunks run under the Metal5 plates of other bits, so the wiring is large against the units: 2813 fF on the MSB beside 3236 fF of units, 1722 fF on bit 7 beside 809 fF, and 35 fF on bit 0 beside 6.3 fF. The loads are a fixed point. The plan sized with them, laid out and extracted again gives loads within 0.1 % of the committed file, and a test requires the committed file to lie within 2 % of the current extraction.
+
+Sized from the units alone, the switches of the first layout gave an MSB settling time of 54.2 ns at ss on the extracted block, against the 40 ns row. Bit 7, with a down switch of 0.295 µm and 2.5 pF on its plate, settled with a time constant near 10 ns, and the MSB's step kicks every other bottom plate through the top plate. Sized with the loads, the same testbench gives 22.3 ns at ss (see below).
+
+The input gate is still sized from the units alone, so the sampling time constant of 15.0 ns holds for the MSB's units only. With the wiring it is about 1.9 times as long on the MSB and about 5.6 times on bit 5, figures that follow from the loads and are not simulated. No row of the specification times the track phase. The gates did not fit beside the top-plate exit when they were scaled by the loads as well.
+
+The linearity, noise and settling rows are measured on the extracted block by the testbenches below.
 
 ## Layout
 
@@ -81,7 +89,7 @@ The layout is drawn and routed with gdstk (from PyPI), and the unit and switch c
 
 benches/linearity.sp drives the extracted block from ideal sources. Every bottom plate samples `VREFN` through the input switches while the top plates are held at `VCM`. `TOPSAMPLE` falls first and `SAMPLE` next, and the down switches then hold every bottom plate at `VREFN`. Each bit of side P, then the termination, then side N is switched up and back down in turn, with the down switch opening 2 ns before the up switch closes and the other way round. A state lasts 120 ns for bits 0 to 3 and the termination, 160 ns for bits 4 to 6 and 200 ns for bits 7 to 9, and is sampled at 75 % and 95 % of its length. The straight line through the two samples is taken to the middle of the edges on either side, which removes the leakage of the off top-plate switch. A bit's step on its own side is the mean of its up and down steps, and its differential weight is the mean of the two sides' shares of their whole step, times 1024. `python3 -m cacmatch.post linearity` then finds max |DNL| and max |INL| with the model of cacmatch/model.py and an endpoint fit.
 
-The states are long because the trunks run under the Metal5 plates of other bits, which adds up to about 1 pF of coupling to other bottom plates on bit 7 (1012 fF to bit 9 and 378 fF to bit 5 in the extraction). The bit-7 plate then settles with a time constant near 6 ns rather than the 2 ns that its own units and switch would give. Against states of 200 ns for every bit, 160 ns states for every bit moved the weight of bit 7 by 0.006 LSB at ss, 240 ns states moved no weight by more than 0.0002 LSB, and the lengths above moved none by more than 0.0005 LSB at tt or ss. States of 80 ns for bits 0 to 4 moved bit 4 by 0.025 LSB at ss.
+The states were made long for the first layout, whose switches were sized from the units alone. The trunks run under the Metal5 plates of other bits, which adds up to about 1 pF of coupling to other bottom plates on bit 7 (1012 fF to bit 9 and 378 fF to bit 5 in the extraction), and that bit-7 plate settled with a time constant near 6 ns rather than 2 ns. The switches are now sized with the wiring (see Sizing), and the state lengths were kept. Against states of 200 ns for every bit, 160 ns states for every bit moved the weight of bit 7 by 0.006 LSB at ss, 240 ns states moved no weight by more than 0.0002 LSB, and the lengths above moved none by more than 0.0005 LSB at tt or ss. States of 80 ns for bits 0 to 4 moved bit 4 by 0.025 LSB at ss.
 
 `.ci/run` on a clean clone of commit 84d6bb7, held to two cores with `taskset -c 0,1` and run with an empty HOME (signoff 1.6c, ngspice 45), gave these figures. doc/cdac10.md holds all of them and the DNL and INL against code at tt.
 
@@ -96,6 +104,36 @@ The states are long because the trunks run under the Metal5 plates of other bits
 In that run one Monte Carlo sample took 24.0 s of ngspice analysis time and 25.6 s from its deck being written to its log closing. The whole `signoff run` took 665 s and the whole of `.ci/run` 14 min 36 s. The same sign-off on all eight cores of the machine took 3 min 58 s.
 
 tests/test_linearity_bench.py runs the deck at tt around build/cdac10_ext.spice with the kit's models. At `reltol=1e-5 abstol=1e-13 vntol=1e-7` the weights agree with the deck's own settings within 0.001 LSB. With the two top-plate switches replaced by ideal switches the weights agree with the capacitances summed from the extracted netlist within 0.0011 LSB. With the drawn switches bit 9 reads 0.013 LSB above the summed capacitances, because the drain junction of the top-plate switch is a capacitance on the top plate that depends on its voltage and that the sums leave out. That test case asks for 0.005 LSB and is kept as a listed miss. At ff and 85 C the drawn and the ideal switch differ by at most 0.0142 LSB (bit 9), the same pattern as at tt, so the off-switch leakage drops out.
+
+## Noise testbench
+
+benches/noise.sp holds the extracted block in the sampling phase, with both inputs at mid-range, and takes `.noise` on the charge that each top plate holds. That charge over the plate's whole capacitance is `v(TOPx) - sum(C_k / C_total * v(Bx<k>))`, formed by a noiseless B source for each side. The shares `C_k / C_total` are measured first by a transient in the same deck. It samples `VREFN`, steps each bit up and back down on both sides at once with the top plates floating, and sets each share as the mean step over VREF through a DC source that the B source reads. The shares of one side add up to 0.986 at tt, because the wiring to `VSS` and the top-plate switch take the rest of the top plate's capacitance. The noise is integrated from 1 kHz to 10 THz on each side and on the difference of the two, and again to 20 THz. `python3 -m cacmatch.post noise` prints `vn_diff_mv` and fails when doubling the upper frequency moves the result by 1 % or more, or when the two sides do not add in power within 10 %.
+
+Above about 1 THz the kit's models leave a flat floor near 0.9 pV/√Hz on the charge-referred output, so the result grows slowly with the upper frequency. Integrating to 10 THz and to 20 THz differs by 0.57 % at tt. The planted fault `ktc_cut` needs the high limit, because its top plate of about 22 fF makes a network with poles up to several hundred GHz. A version of the fault with five units moved by 1.5 % when an upper frequency of 100 GHz was doubled.
+
+## Settling testbench
+
+benches/settling.sp samples mid-range on both sides. After the top-plate switches open, side P holds bit 8 up and every other bit down, and side N the complement, so the top plates sit near a quarter and three quarters of VREF. At t0 the P-side MSB switches up and the N-side MSB down, with 100 ps edges and the down switch opening 1 ns before the up switch closes. Each top plate then crosses to the other quarter, so neither comes near a supply and the top-plate switch stays off. The deck writes both top plates, both MSB gates and the references with `wrdata`. `python3 -m cacmatch.post settling` takes t0 where the later gate crosses half its swing, the LSB of each side as VREF/1024, and the final value as the last sample 200 ns after t0. It prints `msb_settle_ns`, the later of the times after which each top plate stays within 0.25 LSB of its final value. It refuses a record that ends sooner after the settling instant than the settling time itself.
+
+## Figures of the noise and settling rows
+
+RUN_SENTENCE
+
+| corner | `ktc_noise` (mV) | sqrt(2kT/C_top) (mV) | `msb_settling` (ns) |
+| --- | --- | --- | --- |
+ROWS
+
+C_top is summed from the units and the plain capacitors on each top plate in the extracted netlist, 6860 fF a side at tt. tests/test_noise_settling.py holds every corner within 10 % of this figure. The bench reads 6 to 7 % above it because the input gates' PMOS gives more than thermal noise in the kit's models. In a scratch run at tt with 1 pF on one switch of 3.47 µm at zero drain voltage, the PMOS gave 88.3 µV and the NMOS 65.3 µV, against 64.4 µV for kT/C. The same test holds the settling time at ss within 30 % of ln(2048) time constants of the MSB's slower switch, measured on the kit's models at ss (413 Ω), with the MSB's units and wiring (6356 fF). That is 20.0 ns against the bench's 22.3 ns.
+
+## Weights of a netlist
+
+`cacmatch weights NETLIST` measures every bit weight of a netlist by charge sharing in ngspice. It writes a deck around the netlist with the kit's corner libraries (`--corner tt`, `ss` or `ff`), holds every switch gate off, floats the top plates, and steps each bottom plate from `VREFN` to `VREFP` and back with an ideal source. The weight of a bit is the mean of its up and down steps over the side's whole step. The command prints each weight in LSB with its error against 2^k, and max |DNL| and |INL| from the model of cacmatch/model.py.
+
+    cacmatch weights build/cdac10_ext.spice
+
+The defaults follow the project's names: `TOPP` with `BP<k>` and `BPT`, `TOPN` with `BN<k>` and `BNT`, and the differential weight is the mean of the two sides, as in the linearity testbench. A bottom plate inside the cell (Magic names it `bp[k]`) is brought out as a port in a copy of the netlist. `--top NET --bottom NET ...` measure a single-ended array drawn elsewhere, with the bit nets given from the LSB, and `--termination NET` names its termination. Without one the LSB is the bits' whole step over 2^N − 1. Ports that the command does not know are tied to 0 V, and a kit device with `m=` counts as that many units. The command exits 2 on a missing net, an unparsed line, an ngspice error, a missing measurement or a weight that is not positive.
+
+On the extracted block at tt it agrees with the linearity testbench within 0.0011 LSB. Against the capacitances summed from the netlist bit 9 reads 0.0126 LSB high, for the reason given under the linearity testbench. tests/test_weights.py keeps that case as a listed miss.
 
 ## Machine tools
 
