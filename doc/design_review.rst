@@ -65,8 +65,10 @@ exist. Those rows say so, and the part stands as an ``unbuilt:`` row in ``signof
      - Fault ``ktc_cut`` in ``signoff run signoff/cdac10.toml``, caught by
        ``spec:ktc_noise``. Its patch keeps two units a side on the top plate (one each of bits
        6 and 9), and its first lines give the extracted top-plate capacitance, 20.6 to 23.0 fF
-       over the corners. A first version with five units (40 to 46 fF) read 0.352 mV at ss,
-       too close to the 0.35 mV row to count as caught, and was cut to two.
+       over the corners. In ``.ci/run`` on a clean clone of d5ddf52 the row read 0.488 mV at
+       ss and 0.523 and 0.581 mV at tt and ff. A first version with five units (40 to 46 fF)
+       read 0.352 mV at ss with the noise integrated to 100 GHz, too close to the 0.35 mV row
+       to count as caught, and was cut to two.
    * - R5
      - high
      - The centroid check traced bottom plates to pins reached only through switch diffusion,
@@ -160,5 +162,6 @@ exist. Those rows say so, and the part stands as an ``unbuilt:`` row in ``signof
        3.41 um, sets the unit at 2.00 um (6.32 fF, pitch 3.44 um). The predicted sampled noise
        is 41.1 uV at 85 C, and ``signoff run signoff/cdac10.toml`` gives
        ``cdac10_array.area_um2`` = 32511 for both arrays against 30673 predicted for the
-       arrays and rings alone. The noise bench measures 42.8 uV at ff (85 C) on the extracted
-       block, 7 % above ``sqrt(2 kT / C_top)`` with the wiring in ``C_top``.
+       arrays and rings alone. In ``.ci/run`` on a clean clone of d5ddf52 the noise bench
+       measured 42.8 uV at ff (85 C) on the extracted block, 7 % above ``sqrt(2 kT / C_top)``
+       with the wiring in ``C_top``.

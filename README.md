@@ -89,19 +89,19 @@ The layout is drawn and routed with gdstk (from PyPI), and the unit and switch c
 
 benches/linearity.sp drives the extracted block from ideal sources. Every bottom plate samples `VREFN` through the input switches while the top plates are held at `VCM`. `TOPSAMPLE` falls first and `SAMPLE` next, and the down switches then hold every bottom plate at `VREFN`. Each bit of side P, then the termination, then side N is switched up and back down in turn, with the down switch opening 2 ns before the up switch closes and the other way round. A state lasts 120 ns for bits 0 to 3 and the termination, 160 ns for bits 4 to 6 and 200 ns for bits 7 to 9, and is sampled at 75 % and 95 % of its length. The straight line through the two samples is taken to the middle of the edges on either side, which removes the leakage of the off top-plate switch. A bit's step on its own side is the mean of its up and down steps, and its differential weight is the mean of the two sides' shares of their whole step, times 1024. `python3 -m cacmatch.post linearity` then finds max |DNL| and max |INL| with the model of cacmatch/model.py and an endpoint fit.
 
-The states were made long for the first layout, whose switches were sized from the units alone. The trunks run under the Metal5 plates of other bits, which adds up to about 1 pF of coupling to other bottom plates on bit 7 (1012 fF to bit 9 and 378 fF to bit 5 in the extraction), and that bit-7 plate settled with a time constant near 6 ns rather than 2 ns. The switches are now sized with the wiring (see Sizing), and the state lengths were kept. Against states of 200 ns for every bit, 160 ns states for every bit moved the weight of bit 7 by 0.006 LSB at ss, 240 ns states moved no weight by more than 0.0002 LSB, and the lengths above moved none by more than 0.0005 LSB at tt or ss. States of 80 ns for bits 0 to 4 moved bit 4 by 0.025 LSB at ss.
+The states were made long for the first layout, whose switches were sized from the units alone. The trunks run under the Metal5 plates of other bits, which adds up to about 1 pF of coupling to other bottom plates on bit 7 (1012 fF to bit 9 and 378 fF to bit 5 in the extraction), and that bit-7 plate settled with a time constant near 6 ns rather than 2 ns. The switches are now sized with the wiring (see Sizing), and the state lengths were kept. With the first switches, against states of 200 ns for every bit, 160 ns states for every bit moved the weight of bit 7 by 0.006 LSB at ss, 240 ns states moved no weight by more than 0.0002 LSB, and the lengths above moved none by more than 0.0005 LSB at tt or ss. States of 80 ns for bits 0 to 4 moved bit 4 by 0.025 LSB at ss.
 
-`.ci/run` on a clean clone of commit 84d6bb7, held to two cores with `taskset -c 0,1` and run with an empty HOME (signoff 1.6c, ngspice 45), gave these figures. doc/cdac10.md holds all of them and the DNL and INL against code at tt.
+`.ci/run` on a clean clone of commit d5ddf52, held to two cores with `taskset -c 0,1` and run with an empty HOME (signoff 1.6c, ngspice 45), gave these figures and the verdict SIGNOFF PASS. doc/cdac10.md holds all of them and the DNL and INL against code at tt.
 
 | row | figure | limit |
 | --- | --- | --- |
-| `dnl_nominal` | 0.0267 LSB at tt, 0.0249 at ss, 0.0279 at ff | 0.25 LSB |
-| `inl_nominal` | 0.0164 LSB at tt, 0.0153 at ss, 0.0177 at ff | 0.25 LSB |
-| `dnl_3sigma` | 0.273 LSB (mean 0.121, sigma 0.051, 40 samples at tt) | 0.5 LSB |
-| `inl_3sigma` | 0.184 LSB (mean 0.093, sigma 0.030) | 1 LSB |
-| `area` | 41355 µm² | 100000 µm² |
+| `dnl_nominal` | 0.0266 LSB at tt, 0.0234 at ss, 0.0270 at ff | 0.25 LSB |
+| `inl_nominal` | 0.0160 LSB at tt, 0.0140 at ss, 0.0169 at ff | 0.25 LSB |
+| `dnl_3sigma` | 0.265 LSB (mean 0.110, sigma 0.052, 40 samples at tt) | 0.5 LSB |
+| `inl_3sigma` | 0.174 LSB (mean 0.086, sigma 0.029) | 1 LSB |
+| `area` | 41401 µm² | 100000 µm² |
 
-In that run one Monte Carlo sample took 24.0 s of ngspice analysis time and 25.6 s from its deck being written to its log closing. The whole `signoff run` took 665 s and the whole of `.ci/run` 14 min 36 s. The same sign-off on all eight cores of the machine took 3 min 58 s.
+In that run one Monte Carlo sample took 18.9 s of ngspice analysis time and 20.2 s from its deck being written to its log closing. The whole `signoff run` took 600 s, `make test` 245 s and the whole of `.ci/run` 14 min 30 s. A sign-off of the same tree on all eight cores, run before the commit, took 4 min 3 s.
 
 tests/test_linearity_bench.py runs the deck at tt around build/cdac10_ext.spice with the kit's models. At `reltol=1e-5 abstol=1e-13 vntol=1e-7` the weights agree with the deck's own settings within 0.001 LSB. With the two top-plate switches replaced by ideal switches the weights agree with the capacitances summed from the extracted netlist within 0.0011 LSB. With the drawn switches bit 9 reads 0.013 LSB above the summed capacitances, because the drain junction of the top-plate switch is a capacitance on the top plate that depends on its voltage and that the sums leave out. That test case asks for 0.005 LSB and is kept as a listed miss. At ff and 85 C the drawn and the ideal switch differ by at most 0.0142 LSB (bit 9), the same pattern as at tt, so the off-switch leakage drops out.
 
@@ -117,11 +117,15 @@ benches/settling.sp samples mid-range on both sides. After the top-plate switche
 
 ## Figures of the noise and settling rows
 
-RUN_SENTENCE
+The same run of `.ci/run` on commit d5ddf52 gave the rows below. The column sqrt(2kT/C_top) is the hand figure that the next paragraph describes.
 
 | corner | `ktc_noise` (mV) | sqrt(2kT/C_top) (mV) | `msb_settling` (ns) |
 | --- | --- | --- | --- |
-ROWS
+| tt | 0.0373 | 0.0348 | 16.3 |
+| ss | 0.0337 | 0.0318 | 22.3 |
+| ff | 0.0428 | 0.0398 | 14.5 |
+
+The fault `ktc_cut` is caught at 0.523 mV at tt, 0.488 mV at ss and 0.581 mV at ff in the same run.
 
 C_top is summed from the units and the plain capacitors on each top plate in the extracted netlist, 6860 fF a side at tt. tests/test_noise_settling.py holds every corner within 10 % of this figure. The bench reads 6 to 7 % above it because the input gates' PMOS gives more than thermal noise in the kit's models. In a scratch run at tt with 1 pF on one switch of 3.47 µm at zero drain voltage, the PMOS gave 88.3 µV and the NMOS 65.3 µV, against 64.4 µV for kT/C. The same test holds the settling time at ss within 30 % of ln(2048) time constants of the MSB's slower switch, measured on the kit's models at ss (413 Ω), with the MSB's units and wiring (6356 fF). That is 20.0 ns against the bench's 22.3 ns.
 
