@@ -101,6 +101,13 @@ def read_text(path, what):
         raise DatasheetError(f"cannot read {shown(path)}: {error.strerror}") from None
 
 
+def read_toml(path, what):
+    try:
+        return tomllib.loads(read_text(path, what))
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{shown(path)} is not TOML ({error})") from None
+
+
 def git(*arguments):
     try:
         result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
@@ -177,10 +184,7 @@ def typical(corners):
 
 def read_limits(path):
     path = Path(path)
-    try:
-        data = tomllib.loads(read_text(path, "the limits file"))
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{shown(path)} is not TOML ({error})") from None
+    data = read_toml(path, "the limits file")
 
     corners = data.get("corner")
     if not isinstance(corners, list) or not corners:
@@ -224,10 +228,7 @@ def slow(corners):
 
 def read_benches(path):
     path = Path(path)
-    try:
-        data = tomllib.loads(read_text(path, "the sign-off configuration"))
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{shown(path)} is not TOML ({error})") from None
+    data = read_toml(path, "the sign-off configuration")
     entries = {entry.get("name"): entry for entry in data.get("bench", []) if isinstance(entry, dict)}
     benches = {}
     for name in BENCHES:

@@ -10,6 +10,7 @@ from cacmatch import inspect
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 MISSES = ROOT / "tests" / "misses.txt"
+EXTRACTED = ROOT / "build" / "cdac10_ext.spice"
 
 
 def pytest_collection_modifyitems(config, items):
@@ -42,3 +43,11 @@ def cdac10_build(tmp_path_factory):
 @pytest.fixture(scope="session")
 def cdac10_sides(cdac10_build):
     return inspect.read(cdac10_build / "cdac10_array.gds")
+
+
+@pytest.fixture(scope="session")
+def netlist():
+    """The extracted block, which make test writes with signoff before the tests run."""
+    if not EXTRACTED.is_file():
+        pytest.fail(f"{EXTRACTED} is missing; make test extracts it with signoff")
+    return EXTRACTED

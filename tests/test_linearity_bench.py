@@ -6,10 +6,9 @@ import pytest
 
 from cacmatch import extracted, spice
 
-from conftest import ROOT
+from conftest import EXTRACTED as NETLIST, ROOT
 
 DECK = ROOT / "benches" / "linearity.sp"
-NETLIST = ROOT / "build" / "cdac10_ext.spice"
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 BITS = 10
 OPTIONS = re.compile(r"^\.options .*$", re.M)
@@ -19,6 +18,7 @@ STEPS = [f"s{side}{code}" for side in "pn" for code in [*map(str, range(BITS)), 
 
 # the corner lines that signoff writes ahead of a deck
 CORNERS = {"tt": ("mos_tt", "cap_typ", "res_typ", 27, 1.2),
+           "ss": ("mos_ss", "cap_wcs", "res_wcs", 0, 1.08),
            "ff": ("mos_ff", "cap_bcs", "res_bcs", 85, 1.32)}
 
 # the top-plate switches as ideal switches, for the comparison of R7; never signed off
@@ -66,13 +66,6 @@ def weights(folder, options=BENCH, corner="tt", netlist=NETLIST, extra=""):
     names = [f"w{k}" for k in range(BITS)] + STEPS
     found = spice.printed(log, names)
     return np.array([found[f"w{k}"] for k in range(BITS)]), wall, found
-
-
-@pytest.fixture(scope="module")
-def netlist():
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} is missing; make test extracts it with signoff")
-    return NETLIST
 
 
 @pytest.fixture(scope="module")

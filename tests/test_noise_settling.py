@@ -9,24 +9,18 @@ from cacmatch import extracted, post, size, spice
 from cacmatch import plan as plans
 from cacmatch.kit import Kit
 
-from conftest import ROOT
+import test_linearity_bench as linearity_bench
+from conftest import EXTRACTED as NETLIST, ROOT
 
-NETLIST = ROOT / "build" / "cdac10_ext.spice"
-MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 BOLTZMANN = 1.380649e-23
-
-# the corner lines that signoff writes ahead of a deck
-CORNERS = {"tt": ("tt", "typ", 27, 1.2), "ss": ("ss", "wcs", 0, 1.08), "ff": ("ff", "bcs", 85, 1.32)}
+CORNERS = linearity_bench.CORNERS
 
 
 def deck(bench, corner, folder):
-    process, passive, temp, vdd = CORNERS[corner]
     title, _, body = (ROOT / "benches" / f"{bench}.sp").read_text().partition("\n")
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "run.sp"
-    path.write_text(f"{title}\n* {corner}, {vdd} V, {temp} C\n.lib {MODELS}/cornerMOSlv.lib mos_{process}\n"
-                    f".lib {MODELS}/cornerCAP.lib cap_{passive}\n.lib {MODELS}/cornerRES.lib res_{passive}\n"
-                    f".temp {temp}\n.param vdd={vdd}\n.include {NETLIST}\n{body}")
+    path.write_text(f"{title}\n{linearity_bench.header(corner, NETLIST)}{body}")
     return path
 
 
@@ -36,9 +30,7 @@ def run(bench, corner, folder):
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} is missing; make test extracts it with signoff")
+def runs(netlist, tmp_path_factory):
     folder = tmp_path_factory.mktemp("benches")
     jobs = [("settling", "ss")] + [("noise", corner) for corner in CORNERS]
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -47,8 +39,8 @@ def runs(tmp_path_factory):
 
 
 def top_plate(corner):
-    _, passive, _, _ = CORNERS[corner]
-    sides = extracted.read(NETLIST, "cdac10", 10, model=extracted.unit_model(corner=f"cap_{passive}"))
+    _, cap, _, _, _ = CORNERS[corner]
+    sides = extracted.read(NETLIST, "cdac10", 10, model=extracted.unit_model(corner=cap))
     return {letter: side.top_total for letter, side in sides.items()}
 
 
@@ -59,7 +51,7 @@ def test_noise_against_kt_over_c(runs, corner):
     # noise at zero drain voltage, which the input gates add
     log, _ = runs[("noise", corner)]
     values = post.printed(log, ["vn_p_mv", "vn_n_mv", "vn_band_mv", "vn_wide_mv"])
-    kelvin = CORNERS[corner][2] + 273.15
+    kelvin = CORNERS[corner][3] + 273.15
     tops = top_plate(corner)
     hand = math.sqrt(BOLTZMANN * kelvin * (1 / tops["P"] + 1 / tops["N"])) * 1e3
     assert values["vn_band_mv"] == pytest.approx(hand, rel=0.10)

@@ -13,7 +13,6 @@ from conftest import CASES, ROOT
 
 PAIR = CASES / "weights_pair.spice"
 FLAT = CASES / "weights_flat.spice"
-NETLIST = ROOT / "build" / "cdac10_ext.spice"
 BITS = 10
 FLAT_NETS = ["--top", "top", "--bottom", "b0", "b1", "--termination", "bt"]
 
@@ -142,13 +141,6 @@ def test_ngspice_error(tmp_path):
 
 
 # the extracted block
-
-@pytest.fixture(scope="module")
-def netlist():
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} is missing; make test extracts it with signoff")
-    return NETLIST
-
 
 @pytest.fixture(scope="module")
 def block(netlist, tmp_path_factory):
