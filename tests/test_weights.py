@@ -9,7 +9,7 @@ from cacmatch import cli, extracted, spice
 from cacmatch import weights as bit_weights
 
 import test_linearity_bench as linearity_bench
-from conftest import CASES, ROOT
+from conftest import CASES
 
 PAIR = CASES / "weights_pair.spice"
 FLAT = CASES / "weights_flat.spice"
