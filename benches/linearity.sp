@@ -1,8 +1,9 @@
 cdac10 linearity: single-ended weights of every bit on both sides, extracted block
 
 .param tr=1n gap=2n first=40n rest=80n
-* each state lasts as long as its bit needs to settle, and is sampled at 75 % and 95 % of it
-.param l0=120n l1=120n l2=120n l3=120n l4=160n l5=160n l6=160n l7=200n l8=200n l9=200n lt=120n
+* every state lasts 80 ns, which moves no weight by more than 0.0005 LSB against 240 ns states
+* at tt, ss or ff (README, Linearity testbench), and is sampled at 75 % and 95 % of its length
+.param l0=80n l1=80n l2=80n l3=80n l4=80n l5=80n l6=80n l7=80n l8=80n l9=80n lt=80n
 .param s0=0 s1={s0+l0} s2={s1+l1} s3={s2+l2} s4={s3+l3} s5={s4+l4}
 .param s6={s5+l5} s7={s6+l6} s8={s7+l7} s9={s8+l8} st={s9+l9}
 .param total={st+lt} start={first+rest} tstop={start+4*total}

@@ -144,8 +144,15 @@ exist. Those rows say so, and the part stands as an ``unbuilt:`` row in ``signof
        the linearity deck on the extracted block at the deck's settings and at
        ``reltol=1e-5 abstol=1e-13 vntol=1e-7``, and requires the weights to agree within
        0.001 LSB. ``tests/test_linearity_bench.py::test_one_sample_within_its_budget``
-       fails a sample of the extracted block at tt over 30 s of wall time, and ``.ci/run``
-       prints the wall time of one Monte Carlo sample of the sign-off run.
+       fails a sample of the extracted block at tt over 30 s of wall time. It failed in the
+       project's CI of commit 476f8dd at 36.9 s, with states of 120 to 200 ns, and it is a
+       listed miss in ``tests/misses.txt``. Every state now lasts 80 ns.
+       ``tests/test_linearity_bench.py::test_one_sample_within_its_budget_in_iterations``
+       holds the sample to 16400 transient iterations, the 30 s of that CI machine at its
+       rate of 20198 iterations in 36.9 s, so it is decided alike on every machine.
+       ``tests/test_linearity_bench.py::test_states_long_enough_at_ss`` requires the weights
+       at ss to stay within 0.001 LSB of those with states of 240 ns. ``.ci/run`` prints the
+       wall time of one Monte Carlo sample of the sign-off run.
    * - R12
      - low
      - The plan set the pitch from TopMetal1 width and space, and overstated the noise margin.

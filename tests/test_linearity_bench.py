@@ -15,6 +15,13 @@ OPTIONS = re.compile(r"^\.options .*$", re.M)
 BENCH = "reltol=1e-4 abstol=1e-12 vntol=1e-6"
 TIGHT = "reltol=1e-5 abstol=1e-13 vntol=1e-7"
 STEPS = [f"s{side}{code}" for side in "pn" for code in [*map(str, range(BITS)), "t"]]
+STATES = re.compile(r"^\.param l0=.*$", re.M)
+# every state three times the deck's 80 ns, the reference for the deck's own state lengths
+LONG = ".param " + " ".join(f"l{code}=240n" for code in [*range(BITS), "t"])
+ITERATIONS = re.compile(r"^Transient iterations = (\d+)\s*$", re.M)
+# On the CI machine that ran commit 476f8dd, a sample of 20198 transient iterations (the states of
+# 120 to 200 ns) took 36.9 s of wall time. At that rate the budget of 30 s a sample is 16400 iterations.
+BUDGET_ITERATIONS = 16400
 
 # the corner lines that signoff writes ahead of a deck
 CORNERS = {"tt": ("mos_tt", "cap_typ", "res_typ", 27, 1.2),
@@ -49,23 +56,40 @@ def without_top_switches(netlist, folder):
 
 
 
-def deck_at(folder, options, corner="tt", netlist=NETLIST, extra=""):
+def deck_at(folder, options, corner="tt", netlist=NETLIST, extra="", states=None):
     text = DECK.read_text()
     title, _, body = text.partition("\n")
     if len(OPTIONS.findall(body)) != 1:
         raise AssertionError("the linearity deck must hold exactly one .options line")
     body = OPTIONS.sub(f".options {options}", body)
+    if body.count("rusage time") != 1:
+        raise AssertionError("the linearity deck must end with one 'rusage time'")
+    # the same run, with ngspice's counts of time points and iterations printed
+    body = body.replace("rusage time", "rusage all")
+    if states is not None:
+        if len(STATES.findall(body)) != 1:
+            raise AssertionError("the linearity deck must set its state lengths on one .param line")
+        body = STATES.sub(states, body)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "linearity.sp"
     path.write_text(f"{title}\n{header(corner, netlist)}\n{extra}{body}")
     return path
 
 
-def weights(folder, options=BENCH, corner="tt", netlist=NETLIST, extra=""):
-    log, wall = spice.run(deck_at(folder, options, corner, netlist, extra), folder, transistors=True)
+def iterations(log):
+    """ngspice's count of transient iterations, printed once by 'rusage all'."""
+    counts = ITERATIONS.findall(log)
+    if len(counts) != 1:
+        raise AssertionError(f"ngspice printed {len(counts)} counts of transient iterations, not one")
+    return int(counts[0])
+
+
+def weights(folder, options=BENCH, corner="tt", netlist=NETLIST, extra="", states=None):
+    deck = deck_at(folder, options, corner, netlist, extra, states)
+    log, wall = spice.run(deck, folder, transistors=True)
     names = [f"w{k}" for k in range(BITS)] + STEPS
     found = spice.printed(log, names)
-    return np.array([found[f"w{k}"] for k in range(BITS)]), wall, found
+    return np.array([found[f"w{k}"] for k in range(BITS)]), wall, found, iterations(log)
 
 
 @pytest.fixture(scope="module")
@@ -81,7 +105,9 @@ def others(bench, netlist, tmp_path_factory):
     runs = {"tight": (folder / "tight", TIGHT, "tt", netlist, ""),
             "tt ideal": (folder / "tt_ideal", BENCH, "tt", ideal, IDEAL),
             "ff ideal": (folder / "ff_ideal", BENCH, "ff", ideal, IDEAL),
-            "ff drawn": (folder / "ff_drawn", BENCH, "ff", netlist, "")}
+            "ff drawn": (folder / "ff_drawn", BENCH, "ff", netlist, ""),
+            "ss": (folder / "ss", BENCH, "ss", netlist, ""),
+            "ss long": (folder / "ss_long", BENCH, "ss", netlist, "", LONG)}
     with ThreadPoolExecutor(max_workers=2) as pool:
         started = {key: pool.submit(weights, *arguments) for key, arguments in runs.items()}
         return {key: run.result()[0] for key, run in started.items()}
@@ -105,13 +131,31 @@ def test_bench_weights_against_the_summed_capacitances(bench, netlist):
 
 
 def test_one_sample_within_its_budget(bench):
-    _, wall, _ = bench
+    _, wall, _, _ = bench
     assert wall < 30
+
+
+def test_one_sample_within_its_budget_in_iterations(bench):
+    # a count, so that it is decided alike on every machine
+    assert bench[3] <= BUDGET_ITERATIONS, bench[3]
+
+
+def test_iterations_read_once():
+    assert iterations("Transient iterations = 13759\n") == 13759
+    for log in ["", "Transient iterations = 12\nTransient iterations = 13\n", "Transient iterations = many\n"]:
+        with pytest.raises(AssertionError):
+            iterations(log)
+
+
+def test_states_long_enough_at_ss(others):
+    # the slow corner settles slowest; states three times longer must leave every weight in place
+    difference = others["ss"] - others["ss long"]
+    assert np.max(np.abs(difference)) < 0.001, np.round(difference, 4).tolist()
 
 
 def test_each_side_read_on_its_own(bench):
     # a differential read of both top plates moving together would give steps near zero
-    _, _, found = bench
+    _, _, found, _ = bench
     for side in "pn":
         steps = np.array([found[f"s{side}{code}"] for code in range(BITS)])
         termination = found[f"s{side}t"]

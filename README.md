@@ -87,9 +87,22 @@ The layout is drawn and routed with gdstk (from PyPI), and the unit and switch c
 
 ## Linearity testbench
 
-benches/linearity.sp drives the extracted block from ideal sources. Every bottom plate samples `VREFN` through the input switches while the top plates are held at `VCM`. `TOPSAMPLE` falls first and `SAMPLE` next, and the down switches then hold every bottom plate at `VREFN`. Each bit of side P, then the termination, then side N is switched up and back down in turn, with the down switch opening 2 ns before the up switch closes and the other way round. A state lasts 120 ns for bits 0 to 3 and the termination, 160 ns for bits 4 to 6 and 200 ns for bits 7 to 9, and is sampled at 75 % and 95 % of its length. The straight line through the two samples is taken to the middle of the edges on either side, which removes the leakage of the off top-plate switch. A bit's step on its own side is the mean of its up and down steps, and its differential weight is the mean of the two sides' shares of their whole step, times 1024. `python3 -m cacmatch.post linearity` then finds max |DNL| and max |INL| with the model of cacmatch/model.py and an endpoint fit.
+benches/linearity.sp drives the extracted block from ideal sources. Every bottom plate samples `VREFN` through the input switches while the top plates are held at `VCM`. `TOPSAMPLE` falls first and `SAMPLE` next, and the down switches then hold every bottom plate at `VREFN`. Each bit of side P, then the termination, then side N is switched up and back down in turn, with the down switch opening 2 ns before the up switch closes and the other way round. Every state lasts 80 ns and is sampled at 75 % and 95 % of its length. The straight line through the two samples is taken to the middle of the edges on either side, which removes the leakage of the off top-plate switch. A bit's step on its own side is the mean of its up and down steps, and its differential weight is the mean of the two sides' shares of their whole step, times 1024. `python3 -m cacmatch.post linearity` then finds max |DNL| and max |INL| with the model of cacmatch/model.py and an endpoint fit.
 
-The states were made long for the first layout, whose switches were sized from the units alone. The trunks run under the Metal5 plates of other bits, which adds up to about 1 pF of coupling to other bottom plates on bit 7 (1012 fF to bit 9 and 378 fF to bit 5 in the extraction), and that bit-7 plate settled with a time constant near 6 ns rather than 2 ns. The switches are now sized with the wiring (see Sizing), and the state lengths were kept. With the first switches, against states of 200 ns for every bit, 160 ns states for every bit moved the weight of bit 7 by 0.006 LSB at ss, 240 ns states moved no weight by more than 0.0002 LSB, and the lengths above moved none by more than 0.0005 LSB at tt or ss. States of 80 ns for bits 0 to 4 moved bit 4 by 0.025 LSB at ss.
+The states were made long for the first layout, whose switches were sized from the units alone. The trunks run under the Metal5 plates of other bits, which adds up to about 1 pF of coupling to other bottom plates on bit 7 (1012 fF to bit 9 and 378 fF to bit 5 in the extraction), and that bit-7 plate settled with a time constant near 6 ns rather than 2 ns. With those switches, states of 120 ns for bits 0 to 3 and the termination, 160 ns for bits 4 to 6 and 200 ns for bits 7 to 9 moved no weight by more than 0.0005 LSB against 240 ns states, at tt or ss.
+
+Those states cost 20198 transient iterations a sample at tt, and in the project's CI of commit 476f8dd a sample took 36.9 s of wall time against the budget of 30 s, so `make test` failed there. The switches are now sized with the wiring (see Sizing), and the state lengths were studied again on the extracted block of that commit, with the deck run at each corner and every state set alike, by a scratch script that is not in the repository. `tests/test_linearity_bench.py::test_states_long_enough_at_ss` reruns the 80 ns row at ss in every `make test`. Against 240 ns states the weights moved by at most:
+
+| states | tt | ss | ff | transient iterations at tt |
+| --- | --- | --- | --- | --- |
+| 120 to 200 ns, as before | 0.00029 LSB | 0.00026 LSB | not run | 20198 |
+| 100 ns | 0.00045 LSB | 0.00036 LSB | not run | 15611 |
+| 80 ns | 0.00045 LSB | 0.00030 LSB | 0.00021 LSB | 13759 |
+| 70 ns | not run | 0.00071 LSB | 0.00037 LSB | not run |
+| 60 ns | 0.00021 LSB | 0.00224 LSB (bit 7) | not run | 12042 |
+| 60 ns for bits 0 to 4 and the termination, 80 ns for bits 5 to 9 | not run | 0.00059 LSB (bit 4) | 0.00015 LSB | not run |
+
+Every state now lasts 80 ns. The earlier states themselves differ from the 240 ns ones by up to 0.0003 LSB, which is taken to be the spread that the time steps of the solver leave. A sample of 13759 iterations would take about 25 s at the rate of that CI machine. `tests/test_linearity_bench.py` holds a sample at tt to 16400 iterations, which is 30 s at that rate, and requires the weights at ss to stay within 0.001 LSB of those with 240 ns states. Its test of the wall time against 30 s stays in as a listed miss.
 
 `.ci/run` on a clean clone of commit d5ddf52, held to two cores with `taskset -c 0,1` and run with an empty HOME (signoff 1.6c, ngspice 45), gave these figures and the verdict SIGNOFF PASS. doc/cdac10.md holds all of them and the DNL and INL against code at tt.
 
