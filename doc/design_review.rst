@@ -100,11 +100,12 @@ exist. Those rows say so, and the part stands as an ``unbuilt:`` row in ``signof
        ``tests/test_linearity_bench.py::test_leakage_at_ff_drops_out`` runs the deck at ff
        and 85 C on the extracted block with its drawn top-plate switches and with ideal
        switches in their place (the ideal ones only in the test's own deck), and the weights
-       differ by at most 0.0142 LSB, at bit 9. The same pattern appears at tt (0.013 LSB at
+       differ by at most 0.0143 LSB, at bit 9. The same pattern appears at tt (0.014 LSB at
        bit 9), where it comes from the voltage-dependent drain junction of the top-plate
        switch, so the leakage itself drops out.
        ``tests/test_linearity_bench.py::test_ideal_top_switch_leaves_the_summed_capacitances``
-       shows the ideal-switch weights within 0.0011 LSB of the summed capacitances.
+       shows the ideal-switch weights within 0.0012 LSB of the summed capacitances (a scratch
+       run of the test's decks on the extracted block of 4ecd582).
    * - R8
      - medium
      - A project pending row ``cdac10:*`` covers nothing, so every failing item counts as

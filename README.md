@@ -104,19 +104,19 @@ Those states cost 20198 transient iterations a sample at tt, and in the project'
 
 Every state now lasts 80 ns. The earlier states themselves differ from the 240 ns ones by up to 0.0003 LSB, which is taken to be the spread that the time steps of the solver leave. A sample of 13759 iterations would take about 25 s at the rate of that CI machine. `tests/test_linearity_bench.py` holds a sample at tt to 16400 iterations, which is 30 s at that rate, and requires the weights at ss to stay within 0.001 LSB of those with 240 ns states. Its test of the wall time against 30 s stays in as a listed miss.
 
-`.ci/run` on a clean clone of commit d5ddf52, held to two cores with `taskset -c 0,1` and run with an empty HOME (signoff 1.6c, ngspice 45), gave these figures and the verdict SIGNOFF PASS. doc/cdac10.md holds all of them and the DNL and INL against code at tt.
+`.ci/run` on a clean clone of commit 4ecd582, held to two cores with `taskset -c 0,1` and run with an empty HOME (signoff 1.6c, ngspice 45), gave these figures and the verdict SIGNOFF PASS. doc/cdac10.md holds all of them and the DNL and INL against code at tt.
 
 | row | figure | limit |
 | --- | --- | --- |
-| `dnl_nominal` | 0.0266 LSB at tt, 0.0234 at ss, 0.0270 at ff | 0.25 LSB |
-| `inl_nominal` | 0.0160 LSB at tt, 0.0140 at ss, 0.0169 at ff | 0.25 LSB |
+| `dnl_nominal` | 0.0265 LSB at tt, 0.0238 at ss, 0.0272 at ff | 0.25 LSB |
+| `inl_nominal` | 0.0161 LSB at tt, 0.0142 at ss, 0.0166 at ff | 0.25 LSB |
 | `dnl_3sigma` | 0.265 LSB (mean 0.110, sigma 0.052, 40 samples at tt) | 0.5 LSB |
 | `inl_3sigma` | 0.174 LSB (mean 0.086, sigma 0.029) | 1 LSB |
 | `area` | 41401 µm² | 100000 µm² |
 
-In that run one Monte Carlo sample took 18.9 s of ngspice analysis time and 20.2 s from its deck being written to its log closing. The whole `signoff run` took 600 s, `make test` 245 s and the whole of `.ci/run` 14 min 30 s. A sign-off of the same tree on all eight cores, run before the commit, took 4 min 3 s.
+In that run one Monte Carlo sample took 14.0 s of ngspice analysis time and 15.5 s from its deck being written to its log closing. The whole `signoff run` took 486 s, `make test` 224 s and the whole of `.ci/run` 12 min 16 s. The same run of commit d5ddf52, with the states of 120 to 200 ns, took 18.9 s and 20.2 s for a sample and 14 min 30 s in all.
 
-tests/test_linearity_bench.py runs the deck at tt around build/cdac10_ext.spice with the kit's models. At `reltol=1e-5 abstol=1e-13 vntol=1e-7` the weights agree with the deck's own settings within 0.001 LSB. With the two top-plate switches replaced by ideal switches the weights agree with the capacitances summed from the extracted netlist within 0.0011 LSB. With the drawn switches bit 9 reads 0.013 LSB above the summed capacitances, because the drain junction of the top-plate switch is a capacitance on the top plate that depends on its voltage and that the sums leave out. That test case asks for 0.005 LSB and is kept as a listed miss. At ff and 85 C the drawn and the ideal switch differ by at most 0.0142 LSB (bit 9), the same pattern as at tt, so the off-switch leakage drops out.
+tests/test_linearity_bench.py runs the deck at tt around build/cdac10_ext.spice with the kit's models. At `reltol=1e-5 abstol=1e-13 vntol=1e-7` the weights agree with the deck's own settings within 0.001 LSB. With the two top-plate switches replaced by ideal switches the weights agree with the capacitances summed from the extracted netlist within 0.0012 LSB. With the drawn switches bit 9 reads 0.0136 LSB above the summed capacitances, because the drain junction of the top-plate switch is a capacitance on the top plate that depends on its voltage and that the sums leave out. That test case asks for 0.005 LSB and is kept as a listed miss. At ff and 85 C the drawn and the ideal switch differ by at most 0.0143 LSB (bit 9), the same pattern as at tt, so the off-switch leakage drops out. These figures come from a scratch run of the test's decks with the 80 ns states on the extracted block of 4ecd582; with the earlier states they were 0.0011, 0.013 and 0.0142 LSB.
 
 ## Noise testbench
 
@@ -130,7 +130,7 @@ benches/settling.sp samples mid-range on both sides. After the top-plate switche
 
 ## Figures of the noise and settling rows
 
-The same run of `.ci/run` on commit d5ddf52 gave the rows below. The column sqrt(2kT/C_top) is the hand figure that the next paragraph describes.
+The same run of `.ci/run` on commit 4ecd582 gave the rows below, as the run of d5ddf52 had before the linearity states were shortened. The column sqrt(2kT/C_top) is the hand figure that the next paragraph describes.
 
 | corner | `ktc_noise` (mV) | sqrt(2kT/C_top) (mV) | `msb_settling` (ns) |
 | --- | --- | --- | --- |
@@ -150,7 +150,7 @@ C_top is summed from the units and the plain capacitors on each top plate in the
 
 The defaults follow the project's names: `TOPP` with `BP<k>` and `BPT`, `TOPN` with `BN<k>` and `BNT`, and the differential weight is the mean of the two sides, as in the linearity testbench. A bottom plate inside the cell (Magic names it `bp[k]`) is brought out as a port in a copy of the netlist. `--top NET --bottom NET ...` measure a single-ended array drawn elsewhere, with the bit nets given from the LSB, and `--termination NET` names its termination. Without one the LSB is the bits' whole step over 2^N − 1. Ports that the command does not know are tied to 0 V, and a kit device with `m=` counts as that many units. The command exits 2 on a missing net, an unparsed line, an ngspice error, a missing measurement or a weight that is not positive.
 
-On the extracted block at tt it agrees with the linearity testbench within 0.0011 LSB. Against the capacitances summed from the netlist bit 9 reads 0.0126 LSB high, for the reason given under the linearity testbench. tests/test_weights.py keeps that case as a listed miss.
+On the extracted block at tt it agrees with the linearity testbench within 0.0012 LSB (the weights of doc/cdac10.md, from the run of 4ecd582). Against the capacitances summed from the netlist bit 9 reads 0.0126 LSB high, for the reason given under the linearity testbench. tests/test_weights.py keeps that case as a listed miss.
 
 ## Machine tools
 
