@@ -160,14 +160,20 @@ def test_items_that_did_not_pass(capsys, run, tmp_path):
     assert "| lvs | cdac10 | fail | 2 nets differ |" in out.read_text()
 
 
-def test_svg_is_well_formed(capsys, run, tmp_path):
-    out = tmp_path / "doc" / "cdac10.md"
-    assert generate(capsys, run, out)[0] == 0
-    root = ElementTree.parse(out.with_name("cdac10_linearity.svg")).getroot()
+def read_svg(path):
+    """The root of an SVG file, its size and the points of each polyline."""
+    root = ElementTree.parse(path).getroot()
     assert root.tag == f"{SVG}svg"
     width, height = float(root.get("width")), float(root.get("height"))
     curves = [[tuple(map(float, point.split(","))) for point in line.get("points").split()]
               for line in root.iter(f"{SVG}polyline")]
+    return root, width, height, curves
+
+
+def test_svg_is_well_formed(capsys, run, tmp_path):
+    out = tmp_path / "doc" / "cdac10.md"
+    assert generate(capsys, run, out)[0] == 0
+    root, width, height, curves = read_svg(out.with_name("cdac10_linearity.svg"))
     assert [len(points) for points in curves] == [1022, 1023]
     assert all(0 <= x <= width and 0 <= y <= height for points in curves for x, y in points)
     labels = [text.text for text in root.iter(f"{SVG}text")]
@@ -177,11 +183,7 @@ def test_svg_is_well_formed(capsys, run, tmp_path):
 def test_settling_svg_is_well_formed(capsys, run, tmp_path):
     out = tmp_path / "doc" / "cdac10.md"
     assert generate(capsys, run, out)[0] == 0
-    root = ElementTree.parse(out.with_name("cdac10_settling.svg")).getroot()
-    assert root.tag == f"{SVG}svg"
-    width, height = float(root.get("width")), float(root.get("height"))
-    curves = [[tuple(map(float, point.split(","))) for point in line.get("points").split()]
-              for line in root.iter(f"{SVG}polyline")]
+    root, width, height, curves = read_svg(out.with_name("cdac10_settling.svg"))
     assert len(curves) == 4 and all(len(points) > 100 for points in curves)
     assert all(0 <= x <= width and 0 <= y <= height for points in curves for x, y in points)
     labels = [text.text for text in root.iter(f"{SVG}text")]
