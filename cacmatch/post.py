@@ -227,12 +227,10 @@ def check_settling(arguments):
     if not 0 < arguments.band < float("inf"):
         raise PostError(f"--band must be a positive number of LSB, got {arguments.band}")
 
-    # ngspice errors, when the log is there
+    # ngspice errors; a run of signoff always leaves its log, so a missing one fails
     if arguments.log or os.environ.get("SIGNOFF_DIR"):
-        log = run_file(arguments.log, "run.log", "--log")
-        if arguments.log or log.exists():
-            for line in read(log).splitlines():
-                check_line(line)
+        for line in read(run_file(arguments.log, "run.log", "--log")).splitlines():
+            check_line(line)
 
     path, text = read_run_file(arguments.data, "settling.txt", "--data")
     time, vectors = read_wrdata(path, text, SETTLING_VECTORS)

@@ -41,6 +41,9 @@ def bench(end=20e-9, tau_p=0.5e-9, tau_n=0.5e-9, gate_p=START, gate_n=START):
     return time, vectors
 
 
+CLEAN_LOG = "Circuit: * settling\nngspice-45 done\n"
+
+
 def write(folder, time, vectors):
     # the layout of ngspice wrdata, time ahead of every vector
     lines = ["".join(f" {number:.8e} " for name in vectors for number in (time[row], vectors[name][row]))
@@ -51,6 +54,7 @@ def write(folder, time, vectors):
 @pytest.fixture
 def folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text(CLEAN_LOG)
     return tmp_path
 
 
@@ -67,6 +71,7 @@ def exponential_settling(tau):
 
 def test_through_signoff_dir(tmp_path):
     write(tmp_path, *bench())
+    (tmp_path / "run.log").write_text(CLEAN_LOG)
     result = subprocess.run([sys.executable, "-m", "cacmatch.post", "settling"], cwd=ROOT,
                             env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)},
                             capture_output=True, text=True)
@@ -181,6 +186,11 @@ def ngspice_error(folder):
     (folder / "run.log").write_text("Circuit: * settling\nError: no such vector upp9\nngspice-45 done\n")
 
 
+def log_missing(folder):
+    write(folder, *bench())
+    (folder / "run.log").unlink()
+
+
 def from_cases(name):
     return lambda folder: shutil.copy(CASES / name, folder / "settling.txt")
 
@@ -195,7 +205,8 @@ def from_cases(name):
     (time_repeats, "{folder}/settling.txt line 41: time does not increase"),
     (short_record, "topp is undecided"),
     (ngspice_error, "ngspice failed: Error: no such vector upp9"),
-], ids=["missing", "empty", "garbled", "truncated", "columns", "disagree", "repeat", "short", "error"])
+    (log_missing, "cannot read {folder}/run.log: No such file or directory"),
+], ids=["missing", "empty", "garbled", "truncated", "columns", "disagree", "repeat", "short", "error", "no log"])
 def test_bad_file_fails(folder, capsys, prepare, reason):
     prepare(folder)
     code, figures, err = run(capsys)
