@@ -2,7 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import block, centroid, extracted, inspect, layout, mismatch, model, picture, schematic, size, spice, theory
+from . import block, centroid, extracted, inspect, layout, mismatch, model, picture, schematic, sens, size, spice
+from . import theory
 from . import weights as bit_weights
 from . import plan as plans
 from .kit import KitError
@@ -107,6 +108,12 @@ def measure_weights(arguments):
     return 0
 
 
+def sensitivity(arguments):
+    for line in sens.run(arguments):
+        print(line)
+    return 0
+
+
 def parser():
     parser = argparse.ArgumentParser(prog="cacmatch", description="binary capacitor DACs for SAR ADCs")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -171,6 +178,17 @@ def parser():
     weigher.add_argument("--corner", choices=list(bit_weights.CORNERS), default="tt")
     weigher.add_argument("--build", default="build/weights", help="folder of the deck and the ngspice log")
     weigher.set_defaults(run=measure_weights)
+
+    sweeper = commands.add_parser("sens", help="sensitivity of DNL, INL and SFDR to bit errors, mismatch and gradients")
+    sweeper.add_argument("plan")
+    sweeper.add_argument("--ac", type=float, help="A_C in %%·um, in place of the plan's")
+    sweeper.add_argument("--spec", help="limits file; default signoff/NAME.limits.toml, else that of cdac10")
+    sweeper.add_argument("--samples", type=int, default=2000, help="Monte Carlo samples, a multiple of 40")
+    sweeper.add_argument("--seed", type=int, default=1)
+    sweeper.add_argument("--cycles", type=int, default=401, help="sine cycles in the record, coprime to --points")
+    sweeper.add_argument("--points", type=int, default=4096, help="samples in the record")
+    sweeper.add_argument("--out", default="build/sens")
+    sweeper.set_defaults(run=sensitivity)
     return parser
 
 
@@ -182,7 +200,7 @@ def main(argv=None):
         return arguments.run(arguments)
     except (plans.PlanError, KitError, PatternError, layout.LayoutError, size.SizeError, mismatch.MismatchError,
             theory.TheoryError, spice.SpiceError, model.ModelError, extracted.ExtractedError,
-            bit_weights.WeightsError) as error:
+            bit_weights.WeightsError, sens.SensError) as error:
         print(f"cacmatch {arguments.command}: {error}", file=sys.stderr)
         return 2
 

@@ -135,6 +135,68 @@ def batch_worst(weights):
     return np.abs(dnl).max(axis=1), np.abs(inl).max(axis=1)
 
 
+def check_coherent(cycles, points):
+    for name, value in (("cycles", cycles), ("points", points)):
+        if not isinstance(value, (int, np.integer)) or isinstance(value, bool):
+            raise ModelError(f"{name} must be a whole number, got {value!r}")
+    if not 0 < cycles < points / 2:
+        raise ModelError(f"cycles must lie between 0 and half the points, got {cycles} in {points}")
+    if np.gcd(cycles, points) != 1:
+        raise ModelError(f"cycles {cycles} and points {points} share a factor, so the sampling is not coherent")
+
+
+def sine(cycles, points):
+    """A -1 dBFS sine of `cycles` periods in `points` samples, in units of C_total."""
+    check_coherent(cycles, points)
+    return 0.5 + 0.5 * 10 ** (-1 / 20) * np.sin(2 * np.pi * cycles * np.arange(points) / points)
+
+
+def batch_convert(weights, inputs):
+    """Codes of every input for every row of weights, one row a sample, as convert() gives them."""
+    weights = check_batch(weights)
+    try:
+        inputs = np.asarray(inputs, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError("inputs must be numbers") from None
+    if inputs.ndim != 1 or not np.all(np.isfinite(inputs)):
+        raise ModelError("inputs must be one finite record")
+    trial = np.zeros((weights.shape[0], inputs.size))
+    codes = np.zeros(trial.shape, dtype=np.int64)
+    for bit in range(weights.shape[1] - 1, -1, -1):
+        keep = inputs >= trial + weights[:, bit:bit + 1]
+        trial = np.where(keep, trial + weights[:, bit:bit + 1], trial)
+        codes |= keep.astype(np.int64) << bit
+    return codes
+
+
+def batch_sfdr(records, cycles):
+    """SFDR in dB of every row, the power of bin `cycles` over the largest other bin up to half the points."""
+    try:
+        records = np.asarray(records, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError("a record must be real numbers") from None
+    if records.ndim != 2 or records.size == 0 or not np.all(np.isfinite(records)):
+        raise ModelError("records must be one finite row a sample")
+    check_coherent(cycles, records.shape[1])
+    power = np.abs(np.fft.rfft(records, axis=1)[:, 1:records.shape[1] // 2 + 1]) ** 2
+    signal = power[:, cycles - 1].copy()
+    power[:, cycles - 1] = 0
+    spur = power.max(axis=1)
+    if np.any(signal <= 0) or np.any(spur <= 0):
+        raise ModelError("a record has no power at the signal bin or none beside it, so no SFDR can be taken")
+    return 10 * np.log10(signal / spur)
+
+
+def sfdr(record, cycles):
+    try:
+        record = np.asarray(record, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError("a record must be real numbers") from None
+    if record.ndim != 1:
+        raise ModelError("a record must be one row of samples")
+    return float(batch_sfdr(record[None, :], cycles)[0])
+
+
 def trial_states(bits):
     """Bottom plates at VREFP in each step of a conventional SAR, [code, step, bit], MSB decided first."""
     states = np.zeros((2 ** bits, bits, bits), dtype=bool)
@@ -178,3 +240,72 @@ def conventional_energy(bits, differential):
     if differential:
         energy = energy + switching_energy(capacitances, np.concatenate([~states, termination], axis=-1))
     return float(energy.mean())
+
+
+def step_settling(ohms, farads, grounded, stepped, step, tolerance, points=20000):
+    """Time after which the floating top plate stays within tolerance of its final value.
+
+    Branch j is a capacitor farads[j] from the top plate to a bottom plate held through
+    ohms[j]; grounded is the rest of the top plate's capacitance. At zero the source of
+    branch `stepped` steps by `step` volts, every other source is still.
+    """
+    ohms = np.asarray(ohms, dtype=float)
+    farads = np.asarray(farads, dtype=float)
+    if ohms.ndim != 1 or ohms.shape != farads.shape or ohms.size < 2 or not 0 <= stepped < ohms.size:
+        raise ModelError("one resistance and one capacitance a branch, and the stepped branch among them")
+    if not (np.all(ohms > 0) and np.all(farads > 0) and grounded >= 0 and tolerance > 0):
+        raise ModelError("resistances, capacitances and the tolerance must be positive")
+    conductance = 1 / ohms
+    rate = conductance / farads
+    total = farads.sum() + grounded
+    final = step * farads[stepped] / total
+
+    # deviations from the final state: the capacitor voltages, and the top plate where it holds charge
+    start = np.full(ohms.size, final)
+    start[stepped] -= step
+    if grounded > 0:
+        size = ohms.size + 1
+        matrix = np.zeros((size, size))
+        matrix[:-1, :-1] = -np.diag(rate)
+        matrix[:-1, -1] = -rate
+        matrix[-1, :-1] = -conductance / grounded
+        matrix[-1, -1] = -conductance.sum() / grounded
+        start = np.append(start, -final)
+        read = np.zeros(size)
+        read[-1] = 1
+    else:
+        share = conductance / conductance.sum()
+        matrix = -np.diag(rate) @ (np.eye(ohms.size) - np.outer(np.ones(ohms.size), share))
+        read = -share
+
+    values, vectors = np.linalg.eig(matrix)
+    if np.abs(values.imag).max() > 1e-9 * np.abs(values.real).max():
+        raise ModelError("an RC network must have real poles")
+    values, vectors = values.real, vectors.real
+    amplitudes = (read @ vectors) * np.linalg.solve(vectors, start)
+
+    # the charge on the top plate is kept, so one pole sits at zero with nothing on it
+    still = np.abs(values) < 1e-9 * np.abs(values).max()
+    if np.abs(amplitudes[still]).sum() > 1e-6 * tolerance:
+        raise ModelError("the step does not keep the top plate's charge")
+    values, amplitudes = values[~still], amplitudes[~still]
+
+    def deviation(time):
+        return np.exp(np.outer(np.atleast_1d(time), values)) @ amplitudes
+
+    if np.abs(amplitudes).sum() <= tolerance:
+        return 0.0
+    slowest = -values.max()
+    end = float(np.log(np.abs(amplitudes).sum() / tolerance)) / slowest
+    grid = np.linspace(0, end, points)
+    outside = np.flatnonzero(np.abs(deviation(grid)) > tolerance)
+    if outside.size == 0:
+        return 0.0
+    low, high = grid[outside[-1]], grid[min(outside[-1] + 1, points - 1)]
+    for _ in range(60):
+        middle = (low + high) / 2
+        if abs(deviation(middle)[0]) > tolerance:
+            low = middle
+        else:
+            high = middle
+    return float(high)

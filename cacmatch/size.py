@@ -107,13 +107,16 @@ class Draws:
         shape = (2 if differential else 1, sets * GROUP, bits + 1)
         self.errors = generator.standard_normal(shape) * np.sqrt(self.counts)
 
-    def statistic(self, sigma):
-        """95th percentile over the sets of mean + 3 sigma of max |DNL| and of max |INL|."""
+    def per_set(self, sigma):
+        """Mean + 3 sigma of max |DNL| and of max |INL| over each set of samples."""
         capacitance = self.counts + sigma * self.errors
         weights = capacitance[..., :-1] / capacitance.sum(axis=-1, keepdims=True)
         dnl, inl = model.batch_worst(weights.mean(axis=0))
-        return tuple(float(np.percentile(three_sigma(figure.reshape(-1, GROUP)), PERCENTILE))
-                     for figure in (dnl, inl))
+        return three_sigma(dnl.reshape(-1, GROUP)), three_sigma(inl.reshape(-1, GROUP))
+
+    def statistic(self, sigma):
+        """95th percentile over the sets of mean + 3 sigma of max |DNL| and of max |INL|."""
+        return tuple(float(np.percentile(figure, PERCENTILE)) for figure in self.per_set(sigma))
 
 
 def three_sigma(groups):

@@ -12,12 +12,21 @@ CASES = ROOT / "tests" / "cases"
 MISSES = ROOT / "tests" / "misses.txt"
 EXTRACTED = ROOT / "build" / "cdac10_ext.spice"
 
+# tables that a test writes for the end of the session
+SUMMARY = []
+
 
 def pytest_collection_modifyitems(config, items):
     listed = {line.strip() for line in MISSES.read_text().splitlines() if line.strip() and not line.startswith("#")}
     for item in items:
         if item.nodeid in listed:
             item.add_marker(pytest.mark.xfail(reason="a known miss, listed in tests/misses.txt", strict=False))
+
+
+def pytest_terminal_summary(terminalreporter):
+    for text in SUMMARY:
+        terminalreporter.write_sep("-", "figures")
+        terminalreporter.write_line(text)
 
 
 def place(plan, build, *options, package_root=ROOT):

@@ -74,3 +74,52 @@ def test_worst_in_both_orders():
 def test_garbled_weights_raise(weights):
     with pytest.raises(model.ModelError):
         model.linearity(weights)
+
+
+def test_ideal_ten_bits_sfdr():
+    weights = 2.0 ** np.arange(10) / 1024
+    record = model.convert(weights, model.sine(1021, 4096))
+    assert model.sfdr(record, 1021) == pytest.approx(79.25, abs=0.05)
+
+
+@pytest.mark.parametrize("cycles", [101, 1021])
+def test_sfdr_of_a_third_harmonic(cycles):
+    # a third harmonic of amplitude a3 beside a unit sine gives -20 log10(a3),
+    # 40 dB for a3 = 0.01. 3 * 101 = 303 lies below 2048, while 3 * 1021 = 3063
+    # folds to 4096 - 3063 = 1033
+    phase = 2 * np.pi * cycles * np.arange(4096) / 4096
+    record = np.sin(phase) + 0.01 * np.sin(3 * phase + 0.3)
+    assert model.sfdr(record, cycles) == pytest.approx(40.0, abs=0.1)
+
+
+def test_batch_conversion_agrees_row_by_row():
+    rows = np.array([[1.0, 2.1, 3.9, 8.05], [1.1, 1.9, 4.2, 7.7]]) / 16
+    inputs = model.sine(7, 64)
+    codes = model.batch_convert(rows, inputs)
+    for row, expected in zip(rows, codes):
+        assert model.convert(row, inputs).tolist() == expected.tolist()
+    assert np.allclose(model.batch_sfdr(codes, 7), [model.sfdr(record, 7) for record in codes])
+
+
+@pytest.mark.parametrize("cycles, points", [(1024, 4096), (3, 9), (0, 4096), (2048, 4096), (3001, 4096), (-1, 4096),
+                                            (1021.0, 4096), (True, 4096)])
+def test_incoherent_record_refused(cycles, points):
+    with pytest.raises(model.ModelError):
+        model.sine(cycles, points)
+    with pytest.raises(model.ModelError):
+        model.sfdr(np.sin(np.arange(points)), cycles)
+
+
+@pytest.mark.parametrize("record, reason", [([], "finite row"), (["one"] * 64, "real numbers"),
+                                            ([0.1] * 63 + [float("nan")], "finite row"), (np.ones((2, 64)), "one row"),
+                                            ([[]], "one row"), (np.ones(64), "no power")])
+def test_garbled_record_refused(record, reason):
+    with pytest.raises(model.ModelError, match=reason):
+        model.sfdr(record, 7)
+
+
+@pytest.mark.parametrize("second, third", [(0.01, 0.003), (0.003, 0.01)])
+def test_sfdr_takes_the_larger_spur_in_both_orders(second, third):
+    phase = 2 * np.pi * 101 * np.arange(4096) / 4096
+    record = np.sin(phase) + second * np.sin(2 * phase) + third * np.sin(3 * phase)
+    assert model.sfdr(record, 101) == pytest.approx(40.0, abs=0.1)

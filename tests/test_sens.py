@@ -1,0 +1,187 @@
+import csv
+import functools
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from cacmatch import model, pattern, sens
+
+from conftest import CASES, ROOT
+
+PITCH = 3.44
+LIMITS = {"dnl": 0.25, "inl": 0.25}
+PNG = b"\x89PNG\r\n\x1a\n"
+
+
+def sens_command(*arguments, cwd=ROOT):
+    command = [sys.executable, "-m", "cacmatch", "sens", *map(str, arguments)]
+    return subprocess.run(command, cwd=cwd, capture_output=True, text=True)
+
+
+@functools.cache
+def placed(centroid):
+    return pattern.make(10, centroid)
+
+
+def gradient(centroid, shape, differential=True):
+    grid = placed(centroid)
+    shapes = sens.fields(grid, PITCH, differential, shape)
+    return grid, shapes, sens.moments(grid, 10, shapes)
+
+
+def test_linear_gradient_on_the_1d_pattern_acts_through_bit_0():
+    grid, _, moment = gradient("1d", "y")
+    column, row = np.argwhere(grid == 0)[0]
+    offset = (row - (grid.shape[0] - 1) / 2) * PITCH
+    # every other bit is point-symmetric, and the termination sits at the point
+    # image of bit 0, so only bit 0 is off, by e0 = g * y0. Its transitions move
+    # by e0 on odd codes and the endpoint fit keeps the LSB, so max |INL| = |e0|.
+    # bit 0 sits in row 31 of 32, y0 = 15.5 * 3.44 = 53.32 um
+    assert offset == pytest.approx(15.5 * PITCH)
+    slopes = np.array([-2500.0, 100.0, 1000.0, 4000.0])
+    _, inl = model.batch_worst(sens.gradient_weights(10, moment, slopes))
+    assert inl == pytest.approx(np.abs(slopes) * 1e-6 * offset, rel=1e-9)
+
+
+def test_gradient_tolerance_against_the_centroid_offsets():
+    found = {}
+    for centroid in ("2d", "1d"):
+        grid, shapes, moment = gradient(centroid, "y")
+        row = np.argwhere(grid == 0)[0][1]
+        offset = abs(row - (grid.shape[0] - 1) / 2) * PITCH
+        found[centroid] = sens.gradient_tolerance(10, moment, shapes, LIMITS, centroid, "y").slope
+        assert found[centroid] == pytest.approx(0.25 / (1e-6 * offset), rel=1e-6)
+    assert found["2d"] / found["1d"] == pytest.approx(31.0)
+
+
+@pytest.mark.parametrize("centroid", ["2d", "1d"])
+def test_mirrored_sides_cancel_a_gradient_in_x(centroid):
+    _, shapes, moment = gradient(centroid, "x")
+    assert sens.gradient_tolerance(10, moment, shapes, LIMITS, centroid, "x").slope is None
+    _, shapes, moment = gradient(centroid, "x", differential=False)
+    assert sens.gradient_tolerance(10, moment, shapes, LIMITS, centroid, "x").slope == pytest.approx(145349, rel=1e-4)
+
+
+@pytest.mark.parametrize("centroid", ["2d", "1d"])
+def test_bowl_tolerance_just_past_the_limit(centroid):
+    _, shapes, moment = gradient(centroid, "bowl")
+    found = sens.gradient_tolerance(10, moment, shapes, LIMITS, centroid, "bowl")
+    index = ("dnl", "inl").index(found.binding)
+    slopes = found.sign * found.slope * np.array([1, 1.001])
+    at, past = model.batch_worst(sens.gradient_weights(10, moment, slopes))[index]
+    assert at <= 0.25 < past
+
+
+@pytest.mark.parametrize("bit", [0, 5, 9])
+def test_allowed_error_just_past_each_limit(bit):
+    allowed = sens.allowed_error(10, bit, {"dnl": 0.25, "inl": 0.3})
+    for index, (name, limit) in enumerate((("dnl", 0.25), ("inl", 0.3))):
+        error = allowed.signs[name] * allowed.errors[name]
+        figures = model.batch_worst(sens.bit_weights(10, bit, [error, error * 1.001]))[index]
+        assert figures[0] <= limit < figures[1]
+
+
+def test_binding_limit_in_both_orders():
+    # the MSB moves DNL by its whole error at the major carry, INL by about half of it
+    assert sens.allowed_error(10, 9, {"dnl": 0.25, "inl": 0.25}).binding == "dnl"
+    assert sens.allowed_error(10, 9, {"dnl": 0.25, "inl": 0.1}).binding == "inl"
+    assert sens.lesser({"dnl": 0.25, "inl": 0.5}) == "dnl"
+    assert sens.lesser({"dnl": 0.5, "inl": 0.25}) == "inl"
+
+
+def test_binding_sign_in_both_orders():
+    assert sens.lesser({-1: 0.3, 1: 0.2}) == 1
+    assert sens.lesser({-1: 0.2, 1: 0.3}) == -1
+    assert sens.lesser({-1: None, 1: 0.3}) == 1
+    assert sens.lesser({-1: 0.3, 1: None}) == -1
+    assert sens.lesser({-1: 0.3, 1: 0.3}) == -1
+    with pytest.raises(sens.SensError):
+        sens.lesser({})
+
+
+def test_worst_sample_in_both_orders():
+    assert sens.worst_sample([0.9, 0.1, 0.2, 0.3]) == 0
+    assert sens.worst_sample([0.1, 0.2, 0.3, 0.9]) == 3
+    assert sens.worst_sample([0.4, 0.9, 0.9]) == 1
+    for garbled in ([], [0.1, float("nan")], [[0.1, 0.2]]):
+        with pytest.raises(sens.SensError):
+            sens.worst_sample(garbled)
+
+
+def test_worst_code_in_both_orders():
+    # DNL and INL arrays start at code 1
+    assert sens.worst_code([-0.4, 0.1, 0.2]) == 1
+    assert sens.worst_code([0.1, 0.2, -0.4]) == 3
+    assert sens.worst_code([0.1, 0.3, -0.3]) == 2
+    with pytest.raises(sens.SensError):
+        sens.worst_code([])
+
+
+def test_variance_shares_of_a_binary_array():
+    # the error of bit k has a variance of 2^k units, so it takes about
+    # 2^k / (2^N - 1) of the spread, 512 / 1023 = 0.5005 for the MSB
+    spread = sens.mismatch(10, True, 0.005, 800, 1, model.sine(61, 256), 61)
+    assert spread.shares.sum() == pytest.approx(1.0)
+    assert spread.shares[-1] == pytest.approx(512 / 1023, abs=0.03)
+    assert np.allclose(spread.shares, 2.0 ** np.arange(10) / 1023, atol=0.03)
+
+
+def test_tolerance_fails_when_the_figure_starts_past_the_limit():
+    with pytest.raises(sens.SensError, match="no error at all"):
+        sens.tolerance(lambda values: np.full(len(values), 0.3), 0.25, np.array([0.1, 0.2]))
+
+
+def test_tolerance_fails_when_a_weight_vanishes_first():
+    with pytest.raises(sens.SensError, match="vanishes"):
+        sens.tolerance(lambda values: np.where(np.asarray(values) > 0.15, np.inf, 0.0), 0.25, np.array([0.1, 0.2]))
+
+
+def test_reach_takes_the_farther_unit_in_both_orders():
+    near, far = np.array([1.0, -2.0]), np.array([-4.0, 3.0])
+    assert sens.reach([near, far], 1) == sens.reach([far, near], 1) == pytest.approx(2.5e5)
+    assert sens.reach([near, far], -1) == sens.reach([far, near], -1) == pytest.approx(1e6 / 3)
+    assert sens.reach([np.array([1.0, 4.0])], -1) == pytest.approx(2.5e5)
+    assert sens.reach([np.array([1.0, 4.0])], 1) == float("inf")
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ([CASES / "no_such_plan.yaml"], "does not exist"),
+    ([CASES / "plan_garbled.yaml"], "is not valid YAML"),
+    ([CASES / "cdac4.yaml"], "no mismatch A_C"),
+    ([CASES / "cdac4.yaml", "--ac", "1", "--spec", CASES / "spec_no_inl_nominal.toml"], "row inl_nominal"),
+    ([CASES / "cdac4.yaml", "--ac", "1", "--spec", CASES / "spec_garbled.toml"], "not valid TOML"),
+    ([CASES / "cdac4.yaml", "--ac", "-1"], "--ac must be positive"),
+    ([CASES / "cdac4.yaml", "--ac", "1", "--samples", "100"], "multiple of 40"),
+    ([CASES / "cdac4.yaml", "--ac", "1", "--cycles", "1024"], "share a factor"),
+])
+def test_bad_inputs_fail(arguments, message, tmp_path):
+    result = sens_command(*arguments, "--out", tmp_path)
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert not list(tmp_path.iterdir())
+
+
+def test_spec_without_an_sfdr_row(tmp_path):
+    result = sens_command(CASES / "cdac4.yaml", "--ac", "1", "--samples", "80", "--cycles", "61", "--points", "256",
+                          "--spec", CASES / "spec_no_sfdr.toml", "--out", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "no sfdr row" in result.stdout and "no inl_3sigma row" in result.stdout
+
+
+def test_command_on_cdac10(tmp_path):
+    result = sens_command(ROOT / "designs" / "cdac10.yaml", "--samples", "80", "--out", tmp_path)
+    assert result.returncode == 0, result.stderr
+    written = {tmp_path / name for name in ("cdac10_sens.csv", "cdac10_sens_bits.png", "cdac10_sens_worst.png",
+                                            "cdac10_sens_spectrum.png")}
+    assert {line.split(" ", 1)[1] for line in result.stdout.splitlines() if line.startswith("wrote ")} \
+        == {str(path) for path in written}
+    for path in written - {tmp_path / "cdac10_sens.csv"}:
+        assert path.read_bytes()[:8] == PNG
+    with (tmp_path / "cdac10_sens.csv").open() as handle:
+        rows = list(csv.reader(handle))
+    assert tuple(rows[0]) == sens.COLUMNS
+    assert {row[0] for row in rows[1:]} == {"bit", "mismatch", "gradient_x", "gradient_y", "gradient_bowl"}
+    assert sum(row[0] == "mismatch" for row in rows) == 80
+    assert "2d (plan)" in result.stdout and "31.0" in result.stdout

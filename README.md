@@ -152,6 +152,63 @@ The defaults follow the project's names: `TOPP` with `BP<k>` and `BPT`, `TOPN` w
 
 On the extracted block at tt it agrees with the linearity testbench within 0.0012 LSB (the weights of doc/cdac10.md, from the run of 4ecd582). Against the capacitances summed from the netlist bit 9 reads 0.0126 LSB high, for the reason given under the linearity testbench. tests/test_weights.py keeps that case as a listed miss.
 
+## Sensitivity
+
+`cacmatch sens PLAN` studies where a plan's matching budget goes, with the numpy SAR model of cacmatch/model.py alone. No ngspice runs in it.
+
+    cacmatch sens designs/cdac10.yaml
+
+It prints a table and writes build/sens/NAME_sens.csv, with one line for each point of every sweep, and three plots. NAME_sens_bits.png shows the error each bit may carry and each bit's share of the mismatch. NAME_sens_worst.png shows DNL and INL against code for the worst mismatch sample, and NAME_sens_spectrum.png the spectrum of that sample. The limits come from the `dnl_nominal`, `inl_nominal`, `dnl_3sigma`, `inl_3sigma` and `sfdr` rows of signoff/NAME.limits.toml, or of signoff/cdac10.limits.toml when the plan has no file of its own (`--spec FILE` names another).
+
+- **One weight at a time.** The error of each bit is swept in LSB, and max |DNL|, max |INL| and SFDR are recorded against it. The error that each bit may carry for the nominal DNL and INL limits is found by bisection for both signs, and the lesser sign is reported. The termination unit changes only the gain, so it is not swept.
+- **Mismatch.** Every unit of the array (both sides of a differential plan) is drawn with the plan's A_C (`--ac` states another), over `--samples` samples (2000 by default, in sets of 40) from `--seed`. Mean plus three sigma is the 95th percentile over the sets, as in `cacmatch size`. Each bit's share of the variance of max |DNL| comes from the same normals with only that bit drawn.
+- **Gradients.** A linear gradient in x and in y and a bowl are laid over the unit positions of the 2D and 1D patterns at the plan's pitch, with side N mirrored in x as placed. For each, the slope that keeps both nominal limits is found, for the plan's pattern and the other one. A figure past the slope at which the farthest unit reaches zero capacitance is marked, because it then holds only for the model's sums of each bit.
+- **SFDR.** SFDR comes from a coherent FFT, with no window, of a -1 dBFS sine of `--cycles` cycles (401) in `--points` samples (4096). The command refuses a cycle count that shares a factor with the record length.
+
+The run of the command above on commit COMMIT, with default options, took about 9 s and printed these figures (abridged).
+
+| figure | value |
+| --- | --- |
+| error allowed on any one bit | 0.25 LSB, DNL binding for every bit; INL alone would allow 0.50 LSB on the MSB |
+| share of the variance of max \|DNL\| | 0.495 on the MSB, 0.253 on bit 8, close to 2^k / 1023 on every bit |
+| max \|DNL\|, mean + 3 sigma | 0.315 LSB (mean 0.115, sigma 0.055), against `dnl_3sigma` of 0.5 LSB |
+| max \|INL\|, mean + 3 sigma | 0.206 LSB (mean 0.093, sigma 0.032), against `inl_3sigma` of 1 LSB |
+| SFDR over 2000 samples | median 79.84 dB, 5th percentile 77.91 dB; with ideal weights 79.25 dB |
+| linear gradient in x | cancelled by both patterns, because side N mirrors side P |
+| linear gradient in y | 2D: beyond the 18755 ppm/µm at which a unit reaches zero; 1D: 4689 ppm/µm |
+| bowl | 2D: 19.3 ppm/µm²; 1D: 2.54 ppm/µm², a ratio of 7.6 |
+
+The mismatch figures carry no allowance for systematic error. `cacmatch size` adds 0.1 LSB for it and takes 200 sets, and reports 0.432 LSB. The 2D pattern is point-symmetric about the array centre, which cancels a linear gradient on every bit but bit 0 and the termination. They are single units on either side of the centre, half a pitch off it in x and in y, so bit 0 alone feels a linear gradient, and only slightly. In x the mirrored side N cancels even that.
+
+tests/test_sens.py and tests/test_model.py check the study against second methods. A synthetic sine with a third harmonic of known size gives the SFDR worked by hand within 0.1 dB. On the 1D pattern a linear gradient in y gives the INL that a hand calculation from bit 0's centroid offset predicts, the other bits being point-symmetric there too, and the tolerances of the two patterns stand in the ratio of bit 0's offsets, 15.5 pitches against 0.5. The tests also hold a case just past each limit, picks of the worst bit, code and sample in both orders, and a missing plan, a garbled plan and a cycle count that is not coprime, each of which must fail.
+
+## Agreement case
+
+tests/cases/cdac8_ideal.spice is an 8-bit single-ended array of ideal 10 fF capacitors with a termination unit. Each switch is a resistor in series with a voltage-controlled switch. The MSB's switches are 300 Ω up, 200 Ω down and 100 Ω on the input, and each lower bit's scale by its weight up to 9600, 6400 and 3200 Ω. The top-plate switch is 50 Ω. The case is never signed off. `python -m cacmatch.agreement --write` generates it, and a test requires the committed file to equal the generator's output. `python -m cacmatch.agreement` prints the table below. `make test` runs the same comparison in tests/test_agreement.py and prints the table at its end.
+
+For each figure the tool predicts from the netlist as read, and ngspice simulates the same netlist.
+
+| figure | prediction | simulation | band |
+| --- | --- | --- | --- |
+| weights, no mismatch | C_k / C_total | charge sharing, each bit stepped with the top plate floating | 1e-4 relative |
+| DNL and INL for a fixed set of unit errors (seed 8, sigma 1 %) | the model on the erred weights | all 256 levels of a counter, then the same endpoint fit | 0.01 LSB at every code |
+| sampled noise | sqrt(kT/C) on the whole array at 27 C | `.noise` of the sampling phase, integrated to 10 THz | 5 % |
+| settling of the MSB step to 0.25 LSB | the exact step response of the RC network (cacmatch/model.py `step_settling`) | transient of the top plate | 5 % |
+| switching energy, mean over every code | closed form below | conventional conversions of all 256 codes, charge drawn from `vrefp` | 2 % |
+| mean + 3 sigma of max \|DNL\|, 40 samples of A_C 2 %·µm on a 2 µm unit | the model's 95 % interval over 2000 sets of 40 | 40 fixed-seed `agauss` samples | inside the interval |
+
+The closed form of the energy of a conventional single-ended conversion, averaged over every code, is ½ · Σ_{i=1..N} 2^(N+1−2i) · (2^i − 1) · C_u · VREF², which is 2.443 pJ here.
+
+The run of `.ci/run` on a clean clone of commit COMMIT gave the table below.
+
+TABLE
+
+In the same run one Monte Carlo sample took TIMING, against the goal of 1000. The ratio is printed and not tested, because it rests on wall time.
+
+ngspice 45 takes a voltage-controlled switch as open in `.ac` and `.noise`, whatever its control voltage. tests/cases/switch_ac.sp holds 1 kΩ into 1 pF through a closed switch, which should give a gain of 0.99998 at 1 MHz and 64.36 µV of noise, and ngspice gives 1.59e-7 and 20.4 µV. The noise deck therefore replaces each switch by a resistor of its state in the sampling phase. `tests/test_agreement.py::test_ngspice_closes_a_switch_in_ac` and `tests/test_agreement.py::test_sampled_noise_with_the_switches_as_drawn` (7.72 µV against 40.23 µV) stay in as listed misses. The blocks of the project have transistor switches, so their noise bench is not touched by this fault.
+
+The settling comparison bears on `cacmatch size`. The size command times the MSB as its up switch into the MSB's own capacitance. On this case that gives 2.40 ns to 0.25 LSB, against 1.48 ns for the whole network, because the floating top plate puts the rest of the array in series with the MSB. On the ideal array the rule is conservative by a factor of 1.6. On the extracted cdac10 at ss it gives 20.0 ns against the bench's 22.3 ns (see Figures of the noise and settling rows), where the kick onto every other bottom plate slows the step. So it is an estimate there, not a bound.
+
 ## Machine tools
 
 These tools come with the machine and are not installed by the project. `PDK_ROOT` must point at the folder that holds ihp-sg13g2.
