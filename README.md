@@ -165,7 +165,7 @@ It prints a table and writes build/sens/NAME_sens.csv, with one line for each po
 - **Gradients.** A linear gradient in x and in y and a bowl are laid over the unit positions of the 2D and 1D patterns at the plan's pitch, with side N mirrored in x as placed. For each, the slope that keeps both nominal limits is found, for the plan's pattern and the other one. A figure past the slope at which the farthest unit reaches zero capacitance is marked, because it then holds only for the model's sums of each bit.
 - **SFDR.** SFDR comes from a coherent FFT, with no window, of a -1 dBFS sine of `--cycles` cycles (401) in `--points` samples (4096). The command refuses a cycle count that shares a factor with the record length.
 
-The run of the command above on commit COMMIT, with default options, took about 9 s and printed these figures (abridged).
+The run of the command above on commit a54ea20, with default options, took 9.5 s and printed these figures (abridged).
 
 | figure | value |
 | --- | --- |
@@ -199,11 +199,19 @@ For each figure the tool predicts from the netlist as read, and ngspice simulate
 
 The closed form of the energy of a conventional single-ended conversion, averaged over every code, is ½ · Σ_{i=1..N} 2^(N+1−2i) · (2^i − 1) · C_u · VREF², which is 2.443 pJ here.
 
-The run of `.ci/run` on a clean clone of commit COMMIT gave the table below.
+The run of `.ci/run` on a clean clone of commit a54ea20, held to two cores with `taskset -c 0,1`, gave the table below.
 
-TABLE
+| figure | predicted | simulated | band | apart |
+| --- | --- | --- | --- | --- |
+| weights, no mismatch (bit 2, the worst of 9) | 0.015625 | 0.015625 of C_total | 1e-4 relative | 2.8e-8 relative |
+| max \|DNL\| for fixed unit errors (code 87) | 0.139033 LSB | 0.139033 LSB | 0.01 LSB at every code | 6.1e-7 LSB at the worst code |
+| max \|INL\| for fixed unit errors (code 200) | 0.115971 LSB | 0.115988 LSB | 0.01 LSB at every code | 2.5e-5 LSB at the worst code |
+| sampled noise | 40.234 µV | 40.222 µV | 5 % | 0.03 % |
+| MSB settling to 0.25 LSB | 1.48487 ns | 1.48484 ns | 5 % | 0.002 % |
+| switching energy, mean over every code | 2.44322 pJ | 2.44117 pJ | 2 % | 0.08 % |
+| mean + 3 sigma of max \|DNL\|, 40 samples | 95 % interval 0.3237 to 0.4938 LSB | 0.4224 LSB | inside the interval | inside |
 
-In the same run one Monte Carlo sample took TIMING, against the goal of 1000. The ratio is printed and not tested, because it rests on wall time.
+In the same run one Monte Carlo sample took 30.8 µs in the numpy model and 193 ms in ngspice (the median of 40), a ratio of 6251 against the goal of 1000. The ratio is printed and not tested, because it rests on wall time.
 
 ngspice 45 takes a voltage-controlled switch as open in `.ac` and `.noise`, whatever its control voltage. tests/cases/switch_ac.sp holds 1 kΩ into 1 pF through a closed switch, which should give a gain of 0.99998 at 1 MHz and 64.36 µV of noise, and ngspice gives 1.59e-7 and 20.4 µV. The noise deck therefore replaces each switch by a resistor of its state in the sampling phase. `tests/test_agreement.py::test_ngspice_closes_a_switch_in_ac` and `tests/test_agreement.py::test_sampled_noise_with_the_switches_as_drawn` (7.72 µV against 40.23 µV) stay in as listed misses. The blocks of the project have transistor switches, so their noise bench is not touched by this fault.
 
