@@ -20,15 +20,13 @@ def place(arguments):
         plan.dummy_rings = arguments.dummy_rings
     build = Path(arguments.build)
     build.mkdir(parents=True, exist_ok=True)
-    gds, grid, colours, rules = layout.build(plan, build)
-    spice = schematic.write(plan, grid, build)
-    png = picture.write(plan, grid, build)
-    written = [gds, spice, png]
-    if plan.switches and plan.differential:
-        written += [build / f"{plan.name}.gds",
-                    schematic.write_block(plan, grid, block.switch_devices(plan), build)]
-    print(f"pattern {plan.centroid}, {plan.side} by {plan.side} active units a side, "
-          f"{plan.dummy_rings} dummy rings, pitch {rules.pitch:.3f} um")
+    array = layout.build(plan, build)
+    written = [array.gds, schematic.write(plan, array.grid, build), picture.write(plan, array.grid, build)]
+    if plan.switches:
+        gds, devices = block.build(plan, array, build)
+        written += [gds, schematic.write_block(plan, array.grid, devices, build)]
+    print(f"pattern {plan.centroid}, {plan.columns} by {plan.rows} active units a side, "
+          f"{plan.dummy_rings} dummy rings, pitch {array.rules.pitch:.3f} um, {array.rules.tracks} trunk tracks")
     for path in written:
         print(f"wrote {path}")
     return 0

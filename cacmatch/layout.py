@@ -34,7 +34,7 @@ def snap_down(value, grid):
 class Rules:
     """Every dimension the generator draws, from the plan and the kit's rule file."""
 
-    def __init__(self, plan):
+    def __init__(self, plan, tracks=TRACKS):
         kit = plan.kit
         grid = kit.grid
         self.grid = grid
@@ -51,16 +51,19 @@ class Rules:
         self.metal_space = kit.rule("Mn_b")
         self.metal_area = kit.rule("Mn_d")
 
-        # trunk tracks under the plate, three each side of the centre via
+        # trunk tracks under the plate, half of them each side of the centre via
         # widths are even multiples of the grid, so a shape centred on a grid point stays on it
+        if tracks < 2 or tracks % 2:
+            raise LayoutError(f"the trunk tracks under a plate must be an even number, not {tracks}")
+        self.tracks = tracks
         self.track_width = snap_up(self.via + 4 * self.via_side, 2 * grid)
         reach = self.plate_half - self.track_width / 2 - self.metal_space
-        self.track_pitch = snap_down(reach / (TRACKS // 2), grid)
+        self.track_pitch = snap_down(reach / (tracks // 2), grid)
         if self.track_pitch < self.track_width + self.metal_space:
             raise LayoutError(
-                f"unit side {self.side} um leaves no room for {TRACKS} trunk tracks under the plate")
+                f"unit side {self.side} um leaves no room for {tracks} trunk tracks under the plate")
         self.track_offsets = []
-        for step in range(1, TRACKS // 2 + 1):
+        for step in range(1, tracks // 2 + 1):
             self.track_offsets += [step * self.track_pitch, -step * self.track_pitch]
 
         # branch stub on Metal4, wide enough for the area rule on the shortest one
@@ -162,8 +165,9 @@ class Side:
              "topvia1", "topmetal1", "topvia2", "topmetal2")
         }
         self.rings = plan.dummy_rings
-        self.count = plan.positions
-        self.active = plan.side
+        self.columns, self.rows = grid.shape
+        self.count_x = self.columns + 2 * self.rings
+        self.count_y = self.rows + 2 * self.rings
 
     def rect(self, layer, x0, y0, x1, y1):
         g = self.rules.grid
@@ -193,8 +197,8 @@ class Side:
         return self.cell, self.info
 
     def place_units(self):
-        for i in range(self.count):
-            for j in range(self.count):
+        for i in range(self.count_x):
+            for j in range(self.count_y):
                 self.cell.add(gdstk.Reference(self.unit, (self.corner(i), self.corner(j))))
 
     def track_x(self, a, code):
@@ -203,8 +207,8 @@ class Side:
     def draw_branches(self):
         r = self.rules
         reach = r.via / 2 + r.via_end
-        for a in range(self.active):
-            for b in range(self.active):
+        for a in range(self.columns):
+            for b in range(self.rows):
                 code = int(self.grid[a, b])
                 x = self.centre(a + self.rings)
                 y = self.centre(b + self.rings)
@@ -218,7 +222,7 @@ class Side:
     def draw_trunks(self):
         r = self.rules
         codes = sorted(set(int(c) for c in self.grid.reshape(-1)))
-        columns = {code: sorted(set(int(a) for a in range(self.active) if (self.grid[a] == code).any()))
+        columns = {code: sorted(set(int(a) for a in range(self.columns) if (self.grid[a] == code).any()))
                    for code in codes}
 
         # bit buses run under the bottom dummy rows, the largest bit highest
@@ -231,11 +235,11 @@ class Side:
 
         order = sorted(codes, key=lambda c: -self.weight(c))
         for n, code in enumerate(order):
-            wanted = (n + 0.5) * self.active / len(order)
+            wanted = (n + 0.5) * self.columns / len(order)
             exit_column = min(columns[code], key=lambda a: (abs(a + 0.5 - wanted), a))
             reach = r.via / 2 + r.via_end
             for a in columns[code]:
-                rows = [b for b in range(self.active) if self.grid[a, b] == code]
+                rows = [b for b in range(self.rows) if self.grid[a, b] == code]
                 x = self.track_x(a, code)
                 top_y = self.centre(max(rows) + self.rings) + reach
                 if a == exit_column:
@@ -258,16 +262,16 @@ class Side:
         r = self.rules
         inset = (r.side - r.tm1_width) / 2
         first = self.corner(self.rings)
-        last = self.corner(self.rings + self.active - 1) + r.side
-        for b in range(self.active):
+        last = self.corner(self.rings + self.columns - 1) + r.side
+        for b in range(self.rows):
             y = self.centre(b + self.rings)
             self.rect("topmetal1", first + inset, y - r.tm1_width / 2, last - inset, y + r.tm1_width / 2)
 
         # spines over the first and last active columns join the straps. A spine adds coupling
         # to the plates under it, which makes up for the shorter strap over those edge units
-        spines = [0, self.active - 1]
+        spines = [0, self.columns - 1]
         bottom = self.centre(self.rings) - r.tm1_width / 2
-        top = self.centre(self.rings + self.active - 1) + r.tm1_width / 2
+        top = self.centre(self.rings + self.rows - 1) + r.tm1_width / 2
         for a in spines:
             x = self.centre(a + self.rings)
             self.rect("topmetal1", x - r.tm1_width / 2, bottom, x + r.tm1_width / 2, top)
@@ -286,33 +290,34 @@ class Side:
         """A VSS mesh under every gap between active plates, tied to the ring sheet."""
         r = self.rules
         first = self.rings
-        last = self.rings + self.active - 1
-        gaps = [self.corner(i) - r.enclosure - r.plate_space / 2 for i in range(first, last + 2)]
+        gaps_x = [self.corner(i) - r.enclosure - r.plate_space / 2 for i in range(first, first + self.columns + 1)]
+        gaps_y = [self.corner(j) - r.enclosure - r.plate_space / 2 for j in range(first, first + self.rows + 1)]
         # the Metal4 lines reach under the inner dummies, where Via4 ties them to the sheet
         near = self.centre(first - 1)
-        far = self.centre(last + 1)
+        far = self.centre(first + self.columns)
         reach = r.via / 2 + r.via_end
-        for x in gaps:
-            self.rect("metal3", x - r.shield3 / 2, gaps[0] - r.shield4 / 2,
-                      x + r.shield3 / 2, gaps[-1] + r.shield4 / 2)
-        for y in gaps:
+        for x in gaps_x:
+            self.rect("metal3", x - r.shield3 / 2, gaps_y[0] - r.shield4 / 2,
+                      x + r.shield3 / 2, gaps_y[-1] + r.shield4 / 2)
+        for y in gaps_y:
             self.rect("metal4", near - reach, y - r.shield4 / 2, far + reach, y + r.shield4 / 2)
-            for x in gaps:
+            for x in gaps_x:
                 self.square("via3", x, y, r.via)
             for x in (near, far):
                 self.square("via4", x, y, r.via)
 
     def draw_dummy_wiring(self):
         r = self.rules
-        n = self.count
         low = self.corner(0) - r.enclosure - r.margin
-        high = self.corner(n - 1) + r.side + r.enclosure + r.margin
+        right = self.corner(self.count_x - 1) + r.side + r.enclosure + r.margin
+        high = self.corner(self.count_y - 1) + r.side + r.enclosure + r.margin
         inner_low = self.corner(self.rings) - r.enclosure - r.plate_space
-        inner_high = self.corner(self.rings + self.active - 1) + r.side + r.enclosure + r.plate_space
+        inner_right = self.corner(self.rings + self.columns - 1) + r.side + r.enclosure + r.plate_space
+        inner_high = self.corner(self.rings + self.rows - 1) + r.side + r.enclosure + r.plate_space
 
         # Metal5 sheet over the rings, clear of the active plates by the wide-metal space
-        outer = gdstk.rectangle((low, min(low, self.edge)), (high, high))
-        hole = gdstk.rectangle((inner_low, inner_low), (inner_high, inner_high))
+        outer = gdstk.rectangle((low, min(low, self.edge)), (right, high))
+        hole = gdstk.rectangle((inner_low, inner_low), (inner_right, inner_high))
         number, datatype = self.layer["metal5"]
         for polygon in gdstk.boolean(outer, hole, "not", layer=number, datatype=datatype):
             self.cell.add(polygon)
@@ -320,30 +325,46 @@ class Side:
         # VSS TopMetal1: a frame over the outer ring and a strap or stub over every other dummy
         half = r.tm1_width / 2
         left_edge = self.centre(0) + half
-        right_edge = self.centre(n - 1) - half
-        self.rect("topmetal1", low, self.centre(0) - half, left_edge, self.centre(n - 1) + half)
-        self.rect("topmetal1", right_edge, self.centre(0) - half, high, self.centre(n - 1) + half)
-        for j in range(n):
+        right_edge = self.centre(self.count_x - 1) - half
+        self.rect("topmetal1", low, self.centre(0) - half, left_edge, self.centre(self.count_y - 1) + half)
+        self.rect("topmetal1", right_edge, self.centre(0) - half, right, self.centre(self.count_y - 1) + half)
+        for j in range(self.count_y):
             y = self.centre(j)
-            if j < self.rings or j >= self.rings + self.active:
-                self.rect("topmetal1", low, y - half, high, y + half)
+            if j < self.rings or j >= self.rings + self.rows:
+                self.rect("topmetal1", low, y - half, right, y + half)
             else:
                 self.rect("topmetal1", low, y - half, self.centre(self.rings - 1) + half, y + half)
-                self.rect("topmetal1", self.centre(self.rings + self.active) - half, y - half,
-                          high, y + half)
+                self.rect("topmetal1", self.centre(self.rings + self.columns) - half, y - half,
+                          right, y + half)
 
         # TopVia1 down to the sheet in the margin, one a row on both sides
-        for j in range(n):
+        for j in range(self.count_y):
             y = self.centre(j)
             self.square("topvia1", self.corner(0) - r.tv1_offset, y, r.tv1)
-            self.square("topvia1", self.corner(n - 1) + r.side + r.tv1_offset, y, r.tv1)
+            self.square("topvia1", self.corner(self.count_x - 1) + r.side + r.tv1_offset, y, r.tv1)
         self.info.vss_point = (low + r.margin / 2, min(low, self.edge) + r.margin / 2)
 
 
+@dataclass
+class Array:
+    """The placed array of a plan: the cell of one side and what the cells built on it need."""
+    plan: object
+    rules: Rules
+    grid: object
+    colours: dict
+    unit: object
+    cell: object
+    info: SideInfo
+    axis: float
+    gds: Path
+
+
 def build(plan, build_dir):
-    rules = Rules(plan)
+    """The arrays of a plan, both sides mirrored about the axis, written as a GDS of their own."""
     grid = patterns.make(plan.bits, plan.centroid)
-    colours = patterns.track_colours(grid, plan.bits, TRACKS)
+    tracks = patterns.tracks_needed(grid, plan.bits)
+    rules = Rules(plan, max(TRACKS, tracks))
+    colours = patterns.track_colours(grid, plan.bits, rules.tracks)
     unit = unit_cell(plan, build_dir)
 
     side_cell, info = Side(plan, rules, grid, colours, unit, f"{plan.cell}_side").build()
@@ -356,12 +377,8 @@ def build(plan, build_dir):
     out = Path(build_dir) / f"{plan.cell}.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(out))
-
-    if plan.switches and plan.differential:
-        # the block draws its switch rows with this module's helpers, so it is loaded here
-        from . import block
-        block.build(plan, rules, side_cell, unit, info, axis, build_dir)
-    return out, grid, colours, rules
+    return Array(plan=plan, rules=rules, grid=grid, colours=colours, unit=unit, cell=side_cell, info=info,
+                 axis=axis, gds=out)
 
 
 def arrays(top, plan, rules, side_cell, info, axis, pins):

@@ -1,3 +1,5 @@
+import functools
+
 import numpy as np
 
 
@@ -27,136 +29,184 @@ def mirror_code(code, bits):
     return code
 
 
+def mirror_codes(codes, bits):
+    return np.where(codes == 0, bits, np.where(codes == bits, 0, codes))
+
+
+def check_bits(bits):
+    if not isinstance(bits, (int, np.integer)) or not 4 <= bits <= 12:
+        raise PatternError(f"{bits} bits are outside the range of 4 to 12 bits")
+
+
+def shape(bits):
+    """Columns and rows of the active array: square for even bits, twice as wide as tall for odd."""
+    check_bits(bits)
+    return 2 ** ((bits + 1) // 2), 2 ** (bits // 2)
+
+
 def complete_by_symmetry(grid, bits):
-    side = grid.shape[0]
-    half = side // 2
-    for i in range(half):
-        for j in range(side):
-            grid[side - 1 - i, side - 1 - j] = mirror_code(grid[i, j], bits)
+    half = grid.shape[0] // 2
+    grid[half:] = mirror_codes(grid[half - 1::-1, ::-1], bits)
     return grid
 
 
-def column_of_2d(bits, shift, small_code, role):
-    """One left-half column of the 2d pattern, by row.
-
-    Rows follow a ruler sequence shifted by `shift`: positions with t trailing
-    zeros take bit bits-1-t, the position 2^(bits/2) takes the column's small
-    unit. `role` is "small", "double" (a second unit of bit bits/2 in place of
-    the small one) or "centre".
-    """
-    side = 2 ** (bits // 2)
-    levels = bits // 2
-    column = np.empty(side, dtype=int)
-    for position in range(1, side + 1):
-        row = (position - 1 + shift) % side
-        zeros = trailing_zeros(position)
-        if position == side:
-            column[row] = small_code if role == "small" else bits // 2
-        else:
-            column[row] = bits - 1 - zeros
-    if role == "centre":
-        if shift != side // 2:
-            raise PatternError("the centre column needs a shift of half the side")
-        column[side // 2 - 1] = 1
-        column[side // 2] = 0
-        column[side - 1] = bits - 1
-        if levels < 2:
-            raise PatternError("too few bits for a centre column")
-    return column
+@functools.cache
+def ruler(bits):
+    """Codes of the column positions 1 .. rows before any shift, with -1 in the small slot."""
+    rows = shape(bits)[1]
+    codes = np.array([bits - 1 - trailing_zeros(position) for position in range(1, rows)] + [-1])
+    codes.flags.writeable = False
+    return codes
 
 
+@functools.cache
 def small_plan(bits):
     """Role and small unit of each left-half column, and the half its small slot must take."""
-    side = 2 ** (bits // 2)
-    half = side // 2
-    levels = bits // 2
+    half = shape(bits)[0] // 2
+    depth = trailing_zeros(half)
     roles = []
     upper_next = {}
     for index in range(half):
         zeros = trailing_zeros(index + 1)
-        if zeros == levels - 1:
+        if zeros == depth:
             roles.append(("centre", None, None))
-        elif zeros == levels - 2:
+        elif zeros == depth - 1:
             roles.append(("double", None, None))
         else:
-            code = levels - 1 - zeros
+            code = depth - zeros
             upper = upper_next.get(code, True)
             upper_next[code] = not upper
             roles.append(("small", code, upper))
-    return roles
+    return tuple(roles)
 
 
 def pattern_2d(bits, first_gain=None, offset=None):
-    side = 2 ** (bits // 2)
-    half = side // 2
+    """The 2d pattern for one choice of column shifts.
+
+    Each left-half column follows a ruler sequence shifted by its own shift:
+    positions with t trailing zeros take bit bits-1-t, the last position takes
+    the column's small unit. A "double" column takes a second unit of the
+    lowest ruler bit there instead, and the centre column gives up its unit of
+    that bit and its small slot for bit 1 and bit 0 beside the centre.
+    """
+    columns, rows = shape(bits)
+    lowest = bits - trailing_zeros(rows)
     roles = small_plan(bits)
-    grid = np.full((side, side), -1, dtype=int)
+    shifts = []
     for i, (role, code, upper) in enumerate(roles):
         if role == "centre":
-            shift = half
+            shift = rows // 2
         else:
-            shift = ((first_gain or 1) * i + (offset or 0)) % side
+            shift = ((first_gain or 1) * i + (offset or 0)) % rows
             if role == "small":
-                small_row = (side - 1 + shift) % side
-                if (small_row >= half) != upper:
-                    shift = (shift + half) % side
-        grid[i] = column_of_2d(bits, shift, code, role)
+                small_row = (rows - 1 + shift) % rows
+                if (small_row >= rows // 2) != upper:
+                    shift = (shift + rows // 2) % rows
+        shifts.append(shift)
+    shifts = np.array(shifts)
+
+    # shifted rulers, then the small slots
+    grid = np.full((columns, rows), -1, dtype=int)
+    left = grid[:len(roles)]
+    left[:] = ruler(bits)[(np.arange(rows) - shifts[:, None]) % rows]
+    smalls = [code if role == "small" else lowest for role, code, upper in roles]
+    left[np.arange(len(roles)), (rows - 1 + shifts) % rows] = smalls
+
+    # centre column
+    centre = len(roles) - 1
+    left[centre, rows // 2 - 1] = 1
+    left[centre, rows // 2] = 0
+    left[centre, rows - 1] = bits - 1
     return complete_by_symmetry(grid, bits)
 
 
 def pattern_1d(bits):
-    side = 2 ** (bits // 2)
-    half = side // 2
-    levels = bits // 2
-    grid = np.full((side, side), -1, dtype=int)
+    columns, rows = shape(bits)
+    half = columns // 2
+    depth = trailing_zeros(half)
+    levels = trailing_zeros(rows)
+    grid = np.full((columns, rows), -1, dtype=int)
     for i in range(half):
         zeros = trailing_zeros(i + 1)
-        if zeros < levels - 1:
+        if zeros < depth:
             grid[i] = bits - 1 - zeros
             continue
-        for position in range(1, side + 1):
-            if position == side:
+        for position in range(1, rows + 1):
+            if position == rows:
                 grid[i, position - 1] = 0
             else:
                 grid[i, position - 1] = levels - trailing_zeros(position)
     return complete_by_symmetry(grid, bits)
 
 
-def dispersion(grid, bits, distances=None):
+@functools.cache
+def offsets(columns, rows):
+    """Every step between two positions of a columns by rows array, nearest first."""
+    across, up = np.meshgrid(np.arange(1 - columns, columns), np.arange(1 - rows, rows), indexing="ij")
+    across, up = across.reshape(-1), up.reshape(-1)
+    squares = across * across + up * up
+    order = np.argsort(squares, kind="stable")[1:]
+    steps = across[order], up[order], squares[order]
+    for step in steps:
+        step.flags.writeable = False
+    return steps
+
+
+def nearest_distances(grid, codes):
+    """Distance from each position holding one of `codes` to the nearest other position
+    of the same code, shaped like the grid, with inf elsewhere and for lone units."""
+    columns, rows = grid.shape
+    across, up, squares = offsets(columns, rows)
+
+    # a margin of a whole array on each side keeps every step inside
+    width = 3 * rows
+    padded = np.full((3 * columns, width), grid.min() - 1)
+    padded[columns:2 * columns, rows:2 * rows] = grid
+    padded = padded.reshape(-1)
+    steps = across * width + up
+    flat = grid.reshape(-1)
+    a, b = np.divmod(np.arange(flat.size), rows)
+    base = (a + columns) * width + b + rows
+
+    # rings of steps, nearest first and doubled each round, until every unit has a neighbour
+    nearest = np.full(flat.size, np.inf)
+    waiting = np.flatnonzero(np.isin(flat, list(codes)))
+    start, size = 0, 8
+    while len(waiting) and start < len(steps):
+        stop = start + size
+        hits = padded[base[waiting, None] + steps[None, start:stop]] == flat[waiting, None]
+        found = hits.any(axis=1)
+        first = hits.argmax(axis=1)[found]
+        nearest[waiting[found]] = np.sqrt(squares[start:stop][first])
+        waiting = waiting[~found]
+        start, size = stop, 2 * size
+    return nearest.reshape(grid.shape)
+
+
+def dispersion(grid, bits):
     """Mean nearest-neighbour distance of each bit of four or more units, over the
     spacing an even spread would give, averaged over those bits."""
-    side = grid.shape[0]
-    if distances is None:
-        distances = position_distances(side)
-    flat = grid.reshape(-1)
-    scores = []
-    for code in range(bits + 1):
-        members = np.flatnonzero(flat == code)
-        if len(members) < 4:
-            continue
-        block = distances[np.ix_(members, members)].copy()
-        np.fill_diagonal(block, np.inf)
-        scores.append(block.min(axis=1).mean() / np.sqrt(side * side / len(members)))
+    counts = {code: int((grid == code).sum()) for code in range(bits + 1)}
+    scored = [code for code in counts if counts[code] >= 4]
+    nearest = nearest_distances(grid, scored)
+    scores = [nearest[grid == code].mean() / np.sqrt(grid.size / counts[code]) for code in scored]
     return float(np.mean(scores))
-
-
-def position_distances(side):
-    columns, rows = np.meshgrid(np.arange(side), np.arange(side), indexing="ij")
-    points = np.stack([columns.reshape(-1), rows.reshape(-1)], axis=1).astype(float)
-    return np.sqrt(((points[:, None, :] - points[None, :, :]) ** 2).sum(axis=2))
 
 
 def best_2d(bits):
     """The 2d pattern of highest dispersion over the family of column shifts."""
-    side = 2 ** (bits // 2)
-    distances = position_distances(side)
+    rows = shape(bits)[1]
     best = None
-    for gain in range(1, side, 2):
-        for offset in range(side):
+    for gain in range(1, rows, 2):
+        for offset in range(rows):
             grid = pattern_2d(bits, gain, offset)
-            score = dispersion(grid, bits, distances)
+            if not keeps_rules(grid, bits, "2d"):
+                continue
+            score = dispersion(grid, bits)
             if best is None or score > best[0] + 1e-12:
                 best = (score, grid)
+    if best is None:
+        raise PatternError(f"no {bits}-bit 2d pattern keeps the placement rules")
     return best[1]
 
 
@@ -171,16 +221,62 @@ def make(bits, centroid):
     return grid
 
 
+def check_rules(grid, bits, centroid):
+    check_counts(grid, bits)
+    check_symmetry(grid, bits)
+    check_quadrants(grid, bits)
+    if centroid == "2d":
+        check_centre(grid, bits)
+
+
+def keeps_rules(grid, bits, centroid):
+    try:
+        check_rules(grid, bits, centroid)
+    except PatternError:
+        return False
+    return True
+
+
+def check_codes(grid, bits):
+    if grid.min() < 0 or grid.max() > bits:
+        raise PatternError(f"the pattern holds codes outside 0 to {bits}")
+
+
 def check_counts(grid, bits):
+    check_codes(grid, bits)
+    have = np.bincount(grid.reshape(-1), minlength=bits + 1)
     for code in range(bits + 1):
         want = 1 if code in (0, bits) else 2 ** code
-        have = int((grid == code).sum())
-        if have != want:
-            raise PatternError(f"bit {bit_names(bits)[code]} has {have} units, not {want}")
+        if have[code] != want:
+            raise PatternError(f"bit {bit_names(bits)[code]} has {have[code]} units, not {want}")
+
+
+def check_symmetry(grid, bits):
+    if not np.array_equal(grid[::-1, ::-1], mirror_codes(grid, bits)):
+        raise PatternError("the pattern is not point-symmetric about the array centre")
+
+
+def check_quadrants(grid, bits):
+    check_codes(grid, bits)
+    columns, rows = grid.shape
+    quadrants = [grid[:columns // 2, :rows // 2], grid[:columns // 2, rows // 2:],
+                 grid[columns // 2:, :rows // 2], grid[columns // 2:, rows // 2:]]
+    counts = np.array([np.bincount(quadrant.reshape(-1), minlength=bits + 1) for quadrant in quadrants])
+    uneven = np.flatnonzero((counts[:, 2:bits] != counts[0, 2:bits]).any(axis=0))
+    if len(uneven):
+        raise PatternError(f"bit {uneven[0] + 2} is not spread evenly over the four quadrants")
+
+
+def check_centre(grid, bits):
+    columns, rows = grid.shape
+    centre = grid[columns // 2 - 1:columns // 2 + 1, rows // 2 - 1:rows // 2 + 1]
+    if sorted(centre.reshape(-1)) != [0, 1, 1, bits]:
+        raise PatternError("the four central units must be bit 0, bit 1 twice and T")
 
 
 def track_colours(grid, bits, tracks):
     """A track index for every bit, so that no column holds two bits on one track."""
+    check_codes(grid, bits)
     neighbours = {code: set() for code in range(bits + 1)}
     for column in grid:
         present = set(int(code) for code in column)
@@ -194,3 +290,17 @@ def track_colours(grid, bits, tracks):
             raise PatternError(f"the pattern needs more than {tracks} trunk tracks in a column")
         colour[code] = free[0]
     return colour
+
+
+def tracks_needed(grid, bits):
+    """The least even number of trunk tracks that track_colours can colour the pattern with."""
+    check_codes(grid, bits)
+
+    # bits+1 colours always suffice, so the loop ends by then
+    tracks = 2
+    while True:
+        try:
+            track_colours(grid, bits, tracks)
+            return tracks
+        except PatternError:
+            tracks += 2

@@ -21,24 +21,25 @@ def colour(code, bits):
 
 
 def render(grid, bits, rings, differential, scale=8, gap=3):
-    side = grid.shape[0]
-    count = side + 2 * rings
+    columns, rows = grid.shape
+    count_x = columns + 2 * rings
+    count_y = rows + 2 * rings
     sides = [grid, grid[::-1, :]] if differential else [grid]
-    width = (count * len(sides) + gap * (len(sides) - 1)) * scale
-    height = count * scale
+    width = (count_x * len(sides) + gap * (len(sides) - 1)) * scale
+    height = count_y * scale
     image = np.empty((height, width, 3), dtype=np.uint8)
     image[:] = BACKGROUND
     for n, codes in enumerate(sides):
-        left = n * (count + gap)
-        for i in range(count):
-            for j in range(count):
+        left = n * (count_x + gap)
+        for i in range(count_x):
+            for j in range(count_y):
                 a, b = i - rings, j - rings
-                if 0 <= a < side and 0 <= b < side:
+                if 0 <= a < columns and 0 <= b < rows:
                     rgb = colour(int(codes[a, b]), bits)
                 else:
                     rgb = DUMMY
                 x = (left + i) * scale
-                y = (count - 1 - j) * scale
+                y = (count_y - 1 - j) * scale
                 image[y + 1:y + scale - 1, x + 1:x + scale - 1] = rgb
     return image
 

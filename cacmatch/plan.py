@@ -30,12 +30,17 @@ class Plan:
     predicted: dict = field(default_factory=dict)
 
     @property
-    def side(self):
+    def columns(self):
+        return 2 ** ((self.bits + 1) // 2)
+
+    @property
+    def rows(self):
         return 2 ** (self.bits // 2)
 
     @property
     def positions(self):
-        return self.side + 2 * self.dummy_rings
+        """Columns and rows of a side with its dummy rings."""
+        return self.columns + 2 * self.dummy_rings, self.rows + 2 * self.dummy_rings
 
 
 REQUIRED = {
@@ -50,6 +55,9 @@ REQUIRED = {
     "dummy_rings": int,
     "centroid": str,
 }
+
+LEAST_BITS = 4
+MOST_BITS = 12
 
 # written by cacmatch size, absent from a plan written by hand
 OPTIONAL = {"mismatch": dict, "switches": dict, "predicted": dict}
@@ -97,8 +105,8 @@ def load(path):
         raise PlanError(f"plan {path}: {error}") from None
 
     bits = data["bits"]
-    if bits < 4 or bits % 2:
-        raise PlanError(f"plan {path}: bits must be even and at least 4 (got {bits})")
+    if not LEAST_BITS <= bits <= MOST_BITS:
+        raise PlanError(f"plan {path}: bits must be from {LEAST_BITS} to {MOST_BITS} (got {bits})")
     if data["centroid"] not in ("2d", "1d"):
         raise PlanError(f"plan {path}: centroid must be 2d or 1d (got {data['centroid']})")
     if data["dummy_rings"] < 0:

@@ -275,7 +275,7 @@ def render(data):
                f"(`magic -dnull -noconsole -rcfile {rc} {shown(data['strap_gds'].parent / 'extract.tcl')}`, "
                f"{data['magic_time']:.1f} s) of a flat copy of the layout without TopVia2 and TopMetal2, "
                f"with the top-plate labels moved onto TopMetal1 (`{shown(data['strap_gds'])}`). It covers "
-               f"the whole top-plate TopMetal1 of a side, which is the {plan.side} straps, the two spines "
+               f"the whole top-plate TopMetal1 of a side, which is the {plan.rows} straps, the two spines "
                f"and the TopVia2 landing pad, and which also covers the units' own TopMetal1. The MIM and "
                f"Metal5 plates stay in place, so the straps are shielded as in the full extraction. The "
                f"straps and spines are not separated. The same commands on the unchanged layout reproduce "

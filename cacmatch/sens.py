@@ -179,9 +179,9 @@ def mismatch(bits, differential, sigma, samples, seed, inputs, cycles):
 
 def positions(grid, pitch):
     """Unit centres from the array centre in um, x by column and y by row."""
-    side = grid.shape[0]
-    columns, rows = np.meshgrid(np.arange(side), np.arange(side), indexing="ij")
-    return (columns - (side - 1) / 2) * pitch, (rows - (side - 1) / 2) * pitch
+    width, height = grid.shape
+    columns, rows = np.meshgrid(np.arange(width), np.arange(height), indexing="ij")
+    return (columns - (width - 1) / 2) * pitch, (rows - (height - 1) / 2) * pitch
 
 
 def fields(grid, pitch, differential, gradient):

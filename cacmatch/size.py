@@ -1,3 +1,4 @@
+import functools
 import math
 import tomllib
 from dataclasses import dataclass
@@ -6,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from . import extracted, layout, mismatch, model, spice, theory
+from . import extracted, layout, mismatch, model, pattern, spice, theory
 from . import plan as plans
 from .kit import Kit
 
@@ -154,13 +155,18 @@ def least_matching_side(draws, ac, dnl_limit, inl_limit, allowance, grid):
     return grid[index]
 
 
-def routable(kit, side):
-    """Whether the placer can route a unit of this side, at its least pitch."""
-    plan = plans.Plan(name="probe", cell="probe", kit=kit, bits=10, differential=True, vref=1.0,
+@functools.cache
+def trunk_tracks(bits, centroid):
+    return max(layout.TRACKS, pattern.tracks_needed(pattern.make(bits, centroid), bits))
+
+
+def routable(kit, side, bits, centroid):
+    """Whether the placer can route a unit of this side at its least pitch, with the tracks its pattern needs."""
+    plan = plans.Plan(name="probe", cell="probe", kit=kit, bits=bits, differential=True, vref=1.0,
                       unit_device="cap_cmim", unit_w=side, unit_l=side, pitch=plans.min_pitch(kit, side),
-                      dummy_rings=2, centroid="2d", source=Path("probe"))
+                      dummy_rings=2, centroid=centroid, source=Path("probe"))
     try:
-        layout.Rules(plan)
+        layout.Rules(plan, trunk_tracks(bits, centroid))
     except layout.LayoutError:
         return False
     return True
@@ -356,8 +362,8 @@ def size(options):
     spec = read_spec(options.spec)
     kit = Kit(options.kit)
     bits = options.bits
-    if bits < 4 or bits % 2:
-        raise SizeError(f"bits must be even and at least 4 (got {bits})")
+    if not plans.LEAST_BITS <= bits <= plans.MOST_BITS:
+        raise SizeError(f"bits must be from {plans.LEAST_BITS} to {plans.MOST_BITS} (got {bits})")
     dnl_limit = options.dnl3s
     inl_limit = options.inl3s if options.inl3s is not None else limit(spec, "inl_3sigma")
     settle_limit = options.settle_ns if options.settle_ns is not None else limit(spec, "msb_settling")
@@ -401,7 +407,7 @@ def size(options):
                       None)
     if noise_side is None:
         raise SizeError(f"no unit up to {options.largest} um meets the kT/C bound of {options.ktc_max} V rms")
-    route_side = next((s for s in grid if routable(kit, s)), None)
+    route_side = next((s for s in grid if routable(kit, s, bits, options.centroid)), None)
     if route_side is None:
         raise SizeError(f"the placer can route no unit up to {options.largest} um")
     sides = {"the DNL and INL model": matching_side, "the kT/C bound": noise_side,
@@ -422,10 +428,10 @@ def size(options):
     say(f"  cap_cmim {side:.2f} um by {side:.2f} um, set by {binding}, sigma_u {sigma * 100:.3f} %, "
         f"pitch {pitch:.2f} um")
 
-    active = 2 ** (bits // 2)
-    positions = active + 2 * options.dummy_rings
-    say(f"  array: {2 ** bits} units a side, bit k with 2^k and one termination unit, {active} by {active} "
-        f"active positions inside {options.dummy_rings} dummy rings, {positions} by {positions} at "
+    columns, rows = 2 ** ((bits + 1) // 2), 2 ** (bits // 2)
+    positions = (columns + 2 * options.dummy_rings, rows + 2 * options.dummy_rings)
+    say(f"  array: {2 ** bits} units a side, bit k with 2^k and one termination unit, {columns} by {rows} "
+        f"active positions inside {options.dummy_rings} dummy rings, {positions[0]} by {positions[1]} at "
         f"{pitch:.2f} um, {options.centroid} common centroid" + (", two mirrored sides" if options.differential else ""))
 
     check = mismatch.monte_carlo(Path(options.build) / "size" / "unit_mc", side, side, samples=options.mc_samples,
@@ -478,7 +484,7 @@ def size(options):
     if typical is None:
         raise SizeError(f"specification {spec.path} has no tt corner for the energy figure")
     noise = {c.name: sampled_noise(c.temp, side_capacitance(c, side), options.differential) for c in spec.corners}
-    area = (2 if options.differential else 1) * (positions * pitch) ** 2
+    area = (2 if options.differential else 1) * positions[0] * positions[1] * pitch ** 2
     energy = model.conventional_energy(bits, options.differential) * units[typical.name].capacitance(
         side * 1e-6, side * 1e-6) * options.vref ** 2
     say("predicted")

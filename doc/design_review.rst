@@ -1,10 +1,12 @@
 Design review findings
 ======================
 
-The shared review of the cacmatch plan lists twelve findings, R1 to R12. This table keeps,
-for each, the failing case, its severity, the fix and the test or run that covers it. The SFDR
-and energy benches are not built yet, so a row that needs one names a part that does not
-exist. Those rows say so, and the part stands as an ``unbuilt:`` row in ``signoff/pending``.
+The shared review of the cacmatch plan lists twelve findings, R1 to R12, and its second round
+five more, R13 to R17. This table keeps, for each, the failing case, its severity, the fix and
+the test or run that covers it, or the issue that will. The SFDR and energy benches, cdac8,
+cdac12 and ``cacmatch verify`` are not built yet, so a row that needs one names a part that
+does not exist. Those rows say so, and the part stands as an ``unbuilt:`` row in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -144,13 +146,13 @@ exist. Those rows say so, and the part stands as an ``unbuilt:`` row in ``signof
      - ``tests/test_linearity_bench.py::test_weights_agree_across_solver_tolerances`` runs
        the linearity deck on the extracted block at the deck's settings and at
        ``reltol=1e-5 abstol=1e-13 vntol=1e-7``, and requires the weights to agree within
-       0.001 LSB. ``tests/test_linearity_bench.py::test_one_sample_within_its_budget``
-       fails a sample of the extracted block at tt over 30 s of wall time. It failed in the
-       project's CI of commit 476f8dd at 36.9 s, with states of 120 to 200 ns, and it is a
-       listed miss in ``tests/misses.txt``. Every state now lasts 80 ns.
+       0.001 LSB. A sample at tt took 36.9 s of wall time in the project's CI of commit
+       476f8dd, with states of 120 to 200 ns, against the budget of 30 s. Every state now
+       lasts 80 ns.
        ``tests/test_linearity_bench.py::test_one_sample_within_its_budget_in_iterations``
        holds the sample to 16400 transient iterations, the 30 s of that CI machine at its
-       rate of 20198 iterations in 36.9 s, so it is decided alike on every machine.
+       rate of 20198 iterations in 36.9 s, so it is decided alike on every machine. The wall
+       time is no longer tested, because a limit is a count, and ``make test`` prints it.
        ``tests/test_linearity_bench.py::test_states_long_enough_at_ss`` requires the weights
        at ss to stay within 0.001 LSB of those with states of 240 ns. ``.ci/run`` prints the
        wall time of one Monte Carlo sample of the sign-off run.
@@ -173,3 +175,59 @@ exist. Those rows say so, and the part stands as an ``unbuilt:`` row in ``signof
        arrays and rings alone. In ``.ci/run`` on a clean clone of d5ddf52 the noise bench
        measured 42.8 uV at ff (85 C) on the extracted block, 7 % above ``sqrt(2 kT / C_top)``
        with the wiring in ``C_top``.
+   * - R13
+     - high
+     - The kit's ``cap_cmim`` holds a 55 mOhm series resistor. On the charge-referred voltage
+       the resistors of a side leave a white floor whose share of kT/C over a band is
+       4·R·C_u·Δf, about 2 % at cdac12's 17.9 fF unit over 10 THz, so doubling the upper
+       frequency moves the result by more than the 1 % that the noise post-processing allows.
+     - The post-processing subtracts the floor computed from the netlist (the unit count and
+       the kit's resistor) before the 1 % test, and prints it.
+     - Not covered yet. The noise bench is written for cdac10 alone, whose floor is 0.57 % at
+       tt. The issue "cdac8 signed off, with one bench generator for every size" makes the
+       noise bench serve every plan, and the subtraction belongs with it. cdac12 stands as
+       ``unbuilt:cell:cdac12`` in ``signoff/pending``.
+   * - R14
+     - high
+     - The stage targets of CI added to 63 minutes against the 60-minute budget with three
+       blocks, and a 64-sample SFDR record costs about 4 minutes a corner on one core.
+     - Per-block targets on 2 cores that add to 58 minutes (cdac10 15, cdac8 5, cdac12 25), and
+       an SFDR record of 15 cycles in 32 samples where 64 samples cost more than four
+       linearity samples.
+     - Partly covered. ``.ci/run`` prints the time of every stage, and the sweep of
+       ``tests/test_sizes.py`` prints its own wall time and the core count. cdac10 alone is
+       signed off, in 517 s of ``signoff run`` held to two cores in ``.ci/run`` on a clean
+       clone of a54ea20. The targets of cdac8 and cdac12 and the SFDR record belong to the
+       issues "cdac8 signed off, with one bench generator for every size" and "SFDR of cdac10
+       at six corners, and the sampling network that it needs".
+   * - R15
+     - high
+     - A bootstrapped input switch at ff and -1 dBFS sees about 2.6 V from gate to plate at the
+       start of every track phase, while the plate still sits at 0 V, and ``signoff`` checks
+       no voltage across a device.
+     - Every gate-source and gate-drain voltage stays within the kit's rating over the whole
+       cycle, and a project check reads the largest over the SFDR run at every corner.
+     - Not covered yet. The input switches are transmission gates with no booster, whose
+       gates swing between the rails. The issue "SFDR of cdac10 at six corners, and the
+       sampling network that it needs" adds the booster and the check. The bench stands as
+       ``unbuilt:bench:sfdr``.
+   * - R16
+     - high
+     - ``.noise`` linearises at the DC operating point, where a boosted gate settles near 0 V
+       through gmin, so every input switch is off in the noise network.
+     - The noise deck holds each boosted gate at its track value through a source on the inner
+       node, and the result is compared once with a transient-noise run.
+     - Not covered yet, and not needed while the block has no booster. It belongs to the issue
+       "SFDR of cdac10 at six corners, and the sampling network that it needs".
+   * - R17
+     - medium
+     - ``cacmatch size --bits 9`` and ``cacmatch place`` build a block that ``cacmatch verify``
+       could not judge, and a single-ended plan had no deck.
+     - For a plan without a block of the project, verify writes a configuration under
+       ``build/verify/NAME/`` from the plan's own specification and runs ``signoff`` on it
+       unchanged, saying that this characterises the plan and is not the sign-off.
+     - Partly covered. ``tests/test_sizes.py`` sizes and places every N from 4 to 12
+       differential and 5, 6 and 9 single-ended, and requires every view, a passing
+       centroid check, every unit and switch in the schematic and every port labelled.
+       ``cacmatch verify`` stands as ``unbuilt:step:verify``, and the issue "cacmatch verify,
+       the energy row, six corners, and weights on the kit's KLayout LVS netlists" builds it.

@@ -5,7 +5,10 @@ from pathlib import Path
 
 import pytest
 
+import klayout.db as db
+
 from cacmatch import inspect
+from cacmatch.kit import Kit
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -32,6 +35,20 @@ def pytest_terminal_summary(terminalreporter):
 def place(plan, build, *options, package_root=ROOT):
     command = [sys.executable, "-m", "cacmatch", "place", str(plan), "--build", str(build), *options]
     return subprocess.run(command, cwd=package_root, capture_output=True, text=True)
+
+
+def pin_labels(gds, cell):
+    """The y of every text label on Metal3 and TopMetal2 in the top cell, by name, and the cell's bottom."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    kit = Kit("ihp-sg13g2")
+    labels = {}
+    for name in ("metal3", "topmetal2"):
+        index = layout.layer(*kit.layer(name, "text"))
+        for shape in top.shapes(index).each():
+            labels.setdefault(shape.text.string, []).append(shape.text.y * layout.dbu)
+    return labels, top.dbbox().bottom
 
 
 def patched_package(folder, patch):

@@ -1,13 +1,11 @@
 import re
 
-import klayout.db as db
 import pytest
 
-from cacmatch import block, schematic
+from cacmatch import schematic, switches
 from cacmatch import plan as plans
-from cacmatch.kit import Kit
 
-from conftest import ROOT
+from conftest import ROOT, pin_labels
 
 BITS = 10
 
@@ -49,38 +47,29 @@ def test_switch_terminals(lines):
 
 
 def test_drawn_widths_against_the_plan(plan):
-    devices = block.switch_devices(plan)
+    devices = switches.switch_devices(plan)
     for (code, role), item in devices.items():
         # each finger is rounded up to 10 nm, never down
-        assert item.width - 1e-9 <= item.total <= item.width + item.fingers * block.FINGER_GRID + 1e-9, (code, role)
-        assert item.finger <= block.FINGER[item.kind] + 1e-9
+        assert item.width - 1e-9 <= item.total <= item.width + item.fingers * switches.FINGER_GRID + 1e-9, (code, role)
+        assert item.finger <= switches.FINGER[item.kind] + 1e-9
     msb = devices[9, "input_p"]
     assert (msb.fingers, msb.finger) == (7, 3.44)
 
 
 def test_finger_split_just_past_the_limit():
-    assert block.device("nmos", 4.0, 0.13).fingers == 1
-    assert block.device("nmos", 4.005, 0.13).fingers == 2
-    assert block.device("pmos", 0.151, 0.13).finger == 0.16
+    assert switches.device("nmos", 4.0, 0.13).fingers == 1
+    assert switches.device("nmos", 4.005, 0.13).fingers == 2
+    assert switches.device("pmos", 0.151, 0.13).finger == 0.16
 
 
 def test_plan_without_switches_is_refused(plan):
     bare = plans.load(ROOT / "tests" / "cases" / "cdac4.yaml")
-    with pytest.raises(block.LayoutError, match="no switch sizes"):
-        block.switch_devices(bare)
+    with pytest.raises(switches.LayoutError, match="no switch sizes"):
+        switches.switch_devices(bare)
 
 
 def test_every_port_labelled_on_the_bottom_edge(cdac10_build, plan):
-    layout = db.Layout()
-    layout.read(str(cdac10_build / "cdac10.gds"))
-    top = layout.cell("cdac10")
-    kit = Kit("ihp-sg13g2")
-    bottom = top.dbbox().bottom
-    labels = {}
-    for name in ("metal3", "topmetal2"):
-        index = layout.layer(*kit.layer(name, "text"))
-        for shape in top.shapes(index).each():
-            labels.setdefault(shape.text.string, []).append(shape.text.y * layout.dbu)
+    labels, bottom = pin_labels(cdac10_build / "cdac10.gds", "cdac10")
     for port in schematic.block_ports(plan):
         assert port in labels, port
         assert min(labels[port]) - bottom < 0.5, port

@@ -6,7 +6,7 @@ import pytest
 
 from cacmatch import extracted, spice
 
-from conftest import EXTRACTED as NETLIST, ROOT
+from conftest import EXTRACTED as NETLIST, ROOT, SUMMARY
 
 DECK = ROOT / "benches" / "linearity.sp"
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
@@ -94,8 +94,11 @@ def weights(folder, options=BENCH, corner="tt", netlist=NETLIST, extra="", state
 
 @pytest.fixture(scope="module")
 def bench(netlist, tmp_path_factory):
-    # alone on the machine, so its time is the deck's own
-    return weights(tmp_path_factory.mktemp("bench"))
+    # alone on the machine, so its time is the deck's own; the wall time is printed, not tested
+    found = weights(tmp_path_factory.mktemp("bench"))
+    SUMMARY.append(f"one linearity sample at tt: {found[1]:.1f} s of wall time, {found[3]} transient iterations "
+                   f"against a budget of {BUDGET_ITERATIONS}")
+    return found
 
 
 @pytest.fixture(scope="module")
@@ -128,11 +131,6 @@ def test_bench_weights_against_the_summed_capacitances(bench, netlist):
     # a factor of two, a swapped side or a swapped sense moves some weight by far more
     assert np.allclose(summed, 2.0 ** np.arange(BITS), atol=0.05)
     assert np.max(np.abs(bench[0] - summed)) < 0.005, np.round(bench[0] - summed, 4).tolist()
-
-
-def test_one_sample_within_its_budget(bench):
-    _, wall, _, _ = bench
-    assert wall < 30
 
 
 def test_one_sample_within_its_budget_in_iterations(bench):

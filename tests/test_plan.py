@@ -11,7 +11,7 @@ from conftest import CASES, ROOT
 
 def test_the_committed_plan_loads():
     plan = plans.load(ROOT / "designs" / "cdac10.yaml")
-    assert (plan.bits, plan.side, plan.positions) == (10, 32, 36)
+    assert (plan.bits, plan.columns, plan.rows, plan.positions) == (10, 32, 32, (36, 36))
     assert plan.pitch == pytest.approx(plans.min_pitch(plan.kit, plan.unit_w))
 
 
@@ -21,7 +21,8 @@ def test_the_committed_plan_loads():
     ("plan_list.yaml", "does not hold a mapping"),
     ("plan_no_bits.yaml", "has no 'bits'"),
     ("plan_bits_text.yaml", "'bits' has the wrong type"),
-    ("plan_odd_bits.yaml", "bits must be even"),
+    ("plan_three_bits.yaml", "bits must be from 4 to 12 (got 3)"),
+    ("plan_thirteen_bits.yaml", "bits must be from 4 to 12 (got 13)"),
     ("plan_pitch_short.yaml", "below the rule minimum 3.440 um"),
     ("plan_unit_narrow.yaml", "below the MIM width rule"),
     ("plan_rfcmim.yaml", "is not cap_cmim"),
@@ -38,6 +39,11 @@ def test_bad_plans_fail_clearly(case, message):
 def test_missing_plan_fails(tmp_path):
     with pytest.raises(plans.PlanError, match="does not exist"):
         plans.load(tmp_path / "absent.yaml")
+
+
+def test_odd_bits_give_a_wide_rectangle():
+    plan = plans.load(CASES / "plan_nine_bits.yaml")
+    assert (plan.bits, plan.columns, plan.rows, plan.positions) == (9, 32, 16, (36, 20))
 
 
 def test_least_unit_is_accepted():

@@ -185,3 +185,23 @@ def test_command_on_cdac10(tmp_path):
     assert {row[0] for row in rows[1:]} == {"bit", "mismatch", "gradient_x", "gradient_y", "gradient_bowl"}
     assert sum(row[0] == "mismatch" for row in rows) == 80
     assert "2d (plan)" in result.stdout and "31.0" in result.stdout
+
+
+def test_positions_of_a_rectangle_from_its_centre():
+    # 5 bits: 8 columns by 4 rows, so x runs from -3.5 to 3.5 pitches and y from -1.5 to 1.5
+    grid = pattern.make(5, "2d")
+    x, y = sens.positions(grid, 2.0)
+    assert x.shape == y.shape == (8, 4)
+    assert (x.min(), x.max(), y.min(), y.max()) == (-7.0, 7.0, -3.0, 3.0)
+    assert x[0, 3] == -7.0 and y[0, 3] == 3.0
+
+
+def test_linear_gradient_on_a_rectangle_acts_through_bit_0():
+    # on the 5-bit 2d rectangle bit 0 sits at column 3, row 2, half a pitch above the centre
+    # and the termination at its point image, so a gradient g in y errs bit 0 by g * 0.5 pitch
+    grid = pattern.make(5, "2d")
+    shapes = sens.fields(grid, PITCH, True, "y")
+    moment = sens.moments(grid, 5, shapes)
+    slopes = np.array([1000.0, -3000.0])
+    _, inl = model.batch_worst(sens.gradient_weights(5, moment, slopes))
+    assert inl == pytest.approx(np.abs(slopes) * 1e-6 * 0.5 * PITCH, rel=1e-9)

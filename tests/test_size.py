@@ -180,8 +180,8 @@ def test_settling_counts():
 
 def test_router_sets_the_least_unit(kit):
     # the TopVia2 pad needs a pitch of 3.41 um, so 1.95 um is refused and 2.0 um is not
-    assert not size.routable(kit, 1.95)
-    assert size.routable(kit, 2.0)
+    assert not size.routable(kit, 1.95, 10, "2d")
+    assert size.routable(kit, 2.0, 10, "2d")
 
 
 def test_switch_time_constant_against_a_transient(kit, corners, tmp_path):

@@ -2,7 +2,7 @@
 name: cdac10
 cell: cdac10_array
 kit: ihp-sg13g2
-bits: 9
+bits: 3
 differential: true
 vref: 1.2
 unit:
