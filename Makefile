@@ -3,13 +3,23 @@ VENV = .venv
 BIN = $(VENV)/bin
 INSTALLED = $(VENV)/.installed
 
-SOURCES = $(wildcard cacmatch/*.py) designs/cdac10.yaml
-ARRAY = build/cdac10_array.gds build/cdac10_array.spice build/cdac10_array.png
-BLOCK = build/cdac10.gds build/cdac10.spice
+# the block that a target works on (make signoff DESIGN=cdac8); make all builds every signed-off block
+DESIGN ?= cdac10
+DESIGNS = cdac10 cdac8
+BITS = $(patsubst cdac%,%,$(DESIGN))
 
-.PHONY: all venv plan loads test centroid extract report signoff datasheet clean
+CODE = $(wildcard cacmatch/*.py)
+BLOCKS = $(foreach design,$(DESIGNS),build/$(design).gds)
+EXTRACTED = $(foreach design,$(DESIGNS),build/$(design)_ext.spice)
 
-all: $(ARRAY) $(BLOCK)
+# the views and netlists that pattern rules make are kept, not removed as intermediate files
+.SECONDARY:
+
+.PHONY: all block venv plan loads benches test centroid extract report signoff datasheet clean
+
+all: $(BLOCKS)
+
+block: build/$(DESIGN).gds
 
 venv: $(INSTALLED)
 
@@ -20,44 +30,49 @@ $(INSTALLED): pyproject.toml
 
 # python -m rather than the console script, because the editable install points at the
 # tree it was made in, and signoff plants its faults in a copy of the tree
-$(ARRAY) $(BLOCK) &: $(SOURCES) $(INSTALLED)
-	$(BIN)/python -m cacmatch place designs/cdac10.yaml --centroid 2d --dummy-rings 2
+build/%.gds build/%.spice build/%_array.gds build/%_array.spice build/%_array.png: designs/%.yaml $(CODE) $(INSTALLED)
+	$(BIN)/python -m cacmatch place designs/$*.yaml --centroid 2d --dummy-rings 2
 
 # the plan is committed, and a test requires this command to write it unchanged
 plan: $(INSTALLED)
-	$(BIN)/python -m cacmatch size --kit ihp-sg13g2 --bits 10 --vref 1.2 --diff --ktc-max 0.35m --dnl3s 0.5 \
-		--loads designs/cdac10_loads.yaml
+	$(BIN)/python -m cacmatch size --kit ihp-sg13g2 --bits $(BITS) --vref 1.2 --diff --ktc-max 0.35m --dnl3s 0.5 \
+		--loads designs/$(DESIGN)_loads.yaml
 
 # the wiring on each bottom plate, committed for the sizing; after a layout change run this, then make plan
-loads: $(INSTALLED) build/cdac10_ext.spice
-	$(BIN)/python -m cacmatch loads build/cdac10_ext.spice --out designs/cdac10_loads.yaml
+loads: $(INSTALLED) build/$(DESIGN)_ext.spice
+	$(BIN)/python -m cacmatch loads build/$(DESIGN)_ext.spice --cell $(DESIGN) --bits $(BITS) \
+		--out designs/$(DESIGN)_loads.yaml
 
-test: $(INSTALLED) $(ARRAY) $(BLOCK) build/cdac10_ext.spice
+# the decks are committed, and a test requires this command to write them unchanged
+benches: $(INSTALLED)
+	$(BIN)/python -m cacmatch.benches designs/$(DESIGN).yaml
+
+test: $(INSTALLED) $(BLOCKS) $(EXTRACTED)
 	$(BIN)/python -m pytest -q tests
 
-centroid: $(INSTALLED) $(ARRAY)
-	$(BIN)/python -m cacmatch centroid build/cdac10_array.gds --rings 2 --cell cdac10_array
+centroid: $(INSTALLED) build/$(DESIGN)_array.gds
+	$(BIN)/python -m cacmatch centroid build/$(DESIGN)_array.gds --rings 2 --cell $(DESIGN)_array
 
-extract: build/cdac10_array_ext.spice build/cdac10_ext.spice
+extract: build/$(DESIGN)_array_ext.spice build/$(DESIGN)_ext.spice
 
-build/cdac10_array_ext.spice: build/cdac10_array.gds build/cdac10_array.spice
-	signoff extract signoff/cdac10.toml cdac10_array
-	cp build/extracted/cdac10_array.spice $@
+build/%_array_ext.spice: build/%_array.gds build/%_array.spice
+	signoff extract signoff/$*.toml $*_array
+	cp build/extracted/$*_array.spice $@
 
-build/cdac10_ext.spice: build/cdac10.gds build/cdac10.spice
-	signoff extract signoff/cdac10.toml cdac10
-	cp build/extracted/cdac10.spice $@
+build/%_ext.spice: build/%.gds build/%.spice
+	signoff extract signoff/$*.toml $*
+	cp build/extracted/$*.spice $@
 
-# the study of the extracted arrays, committed as doc/cdac10_array.md
+# the study of the extracted arrays of cdac10, committed as doc/cdac10_array.md
 report: $(INSTALLED) build/cdac10_array_ext.spice
 	$(BIN)/python -m cacmatch.report
 
-signoff: $(ARRAY) $(BLOCK)
-	signoff run signoff/cdac10.toml
+signoff: build/$(DESIGN).gds
+	signoff run signoff/$(DESIGN).toml
 
-# the datasheet, committed as doc/cdac10.md, from the last sign-off run
-datasheet: $(INSTALLED) $(BLOCK)
-	$(BIN)/python -m cacmatch.datasheet
+# the datasheet, committed as doc/$(DESIGN).md, from the last sign-off run
+datasheet: $(INSTALLED) build/$(DESIGN).gds
+	$(BIN)/python -m cacmatch.datasheet --design $(DESIGN)
 
 clean:
 	rm -rf build

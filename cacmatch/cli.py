@@ -141,7 +141,7 @@ def parser():
     sizer.add_argument("--systematic", type=float, default=0.1, help="allowance for the layout's own error, LSB")
     sizer.add_argument("--ac", type=float, nargs="?", const=2.0,
                        help="stated A_C in %%·um instead of the kit's (2 when given bare)")
-    sizer.add_argument("--spec", default="signoff/cdac10.limits.toml")
+    sizer.add_argument("--spec", help="limits file; default signoff/NAME.limits.toml, else that of cdac10")
     sizer.add_argument("--settle-ns", type=float, help="MSB settling limit; default from the specification")
     sizer.add_argument("--loads", help="wiring capacitance of each bottom plate, as cacmatch loads writes it")
     sizer.add_argument("--track-ns", type=float, default=250.0, help="track phase for the input to settle in")

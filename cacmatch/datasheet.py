@@ -364,7 +364,8 @@ def settling_wave(folder, corner, bits):
     run = corner_run(folder, corner)
     path = run / "settling.txt"
     try:
-        time, vectors = post.read_wrdata(shown(path), read_text(path, "the settling waveform"), post.SETTLING_VECTORS)
+        names = post.settling_vectors(bits, 2)
+        time, vectors = post.read_wrdata(shown(path), read_text(path, "the settling waveform"), names)
     except post.PostError as error:
         raise DatasheetError(str(error)) from None
     vref = vectors["vrefp"][-1] - vectors["vrefn"][-1]
@@ -372,8 +373,8 @@ def settling_wave(folder, corner, bits):
         raise DatasheetError(f"{shown(path)}: vrefp must end above vrefn, they end {vref:.4g} V apart")
     lsb = vref / 2 ** bits
     try:
-        start = max(post.gate_crossing(time, vectors["upp9"], "upp9", falls=True),
-                    post.gate_crossing(time, vectors["dnn9"], "dnn9", falls=False))
+        start = max(post.gate_crossing(time, vectors[names[2]], names[2], falls=True),
+                    post.gate_crossing(time, vectors[names[3]], names[3], falls=False))
         settle = {side: post.settling_time(time, vectors[plate], plate, start, SETTLING_BAND * lsb)
                   for side, plate in (("p", "topp"), ("n", "topn"))}
     except post.PostError as error:
@@ -666,7 +667,25 @@ def render(data):
         out.append(markdown_table(["check", "item", "status", "text"],
                                   [(name, item.get("name", ""), "open" if "pending" in item else item.get("status", ""),
                                     item.get("text", "")) for name, item in missed]) + "\n")
+    if data.get("earlier"):
+        out += earlier_section(data)
     return "\n".join(out)
+
+
+def earlier_section(data):
+    """The worst figure of every row against that of an earlier run of the same block."""
+    earlier, label, rows = data["earlier"], data["earlier_run"], data["rows"]
+    out = ["## Against an earlier run\n",
+           f"The same rows in the earlier run, {label}, which wrote `{shown(earlier['path'])}`, against this run.\n"]
+    table = []
+    for row in rows:
+        name = f"spec.{row.name}"
+        before = report_figure(earlier, name)
+        now = report_figure(data["report"], name)
+        table.append((f"`{row.name}`", f"{before:.6g} {row.unit}", f"{now:.6g} {row.unit}",
+                      f"{(now - before) / before * 100:+.3g} %" if before else "-"))
+    out.append(markdown_table(["row", "earlier run", "this run", "change"], table) + "\n")
+    return out
 
 
 def nice_span(peak):
@@ -821,7 +840,16 @@ def gather(arguments):
     weights, dnl, inl = tt_curves(spec / "linearity", corner, plan.bits)
     benches = read_benches(ROOT / "signoff" / f"{report['name']}.toml")
 
-    return dict(report=report, corners=corners, rows=rows, plan=plan, typical=corner, weights=weights,
+    earlier = None
+    if arguments.earlier:
+        if not arguments.earlier_run:
+            raise DatasheetError("--earlier needs --earlier-run, the words that name that run")
+        earlier = read_report(arguments.earlier)
+        if earlier["name"] != report["name"]:
+            raise DatasheetError(f"{shown(earlier['path'])} is a run of {earlier['name']}, not of {report['name']}")
+
+    return dict(earlier=earlier, earlier_run=arguments.earlier_run,
+                report=report, corners=corners, rows=rows, plan=plan, typical=corner, weights=weights,
                 dnl=dnl, inl=inl, switches=switches(plan, arguments.schematic), schematic=Path(arguments.schematic),
                 limits=Path(arguments.limits), area=report_figure(report, f"{plan.name}.area_um2"),
                 benches=benches, noise_sweep=noise_sweep(ROOT / benches["noise"]["deck"]),
@@ -854,13 +882,23 @@ def write(arguments):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m cacmatch.datasheet",
-                                     description="write the datasheet of cdac10 from a finished sign-off run")
-    parser.add_argument("--report", default=str(ROOT / "build" / "signoff" / "cdac10" / "report.json"))
-    parser.add_argument("--out", default=str(ROOT / "doc" / "cdac10.md"))
-    parser.add_argument("--plan", default=str(ROOT / "designs" / "cdac10.yaml"))
-    parser.add_argument("--schematic", default=str(ROOT / "build" / "cdac10.spice"))
-    parser.add_argument("--limits", default=str(ROOT / "signoff" / "cdac10.limits.toml"))
+                                     description="write the datasheet of a block from a finished sign-off run")
+    parser.add_argument("--design", default="cdac10", help="the block, which names the defaults below")
+    parser.add_argument("--report", help="default build/signoff/DESIGN/report.json")
+    parser.add_argument("--out", help="default doc/DESIGN.md")
+    parser.add_argument("--plan", help="default designs/DESIGN.yaml")
+    parser.add_argument("--schematic", help="default build/DESIGN.spice")
+    parser.add_argument("--limits", help="default signoff/DESIGN.limits.toml")
+    parser.add_argument("--earlier", help="report.json of an earlier run of the block, to compare the rows with")
+    parser.add_argument("--earlier-run", help="what made the earlier run, for the datasheet's words")
     arguments = parser.parse_args(argv)
+    design = arguments.design
+    defaults = {"report": ROOT / "build" / "signoff" / design / "report.json", "out": ROOT / "doc" / f"{design}.md",
+                "plan": ROOT / "designs" / f"{design}.yaml", "schematic": ROOT / "build" / f"{design}.spice",
+                "limits": ROOT / "signoff" / f"{design}.limits.toml"}
+    for key, path in defaults.items():
+        if getattr(arguments, key) is None:
+            setattr(arguments, key, str(path))
     try:
         return write(arguments)
     except (DatasheetError, plans.PlanError, KitError, model.ModelError, spice.SpiceError) as error:

@@ -16,7 +16,6 @@ AGREEMENT = 1e-6
 # first code within this much of the worst is reported
 TIE = 1e-9
 
-SETTLING_VECTORS = ("topp", "topn", "upp9", "dnn9", "vrefp", "vrefn")
 
 # ngspice prints seven digits, so two figures of one integral can differ by this much
 ROUNDING = 1e-6
@@ -118,9 +117,14 @@ def check_linearity(arguments):
     weight_names = [f"w{bit}" for bit in range(bits)]
     p_names = [f"sp{bit}" for bit in range(bits)] + ["spt"]
     n_names = [f"sn{bit}" for bit in range(bits)] + ["snt"]
-    values = printed(text, weight_names + p_names + n_names)
+    if arguments.sides == 1:
+        values = printed(text, weight_names + p_names)
+        steps = np.array([values[name] for name in p_names])
+        expected = weights_from_steps(steps, steps)
+    else:
+        values = printed(text, weight_names + p_names + n_names)
+        expected = weights_from_steps([values[name] for name in p_names], [values[name] for name in n_names])
     weights = np.array([values[name] for name in weight_names])
-    expected = weights_from_steps([values[name] for name in p_names], [values[name] for name in n_names])
     error = np.abs(weights / expected - 1)
     if error.max() > AGREEMENT:
         bit = int(np.argmax(error))
@@ -221,7 +225,19 @@ def settling_time(time, plate, name, start, band):
     return settle
 
 
+def settling_vectors(bits, sides):
+    """The columns that the settling deck writes, in its order."""
+    msb = bits - 1
+    if sides == 1:
+        return ("topp", f"upp{msb}", "vrefp", "vrefn")
+    return ("topp", "topn", f"upp{msb}", f"dnn{msb}", "vrefp", "vrefn")
+
+
 def check_settling(arguments):
+    if not 2 <= arguments.bits <= 16:
+        raise PostError(f"--bits must be 2 to 16, got {arguments.bits}")
+    if arguments.levels is None:
+        arguments.levels = 2 ** arguments.bits
     if arguments.levels < 2:
         raise PostError(f"--levels must be at least 2, got {arguments.levels}")
     if not 0 < arguments.band < float("inf"):
@@ -233,26 +249,30 @@ def check_settling(arguments):
             check_line(line)
 
     path, text = read_run_file(arguments.data, "settling.txt", "--data")
-    time, vectors = read_wrdata(path, text, SETTLING_VECTORS)
+    names = settling_vectors(arguments.bits, arguments.sides)
+    time, vectors = read_wrdata(path, text, names)
     vref = vectors["vrefp"][-1] - vectors["vrefn"][-1]
     if not vref > 0:
         raise PostError(f"vrefp must end above vrefn, they end {vref:.4g} V apart")
     band = arguments.band * vref / arguments.levels
 
-    # later gate, then both plates
-    edges = (gate_crossing(time, vectors["upp9"], "upp9", falls=True),
-             gate_crossing(time, vectors["dnn9"], "dnn9", falls=False))
-    check_step(time, vectors["topp"], "topp", min(edges), vref, rises=True)
-    check_step(time, vectors["topn"], "topn", min(edges), vref, rises=False)
-    settle_p = settling_time(time, vectors["topp"], "topp", max(edges), band)
-    settle_n = settling_time(time, vectors["topn"], "topn", max(edges), band)
-    print(f"settle_p_ns = {settle_p * 1e9:.6e}")
-    print(f"settle_n_ns = {settle_n * 1e9:.6e}")
-    print(f"msb_settle_ns = {max(settle_p, settle_n) * 1e9:.6e}")
+    # later gate, then every plate
+    up = names[1] if arguments.sides == 1 else names[2]
+    edges = [gate_crossing(time, vectors[up], up, falls=True)]
+    if arguments.sides == 2:
+        edges.append(gate_crossing(time, vectors[names[3]], names[3], falls=False))
+    plates = [("topp", "p", True), ("topn", "n", False)][:arguments.sides]
+    settled = []
+    for name, letter, rises in plates:
+        check_step(time, vectors[name], name, min(edges), vref, rises=rises)
+        settled.append(settling_time(time, vectors[name], name, max(edges), band))
+        print(f"settle_{letter}_ns = {settled[-1] * 1e9:.6e}")
+    print(f"msb_settle_ns = {max(settled) * 1e9:.6e}")
 
 
 def check_noise(arguments):
-    values = printed(read_log(arguments.log), NOISE_NAMES)
+    names = NOISE_NAMES if arguments.sides == 2 else ("vn_p_mv", "vn_band_mv", "vn_wide_mv")
+    values = printed(read_log(arguments.log), names)
     band, wide = values["vn_band_mv"], values["vn_wide_mv"]
     if wide < band * (1 - ROUNDING):
         raise PostError(f"vn_wide_mv = {wide:.7g} is below vn_band_mv = {band:.7g}, "
@@ -260,6 +280,13 @@ def check_noise(arguments):
     if wide >= band * (1 + NOISE_RANGE):
         raise PostError(f"vn_wide_mv is {(wide / band - 1) * 100:.3g} % above vn_band_mv, "
                         "so the integration range misses part of the noise")
+
+    if arguments.sides == 1:
+        if abs(values["vn_p_mv"] / band - 1) > ROUNDING:
+            raise PostError(f"vn_band_mv = {band:.7g} is not vn_p_mv = {values['vn_p_mv']:.7g}, "
+                            "though both integrate the one side to the same frequency")
+        print(f"vn_side_mv = {band:.6e}")
+        return
 
     # independent sides add in power
     sides = values["vn_p_mv"] ** 2 + values["vn_n_mv"] ** 2
@@ -276,17 +303,21 @@ def main(argv=None):
     bench = commands.add_parser("linearity", help="max |DNL| and |INL| from the linearity testbench")
     bench.add_argument("--log", help="ngspice output to read instead of $SIGNOFF_DIR/run.log")
     bench.add_argument("--bits", type=int, default=10)
+    bench.add_argument("--sides", type=int, choices=[1, 2], default=2)
     bench.set_defaults(check=check_linearity)
 
     bench = commands.add_parser("settling", help="MSB settling time of both top plates from the settling testbench")
     bench.add_argument("--data", help="wrdata output to read instead of $SIGNOFF_DIR/settling.txt")
     bench.add_argument("--log", help="ngspice output to scan instead of $SIGNOFF_DIR/run.log")
-    bench.add_argument("--levels", type=int, default=1024, help="codes in VREF, which sets the LSB")
+    bench.add_argument("--bits", type=int, default=10, help="bits of the block, which name the MSB's gates")
+    bench.add_argument("--sides", type=int, choices=[1, 2], default=2)
+    bench.add_argument("--levels", type=int, help="codes in VREF, which sets the LSB; default 2^bits")
     bench.add_argument("--band", type=float, default=0.25, help="settling band in LSB")
     bench.set_defaults(check=check_settling)
 
     bench = commands.add_parser("noise", help="differential output noise from the noise testbench")
     bench.add_argument("--log", help="ngspice output to read instead of $SIGNOFF_DIR/run.log")
+    bench.add_argument("--sides", type=int, choices=[1, 2], default=2)
     bench.set_defaults(check=check_noise)
     try:
         arguments = parser.parse_args(argv)

@@ -356,10 +356,18 @@ def settle_constants(bits):
     return math.log(2 ** (bits + 1)), math.log(2 ** (bits + 2))
 
 
+def spec_path(options):
+    """The limits named by --spec, else those of the plan's own name, else those of cdac10."""
+    if options.spec:
+        return Path(options.spec)
+    own = Path("signoff") / f"{options.name or f'cdac{options.bits}'}.limits.toml"
+    return own if own.is_file() else Path("signoff/cdac10.limits.toml")
+
+
 def size(options):
     lines = []
     say = lines.append
-    spec = read_spec(options.spec)
+    spec = read_spec(spec_path(options))
     kit = Kit(options.kit)
     bits = options.bits
     if not plans.LEAST_BITS <= bits <= plans.MOST_BITS:
@@ -376,6 +384,7 @@ def size(options):
         results = theory.checks()
     except theory.TheoryError as error:
         raise SizeError(f"a symbolic check failed, so nothing was sized: {error}") from None
+    say(f"limits from {spec.path}")
     say("symbolic checks")
     for result in results:
         say(f"  {result.name}: {result.statement}")

@@ -142,7 +142,7 @@ def test_fixture_run(capsys, run, tmp_path):
     assert "integrated from 1 kHz to 10 THz" in text
     assert "less than 1 % when the upper frequency doubles" in text
     assert "side P holds bit 8 up" in text and "LSB = VREF/1024" in text
-    for words in ("`benches/noise.sp`", "`python3 -m cacmatch.post noise`", "`benches/settling.sp`",
+    for words in ("`benches/cdac10/noise.sp`", "`python3 -m cacmatch.post noise`", "`benches/cdac10/settling.sp`",
                   "`python3 -m cacmatch.post settling`", "`python3 -m cacmatch.post linearity`"):
         assert words in text
     assert f"`{datasheet.shown(run / 'spec' / 'settling')}/`" in text
@@ -379,3 +379,42 @@ def test_schematic_faults(capsys, run, tmp_path, old, new, words):
     assert old in SCHEMATIC.read_text()
     schematic.write_text(SCHEMATIC.read_text().replace(old, new))
     refused(capsys, run, tmp_path, words, schematic)
+
+
+def test_earlier_run_compared_row_by_row(capsys, run, tmp_path):
+    earlier = tmp_path / "earlier.json"
+    report = json.loads((run / "report.json").read_text())
+    report["figures"]["spec.ktc_noise"] = report["figures"]["spec.ktc_noise"] * 2
+    earlier.write_text(json.dumps(report))
+    out = tmp_path / "doc" / "cdac10.md"
+    code = datasheet.main(["--report", str(run / "report.json"), "--out", str(out),
+                           "--plan", str(ROOT / "designs" / "cdac10.yaml"), "--schematic", str(SCHEMATIC),
+                           "--limits", str(LIMITS), "--earlier", str(earlier), "--earlier-run", "the run before"])
+    assert code == 0, capsys.readouterr().err
+    text = out.read_text()
+    assert "## Against an earlier run" in text and "the run before" in text
+    # the earlier noise is twice this run's, so this run reads half of it
+    noise = next(line for line in text.splitlines() if line.startswith("| `ktc_noise` |") and "%" in line)
+    assert noise.endswith("| -50 % |"), noise
+    unchanged = next(line for line in text.splitlines() if line.startswith("| `dnl_nominal` |") and "%" in line)
+    assert unchanged.endswith("| +0 % |"), unchanged
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda report: report.update(name="cdac8"), "is a run of cdac8, not of cdac10"),
+    (lambda report: report["figures"].pop("spec.msb_settling"), "has no figure spec.msb_settling"),
+    (None, "--earlier needs --earlier-run"),
+])
+def test_earlier_run_refused(capsys, run, tmp_path, change, words):
+    earlier = tmp_path / "earlier.json"
+    report = json.loads((run / "report.json").read_text())
+    if change:
+        change(report)
+    earlier.write_text(json.dumps(report))
+    arguments = ["--report", str(run / "report.json"), "--out", str(tmp_path / "doc.md"),
+                 "--plan", str(ROOT / "designs" / "cdac10.yaml"), "--schematic", str(SCHEMATIC),
+                 "--limits", str(LIMITS), "--earlier", str(earlier)]
+    if change:
+        arguments += ["--earlier-run", "the run before"]
+    assert datasheet.main(arguments) == 2
+    assert words in capsys.readouterr().err

@@ -8,7 +8,7 @@ from cacmatch import extracted, spice
 
 from conftest import EXTRACTED as NETLIST, ROOT, SUMMARY
 
-DECK = ROOT / "benches" / "linearity.sp"
+DECK = ROOT / "benches" / "cdac10" / "linearity.sp"
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 BITS = 10
 OPTIONS = re.compile(r"^\.options .*$", re.M)

@@ -16,16 +16,16 @@ BOLTZMANN = 1.380649e-23
 CORNERS = linearity_bench.CORNERS
 
 
-def deck(bench, corner, folder):
-    title, _, body = (ROOT / "benches" / f"{bench}.sp").read_text().partition("\n")
+def deck(bench, corner, folder, design="cdac10", netlist=NETLIST):
+    title, _, body = (ROOT / "benches" / design / f"{bench}.sp").read_text().partition("\n")
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "run.sp"
-    path.write_text(f"{title}\n{linearity_bench.header(corner, NETLIST)}{body}")
+    path.write_text(f"{title}\n{linearity_bench.header(corner, netlist)}{body}")
     return path
 
 
-def run(bench, corner, folder):
-    log, _ = spice.run(deck(bench, corner, folder), folder, transistors=True)
+def run(bench, corner, folder, design="cdac10", netlist=NETLIST):
+    log, _ = spice.run(deck(bench, corner, folder, design, netlist), folder, transistors=True)
     return log
 
 
@@ -38,10 +38,23 @@ def runs(netlist, tmp_path_factory):
         return {job: (started[job].result(), folder / f"{job[0]}_{job[1]}") for job in jobs}
 
 
-def top_plate(corner):
+def top_plate(corner, netlist=NETLIST, design="cdac10", bits=10):
     _, cap, _, _, _ = CORNERS[corner]
-    sides = extracted.read(NETLIST, "cdac10", 10, model=extracted.unit_model(corner=cap))
+    sides = extracted.read(netlist, design, bits, model=extracted.unit_model(corner=cap))
     return {letter: side.top_total for letter, side in sides.items()}
+
+
+def settling_by_hand(folder, netlist=NETLIST, design="cdac10", bits=10):
+    """ln(2^(N+1)) time constants of the MSB's slower switch at ss, in ns, with its units and wiring."""
+    plan = plans.load(ROOT / "designs" / f"{design}.yaml")
+    msb = plan.switches["bits"][-2]
+    corners = {c.name: c for c in size.read_spec(ROOT / "signoff" / f"{design}.limits.toml").corners}
+    widths = {"down": msb["down_w_um"], "up": msb["up_w_um"], "input_nmos": msb["input_nmos_w_um"],
+              "input_pmos": msb["input_pmos_w_um"], "top": plan.switches["top_w_um"]}
+    resistance = size.on_resistance(folder / "switches", Kit("ihp-sg13g2"), corners["ss"], widths)
+    unit = extracted.unit_model(corner="cap_wcs").capacitance(plan.unit_w * 1e-6, plan.unit_l * 1e-6)
+    load = 2 ** (bits - 1) * unit + extracted.bottom_wiring(netlist, design, bits)[bits - 1]
+    return size.settle_constants(bits)[0] * max(resistance["down"], resistance["up"]) * load * 1e9
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
@@ -83,16 +96,8 @@ def test_settling_against_the_switch_time_constant(runs):
     # with the MSB's units and the wiring of its bottom plate from the extracted netlist
     _, folder = runs[("settling", "ss")]
     figures = post_settling(folder)
-    plan = plans.load(ROOT / "designs" / "cdac10.yaml")
-    msb = plan.switches["bits"][-2]
-    corners = {c.name: c for c in size.read_spec(ROOT / "signoff" / "cdac10.limits.toml").corners}
-    widths = {"down": msb["down_w_um"], "up": msb["up_w_um"], "input_nmos": msb["input_nmos_w_um"],
-              "input_pmos": msb["input_pmos_w_um"], "top": plan.switches["top_w_um"]}
-    resistance = size.on_resistance(folder / "switches", Kit("ihp-sg13g2"), corners["ss"], widths)
-    unit = extracted.unit_model(corner="cap_wcs").capacitance(plan.unit_w * 1e-6, plan.unit_l * 1e-6)
-    load = 512 * unit + extracted.bottom_wiring(NETLIST, "cdac10", 10)[9]
-    hand = math.log(2048) * max(resistance["down"], resistance["up"]) * load * 1e9
-    assert figures["msb_settle_ns"] == pytest.approx(hand, rel=0.30)
+    assert size.settle_constants(10)[0] == pytest.approx(math.log(2048))
+    assert figures["msb_settle_ns"] == pytest.approx(settling_by_hand(folder), rel=0.30)
 
 
 def test_settling_meets_its_margin(runs):
@@ -102,9 +107,10 @@ def test_settling_meets_its_margin(runs):
     assert abs(figures["settle_p_ns"] - figures["settle_n_ns"]) < 10
 
 
-def post_settling(folder):
+def post_settling(folder, bits=10):
     values = {}
-    arguments = ["settling", "--data", str(folder / "settling.txt"), "--log", str(folder / "ngspice.log")]
+    arguments = ["settling", "--bits", str(bits), "--data", str(folder / "settling.txt"),
+                 "--log", str(folder / "ngspice.log")]
     for line in capture(arguments).splitlines():
         name, _, number = line.partition(" = ")
         values[name.strip()] = float(number)
