@@ -47,8 +47,9 @@ loads: $(INSTALLED) build/$(DESIGN)_ext.spice
 benches: $(INSTALLED)
 	$(BIN)/python -m cacmatch.benches designs/$(DESIGN).yaml
 
+# a temporary folder of its own, because pytest prunes the folders of other sessions under /tmp
 test: $(INSTALLED) $(BLOCKS) $(EXTRACTED)
-	$(BIN)/python -m pytest -q tests
+	$(BIN)/python -m pytest -q tests --basetemp=build/pytest
 
 centroid: $(INSTALLED) build/$(DESIGN)_array.gds
 	$(BIN)/python -m cacmatch centroid build/$(DESIGN)_array.gds --rings 2 --cell $(DESIGN)_array

@@ -7,7 +7,7 @@ import pytest
 from cacmatch import extracted, post, size, spice
 
 import test_linearity_bench as linearity_bench
-from conftest import ROOT
+from conftest import ROOT, SUMMARY
 import test_noise_settling as noise_settling
 from test_noise_settling import BOLTZMANN, post_settling, settling_by_hand, top_plate
 
@@ -41,7 +41,11 @@ def test_bench_weights_against_the_summed_capacitances(runs):
     summed = 2 ** BITS * np.mean(shares, axis=0)
     # a factor of two, a swapped side or a swapped sense moves some weight by far more
     assert np.allclose(summed, 2.0 ** np.arange(BITS), atol=0.05)
-    assert np.max(np.abs(weights - summed)) < 0.005, np.round(weights - summed, 4).tolist()
+    apart = weights - summed
+    worst = int(np.argmax(np.abs(apart)))
+    SUMMARY.append(f"cdac8 at tt: bench weights against the summed capacitances, at most {apart[worst]:+.4f} LSB "
+                   f"apart (bit {worst})")
+    assert np.max(np.abs(apart)) < 0.005, np.round(apart, 4).tolist()
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
@@ -52,6 +56,8 @@ def test_noise_against_kt_over_c(runs, corner):
     kelvin = CORNERS[corner][3] + 273.15
     tops = top_plate(corner, NETLIST, DESIGN, BITS)
     hand = math.sqrt(BOLTZMANN * kelvin * (1 / tops["P"] + 1 / tops["N"])) * 1e3
+    SUMMARY.append(f"cdac8 at {corner}: noise bench {values['vn_band_mv'] * 1e3:.2f} uV against sqrt(2kT/C_top) "
+                   f"{hand * 1e3:.2f} uV with C_top {tops['P'] * 1e15:.0f} fF on side P")
     assert values["vn_band_mv"] == pytest.approx(hand, rel=0.10)
     assert abs(values["vn_wide_mv"] / values["vn_band_mv"] - 1) < 0.01
 
@@ -62,4 +68,7 @@ def test_settling_against_the_switch_time_constant(runs):
     _, folder = runs[("settling", "ss")]
     figures = post_settling(folder, bits=BITS)
     assert size.settle_constants(BITS)[0] == pytest.approx(math.log(512))
-    assert figures["msb_settle_ns"] == pytest.approx(settling_by_hand(folder, NETLIST, DESIGN, BITS), rel=0.30)
+    hand = settling_by_hand(folder, NETLIST, DESIGN, BITS)
+    SUMMARY.append(f"cdac8 at ss: settling bench {figures['msb_settle_ns']:.2f} ns against ln(512) time constants "
+                   f"{hand:.2f} ns")
+    assert figures["msb_settle_ns"] == pytest.approx(hand, rel=0.30)
