@@ -194,11 +194,12 @@ does not exist. Those rows say so, and the part stands as an ``unbuilt:`` row in
      - Per-block targets on 2 cores that add to 58 minutes (cdac10 15, cdac8 5, cdac12 25), and
        an SFDR record of 15 cycles in 32 samples where 64 samples cost more than four
        linearity samples.
-     - Partly covered. ``.ci/run`` prints the time of every stage, and the sweep of
-       ``tests/test_sizes.py`` prints its own wall time and the core count. cdac10 alone is
-       signed off, in 517 s of ``signoff run`` held to two cores in ``.ci/run`` on a clean
-       clone of a54ea20. The targets of cdac8 and cdac12 and the SFDR record belong to the
-       issues "cdac8 signed off, with one bench generator for every size" and "SFDR of cdac10
+     - Partly covered. ``.ci/run`` prints the time of every stage, each block's sign-off a
+       stage of its own, and the sweep of ``tests/test_sizes.py`` prints its own wall time and
+       the core count. In ``.ci/run`` on a clean clone of 1c798d5 held to two cores the
+       sign-off of cdac10 took 552 s against its 15 minutes and that of cdac8 236 s against
+       its 5, and the whole run 22 min 20 s. cdac12 is not built
+       (``unbuilt:cell:cdac12``), and the SFDR record belongs to the issue "SFDR of cdac10
        at six corners, and the sampling network that it needs".
    * - R15
      - high

@@ -1,21 +1,25 @@
 # cacmatch
 
-cacmatch sizes, places, routes and verifies binary-weighted capacitor DACs for SAR ADCs on the IHP SG13G2 kit. The units are `cap_cmim` MIM capacitors and the switches are `sg13_lv_nmos` and `sg13_lv_pmos` devices. The proof design is cdac10, a 10-bit differential CDAC at 1.2 V, whose plan is designs/cdac10.yaml.
+cacmatch sizes, places, routes and verifies binary-weighted capacitor DACs for SAR ADCs on the IHP SG13G2 kit. The units are `cap_cmim` MIM capacitors and the switches are `sg13_lv_nmos` and `sg13_lv_pmos` devices. The proof design is cdac10, a 10-bit differential CDAC at 1.2 V, whose plan is designs/cdac10.yaml. cdac8, the 8-bit differential CDAC at 1.2 V of designs/cdac8.yaml, is signed off with the same rows.
 
 ## Use
 
 | command | result |
 | --- | --- |
-| `make` | builds the proof design from source into build/ |
-| `make plan` | writes designs/cdac10.yaml again with `cacmatch size` from the specification |
-| `make loads` | writes designs/cdac10_loads.yaml, the wiring on each bottom plate, from the extracted block |
+| `make` | builds every signed-off block (cdac10 and cdac8) from source into build/ |
+| `make block` | builds the block `DESIGN` alone |
+| `make plan` | writes designs/DESIGN.yaml again with `cacmatch size` from the specification |
+| `make loads` | writes designs/DESIGN_loads.yaml, the wiring on each bottom plate, from the extracted block |
+| `make benches` | writes the linearity, noise and settling decks of the plan into benches/DESIGN/ |
 | `make test` | runs the tests in tests/ |
 | `make centroid` | checks the centroid of every weight and the dummy rings, from the GDS alone |
-| `make extract` | extracts the block and the arrays into build/cdac10_ext.spice and build/cdac10_array_ext.spice |
-| `make report` | extracts the layout and writes doc/cdac10_array.md, the study of its capacitances |
-| `make signoff` | builds the layout when needed and runs `signoff run signoff/cdac10.toml` |
-| `make datasheet` | writes doc/cdac10.md and its two plots from the last sign-off run in build/signoff/cdac10 |
+| `make extract` | extracts the block and the arrays into build/DESIGN_ext.spice and build/DESIGN_array_ext.spice |
+| `make report` | extracts the layout of cdac10 and writes doc/cdac10_array.md, the study of its capacitances |
+| `make signoff` | builds the layout when needed and runs `signoff run signoff/DESIGN.toml` |
+| `make datasheet` | writes doc/DESIGN.md and its two plots from the last sign-off run in build/signoff/DESIGN |
 | `make clean` | removes build/ |
+
+`DESIGN` is cdac10 unless it is set, as in `make signoff DESIGN=cdac8`.
 
 Both `make` and `make test` create the virtual environment in .venv when it is missing and install the package there with its test extra. The interpreter that creates it is set by `PYTHON` (Python 3.11 or later). A second `make` does nothing until a source file or the plan changes.
 
@@ -29,6 +33,7 @@ A plan and a block of any other resolution come from the same two commands. Size
 | document | contents |
 | --- | --- |
 | doc/cdac10.md | datasheet of the block: ports, switch sizes, the linearity rows at each corner and over mismatch, weights, DNL and INL against code, the noise and settling rows and the MSB settling waveform at ss |
+| doc/cdac8.md | the same for cdac8 |
 | doc/cdac10_array.md | extracted capacitances of the arrays, bit errors, systematic DNL and INL, and the time of one transient |
 | doc/design_review.rst | the findings of the plan's review, with the test or run that covers each |
 
@@ -69,6 +74,38 @@ Sized from the units alone, the switches of the first layout gave an MSB settlin
 The input gate is still sized from the units alone, so the sampling time constant of 15.0 ns holds for the MSB's units only. With the wiring it is about 1.9 times as long on the MSB and about 5.6 times on bit 5, figures that follow from the loads and are not simulated. No row of the specification times the track phase. The gates did not fit beside the top-plate exit when they were scaled by the loads as well.
 
 The linearity, noise and settling rows are measured on the extracted block by the testbenches below.
+
+## Block cdac8
+
+cdac8 is the 8-bit differential CDAC at 1.2 V, signed off with the rows of signoff/cdac8.limits.toml, which are those of cdac10 with an area row of at most 20000 µm² and no SFDR row. It went from the specification to a signed-off block by these commands.
+
+    cacmatch size --kit ihp-sg13g2 --bits 8 --vref 1.2 --diff --ktc-max 0.35m --dnl3s 0.5
+    make block DESIGN=cdac8
+    make loads DESIGN=cdac8
+    make plan DESIGN=cdac8
+    make block DESIGN=cdac8
+    make loads DESIGN=cdac8
+    make benches DESIGN=cdac8
+    make signoff DESIGN=cdac8
+    make datasheet DESIGN=cdac8
+
+`cacmatch size` takes the limits of signoff/NAME.limits.toml when the plan's name has one, so cdac8 is sized against its own. The first plan has no wiring on its bottom plates. Its block, extracted, gave the loads, and the plan sized with them (`make plan`, which adds `--loads designs/cdac8_loads.yaml`) widened the up and down switches of bits 3 to 7, the MSB's to 1.26 µm and 0.475 µm. The block of that plan, extracted again, gave loads within 0.1 fF of the first (685.5 against 685.4 fF on the MSB, 0.02 %), and sizing once more with them wrote the same plan, so the fixed point took two passes. The wiring is 685 fF on the MSB beside 806 fF of units, and 21 fF on bit 0 beside 6.3 fF. The unit is 2.00 µm, set by the router as for cdac10, so the array is 16 by 16 active units inside two dummy rings.
+
+`.ci/run` on a clean clone of commit 1c798d5, held to two cores with `taskset -c 0,1` and run with an empty HOME (signoff 1.6c, ngspice 45), signed off cdac8 with SIGNOFF PASS and these figures. doc/cdac8.md holds all of them.
+
+| row | figure | limit |
+| --- | --- | --- |
+| `dnl_nominal` | 0.0262 LSB at tt, 0.0240 at ss, 0.0293 at ff | 0.25 LSB |
+| `inl_nominal` | 0.0254 LSB at tt, 0.0235 at ss, 0.0282 at ff | 0.25 LSB |
+| `dnl_3sigma` | 0.145 LSB (mean 0.060, sigma 0.028, 40 samples at tt) | 0.5 LSB |
+| `inl_3sigma` | 0.098 LSB (mean 0.049, sigma 0.016) | 1 LSB |
+| `ktc_noise` | 0.0750 mV at tt, 0.0682 at ss, 0.0859 at ff | 0.35 mV |
+| `msb_settling` | 15.2 ns at tt, 22.1 ns at ss, 13.1 ns at ff | 40 ns |
+| `area` | 15767 µm² | 20000 µm² |
+
+Every planted fault of cdac10 runs on cdac8 as well and was caught. The patch of `msb_unit_at_edge` now takes the MSB unit nearest the centre, which is the unit it moved in cdac10 and moves the 8-bit MSB centroid by 0.072 pitch. The `switching_energy` row has no bench yet, which signoff notes. The sign-off of cdac8 took 236 s in that run, inside the 5 minutes of its target on two cores, and one Monte Carlo sample of its linearity bench took 5.1 s of ngspice analysis time, against 14.2 s for cdac10. The whole of `.ci/run` took 22 min 20 s: 518 s of `make test`, 552 s for the sign-off of cdac10 and 236 s for that of cdac8.
+
+The tests hold the 8-bit block to the same second methods as cdac10 (tests/test_cdac8.py), on build/cdac8_ext.spice. The linearity bench at tt must agree with the weights summed from the extracted capacitances within 0.005 LSB, the noise bench at every corner within 10 % of sqrt(2kT/C_top) with C_top summed from the netlist, and the settling bench at ss within 30 % of ln(512) time constants of the MSB's slower switch at ss with its units and wiring. ln(512) is ln(2^(N+1)) at 8 bits, the MSB's step of VREF/2 to within 0.25 LSB of VREF/256, as ln(2048) is at 10 bits. In the same run the bench weights lay within 0.0047 LSB of the summed capacitances (bit 7), the noise bench read 75.05, 68.16 and 85.91 µV at tt, ss and ff against 69.26, 63.32 and 79.26 µV from sqrt(2kT/C_top), 7.6 to 8.4 % above, where cdac10 reads 6 to 7 % above, and the settling bench read 22.14 ns at ss against 19.96 ns by hand.
 
 ## Layout
 
@@ -120,7 +157,9 @@ The plans that `cacmatch size --kit ihp-sg13g2 --bits N --vref 1.2 --diff --ktc-
 
 ## Linearity testbench
 
-benches/linearity.sp drives the extracted block from ideal sources. Every bottom plate samples `VREFN` through the input switches while the top plates are held at `VCM`. `TOPSAMPLE` falls first and `SAMPLE` next, and the down switches then hold every bottom plate at `VREFN`. Each bit of side P, then the termination, then side N is switched up and back down in turn, with the down switch opening 2 ns before the up switch closes and the other way round. Every state lasts 80 ns and is sampled at 75 % and 95 % of its length. The straight line through the two samples is taken to the middle of the edges on either side, which removes the leakage of the off top-plate switch. A bit's step on its own side is the mean of its up and down steps, and its differential weight is the mean of the two sides' shares of their whole step, times 1024. `python3 -m cacmatch.post linearity` then finds max |DNL| and max |INL| with the model of cacmatch/model.py and an endpoint fit.
+The decks of every block come from one generator per testbench, `python -m cacmatch.benches PLAN` (`make benches`), which writes benches/NAME/linearity.sp, noise.sp and settling.sp for any plan of 4 to 12 bits, single-ended or differential. The decks of cdac10 and cdac8 are committed, say in their second line what generated them, and a test requires the generator to write them unchanged. The descriptions below give the 10-bit figures.
+
+benches/cdac10/linearity.sp drives the extracted block from ideal sources. Every bottom plate samples `VREFN` through the input switches while the top plates are held at `VCM`. `TOPSAMPLE` falls first and `SAMPLE` next, and the down switches then hold every bottom plate at `VREFN`. Each bit of side P, then the termination, then side N is switched up and back down in turn, with the down switch opening 2 ns before the up switch closes and the other way round. Every state lasts 80 ns and is sampled at 75 % and 95 % of its length. The straight line through the two samples is taken to the middle of the edges on either side, which removes the leakage of the off top-plate switch. A bit's step on its own side is the mean of its up and down steps, and its differential weight is the mean of the two sides' shares of their whole step, times 1024. `python3 -m cacmatch.post linearity` then finds max |DNL| and max |INL| with the model of cacmatch/model.py and an endpoint fit.
 
 The states were made long for the first layout, whose switches were sized from the units alone. The trunks run under the Metal5 plates of other bits, which adds up to about 1 pF of coupling to other bottom plates on bit 7 (1012 fF to bit 9 and 378 fF to bit 5 in the extraction), and that bit-7 plate settled with a time constant near 6 ns rather than 2 ns. With those switches, states of 120 ns for bits 0 to 3 and the termination, 160 ns for bits 4 to 6 and 200 ns for bits 7 to 9 moved no weight by more than 0.0005 LSB against 240 ns states, at tt or ss.
 
@@ -153,13 +192,13 @@ tests/test_linearity_bench.py runs the deck at tt around build/cdac10_ext.spice 
 
 ## Noise testbench
 
-benches/noise.sp holds the extracted block in the sampling phase, with both inputs at mid-range, and takes `.noise` on the charge that each top plate holds. That charge over the plate's whole capacitance is `v(TOPx) - sum(C_k / C_total * v(Bx<k>))`, formed by a noiseless B source for each side. The shares `C_k / C_total` are measured first by a transient in the same deck. It samples `VREFN`, steps each bit up and back down on both sides at once with the top plates floating, and sets each share as the mean step over VREF through a DC source that the B source reads. The shares of one side add up to 0.986 at tt, because the wiring to `VSS` and the top-plate switch take the rest of the top plate's capacitance. The noise is integrated from 1 kHz to 10 THz on each side and on the difference of the two, and again to 20 THz. `python3 -m cacmatch.post noise` prints `vn_diff_mv` and fails when doubling the upper frequency moves the result by 1 % or more, or when the two sides do not add in power within 10 %.
+benches/cdac10/noise.sp holds the extracted block in the sampling phase, with both inputs at mid-range, and takes `.noise` on the charge that each top plate holds. That charge over the plate's whole capacitance is `v(TOPx) - sum(C_k / C_total * v(Bx<k>))`, formed by a noiseless B source for each side. The shares `C_k / C_total` are measured first by a transient in the same deck. It samples `VREFN`, steps each bit up and back down on both sides at once with the top plates floating, and sets each share as the mean step over VREF through a DC source that the B source reads. The shares of one side add up to 0.986 at tt, because the wiring to `VSS` and the top-plate switch take the rest of the top plate's capacitance. The noise is integrated from 1 kHz to 10 THz on each side and on the difference of the two, and again to 20 THz. `python3 -m cacmatch.post noise` prints `vn_diff_mv` and fails when doubling the upper frequency moves the result by 1 % or more, or when the two sides do not add in power within 10 %.
 
 Above about 1 THz the kit's models leave a flat floor near 0.9 pV/√Hz on the charge-referred output, so the result grows slowly with the upper frequency. Integrating to 10 THz and to 20 THz differs by 0.57 % at tt. The planted fault `ktc_cut` needs the high limit, because its top plate of about 22 fF makes a network with poles up to several hundred GHz. A version of the fault with five units moved by 1.5 % when an upper frequency of 100 GHz was doubled.
 
 ## Settling testbench
 
-benches/settling.sp samples mid-range on both sides. After the top-plate switches open, side P holds bit 8 up and every other bit down, and side N the complement, so the top plates sit near a quarter and three quarters of VREF. At t0 the P-side MSB switches up and the N-side MSB down, with 100 ps edges and the down switch opening 1 ns before the up switch closes. Each top plate then crosses to the other quarter, so neither comes near a supply and the top-plate switch stays off. The deck writes both top plates, both MSB gates and the references with `wrdata`. `python3 -m cacmatch.post settling` takes t0 where the later gate crosses half its swing, the LSB of each side as VREF/1024, and the final value as the last sample 200 ns after t0. It prints `msb_settle_ns`, the later of the times after which each top plate stays within 0.25 LSB of its final value. It refuses a record that ends sooner after the settling instant than the settling time itself.
+benches/cdac10/settling.sp samples mid-range on both sides. After the top-plate switches open, side P holds bit 8 up and every other bit down, and side N the complement, so the top plates sit near a quarter and three quarters of VREF. At t0 the P-side MSB switches up and the N-side MSB down, with 100 ps edges and the down switch opening 1 ns before the up switch closes. Each top plate then crosses to the other quarter, so neither comes near a supply and the top-plate switch stays off. The deck writes both top plates, both MSB gates and the references with `wrdata`. `python3 -m cacmatch.post settling` takes t0 where the later gate crosses half its swing, the LSB of each side as VREF/1024, and the final value as the last sample 200 ns after t0. It prints `msb_settle_ns`, the later of the times after which each top plate stays within 0.25 LSB of its final value. It refuses a record that ends sooner after the settling instant than the settling time itself.
 
 ## Figures of the noise and settling rows
 
@@ -261,6 +300,6 @@ These tools come with the machine and are not installed by the project. `PDK_ROO
 | ngspice | simulation of the extracted netlist |
 | `signoff` | the sign-off command |
 
-A design is signed off only when the last line of `signoff run signoff/cdac10.toml` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, and the design is then not signed off. `make extract` runs `signoff extract signoff/cdac10.toml` for `cdac10` and `cdac10_array` and copies each netlist from build/extracted/ to build/cdac10_ext.spice and build/cdac10_array_ext.spice.
+A design is signed off only when the last line of `signoff run signoff/NAME.toml` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, and the design is then not signed off. `make extract` runs `signoff extract signoff/DESIGN.toml` for the block and its arrays and copies each netlist from build/extracted/ to build/DESIGN_ext.spice and build/DESIGN_array_ext.spice.
 
-CI runs .ci/run, which creates the virtual environment, builds every layout from a clean build/, runs `make test` and then the whole sign-off. It fails when the tests or signoff fail, and closes with the wall time of one Monte Carlo sample of the linearity testbench, signoff/pending, tests/misses.txt and the time of each stage.
+CI runs .ci/run, which creates the virtual environment, builds every layout from a clean build/, runs `make test` and then the whole sign-off of cdac10 and of cdac8. It fails when the tests or either sign-off fail, and closes with the wall time of one Monte Carlo sample of each linearity testbench, signoff/pending, tests/misses.txt and the time of each stage.
