@@ -15,7 +15,7 @@ EXTRACTED = $(foreach design,$(DESIGNS),build/$(design)_ext.spice)
 # the views and netlists that pattern rules make are kept, not removed as intermediate files
 .SECONDARY:
 
-.PHONY: all block venv plan loads benches test centroid extract report signoff datasheet clean
+.PHONY: all block venv plan loads benches test centroid extract report signoff datasheet verify clean
 
 all: $(BLOCKS)
 
@@ -70,6 +70,10 @@ report: $(INSTALLED) build/cdac10_array_ext.spice
 
 signoff: build/$(DESIGN).gds
 	signoff run signoff/$(DESIGN).toml
+
+# the sign-off of the block's own configuration and its datasheet, by cacmatch verify
+verify: $(INSTALLED) build/$(DESIGN).gds
+	$(BIN)/python -m cacmatch verify designs/$(DESIGN).yaml
 
 # the datasheet, committed as doc/$(DESIGN).md, from the last sign-off run
 datasheet: $(INSTALLED) build/$(DESIGN).gds

@@ -7,7 +7,7 @@ from . import schematic
 from .kit import KitError
 
 WIDTH = 100
-KINDS = ("linearity", "noise", "settling")
+KINDS = ("linearity", "noise", "settling", "energy")
 
 
 class BenchError(Exception):
@@ -280,7 +280,133 @@ def settling(plan):
     return "\n".join(lines) + "\n"
 
 
-WRITERS = {"linearity": linearity, "noise": noise, "settling": settling}
+# energy
+
+CODES = 16
+TRACK = 100e-9
+STEP = 40e-9
+TAIL = 10e-9
+EDGE = 0.5e-9
+GAP = 1e-9
+
+
+def energy_codes(bits):
+    """The input codes of the energy testbench, spread evenly over the range."""
+    return [(2 * index + 1) * 2 ** bits // (2 * CODES) for index in range(CODES)]
+
+
+def conversion_states(bits, code, letter):
+    """Each step's state of every bottom plate of a side, 'up' or 'down', termination last.
+
+    Side P tries each bit up in turn and keeps it where the code has it; side N holds the
+    complement of side P's bits, and the termination stays down on both.
+    """
+    steps = []
+    for step, bit in enumerate(range(bits - 1, -1, -1)):
+        kept = [(code >> other) & 1 and other > bit for other in range(bits)]
+        kept[bit] = True
+        if letter == "n":
+            kept = [not state for state in kept]
+        steps.append(["up" if state else "down" for state in kept] + ["down"])
+    return steps
+
+
+def nanoseconds(seconds):
+    return f"{seconds * 1e9:.6g}n"
+
+
+def pwl(points):
+    """The words of a PWL source, which hold no spaces, so that a long one can be wrapped."""
+    words = [word for time, value in points for word in (nanoseconds(time), str(value))]
+    words[0] = "pwl(" + words[0]
+    words[-1] += ")"
+    return words
+
+
+def gate_points(periods, wanted, on, off):
+    """Corners of a gate that is on while its plate is wanted: it turns on a gap after the
+    plate's state begins and off at its end, so that the two switches of a plate never overlap."""
+    points = [(0.0, off)]
+    for start, stop in periods:
+        points += [(start + GAP, off), (start + GAP + EDGE, on), (stop, on), (stop + EDGE, off)]
+    return points
+
+
+def energy(plan):
+    names = codes(plan)
+    letters = sides(plan)
+    both = len(letters) == 2
+    bits = plan.bits
+    period = TRACK + bits * STEP + TAIL
+    inputs = energy_codes(bits)
+    lines = header(plan, "energy", "charge drawn from VREFP by complete conventional conversions, extracted block")
+    lines += [f".param tstop={nanoseconds(CODES * period)}", ""]
+    lines += instance(plan) + [""] + supplies()
+
+    # inputs in the middle of each code, one conversion after another
+    lines += ["", f"* {CODES} conversions of {nanoseconds(period)}s, each of codes "
+              + " ".join(map(str, inputs)), "* the input of each code sits in the middle of the code"]
+    for letter in letters:
+        sign = 1 if letter == "p" else -1
+        points = [(0.0, "{vdd/2}")]
+        for index, code in enumerate(inputs):
+            fraction = (code + 0.5) / 2 ** bits
+            level = f"{{vdd/2{'+' if sign > 0 else '-'}vdd*({fraction:.9g}-0.5)}}" if both else f"{{vdd*{fraction:.9g}}}"
+            if index:
+                points.append((index * period, points[-1][1]))
+            points.append((index * period + EDGE, level))
+        lines += wrap([f"vvin{letter} vin{letter} 0"] + pwl(points))
+
+    # sampling, then the top plates float and the bottom plates leave the input
+    # the first conversion starts in its sampling phase, so the operating point has every plate driven
+    top, sample = [(0.0, "{vdd}")], [(0.0, "{vdd}")]
+    for index in range(CODES):
+        begin = index * period
+        if index:
+            top += [(begin + GAP, 0), (begin + GAP + EDGE, "{vdd}")]
+            sample += [(begin + GAP, 0), (begin + GAP + EDGE, "{vdd}")]
+        top += [(begin + TRACK - 10e-9, "{vdd}"), (begin + TRACK - 10e-9 + EDGE, 0)]
+        sample += [(begin + TRACK - 5e-9, "{vdd}"), (begin + TRACK - 5e-9 + EDGE, 0)]
+    lines += ["", "* TOPSAMPLE falls first and SAMPLE next in every conversion"]
+    lines += wrap(["vtopsample topsample 0"] + pwl(top))
+    lines += wrap(["vsample sample 0"] + pwl(sample))
+    inverted = [(time, "{vdd}" if value == 0 else 0) for time, value in sample]
+    lines += wrap(["vsample_b sample_b 0"] + pwl(inverted))
+
+    # every plate's state over the steps of every conversion
+    lines += ["", "* each step holds the SAR's trial state; a plate's switches are both off while it samples"]
+    for letter in letters:
+        periods = {(name, state): [] for name in names for state in ("up", "down")}
+        for index, code in enumerate(inputs):
+            first = index * period + TRACK
+            for step, states in enumerate(conversion_states(bits, code, letter)):
+                start = first + step * STEP
+                for name, state in zip(names, states):
+                    held = periods[name, state]
+                    if held and abs(held[-1][1] - start) < 1e-15:
+                        held[-1] = (held[-1][0], start + STEP)
+                    else:
+                        held.append((start, start + STEP))
+        for name in names:
+            up = gate_points(periods[name, "up"], 0, 0, "{vdd}")
+            down = gate_points(periods[name, "down"], 0, "{vdd}", 0)
+            lines += wrap([f"vup{letter}{name} up{letter}{name} 0"] + pwl(up))
+            lines += wrap([f"vdn{letter}{name} dn{letter}{name} 0"] + pwl(down))
+
+    # charge from VREFP over each conversion, from just before TOPSAMPLE falls to the last step's end
+    lines += ["", settings(), ".tran 0.5n {tstop} 0 1n", "",
+              ".control", "set num_threads=1", "set numdgt=10", "run",
+              f"meas tran vrefp_level find v(vrefp) at={nanoseconds(TRACK)}", "let vref = vrefp_level"]
+    for index in range(CODES):
+        begin = index * period
+        lines += [f"meas tran q{index} integ i(vvrefp) from={nanoseconds(begin + TRACK - 20e-9)} "
+                  f"to={nanoseconds(begin + TRACK + bits * STEP)}",
+                  f"let e{index} = -1e12*q{index}*vref"]
+    lines += ["print vref " + " ".join(f"e{index}" for index in range(CODES)), "rusage time", ".endc", "", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+WRITERS = {"linearity": linearity, "noise": noise, "settling": settling, "energy": energy}
 
 
 def decks(plan):

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from . import block, centroid, extracted, inspect, layout, mismatch, model, picture, schematic, sens, size, spice
+from . import verify as verifier
 from . import theory
 from . import weights as bit_weights
 from . import plan as plans
@@ -177,6 +178,11 @@ def parser():
     weigher.add_argument("--build", default="build/weights", help="folder of the deck and the ngspice log")
     weigher.set_defaults(run=measure_weights)
 
+    checker = commands.add_parser("verify", help="run the sign-off of a plan's block and write its datasheet")
+    checker.add_argument("plan")
+    checker.add_argument("--build", default="build", help="folder of the placed block")
+    checker.set_defaults(run=verifier.run)
+
     sweeper = commands.add_parser("sens", help="sensitivity of DNL, INL and SFDR to bit errors, mismatch and gradients")
     sweeper.add_argument("plan")
     sweeper.add_argument("--ac", type=float, help="A_C in %%·um, in place of the plan's")
@@ -198,7 +204,7 @@ def main(argv=None):
         return arguments.run(arguments)
     except (plans.PlanError, KitError, PatternError, layout.LayoutError, size.SizeError, mismatch.MismatchError,
             theory.TheoryError, spice.SpiceError, model.ModelError, extracted.ExtractedError,
-            bit_weights.WeightsError, sens.SensError) as error:
+            bit_weights.WeightsError, sens.SensError, verifier.VerifyError) as error:
         print(f"cacmatch {arguments.command}: {error}", file=sys.stderr)
         return 2
 

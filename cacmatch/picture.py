@@ -1,17 +1,19 @@
-import struct
-import zlib
 from pathlib import Path
 
 import numpy as np
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.colors import ListedColormap
+from matplotlib.figure import Figure
+from matplotlib.patches import Patch
 
 # one colour a bit, from the termination unit up to the MSB; dummies grey
 PALETTE = [
-    (0, 0, 0), (230, 25, 75), (60, 180, 75), (255, 225, 25), (0, 130, 200), (245, 130, 48),
-    (145, 30, 180), (70, 240, 240), (240, 50, 230), (210, 245, 60), (250, 190, 212),
-    (0, 128, 128), (170, 110, 40), (128, 0, 0), (128, 128, 0),
+    "#000000", "#e6194b", "#3cb44b", "#ffe119", "#0082c8", "#f58230", "#911eb4", "#46f0f0",
+    "#f032e6", "#d2f53c", "#fabed4", "#008080", "#aa6e28", "#800000", "#808000",
 ]
-DUMMY = (160, 160, 160)
-BACKGROUND = (255, 255, 255)
+DUMMY = "#a0a0a0"
+SQUARE = 0.1
+DPI = 100
 
 
 def colour(code, bits):
@@ -20,44 +22,49 @@ def colour(code, bits):
     return PALETTE[1 + code % (len(PALETTE) - 1)]
 
 
-def render(grid, bits, rings, differential, scale=8, gap=3):
+def positions(grid, bits, rings):
+    """The codes of one side by row and column, dummies as bits + 1."""
     columns, rows = grid.shape
-    count_x = columns + 2 * rings
-    count_y = rows + 2 * rings
-    sides = [grid, grid[::-1, :]] if differential else [grid]
-    width = (count_x * len(sides) + gap * (len(sides) - 1)) * scale
-    height = count_y * scale
-    image = np.empty((height, width, 3), dtype=np.uint8)
-    image[:] = BACKGROUND
-    for n, codes in enumerate(sides):
-        left = n * (count_x + gap)
-        for i in range(count_x):
-            for j in range(count_y):
-                a, b = i - rings, j - rings
-                if 0 <= a < columns and 0 <= b < rows:
-                    rgb = colour(int(codes[a, b]), bits)
-                else:
-                    rgb = DUMMY
-                x = (left + i) * scale
-                y = (count_y - 1 - j) * scale
-                image[y + 1:y + scale - 1, x + 1:x + scale - 1] = rgb
-    return image
+    codes = np.full((rows + 2 * rings, columns + 2 * rings), bits + 1)
+    codes[rings:rings + rows, rings:rings + columns] = grid.T
+    return codes
 
 
-def write_png(image, path):
-    height, width, _ = image.shape
-    rows = b"".join(b"\x00" + image[y].tobytes() for y in range(height))
+def render(grid, bits, rings, differential, title):
+    columns, rows = grid.shape
+    sides = [("P", grid), ("N", grid[::-1, :])] if differential else [("", grid)]
+    colours = [colour(code, bits) for code in range(bits + 1)] + [DUMMY]
+    count_x, count_y = columns + 2 * rings, rows + 2 * rings
 
-    def chunk(kind, data):
-        body = kind + data
-        return struct.pack(">I", len(data)) + body + struct.pack(">I", zlib.crc32(body) & 0xFFFFFFFF)
+    width = len(sides) * (count_x * SQUARE + 0.9) + 1.4
+    height = max(count_y * SQUARE + 1.2, 0.22 * (bits + 2) + 0.8)
+    figure = Figure(figsize=(width, height), dpi=DPI, layout="constrained")
+    FigureCanvasAgg(figure)
+    panels = figure.subplots(1, len(sides), squeeze=False)[0]
 
-    header = struct.pack(">IIBBBBB", width, height, 8, 2, 0, 0, 0)
-    png = b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", header) + chunk(b"IDAT", zlib.compress(rows, 9)) + chunk(b"IEND", b"")
-    Path(path).write_bytes(png)
+    # active column 0 and row 0 at the first active unit, as in the layout
+    x = np.arange(-rings, columns + rings + 1) - 0.5
+    y = np.arange(-rings, rows + rings + 1) - 0.5
+    lines = max(0.1, min(0.6, 30 / max(count_x, count_y)))
+    for axes, (letter, codes) in zip(panels, sides):
+        axes.pcolormesh(x, y, positions(codes, bits, rings), cmap=ListedColormap(colours), vmin=-0.5,
+                        vmax=bits + 1.5, edgecolors="white", linewidth=lines)
+        axes.set_aspect("equal")
+        axes.set_xlabel("column")
+        axes.set_ylabel("row")
+        if letter:
+            axes.set_title(f"side {letter}")
+
+    handles = [Patch(facecolor=colour(code, bits), label=f"bit {code}") for code in reversed(range(bits))]
+    handles += [Patch(facecolor=colour(bits, bits), label="T"), Patch(facecolor=DUMMY, label="dummy")]
+    figure.legend(handles=handles, loc="outside right center", fontsize="small")
+    figure.suptitle(title)
+    return figure
 
 
 def write(plan, grid, build_dir):
     out = Path(build_dir) / f"{plan.cell}.png"
-    write_png(render(grid, plan.bits, plan.dummy_rings, plan.differential), out)
+    columns, rows = grid.shape
+    title = f"{plan.cell}: {columns} by {rows} active units a side, {plan.dummy_rings} dummy rings"
+    render(grid, plan.bits, plan.dummy_rings, plan.differential, title).savefig(out, format="png")
     return out

@@ -22,6 +22,8 @@ ROUNDING = 1e-6
 NOISE_NAMES = ("vn_p_mv", "vn_n_mv", "vn_band_mv", "vn_wide_mv")
 NOISE_RANGE = 0.01
 NOISE_SIDES = 0.10
+# the units alone must not draw more than the whole block, beyond the rounding of the printed figures
+UNITS_MARGIN = 0.001
 
 
 class PostError(ValueError):
@@ -297,6 +299,53 @@ def check_noise(arguments):
     print(f"vn_diff_mv = {band:.6e}")
 
 
+ENERGY_CODES = 16
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
+CAP_SECTION = re.compile(r"^\.lib\s+\S*cornerCAP\.lib\s+(cap_\w+)\s*$", re.I | re.M)
+
+
+def one(pattern, text, what, path):
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise PostError(f"{path} holds {len(found)} {what}, not one")
+    return found[0]
+
+
+def check_energy(arguments):
+    from . import benches, energy, extracted
+
+    # energy of every conversion from the log
+    names = [f"e{index}" for index in range(ENERGY_CODES)]
+    values = printed(read_log(arguments.log), names + ["vref"])
+    drawn = np.array([values[name] for name in names]) * 1e-12
+
+    # the units alone, from the netlist and the corner of the deck
+    path, deck = read_run_file(arguments.deck, "run.sp", "--deck")
+    included = [name for name in INCLUDE.findall(deck) if not name.endswith(".lib")]
+    if len(included) != 1:
+        raise PostError(f"{path} includes {len(included)} netlists besides the kit's libraries, not one")
+    netlist = path.parent / included[0]
+    if not netlist.is_file():
+        raise PostError(f"{path} includes {included[0]}, which does not exist")
+    corner = one(CAP_SECTION, deck, "cornerCAP.lib sections", path)
+    vref = values["vref"]
+    try:
+        sides = extracted.read(netlist, arguments.cell, arguments.bits, model=extracted.unit_model(corner=corner))
+    except extracted.ExtractedError as error:
+        raise PostError(str(error)) from None
+    units = energy.units_energy(sides, arguments.bits, benches.energy_codes(arguments.bits), vref)
+    short = np.flatnonzero(drawn < units * (1 - UNITS_MARGIN))
+    if short.size:
+        index = int(short[0])
+        raise PostError(f"e{index} = {drawn[index] * 1e12:.6g} pJ is below the {units[index] * 1e12:.6g} pJ that "
+                        "the units alone draw, so charge is missing from the measurement")
+    print(f"energy_pj = {drawn.mean() * 1e12:.6e}")
+    print(f"energy_least_pj = {drawn.min() * 1e12:.6e}")
+    print(f"energy_most_pj = {drawn.max() * 1e12:.6e}")
+    print(f"energy_units_pj = {units.mean() * 1e12:.6e}")
+    print(f"energy_rest_pj = {(drawn.mean() - units.mean()) * 1e12:.6e}")
+
+
 def main(argv=None):
     parser = Parser(prog="python3 -m cacmatch.post")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -319,6 +368,12 @@ def main(argv=None):
     bench.add_argument("--log", help="ngspice output to read instead of $SIGNOFF_DIR/run.log")
     bench.add_argument("--sides", type=int, choices=[1, 2], default=2)
     bench.set_defaults(check=check_noise)
+    bench = commands.add_parser("energy", help="switching energy of the conversions of the energy testbench")
+    bench.add_argument("--log", help="ngspice output to read instead of $SIGNOFF_DIR/run.log")
+    bench.add_argument("--deck", help="the deck that was run, instead of $SIGNOFF_DIR/run.sp")
+    bench.add_argument("--cell", required=True, help="the block's subcircuit in the included netlist")
+    bench.add_argument("--bits", type=int, required=True)
+    bench.set_defaults(check=check_energy)
     try:
         arguments = parser.parse_args(argv)
         arguments.check(arguments)

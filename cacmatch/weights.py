@@ -40,6 +40,8 @@ OPTIONS = "reltol=1e-6 abstol=1e-12 vntol=1e-9 rshunt=1e13"
 
 FLAT = "weights_flat"
 
+UNIT = "cap_cmim"
+
 
 @dataclass
 class Cell:
@@ -62,6 +64,9 @@ class Side:
     bits: list
     termination: str = None
     steps: np.ndarray = None   # bits first, then the termination
+
+    def nets(self):
+        return [self.top, *self.bits] + ([self.termination] if self.termination else [])
 
 
 @dataclass
@@ -89,13 +94,17 @@ def number(text, where, line):
 
 
 def element(tokens, where):
-    """The nodes and model of an X, C or R line, after checking every word of it."""
+    """The tokens, nodes and model of an X, C or R line, after checking every word of it.
+
+    The kit's KLayout LVS deck writes a unit as a C line with A, P and m. The kit's models
+    have cap_cmim as a subcircuit of w and l alone, so such a line comes back as an X line
+    without A and P.
+    """
     line = " ".join(tokens)
-    if tokens[-1] == "**FLOATING":
-        tokens = tokens[:-1]
+    words = tokens[:-1] if tokens[-1] == "**FLOATING" else tokens
     positional = []
     settings = {}
-    for token in tokens[1:]:
+    for token in words[1:]:
         if "=" in token:
             key, _, raw = token.partition("=")
             if not key or not raw:
@@ -113,13 +122,18 @@ def element(tokens, where):
         if len(positional) < 2:
             raise WeightsError(f"{where}: unparsed line '{line}'")
         nodes, model = positional[:-1], positional[-1]
-        if model.lower() == "cap_cmim" and (len(nodes) != 2 or "w" not in settings or "l" not in settings):
+        if model.lower() == UNIT and (len(nodes) != 2 or "w" not in settings or "l" not in settings):
             raise WeightsError(f"{where}: cap_cmim needs two nodes, w and l: '{line}'")
-        return nodes, model
+        return tokens, nodes, model
     if len(positional) != 3:
         raise WeightsError(f"{where}: unparsed line '{line}'")
+    if kind == "c" and positional[2].lower() == UNIT:
+        if "w" not in settings or "l" not in settings:
+            raise WeightsError(f"{where}: cap_cmim needs two nodes, w and l: '{line}'")
+        kept = [token for token in words[4:] if token.partition("=")[0].lower() in ("w", "l", "m")]
+        return [f"X{tokens[0]}", *positional, *kept], positional[:2], positional[2]
     number(positional[2], where, line)
-    return positional[:2], None
+    return tokens, positional[:2], None
 
 
 def read(path):
@@ -160,7 +174,7 @@ def read(path):
         elif head == ".end":
             break
         elif head[0] in "xcr":
-            nodes, model = element(tokens, where)
+            tokens, nodes, model = element(tokens, where)
             (current or loose).elements.append((line_number, tokens, nodes, model))
         else:
             raise WeightsError(f"{where}: unparsed line '{line}'")
@@ -188,19 +202,31 @@ def project_sides(bits):
     return sides
 
 
+def plain(net):
+    return re.sub(r"\\(.)", r"\1", net)
+
+
+def named(top, present, net):
+    try:
+        return extracted.named(top, present, net)
+    except extracted.ExtractedError as error:
+        # KLayout writes the net $3 as \$3, and either spelling names it
+        escaped = [name for name in present if name != net and plain(name) == net]
+        if len(escaped) == 1:
+            return escaped[0]
+        raise WeightsError(str(error)) from None
+
+
 def resolve(top, sides):
     """The sides with every net under the name it has in the top cell."""
     present = top.nets()
     seen = {}
     resolved = []
     for side in sides:
-        names = [side.top, *side.bits] + ([side.termination] if side.termination else [])
+        names = side.nets()
         found = []
         for net in names:
-            try:
-                name = extracted.named(top, present, net)
-            except extracted.ExtractedError as error:
-                raise WeightsError(str(error)) from None
+            name = named(top, present, net)
             if name.lower() in seen:
                 raise WeightsError(f"{seen[name.lower()]} and {net} are both the net {name}")
             seen[name.lower()] = net
@@ -211,11 +237,15 @@ def resolve(top, sides):
 
 
 def copy(top, cells, sides, folder):
-    """The netlist again, its top cell with every measured net among its ports."""
+    """The netlist again, its top cell with every measured net among its ports.
+
+    A unit of the top cell with no plate on a measured net, such as a dummy, is left out.
+    """
     ports = list(top.ports)
     known = {port.lower() for port in ports}
+    measured = {net.lower() for side in sides for net in side.nets()}
     for side in sides:
-        for net in [side.top, *side.bits] + ([side.termination] if side.termination else []):
+        for net in side.nets():
             if net.lower() not in known:
                 ports.append(net)
                 known.add(net.lower())
@@ -226,7 +256,9 @@ def copy(top, cells, sides, folder):
         name = FLAT if cell is top and flat else cell.cell
         header = ports if cell is top else cell.ports
         lines.append(f".subckt {name} {' '.join([*header, *cell.settings])}")
-        lines += [" ".join(tokens) for _, tokens, _, _ in cell.elements]
+        lines += [" ".join(tokens) for _, tokens, nodes, model in cell.elements
+                  if cell is not top or (model or "").lower() != UNIT
+                  or any(node.lower() in measured for node in nodes)]
         lines.append(f".ends {name}")
     path = Path(folder) / f"{top.path.stem}_weights.spice"
     path.write_text("\n".join(lines) + "\n")

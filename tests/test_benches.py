@@ -138,7 +138,15 @@ def test_every_control_pin_driven_once(case, kind):
     assert {port: driven[node(port)] for port in tops} == {port: 0 for port in tops}
 
 
-@pytest.mark.parametrize("kind", benches.KINDS)
+@pytest.mark.parametrize("case", list(PLANS))
+def test_energy_deck_reads_the_reference_current(case):
+    plan = plans.load(PLANS[case])
+    _, control = statements(benches.decks(plan)["energy"])
+    text = "\n".join(" ".join(words) for words in control)
+    assert text.count("integ i(vvrefp)") == benches.CODES
+
+
+@pytest.mark.parametrize("kind", [kind for kind in benches.KINDS if kind != "energy"])
 @pytest.mark.parametrize("case", list(PLANS))
 def test_top_plates_read_in_control(case, kind):
     plan = plans.load(PLANS[case])

@@ -1,11 +1,13 @@
 import dataclasses
 import re
+import struct
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
-from cacmatch import inspect, layout
+from cacmatch import inspect, layout, pattern, picture
 from cacmatch import plan as plans
 from cacmatch.kit import Kit
 
@@ -157,8 +159,46 @@ def test_schematic_lists_every_active_unit(cdac10_build):
             assert sum(1 for line in units if line.split()[2] == net) == weight(code)
 
 
+PNG = b"\x89PNG\r\n\x1a\n"
+
+
+def png_size(path):
+    data = path.read_bytes()
+    assert data[:8] == PNG and data[12:16] == b"IHDR"
+    return struct.unpack(">II", data[16:24])
+
+
 def test_picture_is_a_png(cdac10_build):
-    assert (cdac10_build / "cdac10_array.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert (cdac10_build / "cdac10_array.png").read_bytes()[:8] == PNG
+
+
+def test_picture_grows_with_the_array(cdac10_build, cdac4_gds):
+    small = png_size(cdac4_gds.with_name("cdac4_array.png"))
+    large = png_size(cdac10_build / "cdac10_array.png")
+    assert large[0] > small[0] and large[1] > small[1]
+
+
+def test_rectangle_picture(tmp_path):
+    plan = plans.load(CASES / "plan_nine_bits.yaml")
+    grid = pattern.make(plan.bits, "2d")
+    assert grid.shape == (32, 16)
+    out = picture.write(plan, grid, tmp_path)
+    assert out == tmp_path / "cdac9_array.png"
+    width, height = png_size(out)
+    assert width > 2 * height
+
+
+def test_picture_legend_and_mirrored_side():
+    plan = plans.load(CASES / "plan_nine_bits.yaml")
+    grid = pattern.make(plan.bits, "2d")
+    chart = picture.render(grid, plan.bits, plan.dummy_rings, plan.differential, plan.cell)
+    (legend,) = chart.legends
+    assert [text.get_text() for text in legend.get_texts()] == [f"bit {bit}" for bit in range(8, -1, -1)] + ["T", "dummy"]
+    sides = [axes.collections[0].get_array().reshape(20, 36) for axes in chart.get_axes()]
+    assert [axes.get_title() for axes in chart.get_axes()] == ["side P", "side N"]
+    assert np.array_equal(sides[0][2:18, 2:34], grid.T)
+    assert np.array_equal(sides[1], sides[0][:, ::-1])
+    assert (sides[0][[0, 1, 18, 19], :] == plan.bits + 1).all()
 
 
 def test_one_dimensional_pattern(tmp_path):

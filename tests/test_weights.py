@@ -16,6 +16,12 @@ FLAT = CASES / "weights_flat.spice"
 BITS = 10
 FLAT_NETS = ["--top", "top", "--bottom", "b0", "b1", "--termination", "bt"]
 
+LVS = CASES / "klayout_lvs_cdac4se_array.cir"
+UNLABELLED = CASES / "klayout_lvs_cdac4se_array_unlabelled.cir"
+SCHEMATIC = CASES / "cdac4se_array_schematic.spice"
+LVS_NETS = ["--top", "TOPP", "--bottom", "BP<0>", "BP<1>", "BP<2>", "BP<3>", "--termination", "BPT"]
+HAND = CASES / "weights_klayout.cir"
+
 
 def command(folder, netlist, *options):
     out, err = io.StringIO(), io.StringIO()
@@ -138,6 +144,62 @@ def test_garbled_line(tmp_path):
 
 def test_ngspice_error(tmp_path):
     refused(tmp_path, CASES / "weights_unknown_model.spice", "unknown subckt", "--bits", "2")
+
+
+@pytest.mark.parametrize("name, words", [
+    ("weights_klayout_no_model", "unparsed line 'C$2 TOPP \\$3 w=2u l=2u A=4p P=8u m=2'"),
+    ("weights_klayout_bad_width", "'two' is no value in 'C$2 TOPP \\$3 cap_cmim w=two l=2u A=4p P=8u m=2'"),
+])
+def test_garbled_unit_line(tmp_path, name, words):
+    refused(tmp_path, CASES / f"{name}.cir", f"{name}.cir:4: {words}",
+            "--top", "TOPP", "--bottom", "BP<0>", "\\$3", "--termination", "BPT")
+
+
+# the kit's KLayout LVS netlists
+
+def test_klayout_lvs_against_the_schematic(tmp_path):
+    code, out, err = command(tmp_path / "lvs", LVS, *LVS_NETS)
+    assert code == 0, err
+    weights, termination, _ = table(out)
+    measured = np.append(weights, termination)
+    code, out, err = command(tmp_path / "schematic", SCHEMATIC, *LVS_NETS)
+    assert code == 0, err
+    weights, termination, _ = table(out)
+    expected = np.append(weights, termination)
+
+    assert np.max(np.abs(measured / expected - 1)) < 1e-4, (measured, expected)
+    assert np.allclose(measured, [1, 2, 4, 8, 1], atol=1e-4)
+
+
+@pytest.mark.parametrize("net", ["\\$8", "$8"])
+def test_klayout_lvs_unlabelled_net(tmp_path, net):
+    code, out, err = command(tmp_path, UNLABELLED, "--top", "TOPP", "--bottom", net, *LVS_NETS[4:])
+    assert code == 0, err
+    weights, termination, _ = table(out)
+    assert np.max(np.abs(weights - 2.0 ** np.arange(4))) < 1e-4 and termination[0] == pytest.approx(1, abs=1e-4)
+
+
+def test_unit_with_m_counts_m_times(tmp_path):
+    # the unit on \$3 has m=2
+    code, out, err = command(tmp_path, HAND, "--top", "TOPP", "--bottom", "BP<0>", "\\$3", "--termination", "BPT")
+    assert code == 0, err
+    weights, termination, _ = table(out)
+    assert np.max(np.abs(weights - [1, 2])) < 1e-4 and termination[0] == pytest.approx(1, abs=1e-4)
+
+
+@pytest.mark.parametrize("net", ["\\$3", "$3"])
+def test_escaped_net(tmp_path, net):
+    code, out, err = command(tmp_path, HAND, "--top", "TOPP", "--bottom", "BP<0>", net, "--termination", "BPT")
+    assert code == 0, err
+    assert re.search(r"^1\s+\\\$3\s", out, re.M), out
+
+
+def test_dummy_is_left_out(tmp_path):
+    code, out, err = command(tmp_path, HAND, "--top", "TOPP", "--bottom", "BP<0>", "\\$3", "--termination", "BPT")
+    assert code == 0, err
+    units = [line.split()[0] for line in (tmp_path / "weights_klayout_weights.spice").read_text().splitlines()
+             if line.startswith("X")]
+    assert units == ["XC$1", "XC$2", "XC$3"]
 
 
 # the extracted block

@@ -1,0 +1,139 @@
+import numpy as np
+import pytest
+
+from cacmatch import benches, energy, extracted, model, post, spice
+
+import test_noise_settling as noise_settling
+from conftest import ROOT, SUMMARY
+
+DESIGN = "cdac8"
+BITS = 8
+NETLIST = ROOT / "build" / f"{DESIGN}_ext.spice"
+CODES = benches.energy_codes(BITS)
+VREF = 1.2
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is missing; make test extracts it with signoff")
+    folder = tmp_path_factory.mktemp("energy")
+    log = noise_settling.run("energy", "tt", folder, DESIGN, NETLIST)
+    values = spice.printed(log, [f"e{index}" for index in range(len(CODES))])
+    return np.array([values[f"e{index}"] for index in range(len(CODES))]) * 1e-12
+
+
+@pytest.fixture(scope="module")
+def network():
+    return energy.network_energy(NETLIST, DESIGN, BITS, CODES, VREF)
+
+
+def test_bench_against_the_summed_capacitances(bench, network):
+    # the closed form of conventional switching on the capacitance matrix of the extracted netlist
+    apart = bench / network - 1
+    SUMMARY.append(f"cdac8 at tt: energy bench {bench.mean() * 1e12:.3f} pJ against {network.mean() * 1e12:.3f} pJ "
+                   f"from the summed capacitances, at most {np.abs(apart).max() * 100:.2f} % apart for one code")
+    assert np.abs(apart).max() < 0.05, np.round(apart, 4).tolist()
+
+
+def test_the_comparison_tells_a_wrong_conversion(bench, network):
+    # half the energy, and every code switched the other way (the complement of each code), fall outside
+    assert np.abs(bench / (network / 2) - 1).max() > 0.05
+    assert np.abs(bench / network[::-1] - 1).max() > 0.05
+
+
+def test_the_comparison_tells_a_missing_sampling_phase(bench):
+    # plates that start where the last conversion left them, not from the sampled input
+    unsampled = energy.network_energy(NETLIST, DESIGN, BITS, CODES, VREF, sampled=False)
+    assert np.abs(bench / unsampled - 1).max() > 0.05
+
+
+def test_units_alone_against_the_closed_form():
+    # over every code, equal units give the mean of model.conventional_energy times C_unit VREF^2
+    sides = extracted.read(NETLIST, DESIGN, BITS)
+    unit = sides["P"].bits[0].unit_capacitance
+    every = energy.units_energy(sides, BITS, range(2 ** BITS), VREF)
+    assert every.mean() == pytest.approx(model.conventional_energy(BITS, True) * unit * VREF ** 2, rel=1e-9)
+
+
+# the post-processing
+
+def run_folder(tmp_path, values, vref=VREF, deck=None):
+    folder = tmp_path / "run"
+    folder.mkdir(exist_ok=True)
+    (folder / "cells.spice").write_text(NETLIST.read_text())
+    lines = [f"vref = {vref}"] + [f"e{index} = {value:.9e}" for index, value in enumerate(values)]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    (folder / "run.sp").write_text(deck if deck is not None else
+                                   "* run\n.lib /models/cornerCAP.lib cap_typ\n.include /models/bondpad.lib\n"
+                                   ".include cells.spice\n")
+    return folder
+
+
+def post_energy(folder, capsys):
+    code = post.main(["energy", "--log", str(folder / "run.log"), "--deck", str(folder / "run.sp"),
+                      "--cell", DESIGN, "--bits", str(BITS)])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def units_pj():
+    sides = extracted.read(NETLIST, DESIGN, BITS)
+    return energy.units_energy(sides, BITS, CODES, VREF) * 1e12
+
+
+@pytest.mark.parametrize("factor, passes", [(1 - post.UNITS_MARGIN * 1.01, False), (1 - post.UNITS_MARGIN * 0.99, True)])
+def test_just_past_the_units_alone(tmp_path, capsys, factor, passes):
+    values = units_pj() * 2
+    values[5] = units_pj()[5] * factor
+    code, out, err = post_energy(run_folder(tmp_path, values), capsys)
+    assert (code == 0) == passes, err
+    if not passes:
+        assert "e5 = " in err and "below" in err
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mean_least_and_most_in_both_orders(tmp_path, capsys, order):
+    values = units_pj() * 2
+    values[3], values[12] = (values[3] * 3, values[12] * 1.5)[::order]
+    code, out, err = post_energy(run_folder(tmp_path, values), capsys)
+    assert code == 0, err
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+    assert figures["energy_pj"] == pytest.approx(values.mean(), rel=1e-6)
+    assert figures["energy_most_pj"] == pytest.approx(values.max(), rel=1e-6)
+    assert figures["energy_least_pj"] == pytest.approx(values.min(), rel=1e-6)
+    assert figures["energy_rest_pj"] == pytest.approx(values.mean() - units_pj().mean(), rel=1e-5)
+
+
+def test_missing_code_fails(tmp_path, capsys):
+    folder = run_folder(tmp_path, units_pj() * 2)
+    text = (folder / "run.log").read_text().replace("e15 = ", "f15 = ")
+    (folder / "run.log").write_text(text)
+    code, _, err = post_energy(folder, capsys)
+    assert code == 2 and "lacks e15" in err
+
+
+def test_garbled_value_fails(tmp_path, capsys):
+    folder = run_folder(tmp_path, units_pj() * 2)
+    text = (folder / "run.log").read_text().replace("e7 = ", "e7 = many ")
+    (folder / "run.log").write_text(text)
+    code, _, err = post_energy(folder, capsys)
+    assert code == 2 and "e7 is not a number" in err
+
+
+def test_truncated_log_fails(tmp_path, capsys):
+    folder = run_folder(tmp_path, units_pj() * 2)
+    text = (folder / "run.log").read_text()
+    (folder / "run.log").write_text(text[:text.index("e9 = ")])
+    code, _, err = post_energy(folder, capsys)
+    assert code == 2 and "lacks e9" in err
+
+
+@pytest.mark.parametrize("deck, words", [
+    ("* run\n.include cells.spice\n", "0 cornerCAP.lib sections"),
+    ("* run\n.lib /m/cornerCAP.lib cap_typ\n", "includes 0 netlists"),
+    ("* run\n.lib /m/cornerCAP.lib cap_typ\n.include missing.spice\n", "does not exist"),
+])
+def test_garbled_deck_fails(tmp_path, capsys, deck, words):
+    code, _, err = post_energy(run_folder(tmp_path, units_pj() * 2, deck=deck), capsys)
+    assert code == 2 and words in err
