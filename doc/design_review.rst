@@ -3,9 +3,8 @@ Design review findings
 
 The shared review of the cacmatch plan lists twelve findings, R1 to R12, and its second round
 five more, R13 to R17. This table keeps, for each, the failing case, its severity, the fix and
-the test or run that covers it, or the issue that will. The SFDR and energy benches, cdac8,
-cdac12 and ``cacmatch verify`` are not built yet, so a row that needs one names a part that
-does not exist. Those rows say so, and the part stands as an ``unbuilt:`` row in
+the test or run that covers it, or the issue that will. The SFDR bench and cdac12 are not built
+yet, so a row that needs one names a part that does not exist. Those rows say so, and the part stands as an ``unbuilt:`` row in
 ``signoff/pending``.
 
 .. list-table::
@@ -136,7 +135,7 @@ does not exist. Those rows say so, and the part stands as an ``unbuilt:`` row in
      - ``make extract`` writes ``build/cdac10_ext.spice`` and
        ``build/cdac10_array_ext.spice`` from ``build/extracted/``. ``python -m
        cacmatch.report`` reads the second, and ``tests/test_linearity_bench.py`` the first.
-       ``cacmatch weights`` is not built (``unbuilt:step:weights``).
+       ``cacmatch weights build/cdac10_ext.spice`` reads the first (``tests/test_weights.py``).
    * - R11
      - high
      - ``reltol=1e-6 abstol=1e-15`` on a full-size array gave no operating point in ten
@@ -183,10 +182,11 @@ does not exist. Those rows say so, and the part stands as an ``unbuilt:`` row in
        frequency moves the result by more than the 1 % that the noise post-processing allows.
      - The post-processing subtracts the floor computed from the netlist (the unit count and
        the kit's resistor) before the 1 % test, and prints it.
-     - Not covered yet. The noise bench is written for cdac10 alone, whose floor is 0.57 % at
-       tt. The issue "cdac8 signed off, with one bench generator for every size" makes the
-       noise bench serve every plan, and the subtraction belongs with it. cdac12 stands as
-       ``unbuilt:cell:cdac12`` in ``signoff/pending``.
+     - Not covered yet. The noise deck of every plan now comes from
+       ``python -m cacmatch.benches``, but ``python3 -m cacmatch.post noise`` does not subtract
+       the floor. cdac10 and cdac8 have the 6.3 fF unit, where doubling the upper frequency moved
+       the result of cdac10 by 0.57 % at tt in the run of 4ecd582, and
+       cdac12 stands as ``unbuilt:cell:cdac12`` in ``signoff/pending``.
    * - R14
      - high
      - The stage targets of CI added to 63 minutes against the 60-minute budget with three
@@ -198,7 +198,9 @@ does not exist. Those rows say so, and the part stands as an ``unbuilt:`` row in
        stage of its own, and the sweep of ``tests/test_sizes.py`` prints its own wall time and
        the core count. In ``.ci/run`` on a clean clone of 1c798d5 held to two cores the
        sign-off of cdac10 took 552 s against its 15 minutes and that of cdac8 236 s against
-       its 5, and the whole run 22 min 20 s. cdac12 is not built
+       its 5, and the whole run 22 min 20 s. With the three crossing corners and the energy
+       testbench, the same on a clean clone of 4db0a96 took 881 s for cdac10 and 370 s for
+       cdac8, which misses its target of 5 minutes, and 30 min 31 s in all. cdac12 is not built
        (``unbuilt:cell:cdac12``), and the SFDR record belongs to the issue "SFDR of cdac10
        at six corners, and the sampling network that it needs".
    * - R15
@@ -227,8 +229,11 @@ does not exist. Those rows say so, and the part stands as an ``unbuilt:`` row in
      - For a plan without a block of the project, verify writes a configuration under
        ``build/verify/NAME/`` from the plan's own specification and runs ``signoff`` on it
        unchanged, saying that this characterises the plan and is not the sign-off.
-     - Partly covered. ``tests/test_sizes.py`` sizes and places every N from 4 to 12
-       differential and 5, 6 and 9 single-ended, and requires every view, a passing
-       centroid check, every unit and switch in the schematic and every port labelled.
-       ``cacmatch verify`` stands as ``unbuilt:step:verify``, and the issue "cacmatch verify,
-       the energy row, six corners, and weights on the kit's KLayout LVS netlists" builds it.
+     - ``tests/test_sizes.py`` sizes and places every N from 4 to 12 differential and 5, 6
+       and 9 single-ended, and requires every view, a passing centroid check, every unit and
+       switch in the schematic and every port labelled. ``cacmatch verify`` writes such a
+       configuration for any plan without one, from decks of ``python -m cacmatch.benches``,
+       and says that it characterises the plan. ``tests/test_verify.py`` checks the
+       configuration, the rows taken from the plan's own specification and the refusals, and
+       ``.ci/run`` sizes, places and verifies a 6-bit single-ended plan in a stage of its own.
+       A datasheet is written for differential plans only.
