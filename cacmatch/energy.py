@@ -3,10 +3,6 @@ import numpy as np
 from . import benches, extracted, model
 
 
-class EnergyError(ValueError):
-    pass
-
-
 def plate_states(bits, code, letter):
     """States of one side's bottom plates over a conversion, True at VREFP, [step, plate]."""
     return np.array([[state == "up" for state in step] for step in benches.conversion_states(bits, code, letter)])
@@ -15,7 +11,6 @@ def plate_states(bits, code, letter):
 def units_energy(sides, bits, codes, vref):
     """Energy in J that each conversion draws from VREFP into the units alone, both sides."""
     energies = []
-    left = {letter: [0.0] * (bits + 1) for letter in "pn"}
     for code in codes:
         total = 0.0
         for letter, side in sides.items():
@@ -51,17 +46,19 @@ def network_energy(path, cell, bits, codes, vref, corner="cap_typ", sampled=True
 
     The bottom plates sample their side's input with the top plates at VCM; then the top
     plates float and every plate takes the SAR's trial states. Without sampled each conversion
-    starts where the last one left its plates, as if the sampling phase were missing. The gates and the other ports
-    sit at their conversion levels, and the switches' own capacitances are not counted.
+    starts where the last one left its plates, as if the sampling phase were missing. The gates
+    and the other ports sit at their conversion levels, and the switches' own capacitances are
+    not counted.
     """
     netlist = extracted.read_netlist(path, cell)
     nets, index, matrix = network(netlist, extracted.unit_model(corner=corner))
     present = set(nets)
     tops = [extracted.named(netlist, present, f"TOP{letter}") for letter in "PN"]
     floating = [index[top] for top in tops]
-    plates = {letter: [extracted.named(netlist, present, net)
-                       for net in extracted.bit_nets(letter.upper(), bits)[0] + [extracted.bit_nets(letter.upper(), bits)[1]]]
-              for letter in "pn"}
+    plates = {}
+    for letter in "pn":
+        bottoms, termination = extracted.bit_nets(letter.upper(), bits)
+        plates[letter] = [extracted.named(netlist, present, net) for net in bottoms + [termination]]
     levels = {"VREFP": vref, "VDD": vref, "SAMPLE_B": vref, "VCM": vref / 2}
     for letter in "PN":
         levels.update({f"UP{letter}<{bit}>": vref for bit in range(bits)})

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import benches, energy, extracted
 from .model import ModelError, linearity
 
 PRINTED = re.compile(r"\s*([a-z_][\w.]*)\s*=\s*(.*?)\s*$", re.IGNORECASE)
@@ -312,8 +313,6 @@ def one(pattern, text, what, path):
 
 
 def check_energy(arguments):
-    from . import benches, energy, extracted
-
     # energy of every conversion from the log
     names = [f"e{index}" for index in range(ENERGY_CODES)]
     values = printed(read_log(arguments.log), names + ["vref"])

@@ -105,28 +105,16 @@ def test_mean_least_and_most_in_both_orders(tmp_path, capsys, order):
     assert figures["energy_rest_pj"] == pytest.approx(values.mean() - units_pj().mean(), rel=1e-5)
 
 
-def test_missing_code_fails(tmp_path, capsys):
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace("e15 = ", "f15 = "), "lacks e15"),
+    (lambda text: text.replace("e7 = ", "e7 = many "), "e7 is not a number"),
+    (lambda text: text[:text.index("e9 = ")], "lacks e9"),
+], ids=["missing", "garbled", "truncated"])
+def test_broken_log_fails(tmp_path, capsys, change, words):
     folder = run_folder(tmp_path, units_pj() * 2)
-    text = (folder / "run.log").read_text().replace("e15 = ", "f15 = ")
-    (folder / "run.log").write_text(text)
+    (folder / "run.log").write_text(change((folder / "run.log").read_text()))
     code, _, err = post_energy(folder, capsys)
-    assert code == 2 and "lacks e15" in err
-
-
-def test_garbled_value_fails(tmp_path, capsys):
-    folder = run_folder(tmp_path, units_pj() * 2)
-    text = (folder / "run.log").read_text().replace("e7 = ", "e7 = many ")
-    (folder / "run.log").write_text(text)
-    code, _, err = post_energy(folder, capsys)
-    assert code == 2 and "e7 is not a number" in err
-
-
-def test_truncated_log_fails(tmp_path, capsys):
-    folder = run_folder(tmp_path, units_pj() * 2)
-    text = (folder / "run.log").read_text()
-    (folder / "run.log").write_text(text[:text.index("e9 = ")])
-    code, _, err = post_energy(folder, capsys)
-    assert code == 2 and "lacks e9" in err
+    assert code == 2 and words in err
 
 
 @pytest.mark.parametrize("deck, words", [
