@@ -41,7 +41,6 @@ PLACEMENT = {"2d": "a two-dimensional common-centroid pattern", "1d": "the row-w
 
 NOISE_SIDES = ("vn_p_mv", "vn_n_mv", "vn_band_mv", "vn_wide_mv")
 SETTLING_SIDES = ("settle_p_ns", "settle_n_ns", "msb_settle_ns")
-ENERGY_CODES = 16
 ENERGY_FIGURES = ("energy_pj", "energy_least_pj", "energy_most_pj", "energy_units_pj", "energy_rest_pj")
 NOISE_SWEEP = re.compile(r"^\s*noise\s+v\(qp,\s*qn\)\s+\w+\s+dec\s+\d+\s+(\S+)\s+\$&(\w+)\s*$", re.I | re.M)
 PLACES = {"ns": 2}
@@ -361,10 +360,10 @@ def energy_figures(folder, corners):
     for corner in corners:
         run = corner_run(folder, corner["name"])
         figures = printed(run / "post.log", ENERGY_FIGURES)
-        each = printed(run / "run.log", [f"e{index}" for index in range(ENERGY_CODES)])
-        figures["codes"] = [each[f"e{index}"] for index in range(ENERGY_CODES)]
-        if not math.isclose(sum(figures["codes"]) / ENERGY_CODES, figures["energy_pj"], rel_tol=SAME_PRINTED):
-            raise DatasheetError(f"{shown(run / 'run.log')} gives a mean of {sum(figures['codes']) / ENERGY_CODES:.7g} "
+        each = printed(run / "run.log", [f"e{index}" for index in range(benches.CODES)])
+        figures["codes"] = [each[f"e{index}"] for index in range(benches.CODES)]
+        if not math.isclose(sum(figures["codes"]) / benches.CODES, figures["energy_pj"], rel_tol=SAME_PRINTED):
+            raise DatasheetError(f"{shown(run / 'run.log')} gives a mean of {sum(figures['codes']) / benches.CODES:.7g} "
                                  f"pJ, but {shown(run / 'post.log')} has energy_pj = {figures['energy_pj']:.7g}")
         found[corner["name"]] = figures
     return found

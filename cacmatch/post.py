@@ -17,7 +17,6 @@ AGREEMENT = 1e-6
 # first code within this much of the worst is reported
 TIE = 1e-9
 
-
 # ngspice prints seven digits, so two figures of one integral can differ by this much
 ROUNDING = 1e-6
 NOISE_NAMES = ("vn_p_mv", "vn_n_mv", "vn_band_mv", "vn_wide_mv")
@@ -300,7 +299,6 @@ def check_noise(arguments):
     print(f"vn_diff_mv = {band:.6e}")
 
 
-ENERGY_CODES = 16
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
 CAP_SECTION = re.compile(r"^\.lib\s+\S*cornerCAP\.lib\s+(cap_\w+)\s*$", re.I | re.M)
 
@@ -314,7 +312,7 @@ def one(pattern, text, what, path):
 
 def check_energy(arguments):
     # energy of every conversion from the log
-    names = [f"e{index}" for index in range(ENERGY_CODES)]
+    names = [f"e{index}" for index in range(benches.CODES)]
     values = printed(read_log(arguments.log), names + ["vref"])
     drawn = np.array([values[name] for name in names]) * 1e-12
 
