@@ -39,10 +39,9 @@ DEVICE = re.compile(r"XM(UP|DN|INN|INP)([PN])(\d+|T)|XMTOP([PN])", re.I)
 MICRONS = re.compile(r"(\d+\.?\d*|\.\d+)(e[-+]?\d+)?u", re.I)
 PLACEMENT = {"2d": "a two-dimensional common-centroid pattern", "1d": "the row-wise ABBA pattern"}
 
-NOISE_SIDES = ("vn_p_mv", "vn_n_mv", "vn_band_mv", "vn_wide_mv")
-SETTLING_SIDES = ("settle_p_ns", "settle_n_ns", "msb_settle_ns")
+LETTERS = {True: ("P", "N"), False: ("P",)}
 ENERGY_FIGURES = ("energy_pj", "energy_least_pj", "energy_most_pj", "energy_units_pj", "energy_rest_pj")
-NOISE_SWEEP = re.compile(r"^\s*noise\s+v\(qp,\s*qn\)\s+\w+\s+dec\s+\d+\s+(\S+)\s+\$&(\w+)\s*$", re.I | re.M)
+NOISE_SWEEP = re.compile(r"^\s*noise\s+v\(qp(?:,\s*qn)?\)\s+\w+\s+dec\s+\d+\s+(\S+)\s+\$&(\w+)\s*$", re.I | re.M)
 PLACES = {"ns": 2}
 
 # the default --band of cacmatch.post settling, in LSB. The plot recomputes the settling time
@@ -254,7 +253,8 @@ def noise_sweep(path):
             params.update((name.lower(), setting) for name, setting in re.findall(r"(\w+)=(\S+)", line))
     match = NOISE_SWEEP.search(text)
     if not match or match[2].lower() not in params:
-        raise DatasheetError(f"{shown(path)} has no differential noise analysis that ends at a .param frequency")
+        raise DatasheetError(f"{shown(path)} has no noise analysis of the charge-referred voltage that ends at a "
+                             ".param frequency")
     try:
         return spice_value(match[1]), spice_value(params[match[2].lower()])
     except ValueError as error:
@@ -333,20 +333,23 @@ def tt_curves(folder, corner, bits):
     return weights, dnl, inl
 
 
-def noise_sides(folder, corner):
+def noise_sides(folder, corner, letters):
+    """The noise of each side and over the two bands from run.log, which must hold the row's figure."""
     run = corner_run(folder, corner)
-    sides = printed(run / "run.log", NOISE_SIDES)
-    total = printed(run / "post.log", ["vn_diff_mv"])["vn_diff_mv"]
+    sides = printed(run / "run.log", [f"vn_{letter.lower()}_mv" for letter in letters] + ["vn_band_mv", "vn_wide_mv"])
+    name = "vn_diff_mv" if len(letters) == 2 else "vn_side_mv"
+    total = printed(run / "post.log", [name])[name]
     if not math.isclose(sides["vn_band_mv"], total, rel_tol=SAME_PRINTED):
         raise DatasheetError(f"{shown(run / 'run.log')} has vn_band_mv = {sides['vn_band_mv']:.7g}, "
-                             f"but {shown(run / 'post.log')} has vn_diff_mv = {total:.7g}")
+                             f"but {shown(run / 'post.log')} has {name} = {total:.7g}")
     return sides
 
 
-def settling_sides(folder, corner):
+def settling_sides(folder, corner, letters):
     run = corner_run(folder, corner)
-    sides = printed(run / "post.log", SETTLING_SIDES)
-    later = max(sides["settle_p_ns"], sides["settle_n_ns"])
+    each = [f"settle_{letter.lower()}_ns" for letter in letters]
+    sides = printed(run / "post.log", each + ["msb_settle_ns"])
+    later = max(sides[name] for name in each)
     if not math.isclose(later, sides["msb_settle_ns"], rel_tol=SAME_PRINTED):
         raise DatasheetError(f"{shown(run / 'post.log')} has msb_settle_ns = {sides['msb_settle_ns']:.7g}, "
                              f"not the later side at {later:.7g}")
@@ -386,7 +389,7 @@ def energy_plot(energy, bits):
     return chart
 
 
-def side_figures(spec, rows, corners):
+def side_figures(spec, rows, corners, letters):
     covered = {bench: {corner for row in rows if row.bench == bench and not row.samples for corner in row.corners}
                for bench in ("noise", "settling")}
     table = {}
@@ -394,17 +397,17 @@ def side_figures(spec, rows, corners):
         if corner in covered["noise"] | covered["settling"]:
             table[corner] = {}
             if corner in covered["noise"]:
-                table[corner].update(noise_sides(Path(spec) / "noise", corner))
+                table[corner].update(noise_sides(Path(spec) / "noise", corner, letters))
             if corner in covered["settling"]:
-                table[corner].update(settling_sides(Path(spec) / "settling", corner))
+                table[corner].update(settling_sides(Path(spec) / "settling", corner, letters))
     return table
 
 
-def settling_wave(folder, corner, bits):
+def settling_wave(folder, corner, bits, letters):
     run = corner_run(folder, corner)
     path = run / "settling.txt"
     try:
-        names = post.settling_vectors(bits, 2)
+        names = post.settling_vectors(bits, len(letters))
         time, vectors = post.read_wrdata(shown(path), read_text(path, "the settling waveform"), names)
     except post.PostError as error:
         raise DatasheetError(str(error)) from None
@@ -413,46 +416,58 @@ def settling_wave(folder, corner, bits):
         raise DatasheetError(f"{shown(path)}: vrefp must end above vrefn, they end {vref:.4g} V apart")
     lsb = vref / 2 ** bits
     try:
-        start = max(post.gate_crossing(time, vectors[names[2]], names[2], falls=True),
-                    post.gate_crossing(time, vectors[names[3]], names[3], falls=False))
-        settle = {side: post.settling_time(time, vectors[plate], plate, start, SETTLING_BAND * lsb)
-                  for side, plate in (("p", "topp"), ("n", "topn"))}
+        # the up gate of side P, and for two sides the down gate of side N, as the settling post reads them
+        up = f"upp{bits - 1}"
+        edges = [post.gate_crossing(time, vectors[up], up, falls=True)]
+        if len(letters) == 2:
+            edges.append(post.gate_crossing(time, vectors[f"dnn{bits - 1}"], f"dnn{bits - 1}", falls=False))
+        start = max(edges)
+        settle = {letter.lower(): post.settling_time(time, vectors[f"top{letter.lower()}"], f"top{letter.lower()}",
+                                                     start, SETTLING_BAND * lsb) for letter in letters}
     except post.PostError as error:
         raise DatasheetError(f"{shown(path)}: {error}") from None
 
     # the plot must show the settling times that signoff measured
-    figures = settling_sides(folder, corner)
+    figures = settling_sides(folder, corner, letters)
     for side, seconds in settle.items():
         name = f"settle_{side}_ns"
         if not math.isclose(seconds * 1e9, figures[name], rel_tol=SAME_PRINTED):
             raise DatasheetError(f"the waveform of {shown(path)} gives {name} = {seconds * 1e9:.7g}, "
                                  f"but {shown(run / 'post.log')} has {figures[name]:.7g}")
-    return dict(time=time, topp=vectors["topp"], topn=vectors["topn"], start=start, lsb=lsb,
-                settle=max(settle.values()))
+    return dict(time=time, plates={f"TOP{letter}": vectors[f"top{letter.lower()}"] for letter in letters},
+                start=start, lsb=lsb, settle=max(settle.values()))
 
 
 # schematic
 
-def port_table(bits):
+def port_table(bits, letters=("P", "N")):
     top = bits - 1
+    both = len(letters) == 2
 
-    def bus(*names):
-        return [f"{name}<{bit}>" for name in names for bit in range(bits)]
+    def label(pattern):
+        return ", ".join(f"`{pattern.format(letter)}`" for letter in letters)
+
+    def names(pattern):
+        return [pattern.format(letter) for letter in letters]
+
+    def bus(pattern):
+        return [f"{pattern.format(letter)}<{bit}>" for letter in letters for bit in range(bits)]
 
     return [
-        ("`TOPP`, `TOPN`", ["TOPP", "TOPN"], "inout", "top plates of the P and N arrays"),
-        ("`VINP`, `VINN`", ["VINP", "VINN"], "input", "differential input, sampled on the bottom plates"),
+        (label("TOP{}"), names("TOP{}"), "inout", "top plates of the P and N arrays" if both else "top plate of the array"),
+        (label("VIN{}"), names("VIN{}"), "input",
+         "differential input, sampled on the bottom plates" if both else "input, sampled on the bottom plates"),
         ("`VREFP`, `VREFN`", ["VREFP", "VREFN"], "input", "high and low references"),
         ("`VCM`", ["VCM"], "input", "voltage of the top plates during sampling"),
         ("`SAMPLE`, `SAMPLE_B`", ["SAMPLE", "SAMPLE_B"], "input",
          "input switches of every bottom plate, on while SAMPLE is high and SAMPLE_B low"),
         ("`TOPSAMPLE`", ["TOPSAMPLE"], "input", "top-plate switches to VCM, on while high"),
-        (f"`UPP<{top}:0>`, `UPN<{top}:0>`", bus("UPP", "UPN"), "input",
-         "bit k of side P or N to VREFP while low (PMOS gate)"),
-        (f"`DNP<{top}:0>`, `DNN<{top}:0>`", bus("DNP", "DNN"), "input",
-         "bit k of side P or N to VREFN while high (NMOS gate)"),
-        ("`UPPT`, `UPNT`", ["UPPT", "UPNT"], "input", "termination unit to VREFP while low"),
-        ("`DNPT`, `DNNT`", ["DNPT", "DNNT"], "input", "termination unit to VREFN while high"),
+        (label(f"UP{{}}<{top}:0>"), bus("UP{}"), "input",
+         "bit k of side P or N to VREFP while low (PMOS gate)" if both else "bit k to VREFP while low (PMOS gate)"),
+        (label(f"DN{{}}<{top}:0>"), bus("DN{}"), "input",
+         "bit k of side P or N to VREFN while high (NMOS gate)" if both else "bit k to VREFN while high (NMOS gate)"),
+        (label("UP{}T"), names("UP{}T"), "input", "termination unit to VREFP while low"),
+        (label("DN{}T"), names("DN{}T"), "input", "termination unit to VREFN while high"),
         ("`VDD`", ["VDD"], "supply", "bulk of the PMOS switches"),
         ("`VSS`", ["VSS"], "supply", "bulk of the NMOS switches and both plates of the dummy units"),
     ]
@@ -502,13 +517,15 @@ def read_schematic(path, cell):
     return ports, devices
 
 
-def drawn_switch(devices, role, bit, kind, length, path):
+def drawn_switch(devices, role, bit, kind, length, path, letters=("P", "N")):
     name = f"XM{role}P{bit}"
     sides = devices.get((role, bit), {})
-    if lacking := [f"XM{role}{side}{bit}" for side in ("P", "N") if side not in sides]:
+    if lacking := [f"XM{role}{side}{bit}" for side in letters if side not in sides]:
         raise DatasheetError(f"{shown(path)} has no {' or '.join(lacking)}")
+    if extra := [f"XM{role}{side}{bit}" for side in sides if side not in letters]:
+        raise DatasheetError(f"{shown(path)} has {' and '.join(extra)}, and the block has side P alone")
     switch = sides["P"]
-    if sides["N"] != switch:
+    if any(sides[side] != switch for side in letters):
         raise DatasheetError(f"{shown(path)}: {name} and its side N twin differ")
     if switch.model != f"sg13_lv_{kind}":
         raise DatasheetError(f"{shown(path)}: {name} is {switch.model}, not sg13_lv_{kind}")
@@ -518,8 +535,9 @@ def drawn_switch(devices, role, bit, kind, length, path):
 
 
 def switches(plan, path):
+    letters = LETTERS[plan.differential]
     ports, devices = read_schematic(path, plan.name)
-    described = [port for _, names, _, _ in port_table(plan.bits) for port in names]
+    described = [port for _, names, _, _ in port_table(plan.bits, letters) for port in names]
     if sorted(ports) != sorted(described):
         extra = sorted(set(ports) - set(described))
         lacking = sorted(set(described) - set(ports))
@@ -530,9 +548,9 @@ def switches(plan, path):
     table = []
     for entry in plan.switches["bits"]:
         bit = str(entry["bit"])
-        table.append((bit, [(entry[key], drawn_switch(devices, role, bit, kind, length, path))
+        table.append((bit, [(entry[key], drawn_switch(devices, role, bit, kind, length, path, letters))
                             for role, key, kind in ROLES]))
-    top = (plan.switches["top_w_um"], drawn_switch(devices, "TOP", "", "nmos", length, path))
+    top = (plan.switches["top_w_um"], drawn_switch(devices, "TOP", "", "nmos", length, path, letters))
     return table, top
 
 
@@ -575,6 +593,8 @@ def run_folder(data, bench):
 def render(data):
     plan, report, rows, corners = data["plan"], data["report"], data["rows"], data["corners"]
     bits, corner, benches = plan.bits, data["typical"], data["benches"]
+    letters = LETTERS[plan.differential]
+    both = len(letters) == 2
     nominal = [row for row in rows if row.bench == "linearity" and not row.samples]
     sampled = [row for row in rows if row.bench == "linearity" and row.samples]
     out = []
@@ -586,23 +606,27 @@ def render(data):
                f"It was made at commit {data['commit']}, from the run `signoff run {shown(data['config'])}` "
                f"(signoff {report['version']}, ngspice {data['ngspice']}) that wrote `{shown(report['path'])}`.\n")
 
-    out.append(f"`{plan.name}` is the {bits}-bit differential capacitor DAC of a SAR ADC on the {plan.kit.name} kit, "
-               f"built from the plan `{shown(plan.source)}`. Each side holds a binary array of `{plan.unit_device}` "
+    kind, holder = ("differential", "Each side holds") if both else ("single-ended", "The block holds")
+    out.append(f"`{plan.name}` is the {bits}-bit {kind} capacitor DAC of a SAR ADC on the {plan.kit.name} kit, "
+               f"built from the plan `{shown(plan.source)}`. {holder} a binary array of `{plan.unit_device}` "
                f"units of {plan.unit_w:g} µm by {plan.unit_l:g} µm at {plan.pitch:g} µm pitch, 2^k units for bit k "
                f"and one termination unit, placed in {PLACEMENT.get(plan.centroid, plan.centroid)} inside "
                f"{plan.dummy_rings} dummy rings. Every bottom plate has its own switches, an `sg13_lv_pmos` to VREFP, "
-               f"an `sg13_lv_nmos` to VREFN and a transmission gate to the input of its side. An `sg13_lv_nmos` on "
-               f"each top plate connects it to VCM.\n")
-    out.append(f"While SAMPLE is high, the bottom plates of each side track its input, and while TOPSAMPLE is high "
-               f"the top plates are held at VCM. During conversion bit k of side P is driven to VREFP (UPP<k> low) "
-               f"or to VREFN (DNP<k> high), and side N likewise, so the top plate moves by the bit's share of "
+               f"an `sg13_lv_nmos` to VREFN and a transmission gate to the input{' of its side' if both else ''}. "
+               f"An `sg13_lv_nmos` on {'each top plate connects it' if both else 'the top plate connects it'} "
+               f"to VCM.\n")
+    out.append(f"While SAMPLE is high, the bottom plates {'of each side track its' if both else 'track the'} input, "
+               f"and while TOPSAMPLE is high the top plate{'s are' if both else ' is'} held at VCM. During conversion "
+               f"bit k {'of side P ' if both else ''}is driven to VREFP (UPP<k> low) or to VREFN (DNP<k> high)"
+               f"{', and side N likewise,' if both else ','} so the top plate moves by the bit's share of "
                f"VREFP − VREFN = {plan.vref:g} V. The up and down switches of one plate must not be on together, "
                f"because they would short VREFP to VREFN. In conventional switching the termination unit stays "
                f"at VREFN.\n")
 
     out.append("## Ports\n")
     out.append(markdown_table(["port", "direction", "function"],
-                              [(label, direction, words) for label, _, direction, words in port_table(bits)]) + "\n")
+                              [(label, direction, words) for label, _, direction, words in port_table(bits, letters)])
+               + "\n")
 
     out.append("## Switches\n")
     table, (top_plan, top_switch) = data["switches"]
@@ -611,12 +635,12 @@ def render(data):
                f"`{shown(data['schematic'])}`, with the number of fingers in parentheses, and it is slightly wider "
                f"because the layout rounds every finger up to a multiple of 10 nm. The up switch is the PMOS to "
                f"VREFP and the down switch the NMOS to VREFN. The input NMOS and PMOS form the transmission gate. "
-               f"Both sides are alike, and bit T is the termination unit.\n")
+               f"{'Both sides are alike, and bit' if both else 'Bit'} T is the termination unit.\n")
     header = ["bit"] + [f"{role}, {kind}" for role in ("up", "down", "input NMOS", "input PMOS") for kind in ("plan", "drawn")]
     out.append(markdown_table(header, [[bit] + [cell for width, switch in sizes for cell in (f"{width:g}", drawn(switch))]
                                        for bit, sizes in table]) + "\n")
-    out.append(f"The top-plate switch of each side is an `sg13_lv_nmos` of {top_plan:g} µm in the plan, drawn "
-               f"{top_switch.width:g} µm wide in {top_switch.fingers} fingers.\n")
+    out.append(f"The top-plate switch{' of each side' if both else ''} is an `sg13_lv_nmos` of {top_plan:g} µm in the "
+               f"plan, drawn {top_switch.width:g} µm wide in {top_switch.fingers} fingers.\n")
 
     out.append("## Corners\n")
     out.append(markdown_table(["corner", "process", "resistors", "capacitors", "VDD (V)", "temperature (°C)"],
@@ -644,8 +668,9 @@ def render(data):
               f"{row.worst:.4f}", f"{row.limit:g}", "pass" if row.met else "fail") for row in sampled]) + "\n")
 
     out.append(f"## Bit weights at {corner}\n")
-    out.append(f"Each weight of the {corner} run is the mean of the two sides' shares of their whole step, "
-               f"scaled to {2 ** bits} LSB, and the curves below follow from these weights.\n")
+    out.append(f"Each weight of the {corner} run is {'the mean of the two sides' if both else 'the side'}' shares "
+               f"of {'their' if both else 'its'} whole step, scaled to {2 ** bits} LSB, and the curves below follow "
+               f"from these weights.\n")
     out.append(markdown_table(["bit", "weight (LSB)", "2^k", "error (LSB)"],
                               [(bit, f"{weight:.4f}", 2 ** bit, f"{round(weight - 2 ** bit, 4) + 0.0:+.4f}")
                                for bit, weight in enumerate(data["weights"])]) + "\n")
@@ -660,36 +685,47 @@ def render(data):
     out.append("## Noise and settling\n")
     start, stop = data["noise_sweep"]
     out.append(f"The noise testbench (`{benches['noise']['deck']}`) runs `.noise` in the sampling phase on the "
-               f"charge-referred voltage of each side, which is the top plate less every bottom plate weighted by its "
-               f"share C_k/C_total. Noiseless B sources form this voltage from the shares, which a transient measures "
-               f"before the noise analysis. The noise is integrated from {hertz(start)} to {hertz(stop)}, and "
-               f"`{benches['noise']['post']}` requires the differential result to move by less than "
-               f"{post.NOISE_RANGE * 100:g} % when the upper frequency doubles.\n")
-    out.append(f"The settling testbench (`{benches['settling']['deck']}`) lets both sides sample mid-range, after "
-               f"which side P holds bit {bits - 2} up and the rest down and side N the complement. At t0 the P-side MSB "
-               f"switches up and the N-side MSB down, where t0 is the later of the times at which UPP<{bits - 1}> falls "
-               f"and DNN<{bits - 1}> rises through half their swing. `{benches['settling']['post']}` finds for each top "
-               f"plate the time after t0 from which it stays within {SETTLING_BAND:g} LSB of its final value, with "
-               f"LSB = VREF/{2 ** bits}, and the row takes the later of the two plates.\n")
+               f"charge-referred voltage of {'each side' if both else 'the side'}, which is the top plate less every "
+               f"bottom plate weighted by its share C_k/C_total. Noiseless B sources form this voltage from the shares, "
+               f"which a transient measures before the noise analysis. The noise is integrated from {hertz(start)} to "
+               f"{hertz(stop)}, and `{benches['noise']['post']}` requires the {'differential ' if both else ''}result "
+               f"to move by less than {post.NOISE_RANGE * 100:g} % when the upper frequency doubles.\n")
+    if both:
+        out.append(f"The settling testbench (`{benches['settling']['deck']}`) lets both sides sample mid-range, after "
+                   f"which side P holds bit {bits - 2} up and the rest down and side N the complement. At t0 the P-side "
+                   f"MSB switches up and the N-side MSB down, where t0 is the later of the times at which "
+                   f"UPP<{bits - 1}> falls and DNN<{bits - 1}> rises through half their swing. "
+                   f"`{benches['settling']['post']}` finds for each top plate the time after t0 from which it stays "
+                   f"within {SETTLING_BAND:g} LSB of its final value, with LSB = VREF/{2 ** bits}, and the row takes "
+                   f"the later of the two plates.\n")
+    else:
+        out.append(f"The settling testbench (`{benches['settling']['deck']}`) lets the side sample mid-range, after "
+                   f"which it holds bit {bits - 2} up and the rest down. At t0, the time at which UPP<{bits - 1}> falls "
+                   f"through half its swing, the MSB switches up. `{benches['settling']['post']}` finds the time after "
+                   f"t0 from which the top plate stays within {SETTLING_BAND:g} LSB of its final value, with "
+                   f"LSB = VREF/{2 ** bits}.\n")
     out.append(f"Signoff ran each testbench and then its post command for every corner, each in its own folder "
                f"under {run_folder(data, 'noise')} or {run_folder(data, 'settling')}, and each value is the one in "
                f"the post.log of that folder.\n")
     out.append(row_table([row for row in rows if row.bench in ("noise", "settling") and not row.samples], corners) + "\n")
-    out.append(f"The noise of each side and the differential noise integrated to {hertz(2 * stop)} come from the "
-               f"run.log of each noise run, and the settling time of each side from the post.log of each settling run.\n")
+    out.append(f"The noise of each side and the {'differential ' if both else ''}noise integrated to "
+               f"{hertz(2 * stop)} come from the run.log of each noise run, and the settling time of each side from "
+               f"the post.log of each settling run.\n")
+    noises = [f"vn_{letter.lower()}_mv" for letter in letters] + ["vn_wide_mv"]
+    settles = [f"settle_{letter.lower()}_ns" for letter in letters]
     out.append(markdown_table(
-        ["corner", "noise P (mV)", "noise N (mV)", f"noise to {hertz(2 * stop)} (mV)", "settling P (ns)",
-         "settling N (ns)"],
-        [(name, *[figure(sides[quantity], "mV") if quantity in sides else "not run"
-                  for quantity in ("vn_p_mv", "vn_n_mv", "vn_wide_mv")],
-          *[figure(sides[quantity], "ns") if quantity in sides else "not run"
-            for quantity in ("settle_p_ns", "settle_n_ns")]) for name, sides in data["sides"].items()]) + "\n")
+        ["corner", *[f"noise {letter} (mV)" for letter in letters], f"noise to {hertz(2 * stop)} (mV)",
+         *[f"settling {letter} (ns)" for letter in letters]],
+        [(name, *[figure(sides[quantity], "mV") if quantity in sides else "not run" for quantity in noises],
+          *[figure(sides[quantity], "ns") if quantity in sides else "not run" for quantity in settles])
+         for name, sides in data["sides"].items()]) + "\n")
 
     wave, place = data["wave"], data["slow"]
     out.append(f"![Settling of the MSB at {place}]({data['settling_plot'].name})\n")
-    out.append(f"The upper panel shows both top plates at {place} from {BEFORE_EDGE * 1e9:g} ns before to "
-               f"{wave_window(wave)[1] * 1e9:g} ns after t0, and the lower panel the distance of each plate from its "
-               f"final value, clipped to ±{CLIP_LSB:g} LSB. The dashed lines mark ±{SETTLING_BAND:g} LSB, and the "
+    plates = "both top plates" if both else "the top plate"
+    out.append(f"The upper panel shows {plates} at {place} from {BEFORE_EDGE * 1e9:g} ns before to "
+               f"{wave_window(wave)[1] * 1e9:g} ns after t0, and the lower panel the distance of "
+               f"{'each plate' if both else 'the plate'} from its final value, clipped to ±{CLIP_LSB:g} LSB. The dashed lines mark ±{SETTLING_BAND:g} LSB, and the "
                f"vertical line marks the settling time of {figure(wave['settle'] * 1e9, 'ns')} ns.\n")
 
     if data.get("energy"):
@@ -786,7 +822,7 @@ def wave_window(wave):
 
 
 def settling_plot(wave, corner):
-    plates = (("TOPP", "topp", "#1f5fa8"), ("TOPN", "topn", "#c8501e"))
+    colours = {"TOPP": "#1f5fa8", "TOPN": "#c8501e"}
     low, high = wave_window(wave)
     elapsed = wave["time"] - wave["start"]
     kept = (elapsed >= low) & (elapsed <= high)
@@ -796,10 +832,10 @@ def settling_plot(wave, corner):
     chart = Figure(figsize=(6.4, 5.6), layout="constrained")
     FigureCanvasAgg(chart)
     upper, lower = chart.subplots(2, 1, sharex=True)
-    for label, name, colour in plates:
-        distance = np.clip((wave[name][kept] - wave[name][-1]) / wave["lsb"], -CLIP_LSB, CLIP_LSB)
-        upper.plot(nanoseconds, wave[name][kept], color=colour, linewidth=1, label=label)
-        lower.plot(nanoseconds, distance, color=colour, linewidth=1, label=label)
+    for label, plate in wave["plates"].items():
+        distance = np.clip((plate[kept] - plate[-1]) / wave["lsb"], -CLIP_LSB, CLIP_LSB)
+        upper.plot(nanoseconds, plate[kept], color=colours[label], linewidth=1, label=label)
+        lower.plot(nanoseconds, distance, color=colours[label], linewidth=1, label=label)
     for sign in (1, -1):
         lower.axhline(sign * SETTLING_BAND, color="#555555", linewidth=1, linestyle="--",
                       label=f"±{SETTLING_BAND:g} LSB" if sign > 0 else None)
@@ -826,8 +862,9 @@ def gather(arguments):
     configuration = read_toml(arguments.config, "the sign-off configuration")
     corners, rows = read_limits(arguments.limits, configuration.get("corner", []))
     plan = plans.load(arguments.plan)
-    if not plan.differential or not plan.switches:
-        raise DatasheetError(f"plan {shown(plan.source)} must be differential and list its switches")
+    if not plan.switches:
+        raise DatasheetError(f"plan {shown(plan.source)} lists no switches, so it has no block")
+    letters = LETTERS[plan.differential]
 
     spec = report["path"].parent / "spec"
     measure(rows, spec)
@@ -851,8 +888,8 @@ def gather(arguments):
                 dnl=dnl, inl=inl, switches=switches(plan, arguments.schematic), schematic=Path(arguments.schematic),
                 limits=Path(arguments.limits), area=report_figure(report, f"{plan.name}.area_um2"),
                 benches=benches, noise_sweep=noise_sweep(ROOT / benches["noise"]["deck"]),
-                sides=side_figures(spec, rows, corners), slow=place,
-                wave=settling_wave(spec / "settling", place, plan.bits), commit=commit(), ngspice=spice.version())
+                sides=side_figures(spec, rows, corners, letters), slow=place,
+                wave=settling_wave(spec / "settling", place, plan.bits, letters), commit=commit(), ngspice=spice.version())
 
 
 def write(arguments):
@@ -872,7 +909,8 @@ def write(arguments):
     data["settling_plot"].write_text(settling_picture)
     if data["energy"]:
         data["energy_plot"].write_text(svg(energy_plot(data["energy"], data["plan"].bits)))
-    print(f"wrote {shown(target)}, {shown(data['plot'])} and {shown(data['settling_plot'])}")
+    plots = [data["plot"], data["settling_plot"]] + ([data["energy_plot"]] if data["energy"] else [])
+    print(f"wrote {shown(target)} and {', '.join(shown(path) for path in plots)}")
     for row in data["rows"]:
         print(f"{row.name}: {row.worst:.4f} {row.unit} at {row.where}, at most {row.limit:g}, "
               f"{'pass' if row.met else 'fail'}")

@@ -9,7 +9,7 @@ def plate_states(bits, code, letter):
 
 
 def units_energy(sides, bits, codes, vref):
-    """Energy in J that each conversion draws from VREFP into the units alone, both sides."""
+    """Energy in J that each conversion draws from VREFP into the units alone, every side given."""
     energies = []
     for code in codes:
         total = 0.0

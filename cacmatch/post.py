@@ -327,7 +327,8 @@ def check_energy(arguments):
     corner = one(CAP_SECTION, deck, "cornerCAP.lib sections", path)
     vref = values["vref"]
     try:
-        sides = extracted.read(netlist, arguments.cell, arguments.bits, model=extracted.unit_model(corner=corner))
+        sides = extracted.read(netlist, arguments.cell, arguments.bits, letters=("P", "N")[:arguments.sides],
+                               model=extracted.unit_model(corner=corner))
     except extracted.ExtractedError as error:
         raise PostError(str(error)) from None
     units = energy.units_energy(sides, arguments.bits, benches.energy_codes(arguments.bits), vref)
@@ -370,6 +371,7 @@ def main(argv=None):
     bench.add_argument("--deck", help="the deck that was run, instead of $SIGNOFF_DIR/run.sp")
     bench.add_argument("--cell", required=True, help="the block's subcircuit in the included netlist")
     bench.add_argument("--bits", type=int, required=True)
+    bench.add_argument("--sides", type=int, choices=[1, 2], default=2)
     bench.set_defaults(check=check_energy)
     try:
         arguments = parser.parse_args(argv)

@@ -3,6 +3,7 @@ import shlex
 import shutil
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -10,6 +11,8 @@ from . import benches, extracted
 from . import plan as plans
 
 BASE = Path("signoff/cdac10.limits.toml")
+# the project's fixed list of faults, which runs on every design
+FAULTS = Path("signoff/cdac10.toml")
 # the size options that set a row, the row, and the factor from the option's unit to the row's
 OPTIONS = {"--ktc-max": ("ktc_noise", 1e3), "--dnl3s": ("dnl_3sigma", 1.0), "--inl3s": ("inl_3sigma", 1.0),
            "--settle-ns": ("msb_settling", 1.0)}
@@ -72,6 +75,36 @@ def toml_value(value):
     return repr(value)
 
 
+def project_path(path):
+    """A path as the configuration names it: from the project's root when inside it, so that the
+    copy in which signoff plants a fault uses its own, else absolute."""
+    path = Path(path).absolute()
+    return str(path.relative_to(Path.cwd())) if path.is_relative_to(Path.cwd()) else str(path)
+
+
+def fault_entries(plan, build):
+    """The project's faults, each built by placing this plan and checked on its own cells."""
+    try:
+        listed = tomllib.loads(FAULTS.read_text()).get("fault", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise VerifyError(f"the project's list of faults in {FAULTS} can't be read: {error}") from None
+    if not listed:
+        raise VerifyError(f"{FAULTS} lists no [[fault]], and every design runs the project's faults")
+    python = project_path(sys.executable)
+    place = f"{python} -m cacmatch place {project_path(plan.source)} --build {project_path(build)}"
+    centroid = (f"{python} -m cacmatch centroid {project_path(build / f'{plan.cell}.gds')} "
+                f"--rings {plan.dummy_rings} --cell {plan.cell}")
+    lines = []
+    for fault in listed:
+        entry = dict(name=fault["name"], patch=fault["patch"], build=place)
+        if "command" in fault:
+            entry.update(command=centroid, says=fault["says"])
+        else:
+            entry["fails"] = fault["fails"]
+        lines += ["[[fault]]"] + [f"{key} = {toml_value(value)}" for key, value in entry.items()] + [""]
+    return lines
+
+
 def configuration_text(plan, folder, build):
     sides = "" if plan.differential else " --sides 1"
     lines = [f"# written by cacmatch verify for {plan.source}; {NOTICE.format(name=plan.name)}",
@@ -81,13 +114,12 @@ def configuration_text(plan, folder, build):
                   f'schematic = "{build / f"{cell}.spice"}"', 'parasitics = "c"', ""]
     posts = {"linearity": f"python3 -m cacmatch.post linearity --bits {plan.bits}{sides}",
              "noise": f"python3 -m cacmatch.post noise{sides}",
-             "settling": f"python3 -m cacmatch.post settling --bits {plan.bits}{sides}"}
-    if plan.differential:
-        posts["energy"] = f"python3 -m cacmatch.post energy --cell {plan.name} --bits {plan.bits}"
+             "settling": f"python3 -m cacmatch.post settling --bits {plan.bits}{sides}",
+             "energy": f"python3 -m cacmatch.post energy --cell {plan.name} --bits {plan.bits}{sides}"}
     for kind, post in posts.items():
         lines += ["[[bench]]", f'name = "{kind}"', f'deck = "{folder / "benches" / f"{kind}.sp"}"',
                   f'post = "{post}"', ""]
-    return "\n".join(lines)
+    return "\n".join(lines + fault_entries(plan, build))
 
 
 def prepare(plan, build):
@@ -103,8 +135,6 @@ def prepare(plan, build):
     (folder / "benches").mkdir(parents=True, exist_ok=True)
     (folder / f"{plan.name}.limits.toml").write_text(limits_text(plan, specification(plan)))
     for kind, text in benches.decks(plan).items():
-        if kind == "energy" and not plan.differential:
-            continue
         (folder / "benches" / f"{kind}.sp").write_text(text)
     config = folder / f"{plan.name}.toml"
     config.write_text(configuration_text(plan, folder, build))
@@ -127,6 +157,7 @@ def run(arguments):
         print(f"cacmatch verify: {NOTICE.format(name=plan.name)}", flush=True)
     print(f"cacmatch verify: signoff run {config}", flush=True)
     last = ""
+    started = time.time()
     with subprocess.Popen([signoff, "run", str(config)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                           text=True) as process:
         for line in process.stdout:
@@ -137,7 +168,8 @@ def run(arguments):
     # the datasheet, from the report that the run wrote; signoff writes under the project's build/
     report = Path("build") / "signoff" / config.stem / "report.json"
     limits = Path("signoff") / f"{plan.name}.limits.toml" if project else config.parent / f"{plan.name}.limits.toml"
-    if report.is_file() and plan.differential:
+    # a report older than this run is another run's
+    if report.is_file() and report.stat().st_mtime >= started:
         out = Path("doc") / f"{plan.name}.md" if project else config.parent / f"{plan.name}.md"
         command = [sys.executable, "-m", "cacmatch.datasheet", "--report", str(report), "--out", str(out),
                    "--plan", str(plan.source), "--schematic", str(build / f"{plan.name}.spice"),
@@ -148,9 +180,9 @@ def run(arguments):
         print((written.stdout + written.stderr).rstrip(), flush=True)
         if written.returncode and not code:
             code = written.returncode
-    elif not plan.differential:
-        print(f"cacmatch verify: the datasheet is written for differential blocks only, so {plan.name} has none",
-              flush=True)
+    else:
+        print(f"cacmatch verify: this run wrote no {report}, so no datasheet was written", flush=True)
+        code = code or 1
     if not project:
         print(f"cacmatch verify: {NOTICE.format(name=plan.name)}", flush=True)
     print(last, flush=True)

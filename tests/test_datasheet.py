@@ -206,7 +206,7 @@ def test_linearity_plot_holds_the_curves(run):
 
 
 def test_settling_plot_band_and_clipping(run):
-    wave = datasheet.settling_wave(run / "spec" / "settling", "ss", 10)
+    wave = datasheet.settling_wave(run / "spec" / "settling", "ss", 10, ("P", "N"))
     upper, lower = datasheet.settling_plot(wave, "ss").get_axes()
     assert lower.get_xlim() == (-10, 60)
 
@@ -441,3 +441,11 @@ def test_earlier_run_refused(capsys, run, tmp_path, change, words):
         arguments += ["--earlier-run", "the run before"]
     assert datasheet.main(arguments) == 2
     assert words in capsys.readouterr().err
+
+
+def test_a_side_n_switch_in_a_single_ended_block_is_refused():
+    sides = {("UP", "0"): {"P": datasheet.Switch("sg13_lv_pmos", 1.0, 0.13, 1),
+                           "N": datasheet.Switch("sg13_lv_pmos", 1.0, 0.13, 1)}}
+    with pytest.raises(datasheet.DatasheetError, match="XMUPN0, and the block has side P alone"):
+        datasheet.drawn_switch(sides, "UP", "0", "pmos", 0.13, "block.spice", ("P",))
+    assert datasheet.drawn_switch(sides, "UP", "0", "pmos", 0.13, "block.spice").width == 1.0

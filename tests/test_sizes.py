@@ -10,7 +10,7 @@ from dataclasses import dataclass
 import klayout.db as db
 import pytest
 
-from cacmatch import layout, schematic, size
+from cacmatch import datasheet, layout, schematic, size
 from cacmatch import plan as plans
 
 from conftest import CASES, ROOT, SUMMARY, pin_labels, place
@@ -182,3 +182,13 @@ def test_rules_refuse_an_odd_or_empty_track_count(tracks):
     plan = plans.load(ROOT / "designs" / "cdac10.yaml")
     with pytest.raises(layout.LayoutError, match="must be an even number"):
         layout.Rules(plan, tracks)
+
+
+@pytest.mark.parametrize("key", SIZES, ids=ids)
+def test_datasheet_reads_the_ports_and_switches(built, key):
+    plan, build = placed_plan(built, key)
+    table, (top_plan, top_switch) = datasheet.switches(plan, build / f"{plan.name}.spice")
+    assert [bit for bit, _ in table] == [str(entry["bit"]) for entry in plan.switches["bits"]]
+    assert top_plan == plan.switches["top_w_um"] and top_switch.model == "sg13_lv_nmos"
+    labels = [label for label, *_ in datasheet.port_table(plan.bits, datasheet.LETTERS[plan.differential])]
+    assert ("`TOPN`" in labels[0]) == plan.differential

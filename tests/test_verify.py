@@ -69,10 +69,11 @@ def test_failing_run_gives_its_exit_code_and_last_line(placed, tmp_path):
     assert "it is not the project's sign-off" in result.stdout
 
 
-def test_passing_run_gives_zero(placed, tmp_path):
+def test_passing_run_without_a_report_fails(placed, tmp_path):
     plan, build = placed
     result = verify_command(plan.source, build, path=stub(tmp_path / "bin", "SIGNOFF PASS cdac5se", 0))
-    assert result.returncode == 0
+    assert result.returncode == 1
+    assert "so no datasheet was written" in result.stdout
     assert result.stdout.splitlines()[-1] == "SIGNOFF PASS cdac5se"
 
 
@@ -84,8 +85,9 @@ def test_configuration_of_a_plan(placed):
     data = tomllib.loads(config.read_text())
     assert [cell["name"] for cell in data["cell"]] == ["cdac5se", "cdac5se_array"]
     benches = {bench["name"]: bench for bench in data["bench"]}
-    assert set(benches) == {"linearity", "noise", "settling"}
+    assert set(benches) == {"linearity", "noise", "settling", "energy"}
     assert benches["linearity"]["post"].endswith("--bits 5 --sides 1")
+    assert benches["energy"]["post"].endswith("--cell cdac5se --bits 5 --sides 1")
     for bench in benches.values():
         assert (ROOT / bench["deck"]).is_file() or os.path.isfile(bench["deck"])
     limits = tomllib.loads((config.parent / "cdac5se.limits.toml").read_text())
@@ -121,3 +123,49 @@ def test_the_recorded_specification_of_a_sized_plan(placed):
 def test_a_plan_written_by_hand_takes_cdac10_rows(tmp_path):
     plan = plans.load(CASES / "plan_nine_bits.yaml")
     assert verify.specification(plan) == {}
+
+
+def test_the_project_faults_run_on_the_plan(placed):
+    plan, build = placed
+    config, _ = verify.prepare(plan, build)
+    faults = tomllib.loads(config.read_text())["fault"]
+    listed = tomllib.loads((ROOT / "signoff" / "cdac10.toml").read_text())["fault"]
+    assert [fault["name"] for fault in faults] == [fault["name"] for fault in listed]
+    assert [fault["patch"] for fault in faults] == [fault["patch"] for fault in listed]
+    for fault, own in zip(faults, listed):
+        assert f"-m cacmatch place {verify.project_path(plan.source)} " in fault["build"]
+        assert fault["build"].endswith(f"--build {verify.project_path(build)}")
+        assert ("command" in fault) == ("command" in own)
+        if "command" in fault:
+            array = verify.project_path(build / "cdac5se_array.gds")
+            assert f"centroid {array} --rings {plan.dummy_rings} --cell cdac5se_array" in fault["command"]
+            assert fault["says"] == own["says"]
+        else:
+            assert fault["fails"] == own["fails"]
+
+
+def test_no_project_faults_is_refused(placed, tmp_path, monkeypatch):
+    plan, build = placed
+    empty = tmp_path / "no_faults.toml"
+    empty.write_text('include = "signoff/cdac10.limits.toml"\n')
+    monkeypatch.setattr(verify, "FAULTS", empty)
+    with pytest.raises(verify.VerifyError, match="lists no \\[\\[fault\\]\\]"):
+        verify.prepare(plan, build)
+
+
+def test_a_report_older_than_the_run_is_not_read(placed, tmp_path):
+    plan, build = placed
+    report = ROOT / "build" / "signoff" / "cdac5se" / "report.json"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    kept = report.read_bytes() if report.is_file() else None
+    report.write_text("{}")
+    os.utime(report, (0, 0))
+    try:
+        result = verify_command(plan.source, build, path=stub(tmp_path / "bin", "SIGNOFF PASS cdac5se", 0))
+    finally:
+        if kept is None:
+            report.unlink()
+        else:
+            report.write_bytes(kept)
+    assert result.returncode == 1
+    assert "so no datasheet was written" in result.stdout
