@@ -3,11 +3,11 @@ import sys
 from pathlib import Path
 
 from . import plan as plans
-from . import schematic
+from . import schematic, stress
 from .kit import KitError
 
 WIDTH = 100
-KINDS = ("linearity", "noise", "settling", "energy")
+KINDS = ("linearity", "noise", "settling", "energy", "sfdr")
 
 
 class BenchError(Exception):
@@ -406,7 +406,102 @@ def energy(plan):
     return "\n".join(lines) + "\n"
 
 
-WRITERS = {"linearity": linearity, "noise": noise, "settling": settling, "energy": energy}
+# sfdr
+
+RATE = 1e6
+CYCLES = 31
+SAMPLES = 64
+FULL_SCALE_DB = -1.0
+# the block's own phases in each period: TOPSAMPLE falls TRACK - 10 ns after the period starts,
+# SAMPLE falls 5 ns later, and the plates take the first conversion state at TRACK + GAP
+CONVERSION = 410e-9
+PRETRACK = 10e-9
+
+
+def pulse(first, second, delay, width, period):
+    """A periodic gate: at first, then at second from delay for width, with EDGE-long edges."""
+    return (f"pulse({first} {second} {nanoseconds(delay)} {nanoseconds(EDGE)} {nanoseconds(EDGE)} "
+            f"{nanoseconds(width)} {nanoseconds(period)})")
+
+
+def input_devices(plan):
+    """Every device of the input network as (name, model, drain, gate, source), with the deck's nodes:
+    the bottom plates are inner nodes of the instance, named as Magic extracts them."""
+    devices = []
+    for letter in sides(plan):
+        for name in codes(plan):
+            plate = f"xdut.b{letter}t" if name == "t" else f"xdut.b{letter}[{name}]"
+            bit = name.upper()
+            devices += [(f"xminn{letter}{bit}".lower(), "sg13_lv_nmos", plate, "sample", f"vin{letter}"),
+                        (f"xminp{letter}{bit}".lower(), "sg13_lv_pmos", plate, "sample_b", f"vin{letter}")]
+    return devices
+
+
+def sfdr(plan, cycles=CYCLES, samples=SAMPLES):
+    names = codes(plan)
+    letters = sides(plan)
+    both = len(letters) == 2
+    period = 1 / RATE
+    track = period - CONVERSION
+    frequency = cycles * RATE / samples
+    read = track + STEP
+    lines = header(plan, "sfdr", f"a sine of {cycles} cycles in {samples} samples at {RATE / 1e6:g} MS/s, "
+                   "sampled and held through the extracted block")
+    lines += [f".param fin={frequency:.9g} amp={{vdd/2*{10 ** (FULL_SCALE_DB / 20):.9f}}}",
+              f".param tstop={nanoseconds((samples + 1) * period)}", ""]
+    lines += instance(plan) + [""] + supplies()
+
+    lines += ["", f"* {FULL_SCALE_DB:g} dBFS at {frequency / 1e3:g} kHz" + (", in antiphase on the two sides" if both else "")]
+    for letter in letters:
+        sign = "" if letter == "p" else "-"
+        lines.append(f"vvin{letter} vin{letter} 0 sin({{vdd/2}} {{{sign}amp}} {{fin}})")
+
+    # each period tracks first and then holds the first conversion state; the first period is discarded
+    lines += ["", f"* in every period of {nanoseconds(period)}s SAMPLE_B falls and TOPSAMPLE rises first, SAMPLE "
+              f"{nanoseconds(PRETRACK)}s later;",
+              f"* TOPSAMPLE falls at {nanoseconds(track - 10e-9)}s, SAMPLE at {nanoseconds(track - 5e-9)}s, and the "
+              f"first conversion state follows"]
+    # each source starts in the track phase, so the operating point has every plate driven
+    top_off, sample_off = track - 10e-9, track - 5e-9
+    lines.append("vtopsample topsample 0 " + pulse("{vdd}", 0, top_off, period + GAP - top_off - EDGE, period))
+    lines.append("vsample sample 0 " + pulse("{vdd}", 0, sample_off, period + GAP + PRETRACK - sample_off - EDGE, period))
+    lines.append("vsample_b sample_b 0 " + pulse(0, "{vdd}", sample_off, period + GAP - sample_off - EDGE, period))
+
+    # the first conversion state, as in a conversion of the SAR
+    lines += ["", "* each plate's switch of the first conversion state is on from the state's start to the period's end"]
+    first = track + GAP
+    for letter in letters:
+        for name, state in zip(names, conversion_states(plan.bits, 0, letter)[0]):
+            on = pulse("{vdd}", 0, first, period - first - EDGE, period)
+            down = pulse(0, "{vdd}", first, period - first - EDGE, period)
+            if state == "up":
+                lines += [f"vup{letter}{name} up{letter}{name} 0 {on}", f"vdn{letter}{name} dn{letter}{name} 0 0"]
+            else:
+                lines += [f"vup{letter}{name} up{letter}{name} 0 {{vdd}}", f"vdn{letter}{name} dn{letter}{name} 0 {down}"]
+
+    # the held value of every sample, read at the end of the state
+    instants = [(index + 1) * period + read for index in range(samples)]
+    lines += ["", settings(), ".tran 0.5n {tstop} 0 20n", "",
+              ".control", "set num_threads=1", "set numdgt=10", "run",
+              f"meas tran vrefp_level find v(vrefp) at={nanoseconds(read)}", "let vref = vrefp_level"]
+    for index, instant in enumerate(instants):
+        lines.append(f"meas tran hp{index} find v(topp) at={nanoseconds(instant)}")
+        if both:
+            lines += [f"meas tran hn{index} find v(topn) at={nanoseconds(instant)}", f"let h{index} = hp{index} - hn{index}"]
+        else:
+            lines.append(f"let h{index} = hp{index}")
+    lines += wrap(["print vref"] + [f"h{index}" for index in range(samples)])
+
+    # the largest voltages across every device of the input network, for python3 -m cacmatch.post sfdr --stress
+    devices = input_devices(plan)
+    lines += stress.control_lines(devices)
+    lines += ["rusage time", ".endc", ""]
+    lines += [f"{stress.DEVICE_LINE} {' '.join(device)}" for device in devices]
+    lines += ["", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+WRITERS = {"linearity": linearity, "noise": noise, "settling": settling, "energy": energy, "sfdr": sfdr}
 
 
 def decks(plan):
@@ -428,7 +523,7 @@ def write(plan, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m cacmatch.benches",
-                                     description="write the linearity, noise and settling decks of a plan")
+                                     description="write the testbench decks of a plan")
     parser.add_argument("plan")
     parser.add_argument("--out", help="folder of the decks; default benches/NAME")
     arguments = parser.parse_args(argv)

@@ -40,6 +40,7 @@ MICRONS = re.compile(r"(\d+\.?\d*|\.\d+)(e[-+]?\d+)?u", re.I)
 PLACEMENT = {"2d": "a two-dimensional common-centroid pattern", "1d": "the row-wise ABBA pattern"}
 
 LETTERS = {True: ("P", "N"), False: ("P",)}
+SFDR_FIGURES = ("sfdr_db", "signal_dbfs", "hd2_dbc", "hd3_dbc", "stress_max_v")
 ENERGY_FIGURES = ("energy_pj", "energy_least_pj", "energy_most_pj", "energy_units_pj", "energy_rest_pj")
 NOISE_SWEEP = re.compile(r"^\s*noise\s+v\(qp(?:,\s*qn)?\)\s+\w+\s+dec\s+\d+\s+(\S+)\s+\$&(\w+)\s*$", re.I | re.M)
 PLACES = {"ns": 2}
@@ -237,7 +238,7 @@ def read_benches(path):
     data = read_toml(path, "the sign-off configuration")
     entries = {entry.get("name"): entry for entry in data.get("bench", []) if isinstance(entry, dict)}
     benches = {}
-    for name in BENCHES + (("energy",) if "energy" in entries else ()):
+    for name in BENCHES + tuple(name for name in ("energy", "sfdr") if name in entries):
         entry = entries.get(name, {})
         if not isinstance(entry.get("deck"), str) or not isinstance(entry.get("post"), str):
             raise DatasheetError(f"{shown(path)} has no [[bench]] {name} with a deck and a post command")
@@ -370,6 +371,58 @@ def energy_figures(folder, corners):
                                  f"pJ, but {shown(run / 'post.log')} has energy_pj = {figures['energy_pj']:.7g}")
         found[corner["name"]] = figures
     return found
+
+
+def signed(path, names):
+    """Figures of either sign that a post command printed, each once."""
+    found = {}
+    for line in read_text(path, "the log").splitlines():
+        match = post.PRINTED.match(line)
+        if not match or match.group(1).lower() not in names:
+            continue
+        if match.group(1).lower() in found or not post.NUMBER.fullmatch(match.group(2)):
+            raise DatasheetError(f"{shown(path)}: {match.group(1)} is printed twice or is not a number")
+        found[match.group(1).lower()] = float(match.group(2))
+    if missing := [name for name in names if name not in found]:
+        raise DatasheetError(f"{shown(path)} lacks {', '.join(missing)}")
+    return found
+
+
+def sfdr_figures(folder, corners, samples):
+    """The SFDR figures of every corner from post.log, and the held record of each from run.log."""
+    found = {}
+    for corner in corners:
+        run = corner_run(folder, corner["name"])
+        figures = signed(run / "post.log", SFDR_FIGURES)
+        try:
+            figures["record"] = post.held_record(read_text(run / "run.log", "the log"), samples)
+        except post.PostError as error:
+            raise DatasheetError(f"{shown(run / 'run.log')}: {error}") from None
+        found[corner["name"]] = figures
+    return found
+
+
+def spectrum_plot(record, cycles, corner):
+    """The held record's spectrum in dBc, one stem a bin, DC left out."""
+    power = np.abs(np.fft.rfft(record)) ** 2
+    levels = 10 * np.log10(np.maximum(power[1:], 1e-30) / power[cycles])
+    bins = np.arange(1, len(power))
+    chart = Figure(figsize=(6.4, 3.2), layout="constrained")
+    FigureCanvasAgg(chart)
+    axes = chart.subplots()
+    floor = min(-140.0, math.floor(levels.min() / 10) * 10)
+    axes.vlines(bins, floor, levels, color="#1f5fa8", linewidth=1.2)
+    for order in (2, 3):
+        place = post.harmonic_bin(order, cycles, len(record))
+        axes.annotate(f"HD{order}", (place, levels[place - 1]), textcoords="offset points", xytext=(0, 4),
+                      ha="center", fontsize="small")
+    axes.set_ylim(floor, 10)
+    axes.set_xlim(0, len(power))
+    axes.set_xlabel("bin (fs / %d)" % len(record))
+    axes.set_ylabel("level (dBc)")
+    axes.set_title(f"held record at {corner}, no window")
+    axes.grid(True, alpha=0.3)
+    return chart
 
 
 def energy_plot(energy, bits):
@@ -743,6 +796,31 @@ def render(data):
         out.append("The plot gives the energy of each of the 16 conversions at every corner.\n")
         out.append(f"![Energy of each conversion]({data['energy_plot'].name})\n")
 
+    if data.get("sfdr"):
+        sfdr, worst = data["sfdr"], data["sfdr_worst"]
+        out.append("## SFDR\n")
+        out.append(f"The SFDR testbench (`{benches['sfdr']['deck']}`) drives the input with a sine of "
+                   f"{data['cycles']} cycles in {data['samples']} samples at 1 MS/s and −1 dBFS, and samples it with "
+                   f"the block's own phases once a period. The held charge is read in the first conversion state. "
+                   f"`{benches['sfdr']['post']}` takes the FFT of the held record with no window and prints the SFDR, "
+                   f"the level of the fundamental and of the second and third harmonic, and the largest voltage across "
+                   f"any device of the input network, which it holds to the kit's rating of 1.6 V for the gate-source, "
+                   f"gate-drain and drain-source voltage of the low-voltage devices (the safe-operating-area "
+                   f"parameters VGS_MAX, VGD_MAX and VDS_MAX of the kit's model file sg13g2_moslv_parm.lib). The "
+                   f"`sfdr` row is a stretch row of at least {data['sfdr_limit']:g} dB at every corner.\n")
+        out.append(markdown_table(["corner", "SFDR (dB)", "fundamental (dBFS)", "HD2 (dBc)", "HD3 (dBc)",
+                                   "largest device voltage (V)", "row"],
+                                  [(corner, f"{values['sfdr_db']:.2f}", f"{values['signal_dbfs']:.2f}",
+                                    f"{values['hd2_dbc']:.1f}", f"{values['hd3_dbc']:.1f}",
+                                    f"{values['stress_max_v']:.3f}",
+                                    "met" if values["sfdr_db"] >= data["sfdr_limit"] else "missed")
+                                   for corner, values in sfdr.items()]) + "\n")
+        out.append(f"The spectrum below is that of {worst}, the corner with the least SFDR.\n")
+        out.append(f"![Spectrum of the held record at {worst}]({data['sfdr_plot'].name})\n")
+        if data.get("attempts"):
+            out.append("### Attempts\n")
+            out.append(data["attempts"].strip() + "\n")
+
     out.append("## Area\n")
     out.append(f"The bounding box of the `{plan.name}` layout covers {data['area']:.0f} µm².\n")
 
@@ -874,6 +952,16 @@ def gather(arguments):
     weights, dnl, inl = tt_curves(spec / "linearity", corner, plan.bits)
     benches = read_benches(arguments.config)
     energy = energy_figures(spec / "energy", corners) if "energy" in benches else {}
+    cycles, samples, sfdr, attempts = 0, 0, {}, ""
+    if "sfdr" in benches:
+        deck = read_text(ROOT / benches["sfdr"]["deck"], "the SFDR testbench")
+        match = re.search(r"^\S+ sfdr: a sine of (\d+) cycles in (\d+) samples", deck)
+        if not match:
+            raise DatasheetError(f"{benches['sfdr']['deck']} does not say its cycles and samples on its first line")
+        cycles, samples = int(match[1]), int(match[2])
+        sfdr = sfdr_figures(spec / "sfdr", corners, samples)
+        written = ROOT / "doc" / f"{plan.name}_sfdr_attempts.md"
+        attempts = written.read_text() if written.is_file() else ""
 
     earlier = None
     if arguments.earlier:
@@ -883,7 +971,13 @@ def gather(arguments):
         if earlier["name"] != report["name"]:
             raise DatasheetError(f"{shown(earlier['path'])} is a run of {earlier['name']}, not of {report['name']}")
 
-    return dict(note=arguments.note, config=Path(arguments.config), energy=energy, earlier=earlier, earlier_run=arguments.earlier_run,
+    limit = next((entry.get("min") for entry in read_toml(arguments.limits, "the limits file").get("spec", [])
+                  if entry.get("name") == "sfdr"), None)
+    if sfdr and not number(limit):
+        raise DatasheetError(f"{shown(arguments.limits)} has no sfdr row with a min")
+    return dict(note=arguments.note, config=Path(arguments.config), energy=energy, sfdr=sfdr, cycles=cycles,
+                samples=samples, attempts=attempts, sfdr_limit=limit,
+                sfdr_worst=min(sfdr, key=lambda name: sfdr[name]["sfdr_db"]) if sfdr else None, earlier=earlier, earlier_run=arguments.earlier_run,
                 report=report, corners=corners, rows=rows, plan=plan, typical=corner, weights=weights,
                 dnl=dnl, inl=inl, switches=switches(plan, arguments.schematic), schematic=Path(arguments.schematic),
                 limits=Path(arguments.limits), area=report_figure(report, f"{plan.name}.area_um2"),
@@ -898,6 +992,7 @@ def write(arguments):
     data["plot"] = target.with_name(f"{target.stem}_linearity.svg")
     data["settling_plot"] = target.with_name(f"{target.stem}_settling.svg")
     data["energy_plot"] = target.with_name(f"{target.stem}_energy.svg")
+    data["sfdr_plot"] = target.with_name(f"{target.stem}_sfdr.svg")
     corner = data["typical"]
     text = render(data)
     picture = svg(plot([("DNL", data["dnl"]), ("INL", data["inl"])], 2 ** data["plan"].bits, corner))
@@ -909,7 +1004,11 @@ def write(arguments):
     data["settling_plot"].write_text(settling_picture)
     if data["energy"]:
         data["energy_plot"].write_text(svg(energy_plot(data["energy"], data["plan"].bits)))
-    plots = [data["plot"], data["settling_plot"]] + ([data["energy_plot"]] if data["energy"] else [])
+    if data["sfdr"]:
+        worst = data["sfdr_worst"]
+        data["sfdr_plot"].write_text(svg(spectrum_plot(data["sfdr"][worst]["record"], data["cycles"], worst)))
+    plots = [data["plot"], data["settling_plot"]] + ([data["energy_plot"]] if data["energy"] else []) \
+        + ([data["sfdr_plot"]] if data["sfdr"] else [])
     print(f"wrote {shown(target)} and {', '.join(shown(path) for path in plots)}")
     for row in data["rows"]:
         print(f"{row.name}: {row.worst:.4f} {row.unit} at {row.where}, at most {row.limit:g}, "

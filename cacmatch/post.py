@@ -6,11 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, energy, extracted
-from .model import ModelError, linearity
+from . import benches, energy, extracted, stress
+from .model import ModelError, check_coherent, linearity, sfdr
 
 PRINTED = re.compile(r"\s*([a-z_][\w.]*)\s*=\s*(.*?)\s*$", re.IGNORECASE)
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+HELD = re.compile(r"\s*h(\d+)\s*=\s*(.*?)\s*$", re.IGNORECASE)
 AGREEMENT = 1e-6
 
 # repeated carries of one bit give the same error to within rounding, so the
@@ -344,6 +345,86 @@ def check_energy(arguments):
     print(f"energy_rest_pj = {(drawn.mean() - units.mean()) * 1e12:.6e}")
 
 
+def held_record(text, samples):
+    """The held voltages h0 to h{samples - 1} in order, of either sign."""
+    found = {}
+    for line in text.splitlines():
+        check_line(line)
+        match = HELD.match(line)
+        if not match:
+            continue
+        index, value = int(match.group(1)), match.group(2)
+        if index >= samples:
+            raise PostError(f"h{index} is printed but --samples {samples} ends at h{samples - 1}, "
+                            "so the deck and the option disagree")
+        if index in found:
+            raise PostError(f"h{index} is printed twice")
+        if not NUMBER.fullmatch(value):
+            raise PostError(f"h{index} is not a number: {value!r}")
+        found[index] = float(value)
+    missing = [index for index in range(samples) if index not in found]
+    if missing:
+        raise PostError(f"the log lacks {len(missing)} of the {samples} held samples, h{missing[0]} first")
+    return np.array([found[index] for index in range(samples)])
+
+
+def harmonic_bin(order, cycles, samples):
+    """The bin from 0 to samples / 2 that harmonic `order` of bin `cycles` aliases into."""
+    place = order * cycles % samples
+    return min(place, samples - place)
+
+
+def check_sfdr(arguments):
+    cycles, samples = arguments.cycles, arguments.samples
+    check_coherent(cycles, samples)
+    text = read_log(arguments.log)
+    record = held_record(text, samples)
+    vref = printed(text, ["vref"])["vref"]
+
+    # largest spur, DC left out
+    ratio = sfdr(record, cycles)
+    power = np.abs(np.fft.rfft(record)) ** 2
+    spurs = power.copy()
+    spurs[[0, cycles]] = 0
+    spur_bin = int(np.argmax(spurs))
+    if ratio <= 0:
+        raise PostError(f"the largest bin is {spur_bin}, {-ratio:.4g} dB above the signal bin {cycles}, "
+                        "so the record does not carry the sine")
+
+    # harmonics
+    levels = []
+    for order in (2, 3):
+        place = harmonic_bin(order, cycles, samples)
+        if place in (0, cycles):
+            raise PostError(f"harmonic {order} of bin {cycles} folds onto bin {place} in {samples} samples, "
+                            "so its level cannot be told apart")
+        with np.errstate(divide="ignore"):
+            levels.append(10 * np.log10(power[place] / power[cycles]))
+
+    # 0 dBFS is a held sine of peak VREF on two sides and VREF/2 on one
+    amplitude = 2 * np.sqrt(power[cycles]) / samples
+    print(f"sfdr_db = {ratio:.6e}")
+    print(f"signal_dbfs = {20 * np.log10(amplitude / (vref * arguments.sides / 2)):.6e}")
+    print(f"hd2_dbc = {levels[0]:.6e}")
+    print(f"hd3_dbc = {levels[1]:.6e}")
+    print(f"spur_bin = {spur_bin}")
+    if arguments.stress:
+        check_stress(arguments, text)
+
+
+def check_stress(arguments, text):
+    """The largest voltage across any device the deck lists, against the kit's ratings of its model."""
+    path, deck = read_run_file(arguments.deck, "run.sp", "--deck")
+    try:
+        devices = stress.deck_devices(deck, path)
+        limits = {model: stress.ratings(None, model) for model in sorted({device[1] for device in devices})}
+        found = stress.check(text, devices, limits)
+    except stress.StressError as error:
+        raise PostError(str(error)) from None
+    print(f"stress_max_v = {found.most:.6e}")
+    print(f"stress_margin_v = {found.margin:.6e}")
+
+
 def main(argv=None):
     parser = Parser(prog="python3 -m cacmatch.post")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -373,6 +454,16 @@ def main(argv=None):
     bench.add_argument("--bits", type=int, required=True)
     bench.add_argument("--sides", type=int, choices=[1, 2], default=2)
     bench.set_defaults(check=check_energy)
+
+    bench = commands.add_parser("sfdr", help="SFDR and harmonics of the held sine of the SFDR testbench")
+    bench.add_argument("--log", help="ngspice output to read instead of $SIGNOFF_DIR/run.log")
+    bench.add_argument("--cycles", type=int, default=31, help="cycles of the sine in the record")
+    bench.add_argument("--samples", type=int, default=64, help="held samples in the record")
+    bench.add_argument("--sides", type=int, choices=[1, 2], default=2)
+    bench.add_argument("--stress", action="store_true",
+                       help="also hold the voltages across the devices that the deck lists to the kit's ratings")
+    bench.add_argument("--deck", help="the deck that was run, instead of $SIGNOFF_DIR/run.sp")
+    bench.set_defaults(check=check_sfdr)
     try:
         arguments = parser.parse_args(argv)
         arguments.check(arguments)

@@ -3,9 +3,9 @@ Design review findings
 
 The shared review of the cacmatch plan lists twelve findings, R1 to R12, and its second round
 five more, R13 to R17. This table keeps, for each, the failing case, its severity, the fix and
-the test or run that covers it, or the issue that will. The SFDR bench and cdac12 are not built
-yet, so a row that needs one names a part that does not exist. Those rows say so, and the part stands as an ``unbuilt:`` row in
-``signoff/pending``.
+the test or run that covers it, or the issue that will. The booster and cdac12 are not built
+yet, so a row that needs one names a part that does not exist. Those rows say so, and the
+open item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -201,8 +201,14 @@ yet, so a row that needs one names a part that does not exist. Those rows say so
        its 5, and the whole run 22 min 20 s. With the three crossing corners and the energy
        testbench, the same on a clean clone of 4db0a96 took 881 s for cdac10 and 370 s for
        cdac8, which misses its target of 5 minutes, and 30 min 31 s in all. cdac12 is not built
-       (``unbuilt:cell:cdac12``), and the SFDR record belongs to the issue "SFDR of cdac10
-       at six corners, and the sampling network that it needs".
+       (``unbuilt:cell:cdac12``). The SFDR record is 31 cycles in 64 samples with a maximum
+       step of 20 ns, about 920 transient iterations a period at tt on the extracted cdac10
+       in a run of six periods, so 65 periods stay below the 65600 iterations of four
+       linearity samples. Its six corners took 71 to 102 s each of ngspice analysis time in
+       ``signoff run signoff/cdac10.toml --only spec`` with three cores. The stage time of
+       cdac10 with the SFDR testbench, held to two cores, is in the closing note of the change
+       that added it. ``tests/test_benches.py::test_sfdr_floor_of_ideal_block`` runs the deck
+       on an ideal stand-in in ``make test``.
    * - R15
      - high
      - A bootstrapped input switch at ff and -1 dBFS sees about 2.6 V from gate to plate at the
@@ -210,18 +216,27 @@ yet, so a row that needs one names a part that does not exist. Those rows say so
        no voltage across a device.
      - Every gate-source and gate-drain voltage stays within the kit's rating over the whole
        cycle, and a project check reads the largest over the SFDR run at every corner.
-     - Not covered yet. The input switches are transmission gates with no booster, whose
-       gates swing between the rails. The issue "SFDR of cdac10 at six corners, and the
-       sampling network that it needs" adds the booster and the check. The bench stands as
-       ``unbuilt:bench:sfdr``.
+     - The check is built, the booster is not yet in the block. ``python3 -m cacmatch.post
+       sfdr --stress`` reads the largest |Vgs|, |Vgd| and |Vds| of every device that the SFDR
+       deck lists, over the whole run at every corner, and fails above the kit's VGS_MAX,
+       VGD_MAX and VDS_MAX (``cacmatch/stress.py``). ``tests/test_stress.py`` holds the
+       ratings read from the kit, a case 1 mV past each rating, the worst of two devices in
+       both orders, broken logs and an ngspice run of ``tests/cases/stress_brackets.sp``, and
+       ``tests/test_post_sfdr.py::test_stress_just_past_the_rating_fails`` and its neighbours
+       hold the check as the bench's post command runs it. The input switches are still
+       transmission gates whose gates swing between the rails. The bootstrapped network of
+       ``doc/cdac10_sfdr_attempts.md``, with a pre-track of 10 ns through the PMOS, kept every
+       gate-source, gate-drain and drain-source voltage at or below 1.490 V at schematic level,
+       and its gate-bulk voltage reaches 2.378 V at ff_wcs.
    * - R16
      - high
      - ``.noise`` linearises at the DC operating point, where a boosted gate settles near 0 V
        through gmin, so every input switch is off in the noise network.
      - The noise deck holds each boosted gate at its track value through a source on the inner
        node, and the result is compared once with a transient-noise run.
-     - Not covered yet, and not needed while the block has no booster. It belongs to the issue
-       "SFDR of cdac10 at six corners, and the sampling network that it needs".
+     - Not covered yet, and not needed while the block has no booster. The booster's inner
+       nodes are named in ``doc/cdac10_sfdr_attempts.md`` (GP, GN, CAPTOP, CAPBOT, PGATE,
+       IDLE, MID), and the noise deck and its transient-noise comparison come with it.
    * - R17
      - medium
      - ``cacmatch size --bits 9`` and ``cacmatch place`` build a block that ``cacmatch verify``
@@ -235,5 +250,5 @@ yet, so a row that needs one names a part that does not exist. Those rows say so
        configuration for any plan without one, from decks of ``python -m cacmatch.benches``,
        and says that it characterises the plan. ``tests/test_verify.py`` checks the
        configuration, the rows taken from the plan's own specification and the refusals, and
-       ``.ci/run`` sizes, places and verifies a 6-bit single-ended plan in a stage of its own.
-       A datasheet is written for differential plans only.
+       ``.ci/run`` sizes, places and verifies a 6-bit single-ended plan in a stage of its own,
+       with its datasheet and the project's six faults.

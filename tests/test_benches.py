@@ -17,6 +17,7 @@ UNIT = 10
 SERIES = 100
 WEIGHT = 1e-3
 SHARE = 0.02
+SFDR_FLOOR = 90
 
 
 def node(port):
@@ -195,6 +196,20 @@ def test_noise_deck_runs_on_ideal_block(run, case):
     names = ["share_p", "share_n"] if plan.differential else ["share_p"]
     for name, value in spice.printed(log, names).items():
         assert value == pytest.approx(1, rel=SHARE), name
+
+
+# ngspice 45 stalls between 8 and 9 us on the 12-bit stand-in, so that plan is left out here
+@pytest.mark.parametrize("path", [PLANS["five_bits_single"], ROOT / "designs" / "cdac10.yaml"],
+                         ids=["five_bits_single", "cdac10"])
+def test_sfdr_floor_of_ideal_block(run, tmp_path, path):
+    # with linear switches the bench's own floor shows: the source, the phases, the reads and the FFT
+    plan, _ = run(path, "sfdr")
+    result = post("sfdr", *sides_option(plan), "--log", tmp_path / "ngspice.log")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["sfdr_db"]) >= SFDR_FLOOR
+    # the top plate holds the input at the share of the array, which is all of it here
+    assert float(figures["signal_dbfs"]) == pytest.approx(benches.FULL_SCALE_DB, abs=0.05)
 
 
 # refusals

@@ -1,0 +1,77 @@
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from cacmatch import booster
+from cacmatch import plan as plans
+
+ROOT = Path(__file__).resolve().parents[1]
+
+EXPECTED = """
+XCB CAPTOP CAPBOT cap_cmim w=19u l=19u
+XMCHARGE CAPTOP GATE VDD CAPTOP sg13_lv_pmos w=2u l=0.13u ng=1
+XMINVP IDLE SAMPLE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMINVN IDLE SAMPLE VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1
+XMBOTTOM CAPBOT IDLE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XMINPUT CAPBOT GATE VIN VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XMTOP GATE PGATE CAPTOP CAPTOP sg13_lv_pmos w=6u l=0.13u ng=2
+XMRELEASE PGATE SAMPLE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMFOLLOW PGATE GATE CAPBOT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMKICK PGATE SAMPLE CAPBOT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMCASCODE GATE VDD MID VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMOFF MID SAMPLE_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMHOLD VDD GATE MID VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+"""
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    plan = plans.load(ROOT / "designs" / "cdac10.yaml")
+    gds, netlist = booster.build(plan, tmp_path_factory.mktemp("booster"))
+    library = gdstk.read_gds(str(gds))
+    top = {cell.name: cell for cell in library.top_level()}["booster"]
+    return plan, top, netlist.read_text()
+
+
+def test_schematic_devices(built):
+    _, _, text = built
+    lines = [line for line in text.splitlines() if line.strip()]
+    assert lines[0].startswith("*") and "generated" in lines[1]
+    assert lines[2] == ".subckt booster SAMPLE SAMPLE_B VIN GATE VDD VSS"
+    assert lines[-1] == ".ends booster"
+    devices = sorted(line for line in lines if line.startswith("X"))
+    assert devices == sorted(EXPECTED.strip().splitlines())
+
+
+def test_labels(built):
+    plan, top, _ = built
+    layer = plan.kit.layer("metal3", "text")
+    names = sorted(text.text for text in top.labels if (text.layer, text.texttype) == layer)
+    assert names == sorted(booster.PORTS + booster.INNER_NETS)
+
+    # the ports sit on the bottom edge
+    (_, bottom), _ = top.bounding_box()
+    for text in top.labels:
+        if text.text in booster.PORTS:
+            assert text.origin[1] == pytest.approx(bottom + 0.1)
+
+
+def test_wells(built):
+    plan, top, _ = built
+    layer = plan.kit.layer("nwell")
+    shapes = [polygon for polygon in top.get_polygons(layer=layer[0], datatype=layer[1])]
+    wells = gdstk.boolean(shapes, [], "or")
+    assert len(wells) == 2
+
+    def well_of(instance):
+        reference = next(item for item in top.references if item.cell.name == f"booster_{instance}")
+        (x0, y0), (x1, y1) = reference.bounding_box()
+        centre = [((x0 + x1) / 2, (y0 + y1) / 2)]
+        holding = [n for n, well in enumerate(wells) if well.contain(*centre)]
+        assert len(holding) == 1
+        return holding[0]
+
+    assert well_of("XMCHARGE") == well_of("XMTOP")
+    assert well_of("XMINVP") == well_of("XMRELEASE")
+    assert well_of("XMCHARGE") != well_of("XMINVP")

@@ -68,7 +68,7 @@ tests/cases/klayout_lvs_cdac4se_array.cir is a 4-bit single-ended array written 
 
     python -m cacmatch.benches designs/cdac9.yaml
 
-The generator reads a plan of 4 to 12 bits, single-ended or differential, and writes benches/NAME/linearity.sp, noise.sp, settling.sp and energy.sp around the extracted block (`make benches`, `--out` names another folder). The decks of cdac10 and cdac8 are committed, say in their second line what generated them, and a test requires the generator to write them unchanged.
+The generator reads a plan of 4 to 12 bits, single-ended or differential, and writes benches/NAME/linearity.sp, noise.sp, settling.sp, energy.sp and sfdr.sp around the extracted block (`make benches`, `--out` names another folder). The decks of cdac10 and cdac8 are committed, say in their second line what generated them, and a test requires the generator to write them unchanged.
 
 ### cacmatch verify
 
@@ -199,6 +199,10 @@ The layout is drawn and routed with gdstk (from PyPI), and the unit and switch c
 
 The cells are built one on another. cacmatch/layout.py places the units of one side, their branches, trunks, top plate, shields and dummy wiring (`NAME_array_side`), and writes the arrays alone. cacmatch/switches.py draws the switch half of one side under that array (`NAME_switches`). cacmatch/block.py places the arrays and the switch half, mirrors both for side N, and labels the pins.
 
+### Booster
+
+`python -m cacmatch.booster designs/cdac10.yaml --build DIR` draws the bootstrapped gate driver of doc/cdac10_sfdr_attempts.md as a cell of its own, with its schematic, from kit PCells: twelve transistors in one row under a 19 µm by 19 µm `cap_cmim` boost capacitor, the PMOS on the boosted node in an NWell tied to CAPTOP and the others in an NWell on VDD. The inner nets CAPTOP, CAPBOT, PGATE, IDLE and MID are labelled, so extraction keeps their names, and the six ports reach the bottom edge on Metal3. tests/test_booster.py checks the devices, the labels and the two NWells. The cell is not yet part of the block.
+
 ## Sizes and blocks
 
 `cacmatch size` and `cacmatch place` serve every resolution from 4 to 12 bits, single-ended or differential. An even N gives a square of 2^(N/2) by 2^(N/2) active positions, and an odd N a rectangle of 2^((N+1)/2) columns by 2^((N-1)/2) rows, both inside the dummy rings. The 2D pattern keeps its rules on both shapes: every bit of two or more units is point-symmetric about the centre, every bit of four or more units has the same count in each quadrant, and bit 0, bit 1 and the termination take the four central positions. A 3-bit or 13-bit plan is refused with the range named.
@@ -243,9 +247,17 @@ benches/cdac10/settling.sp samples mid-range on both sides. After the top-plate 
 
 ### Energy
 
-benches/cdac10/energy.sp runs complete conventional conversions of 16 input codes spread over the range on the extracted block, each from its sampling phase to its last bit, and integrates the charge drawn from `VREFP`. `python3 -m cacmatch.post energy` prints the mean over the codes, which is the `switching_energy` row, and the share that the same conversions draw into the units alone, from the capacitances summed from the netlist. The rest charges the wiring of the bottom plates and the switches. The row is a stretch row with no limit, so it is measured and not judged. `cacmatch verify` runs it on differential plans only.
+benches/cdac10/energy.sp runs complete conventional conversions of 16 input codes spread over the range on the extracted block, each from its sampling phase to its last bit, and integrates the charge drawn from `VREFP`. `python3 -m cacmatch.post energy` prints the mean over the codes, which is the `switching_energy` row, and the share that the same conversions draw into the units alone, from the capacitances summed from the netlist. The rest charges the wiring of the bottom plates and the switches. The row is a stretch row with no limit, so it is measured and not judged. `cacmatch verify` runs it on every plan.
 
 The second method is the closed form of conventional switching (cacmatch/energy.py) on the capacitance matrix of the extracted netlist, with the units and every plain capacitor, for the same 16 codes: the plates sample their input, the top plates float, and each step's charge drawn from VREFP follows from the charge held on the top plates. tests/test_energy.py requires it to agree with the bench on cdac8 at tt within 5 % for every code, and shows that half the energy, the complement of every code or a missing sampling phase falls outside that band. It also checks the units alone against `model.conventional_energy` over every code, and the post-processing on a case just past its one limit (no conversion may draw less than its units alone), the mean, least and most in both orders, and a missing, truncated or garbled log or deck. In `.ci/run` on a clean clone of commit 4db0a96 held to two cores the bench on cdac8 at tt read 8.509 pJ against 8.434 pJ from the summed capacitances, at most 1.32 % apart for one code. The units alone draw 3.080 pJ of it, so the wiring of the bottom plates, which runs under the plates of other bits, takes most of the energy. The same run measured `switching_energy` at 38.34 pJ at tt for cdac10 (30.10 to 47.92 pJ over the six corners) and 8.509 pJ for cdac8 (6.657 to 10.672 pJ).
+
+### SFDR
+
+benches/cdac10/sfdr.sp drives the inputs with a sine of 31 cycles in 64 samples at 1 MS/s (484.375 kHz) at −1 dBFS, in antiphase on the two sides, and samples it through the extracted block once a microsecond with the block's own phases. SAMPLE_B falls and TOPSAMPLE rises 1 ns into each period and SAMPLE 10 ns later, TOPSAMPLE falls at 580 ns and SAMPLE at 585 ns, and the plates then take the first conversion state of the SAR (side P's MSB at VREFP and the rest at VREFN, side N the complement) until the period ends. The held differential top-plate voltage is read 40 ns into that state, which keeps both top plates inside the supply. The first period is discarded, so the run lasts 65 µs. `python3 -m cacmatch.post sfdr` takes the FFT of the 64 held values with no window and prints `sfdr_db`, the fundamental in dBFS, the second and third harmonic in dBc and the bin of the largest spur. It refuses cycles and samples that are not coprime and a missing, duplicated or garbled sample. The maximum time step of 20 ns keeps one corner at about 920 transient iterations a period, so the 65 periods stay below the 65600 iterations of four linearity samples and the longer record is kept. In a run of six periods at tt on the extracted cdac10 the held values moved by at most 1.1e-5 V against a 2 ns step.
+
+With `--stress` the same command holds every device of the input network to the kit's rating. The deck lists each device in a `* stress device` line and prints, after the run, the largest |Vgs|, |Vgd| and |Vds| of each over the whole transient, computed in the .control section. cacmatch/stress.py reads the rating from the safe-operating-area parameters VGS_MAX, VGD_MAX and VDS_MAX of the kit's PSP parameter file (sg13g2_moslv_parm.lib), which give 1.6 V for `sg13_lv_nmos` and `sg13_lv_pmos`, and fails when any value exceeds it. It prints `stress_max_v` and `stress_margin_v`. ngspice reads an inner node with brackets, such as `xdut.bp[9]`, only when quoted, which tests/cases/stress_brackets.sp shows. The kit's gate-bulk and drain-bulk ratings are not held, because a bootstrapped NMOS with its bulk on VSS exceeds them while its channel conducts.
+
+The bench's own floor was measured on an ideal stand-in of the block with linear switches (tests/test_benches.py): 136.9 dB for cdac10 and 136.7 dB for a 5-bit single-ended plan in a run of that test on the change that added the bench, against the 90 dB that the test requires. ngspice 45 stalls between 8 and 9 µs on the 12-bit stand-in, so that plan is not run. The post-processing is compared with synthetic records whose third harmonic lies at −66.05 and −65.95 dBc (tests/test_post_sfdr.py). cacmatch/tracking.py gives the hand estimate of the third harmonic from the on-resistance of each transmission gate against its input voltage, measured by a DC sweep in ngspice (tests/cases/tg_sweep.sp), with each plate's time constant over its units and wiring. At ss it gives −33.8 dBc against −36.4 dBc from the bench, and tests/test_tracking.py requires 6 dB. At tt it gives −53.5 dBc against −59.9 dBc, 6.4 dB apart, which no test holds. The wiring of designs/cdac10_loads.yaml counts the coupling between bottom plates in full, but during tracking the coupled plates move with the same input. With the wiring left out the estimate is −40.6 dBc at ss and −61.2 dBc at tt, so the bench lies between the two bounds at both corners.
 
 ## Sensitivity
 
