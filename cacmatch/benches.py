@@ -461,11 +461,22 @@ def sfdr(plan, cycles=CYCLES, samples=SAMPLES):
               f"{nanoseconds(PRETRACK)}s later;",
               f"* TOPSAMPLE falls at {nanoseconds(track - 10e-9)}s, SAMPLE at {nanoseconds(track - 5e-9)}s, and the "
               f"first conversion state follows"]
-    # each source starts in the track phase, so the operating point has every plate driven
+    # each source starts in the track phase, so the operating point has every plate driven. These
+    # are written out point by point, because the breakpoints of a periodic pulse that starts high
+    # were missed in some periods, which moved single held values of an ideal block by up to 0.7 mV
     top_off, sample_off = track - 10e-9, track - 5e-9
-    lines.append("vtopsample topsample 0 " + pulse("{vdd}", 0, top_off, period + GAP - top_off - EDGE, period))
-    lines.append("vsample sample 0 " + pulse("{vdd}", 0, sample_off, period + GAP + PRETRACK - sample_off - EDGE, period))
-    lines.append("vsample_b sample_b 0 " + pulse(0, "{vdd}", sample_off, period + GAP - sample_off - EDGE, period))
+
+    def phases(off, on, high, low):
+        points = [(0.0, high)]
+        for index in range(samples + 1):
+            start = index * period
+            points += [(start + off, high), (start + off + EDGE, low), (start + period + on, low),
+                       (start + period + on + EDGE, high)]
+        return pwl(points)
+
+    lines += wrap(["vtopsample topsample 0"] + phases(top_off, GAP, "{vdd}", 0))
+    lines += wrap(["vsample sample 0"] + phases(sample_off, GAP + PRETRACK, "{vdd}", 0))
+    lines += wrap(["vsample_b sample_b 0"] + phases(sample_off, GAP, 0, "{vdd}"))
 
     # the first conversion state, as in a conversion of the SAR
     lines += ["", "* each plate's switch of the first conversion state is on from the state's start to the period's end"]
