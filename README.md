@@ -257,7 +257,7 @@ benches/cdac10/sfdr.sp drives the inputs with a sine of 31 cycles in 64 samples 
 
 With `--stress` the same command holds every device of the input network to the kit's rating. The deck lists each device in a `* stress device` line and prints, after the run, the largest |Vgs|, |Vgd| and |Vds| of each over the whole transient, computed in the .control section. cacmatch/stress.py reads the rating from the safe-operating-area parameters VGS_MAX, VGD_MAX and VDS_MAX of the kit's PSP parameter file (sg13g2_moslv_parm.lib), which give 1.6 V for `sg13_lv_nmos` and `sg13_lv_pmos`, and fails when any value exceeds it. It prints `stress_max_v` and `stress_margin_v`. ngspice reads an inner node with brackets, such as `xdut.bp[9]`, only when quoted, which tests/cases/stress_brackets.sp shows. The kit's gate-bulk and drain-bulk ratings are not held, because a bootstrapped NMOS with its bulk on VSS exceeds them while its channel conducts.
 
-The bench's own floor was measured on an ideal stand-in of the block with linear switches (tests/test_benches.py): 136.9 dB for cdac10 and 136.7 dB for a 5-bit single-ended plan in a run of that test on the change that added the bench, against the 90 dB that the test requires. ngspice 45 stalls between 8 and 9 µs on the 12-bit stand-in, so that plan is not run. The post-processing is compared with synthetic records whose third harmonic lies at −66.05 and −65.95 dBc (tests/test_post_sfdr.py). cacmatch/tracking.py gives the hand estimate of the third harmonic from the on-resistance of each transmission gate against its input voltage, measured by a DC sweep in ngspice (tests/cases/tg_sweep.sp), with each plate's time constant over its units and wiring. At ss it gives −33.8 dBc against −36.4 dBc from the bench, and tests/test_tracking.py requires 6 dB. At tt it gives −53.5 dBc against −59.9 dBc, 6.4 dB apart, which no test holds. The wiring of designs/cdac10_loads.yaml counts the coupling between bottom plates in full, but during tracking the coupled plates move with the same input. With the wiring left out the estimate is −40.6 dBc at ss and −61.2 dBc at tt, so the bench lies between the two bounds at both corners.
+The bench's own floor was measured on an ideal stand-in of the block with linear switches (tests/test_benches.py): 135.6 dB for cdac10 and 126.2 dB for a 5-bit single-ended plan in a run of that test on commit 3cde308, against the 90 dB that the test requires. The sampling phases are written out point by point. With periodic pulse sources that start in the track phase, ngspice missed the breakpoints of some periods, and single held values of the ideal block moved by up to 0.7 mV, which left a floor of 77.6 dB. ngspice 45 stalls between 8 and 9 µs on the 12-bit stand-in, so that plan is not run. The post-processing is compared with synthetic records whose third harmonic lies at −66.05 and −65.95 dBc (tests/test_post_sfdr.py). cacmatch/tracking.py gives the hand estimate of the third harmonic from the on-resistance of each transmission gate against its input voltage, measured by a DC sweep in ngspice (tests/cases/tg_sweep.sp), with each plate's time constant over its units and wiring. At ss it gives −33.8 dBc against −36.4 dBc from the bench, and tests/test_tracking.py requires 6 dB. At tt it gives −53.5 dBc against −59.9 dBc, 6.4 dB apart, which no test holds. The wiring of designs/cdac10_loads.yaml counts the coupling between bottom plates in full, but during tracking the coupled plates move with the same input. With the wiring left out the estimate is −40.6 dBc at ss and −61.2 dBc at tt, so the bench lies between the two bounds at both corners.
 
 ## Sensitivity
 
