@@ -1,4 +1,4 @@
-The `sfdr` row asks for at least 66 dB at every corner. The drawn block misses it at every corner but ff and ff_wcs, and a bootstrapped input network meets it at schematic level. That network is not yet in the block's schematic or layout, so the row stays in `signoff/pending`.
+The `sfdr` row asks for at least 66 dB at every corner. The drawn block misses it at every corner but ff and ff_wcs, and a bootstrapped input network meets it at schematic level. That network is not yet in the block's schematic or layout, so the row is missed. It is a stretch row, which signoff reports as a missed note rather than a failure, and signoff refuses a pending row under which nothing fails, so the miss stands here and in the datasheet rather than in `signoff/pending`.
 
 **Attempt 1, the drawn block.** Each bottom plate samples through a transmission gate, an `sg13_lv_nmos` on SAMPLE and an `sg13_lv_pmos` on SAMPLE_B (13.32 µm and 24.045 µm for the MSB at L = 0.13 µm, scaled by bit), and the top plates are held at VCM by an `sg13_lv_nmos` of 20.785 µm on TOPSAMPLE. The figures are those of the SFDR testbench on the extracted block, listed above for every corner. The third harmonic is the largest spur at every corner, as a time constant that depends on the input predicts. At ss the transmission gate reads 3.0 kΩ at mid-range against 64 Ω near the rails.
 
