@@ -1,4 +1,4 @@
-The `sfdr` row asks for at least 66 dB at every corner. The drawn block misses it at every corner but ff and ff_wcs, and a bootstrapped input network meets it at schematic level. That network is not yet in the block's schematic or layout, so the row is missed. It is a stretch row, which signoff reports as a missed note rather than a failure, and signoff refuses a pending row under which nothing fails, so the miss stands here and in the datasheet rather than in `signoff/pending`.
+The `sfdr` row asks for at least 66 dB at every corner. The drawn block misses it at every corner but ff and ff_wcs. A bootstrapped input network meets it at schematic level, and in the extracted block on the branch `booster` it meets the row at all six corners but puts up to 1.81 V across an input NMOS. That network is not on main, so the row is missed. It is a stretch row, which signoff reports as a missed note rather than a failure, and signoff refuses a pending row under which nothing fails, so the miss stands here and in the datasheet rather than in `signoff/pending`.
 
 **Attempt 1, the drawn block.** Each bottom plate samples through a transmission gate, an `sg13_lv_nmos` on SAMPLE and an `sg13_lv_pmos` on SAMPLE_B (13.32 µm and 24.045 µm for the MSB at L = 0.13 µm, scaled by bit), and the top plates are held at VCM by an `sg13_lv_nmos` of 20.785 µm on TOPSAMPLE. The figures are those of the SFDR testbench on the extracted block, listed above for every corner. The third harmonic is the largest spur at every corner, as a time constant that depends on the input predicts. At ss the transmission gate reads 3.0 kΩ at mid-range against 64 Ω near the rails.
 
@@ -32,3 +32,13 @@ The boost capacitor is charged to VDD while the block holds. During tracking it 
 SFDR in dB, from the schematic-level study. Attempt 2 shows that the booster alone is not enough at ss. The top-plate switch has only VDD/2 of gate drive there, and the top plate moved by 190 mV peak to peak with the input, which set the SFDR near 40 dB with or without the booster (attempt 5). In attempt 4 every input NMOS has the MSB's width per picofarad of plate capacitance, wiring included (2.2 µm/pF). For bits 0 to 9 and T the widths are 0.15, 0.18, 0.355, 0.70, 1.30, 2.515, 3.78, 5.575, 7.645, 13.32 and 0.15 µm, against the drawn 0.15, 0.15, 0.15, 0.21, 0.42, 0.835, 1.665, 3.33, 6.66, 13.32 and 0.15 µm. With the drawn widths, bits 3 and 5 alone limited ss to about 60 dB. A rerun of attempt 4 at ss_bcs with reltol 1e-5 and a 1 ns step limit gave 76.05 dB against 76.02 dB.
 
 In attempt 4 the largest gate-source and drain-source voltage is 1.490 V, on XMHOLD and XMCASCODE at the end of tracking at ff_wcs. The largest gate-drain voltage is 1.475 V, on the MSB's input PMOS 1.2 ns into the period, while the top plate closes and the MSB plate still floats near VREFP. Both are within the kit's 1.6 V. The gate-bulk voltage of every NMOS on the boosted gate reaches 2.378 V at ff_wcs, and the drain-bulk voltage of XMCASCODE the same, above the 1.6 V of the kit's VGB_MAX and VDB_MAX. The project's check holds the gate-source, gate-drain and drain-source voltages only. An NMOS in an isolated p-well with its bulk on the input would remove the gate-bulk stress.
+
+**Attempts 6 to 8, the booster in the extracted block.** These ran on the branch `booster` (commit a791014 holds attempt 8), where `cacmatch size --booster` sizes cdac10 and `cacmatch place` draws the booster cell of `cacmatch/booster.py` once a side, with a bus for the boosted gate GP or GN under each switch row. The plan and the wiring of each bottom plate reached a fixed point in two passes of make block, make loads and make plan. The figures are those of the SFDR testbench on the extracted block, run by `signoff run signoff/cdac10.toml` (attempts 6 and 7, stopped before every corner had finished) and by `signoff sim signoff/cdac10.toml sfdr` (attempt 8). The largest voltage is the largest gate-drain voltage of any device, which `post sfdr --stress` holds to 1.6 V.
+
+| attempt | change | tt | ss | ff | ss_bcs | ff_wcs | ff_low | largest gate-drain voltage |
+|---|---|---|---|---|---|---|---|---|
+| 6 | input NMOS scaled with the whole load of its plate, top-plate switch 90.235 µm, pre-track 10 ns, TOPSAMPLE 2 ns after SAMPLE_B | 79.71 | 69.08 | 87.31 | 66.71 | not finished | 81.28 | 1.837 V (XMINNN7, ff), 1.673 V at tt |
+| 7 | both halves of each input gate scaled with the whole load, top-plate switch 157.56 µm, pre-track 20 ns | 79.66 | 69.72 | not finished | 66.83 | not finished | not finished | 1.674 V (XMINNP9, tt) |
+| 8 | attempt 7 with a pre-track of 10 ns and TOPSAMPLE with SAMPLE_B, the phases of the schematic-level study | 79.58 | 69.65 | 81.47 | 66.83 | 82.89 | 79.96 | 1.802 V (XMINNP9, ff), 1.814 V at ff_wcs, 1.666 V at tt |
+
+SFDR in dB. The slow corners stay within 1.50 V, and the boosters draw 0.62 pJ a sample from VDD at tt in attempt 8 (0.87 pJ at ff). A probe of attempt 7 at tt shows why the fast corners fail. When SAMPLE_B falls at the start of a track phase it turns XMOFF off, so the boosted gate has no path to VSS until SAMPLE rises. The overlap capacitance of the input NMOS then pulls it to −0.32 V, while the top plate, still floating, dips to −0.24 V and kicks the MSB plate up to 1.20 V when TOPSAMPLE closes. The next attempt holds the boosted gate at VSS until SAMPLE rises. At ss_bcs the top-plate switch 1.75 times wider moved the SFDR only from 66.71 to 66.83 dB, so the top plate no longer limits there. The block with the booster of attempt 6 covers 308.76 µm by 162.245 µm (50095 µm²) against 41401 µm² without it.
