@@ -76,7 +76,7 @@ The generator reads a plan of 4 to 12 bits, single-ended or differential, and wr
 
 For cdac10 the command runs `signoff run signoff/cdac10.toml` unchanged and writes doc/cdac10.md, and a plan of cdac8 runs signoff/cdac8.toml in the same way. Any other plan must have been written by `cacmatch size` and built by `cacmatch place`. For such a plan the command writes a configuration under build/verify/NAME/ and runs signoff on it. The configuration holds the limits of the plan's own specification (the values given to `cacmatch size`, and cdac10's rows for the rest), the kit's tt, ss and ff corners, 40 samples and the decks that the generator writes for the plan. The command says that the run characterises the plan and is not the project's sign-off. The configuration also holds the project's six faults of signoff/cdac10.toml, each built by placing the plan, so the same faults run on every design. The command shows signoff's output as it comes, writes the datasheet into build/verify/NAME/NAME.md, ends with signoff's last line and exits with signoff's exit code. A run that writes no report of its own, or a datasheet that can't be written, makes the exit code non-zero.
 
-In `.ci/run` on a clean clone of commit 4db0a96, held to two cores, sizing (20 model sets, 40 unit samples), placing and verifying the 6-bit single-ended plan cdac6se took 77 s and ended in SIGNOFF PASS, every row met at tt, ss and ff and over 40 samples. On the same clone, after that run, `cacmatch verify designs/cdac10.yaml` and `cacmatch verify designs/cdac8.yaml` each ended in SIGNOFF PASS and wrote doc/cdac10.md and doc/cdac8.md, the committed datasheets. The comparison with the earlier run in doc/cdac10.md was then added by `python -m cacmatch.datasheet --design cdac10 --earlier ...`. doc/cdac10.md was written again, with its SFDR section, by `python -m cacmatch.datasheet --design cdac10 --earlier ...` from the sign-off of `.ci/run` on a clean clone of 9650fc9 on eight cores, after a fast-forward of that clone to 6b80c8e, which changed only doc/cdac10_sfdr_attempts.md. Every binding row of that run equals the run of 4db0a96.
+In `.ci/run` on a clean clone of commit 4db0a96, held to two cores, sizing (20 model sets, 40 unit samples), placing and verifying the 6-bit single-ended plan cdac6se took 77 s and ended in SIGNOFF PASS, every row met at tt, ss and ff and over 40 samples. On the same clone, after that run, `cacmatch verify designs/cdac10.yaml` and `cacmatch verify designs/cdac8.yaml` each ended in SIGNOFF PASS and wrote doc/cdac10.md and doc/cdac8.md, the committed datasheets. The comparison with the earlier run in doc/cdac10.md was then added by `python -m cacmatch.datasheet --design cdac10 --earlier ...`. doc/cdac10.md was written again, with its SFDR section, by `python -m cacmatch.datasheet --design cdac10 --earlier ...` from the sign-off of `.ci/run` on a clean clone of 9650fc9 on eight cores, after a fast-forward of that clone to b32b648, whose commits since 9650fc9 change only documents. Every binding row of that run equals the run of 4db0a96.
 
 ## Makefile targets
 
