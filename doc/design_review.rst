@@ -205,10 +205,12 @@ open item stands in ``signoff/pending``.
        step of 20 ns, about 920 transient iterations a period at tt on the extracted cdac10
        in a run of six periods, so 65 periods stay below the 65600 iterations of four
        linearity samples. Its six corners took 71 to 102 s each of ngspice analysis time in
-       ``signoff run signoff/cdac10.toml --only spec`` with three cores. The stage time of
-       cdac10 with the SFDR testbench, held to two cores, is in the closing note of the change
-       that added it. ``tests/test_benches.py::test_sfdr_floor_of_ideal_block`` runs the deck
-       on an ideal stand-in in ``make test``.
+       ``signoff run signoff/cdac10.toml --only spec`` with three cores. In ``.ci/run`` on a
+       clean clone of 6b80c8e held to two cores the sign-off of cdac10 with the SFDR
+       testbench took 1163 s, which misses its target of 15 minutes, that of cdac8 340 s and
+       the whole run about 37 minutes. The other cores of the machine were busy with other runs
+       at the time. ``tests/test_benches.py::test_sfdr_floor_of_ideal_block`` runs the deck on
+       an ideal stand-in in ``make test``.
    * - R15
      - high
      - A bootstrapped input switch at ff and -1 dBFS sees about 2.6 V from gate to plate at the
@@ -227,7 +229,9 @@ open item stands in ``signoff/pending``.
        transmission gates whose gates swing between the rails. The bootstrapped network of
        ``doc/cdac10_sfdr_attempts.md``, with a pre-track of 10 ns through the PMOS, kept every
        gate-source, gate-drain and drain-source voltage at or below 1.490 V at schematic level,
-       and its gate-bulk voltage reaches 2.378 V at ff_wcs.
+       and its gate-bulk voltage reaches 2.378 V at ff_wcs. In the extracted block on the branch
+       ``booster`` the check fails at tt, ff and ff_wcs, with up to 1.81 V from gate to drain on
+       the MSB's input NMOS, because the boosted gate floats below VSS during the pre-track.
    * - R16
      - high
      - ``.noise`` linearises at the DC operating point, where a boosted gate settles near 0 V
