@@ -449,3 +449,54 @@ def test_a_side_n_switch_in_a_single_ended_block_is_refused():
     with pytest.raises(datasheet.DatasheetError, match="XMUPN0, and the block has side P alone"):
         datasheet.drawn_switch(sides, "UP", "0", "pmos", 0.13, "block.spice", ("P",))
     assert datasheet.drawn_switch(sides, "UP", "0", "pmos", 0.13, "block.spice").width == 1.0
+
+
+# SFDR section
+
+def sfdr_run(folder, corner, third=1e-3, lines=None):
+    run = folder / corner
+    run.mkdir(parents=True)
+    phase = 2 * np.pi * 31 * np.arange(64) / 64
+    record = 1.07 * (np.sin(phase) + third * np.sin(3 * phase))
+    (run / "run.log").write_text("".join(f"h{index} = {value:.9e}\n" for index, value in enumerate(record)))
+    figures = lines if lines is not None else ["sfdr_db = 6.0e+01", "signal_dbfs = -1.0e+00", "hd2_dbc = -1.2e+02",
+                                               "hd3_dbc = -6.0e+01", "stress_max_v = 1.3e+00",
+                                               "vdd_energy_pj = 1.0e-04"]
+    (run / "post.log").write_text("\n".join(figures) + "\n")
+    return record
+
+
+def test_sfdr_figures_of_every_corner(tmp_path):
+    corners = [{"name": "tt"}, {"name": "ss"}]
+    records = {corner["name"]: sfdr_run(tmp_path, corner["name"]) for corner in corners}
+    found = datasheet.sfdr_figures(tmp_path, corners, 64)
+    assert found["ss"]["hd2_dbc"] == -120 and found["tt"]["signal_dbfs"] == -1
+    assert np.allclose(found["tt"]["record"], records["tt"])
+
+
+@pytest.mark.parametrize("lines, words", [
+    (["sfdr_db = 6.0e+01"], "lacks signal_dbfs"),
+    (["sfdr_db = 6.0e+01", "sfdr_db = 6.0e+01"], "printed twice"),
+    (["sfdr_db = sixty"], "not a number"),
+])
+def test_sfdr_figures_missing_or_garbled(tmp_path, lines, words):
+    sfdr_run(tmp_path, "tt", lines=lines)
+    with pytest.raises(datasheet.DatasheetError, match=words):
+        datasheet.sfdr_figures(tmp_path, [{"name": "tt"}], 64)
+
+
+def test_sfdr_figures_of_a_corner_not_run(tmp_path):
+    sfdr_run(tmp_path, "tt")
+    with pytest.raises(datasheet.DatasheetError, match="no run at ss"):
+        datasheet.sfdr_figures(tmp_path, [{"name": "tt"}, {"name": "ss"}], 64)
+
+
+def test_spectrum_plot_levels(tmp_path):
+    # a third harmonic at -60 dBc lands in bin 29 of 64 samples of 31 cycles
+    record = sfdr_run(tmp_path, "tt")
+    (axes,) = datasheet.spectrum_plot(record, 31, "tt").get_axes()
+    stems = axes.collections[0].get_segments()
+    tops = {round(segment[0][0]): segment[1][1] for segment in stems}
+    assert tops[31] == pytest.approx(0, abs=1e-9)
+    assert tops[29] == pytest.approx(-60, abs=0.01)
+    assert [text.get_text() for text in axes.texts] == ["HD2", "HD3"]
