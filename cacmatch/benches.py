@@ -412,9 +412,11 @@ RATE = 1e6
 CYCLES = 31
 SAMPLES = 64
 FULL_SCALE_DB = -1.0
-# the block's own phases in each period: TOPSAMPLE falls TRACK - 10 ns after the period starts,
-# SAMPLE falls 5 ns later, and the plates take the first conversion state at TRACK + GAP
+# the block's own phases in each period: the conversion takes its last CONVERSION, TOPSAMPLE falls
+# TOP_OPENS before it and SAMPLE 5 ns later, and the plates take the first conversion state GAP after
+# it begins; SAMPLE rises PRETRACK after SAMPLE_B falls
 CONVERSION = 410e-9
+TOP_OPENS = 10e-9
 PRETRACK = 10e-9
 
 
@@ -457,14 +459,14 @@ def sfdr(plan, cycles=CYCLES, samples=SAMPLES):
         lines.append(f"vvin{letter} vin{letter} 0 sin({{vdd/2}} {{{sign}amp}} {{fin}})")
 
     # each period tracks first and then holds the first conversion state; the first period is discarded
+    top_off, sample_off = track - TOP_OPENS, track - 5e-9
     lines += ["", f"* in every period of {nanoseconds(period)}s SAMPLE_B falls and TOPSAMPLE rises first, SAMPLE "
               f"{nanoseconds(PRETRACK)}s later;",
-              f"* TOPSAMPLE falls at {nanoseconds(track - 10e-9)}s, SAMPLE at {nanoseconds(track - 5e-9)}s, and the "
+              f"* TOPSAMPLE falls at {nanoseconds(top_off)}s, SAMPLE at {nanoseconds(sample_off)}s, and the "
               f"first conversion state follows"]
     # each source starts in the track phase, so the operating point has every plate driven. These
     # are written out point by point, because the breakpoints of a periodic pulse that starts high
     # were missed in some periods, which moved single held values of an ideal block by up to 0.7 mV
-    top_off, sample_off = track - 10e-9, track - 5e-9
 
     def phases(off, on, high, low):
         points = [(0.0, high)]

@@ -417,8 +417,7 @@ def check_stress(arguments, text):
     path, deck = read_run_file(arguments.deck, "run.sp", "--deck")
     try:
         devices = stress.deck_devices(deck, path)
-        limits = {model: stress.ratings(None, model) for model in sorted({device[1] for device in devices})}
-        found = stress.check(text, devices, limits)
+        found = stress.check(text, devices, stress.device_ratings(devices))
     except stress.StressError as error:
         raise PostError(str(error)) from None
     print(f"stress_max_v = {found.most:.6e}")
@@ -457,8 +456,8 @@ def main(argv=None):
 
     bench = commands.add_parser("sfdr", help="SFDR and harmonics of the held sine of the SFDR testbench")
     bench.add_argument("--log", help="ngspice output to read instead of $SIGNOFF_DIR/run.log")
-    bench.add_argument("--cycles", type=int, default=31, help="cycles of the sine in the record")
-    bench.add_argument("--samples", type=int, default=64, help="held samples in the record")
+    bench.add_argument("--cycles", type=int, default=benches.CYCLES, help="cycles of the sine in the record")
+    bench.add_argument("--samples", type=int, default=benches.SAMPLES, help="held samples in the record")
     bench.add_argument("--sides", type=int, choices=[1, 2], default=2)
     bench.add_argument("--stress", action="store_true",
                        help="also hold the voltages across the devices that the deck lists to the kit's ratings")

@@ -116,6 +116,11 @@ def ratings(path, model):
     return limits
 
 
+def device_ratings(devices, path=None):
+    """The ratings of every model that the devices use, {model: {quantity: volts}}."""
+    return {model: ratings(path, model) for model in sorted({device[1] for device in devices})}
+
+
 # devices
 
 def checked(devices):
@@ -255,8 +260,7 @@ def main(argv=None):
     try:
         arguments = parser.parse_args(argv)
         devices = read_devices(arguments.devices)
-        limits = {model: ratings(arguments.parameters, model) for model in sorted({device[1] for device in devices})}
-        result = check(read(arguments.log), devices, limits)
+        result = check(read(arguments.log), devices, device_ratings(devices, arguments.parameters))
     except StressError as error:
         print(f"cacmatch stress: {error}", file=sys.stderr)
         return 2

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import extracted, model, post, size, spice
+from . import benches, extracted, model, post, size, spice
 from . import plan as plans
 from .weights import CORNERS
 
@@ -18,14 +18,13 @@ BUILD = Path("build/tracking")
 OUTPUT = "tg_sweep.txt"
 COLUMNS = ["v-sweep", "vin", "ohms"]
 
-# the sine of the SFDR testbench: 31 cycles in 64 samples at 1 MS/s, -1 dBFS on each side
-CYCLES = 31
-SAMPLES = 64
-RATE = 1e6
-FULL_SCALE = 10 ** (-1 / 20)
-
-# the bottom plates track from SAMPLE rising at 11 ns to TOPSAMPLE falling at 580 ns of each period
-TRACK = 569e-9
+# the sine and the phases of the SFDR testbench; the bottom plates track through the NMOS from
+# SAMPLE rising to TOPSAMPLE falling
+CYCLES = benches.CYCLES
+SAMPLES = benches.SAMPLES
+RATE = benches.RATE
+FULL_SCALE = 10 ** (benches.FULL_SCALE_DB / 20)
+TRACK = 1 / RATE - benches.CONVERSION - benches.TOP_OPENS - (benches.GAP + benches.PRETRACK)
 STEP = 0.1e-9
 
 # the least points a sweep must give, so that the grid resolves the dead zone of the gate
