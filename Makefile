@@ -33,10 +33,12 @@ $(INSTALLED): pyproject.toml
 build/%.gds build/%.spice build/%_array.gds build/%_array.spice build/%_array.png: designs/%.yaml $(CODE) $(INSTALLED)
 	$(BIN)/python -m cacmatch place designs/$*.yaml --centroid 2d --dummy-rings 2
 
-# the plan is committed, and a test requires this command to write it unchanged
+# the plan is committed, and a test requires this command to write it unchanged; cdac10, the block
+# with an SFDR row, samples through bootstrapped input switches
+SIZING_cdac10 = --booster
 plan: $(INSTALLED)
 	$(BIN)/python -m cacmatch size --kit ihp-sg13g2 --bits $(BITS) --vref 1.2 --diff --ktc-max 0.35m --dnl3s 0.5 \
-		--loads designs/$(DESIGN)_loads.yaml
+		--loads designs/$(DESIGN)_loads.yaml $(SIZING_$(DESIGN))
 
 # the wiring on each bottom plate, committed for the sizing; after a layout change run this, then make plan
 loads: $(INSTALLED) build/$(DESIGN)_ext.spice

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from . import plan as plans
+from . import booster_circuit as booster
 from . import schematic, stress
 from .kit import KitError
 
@@ -39,6 +40,10 @@ def codes(plan):
 
 def sides(plan):
     return [letter.lower() for letter in schematic.sides(plan)]
+
+
+def boosted(plan):
+    return bool(plan.switches.get("booster"))
 
 
 def header(plan, kind, what):
@@ -181,6 +186,13 @@ def noise(plan):
               "* the transient after it samples VREFN instead and steps each bit to find its share"]
     lines += [f"vvin{letter} vin{letter} 0 pwl(0 {{vdd/2}} 5n {{vdd/2}} {{5n+tr}} 0)" for letter in letters]
     lines += sampling()
+    if boosted(plan):
+        lines += ["",
+                  "* .noise takes its operating point at DC, where the boosted gates have no path, so each is held",
+                  "* at its track value for mid-range, VDD above the input, through a resistor that is open for the",
+                  "* transient and closed before the noise analysis"]
+        for letter in letters:
+            lines += [f"vg{letter} gforce{letter} 0 {{3*vdd/2}}", f"rg{letter} gforce{letter} g{letter} 1e12"]
     lines += ["", "* bit k goes up on " + ("both sides at once" if both else "its side") + " and back down a state later"]
     for index, name in enumerate(names):
         at = f"s{index}"
@@ -217,8 +229,10 @@ def noise(plan):
     lines += [f"  alter va{letter}$&j dc = a{letter}[j]" for letter in letters]
     lines += ["  let j = j + 1", "end"]
     lines += [f"let share_{letter} = {count}*mean(a{letter})" for letter in letters]
-    lines += ["print " + " ".join(f"share_{letter}" for letter in letters), "",
-              "* integrated noise from far below the sampling network's poles to fmax, and to twice fmax;",
+    lines += ["print " + " ".join(f"share_{letter}" for letter in letters), ""]
+    if boosted(plan):
+        lines += [f"alter rg{letter} = 1m" for letter in letters] + [""]
+    lines += ["* integrated noise from far below the sampling network's poles to fmax, and to twice fmax;",
               "* above about 1 THz the models leave a flat floor near 0.9 pV/sqrt(Hz), so fmax is not set higher"]
     for letter in letters:
         lines += [f"noise v(q{letter}) vvcm dec 20 1k $&fmax", f"let vn_{letter}_mv = 1e3*onoise_total",
@@ -418,6 +432,9 @@ FULL_SCALE_DB = -1.0
 CONVERSION = 410e-9
 TOP_OPENS = 10e-9
 PRETRACK = 10e-9
+# the top plates return to VCM only once the input switches drive the bottom plates, which would
+# otherwise follow the top plate's step and put up to 1.57 V across an input switch at ff
+TOP_DELAY = 0.0
 
 
 def pulse(first, second, delay, width, period):
@@ -431,11 +448,23 @@ def input_devices(plan):
     the bottom plates are inner nodes of the instance, named as Magic extracts them."""
     devices = []
     for letter in sides(plan):
+        gate = f"g{letter}" if boosted(plan) else "sample"
         for name in codes(plan):
             plate = f"xdut.b{letter}t" if name == "t" else f"xdut.b{letter}[{name}]"
             bit = name.upper()
-            devices += [(f"xminn{letter}{bit}".lower(), "sg13_lv_nmos", plate, "sample", f"vin{letter}"),
+            devices += [(f"xminn{letter}{bit}".lower(), "sg13_lv_nmos", plate, gate, f"vin{letter}"),
                         (f"xminp{letter}{bit}".lower(), "sg13_lv_pmos", plate, "sample_b", f"vin{letter}")]
+        if boosted(plan):
+            nets = schematic.booster_nets(letter.upper())
+            ports = set(schematic.block_ports(plan))
+
+            def node(terminal):
+                named = nets[terminal]
+                return net(named) if named in ports else f"xdut.{named.lower()}"
+
+            for item in booster.TRANSISTORS:
+                devices.append((f"xmb{letter}{item.instance[2:]}".lower(), f"sg13_lv_{item.kind}",
+                                node(item.drain), node(item.gate), node(item.source)))
     return devices
 
 
@@ -460,8 +489,8 @@ def sfdr(plan, cycles=CYCLES, samples=SAMPLES):
 
     # each period tracks first and then holds the first conversion state; the first period is discarded
     top_off, sample_off = track - TOP_OPENS, track - 5e-9
-    lines += ["", f"* in every period of {nanoseconds(period)}s SAMPLE_B falls and TOPSAMPLE rises first, SAMPLE "
-              f"{nanoseconds(PRETRACK)}s later;",
+    lines += ["", f"* in every period of {nanoseconds(period)}s SAMPLE_B falls first, TOPSAMPLE rises "
+              f"{nanoseconds(TOP_DELAY)}s and SAMPLE {nanoseconds(PRETRACK)}s later;",
               f"* TOPSAMPLE falls at {nanoseconds(top_off)}s, SAMPLE at {nanoseconds(sample_off)}s, and the "
               f"first conversion state follows"]
     # each source starts in the track phase, so the operating point has every plate driven. These
@@ -476,7 +505,7 @@ def sfdr(plan, cycles=CYCLES, samples=SAMPLES):
                        (start + period + on + EDGE, high)]
         return pwl(points)
 
-    lines += wrap(["vtopsample topsample 0"] + phases(top_off, GAP, "{vdd}", 0))
+    lines += wrap(["vtopsample topsample 0"] + phases(top_off, GAP + TOP_DELAY, "{vdd}", 0))
     lines += wrap(["vsample sample 0"] + phases(sample_off, GAP + PRETRACK, "{vdd}", 0))
     lines += wrap(["vsample_b sample_b 0"] + phases(sample_off, GAP, 0, "{vdd}"))
 
@@ -504,6 +533,10 @@ def sfdr(plan, cycles=CYCLES, samples=SAMPLES):
         else:
             lines.append(f"let h{index} = hp{index}")
     lines += wrap(["print vref"] + [f"h{index}" for index in range(samples)])
+
+    # what VDD gives over the record, the bulks of the PMOS and any booster, a sample
+    lines += [f"meas tran qvdd integ i(vvdd) from={nanoseconds(period)} to={nanoseconds((samples + 1) * period)}",
+              f"let vdd_pj = -1e12*qvdd*vref/{samples}", "print vdd_pj"]
 
     # the largest voltages across every device of the input network, for python3 -m cacmatch.post sfdr --stress
     devices = input_devices(plan)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import switches
+from . import booster, switches
 from .layout import arrays, label, snap
 from .switches import Pin
 
@@ -33,7 +33,16 @@ def build(plan, array, build_dir):
     """The block on the placed array: the switch half under side P, and its mirror image under side N."""
     devices = switches.switch_devices(plan)
     cells = switches.device_cells(plan, build_dir, devices)
-    half = switches.Switches(plan, array, devices, cells, "P").build()
+    parts = []
+    drawn = None
+    if plan.booster:
+        # the ports and inner nets are labelled in the block with the side's names
+        drawn, parts = booster.draw(plan, build_dir, f"{plan.name}_booster")
+        marks = {text.text: tuple(text.origin) for text in drawn.labels}
+        drawn.remove(*drawn.labels)
+        parts.append(drawn)
+        drawn = switches.Booster(drawn, marks)
+    half = switches.Switches(plan, array, devices, cells, "P", drawn).build()
     axis = array.axis
     whole = gdstk.Cell(plan.name)
     arrays(whole, plan, array.rules, array.cell, array.info, axis, pins=False)
@@ -47,8 +56,12 @@ def build(plan, array, build_dir):
             label(whole, kit, pin.layer, mirrored(pin.name), 2 * axis - pin.x, pin.y + 0.1)
     for pin in draw_shared_pins(whole, plan, half, axis):
         label(whole, kit, pin.layer, pin.name, pin.x, pin.y + 0.1)
+    for net in half.nets:
+        label(whole, kit, net.layer, net.name, net.x, net.y)
+        if plan.differential:
+            label(whole, kit, net.layer, mirrored(net.name), 2 * axis - net.x, net.y)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(whole, array.cell, array.unit, half.cell, *cells.values())
+    library.add(whole, array.cell, array.unit, half.cell, *cells.values(), *parts)
     out = Path(build_dir) / f"{plan.name}.gds"
     library.write_gds(str(out))
     return out, devices

@@ -6,45 +6,10 @@ from types import SimpleNamespace
 import gdstk
 
 from . import plan as plans
+from .booster_circuit import CAPACITOR, INNER_NETS, PORTS, TRANSISTORS
 from .layout import LayoutError, kit_cells, label, snap, snap_up
 from .switches import Switches
 
-PORTS = ("SAMPLE", "SAMPLE_B", "VIN", "GATE", "VDD", "VSS")
-INNER_NETS = ("CAPTOP", "CAPBOT", "PGATE", "IDLE", "MID")
-
-
-@dataclass
-class Transistor:
-    instance: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-    kind: str
-    width: float
-    length: float
-    fingers: int
-    name: str = ""     # the device cell in the GDS
-
-
-# the boost capacitor: TopMetal1 is CAPTOP and the Metal5 plate CAPBOT, so the plate's larger
-# parasitic hangs on the node that the input drives rather than on the boosted one
-CAPACITOR = ("XCB", "CAPTOP", "CAPBOT", 19.0, 19.0)
-
-TRANSISTORS = (
-    Transistor("XMCHARGE", "CAPTOP", "GATE", "VDD", "CAPTOP", "pmos", 2.0, 0.13, 1),
-    Transistor("XMINVP", "IDLE", "SAMPLE", "VDD", "VDD", "pmos", 1.0, 0.13, 1),
-    Transistor("XMINVN", "IDLE", "SAMPLE", "VSS", "VSS", "nmos", 0.15, 2.0, 1),
-    Transistor("XMBOTTOM", "CAPBOT", "IDLE", "VSS", "VSS", "nmos", 4.0, 0.13, 1),
-    Transistor("XMINPUT", "CAPBOT", "GATE", "VIN", "VSS", "nmos", 4.0, 0.13, 1),
-    Transistor("XMTOP", "GATE", "PGATE", "CAPTOP", "CAPTOP", "pmos", 6.0, 0.13, 2),
-    Transistor("XMRELEASE", "PGATE", "SAMPLE", "VDD", "VDD", "pmos", 0.5, 0.13, 1),
-    Transistor("XMFOLLOW", "PGATE", "GATE", "CAPBOT", "VSS", "nmos", 0.5, 0.13, 1),
-    Transistor("XMKICK", "PGATE", "SAMPLE", "CAPBOT", "VSS", "nmos", 0.5, 0.13, 1),
-    Transistor("XMCASCODE", "GATE", "VDD", "MID", "VSS", "nmos", 2.0, 0.13, 1),
-    Transistor("XMOFF", "MID", "SAMPLE_B", "VSS", "VSS", "nmos", 0.5, 0.13, 1),
-    Transistor("XMHOLD", "VDD", "GATE", "MID", "VSS", "nmos", 0.3, 0.13, 1),
-)
 
 # left to right; the PMOS at each end sit in a well of their own, CAPTOP on the left and VDD on the right
 ROW = ("XMCHARGE", "XMTOP", "XMINPUT", "XMFOLLOW", "XMKICK", "XMBOTTOM", "XMCASCODE", "XMHOLD", "XMOFF",
@@ -298,15 +263,21 @@ def device_cells(plan, build_dir, cell):
     return kit_cells(plan, build_dir, wanted, f"{cell}_devices")
 
 
+def draw(plan, build_dir, cell="booster"):
+    """The booster cell and the kit cells that it places."""
+    cells = device_cells(plan, build_dir, cell)
+    capacitor = cells.pop(f"{cell}_{CAPACITOR[0]}")
+    top = Drawing(plan, cells, capacitor, cell).build()
+    return top, [capacitor, *cells.values()]
+
+
 def build(plan, build_dir, cell="booster"):
     """Writes build_dir/booster.gds with the cell, and its schematic build_dir/booster.spice."""
     build_dir = Path(build_dir)
     build_dir.mkdir(parents=True, exist_ok=True)
-    cells = device_cells(plan, build_dir, cell)
-    capacitor = cells.pop(f"{cell}_{CAPACITOR[0]}")
-    top = Drawing(plan, cells, capacitor, cell).build()
+    top, parts = draw(plan, build_dir, cell)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(top, capacitor, *cells.values())
+    library.add(top, *parts)
     gds = build_dir / "booster.gds"
     library.write_gds(str(gds))
     netlist = build_dir / "booster.spice"

@@ -146,6 +146,8 @@ def parser():
     sizer.add_argument("--settle-ns", type=float, help="MSB settling limit; default from the specification")
     sizer.add_argument("--loads", help="wiring capacitance of each bottom plate, as cacmatch loads writes it")
     sizer.add_argument("--track-ns", type=float, default=250.0, help="track phase for the input to settle in")
+    sizer.add_argument("--booster", action="store_true",
+                       help="bootstrapped input NMOS, one booster a side, sized for the SFDR row")
     sizer.add_argument("--margin", type=float, default=2.0, help="factor between each time budget and its use")
     sizer.add_argument("--sets", type=int, default=200, help="sets of 40 samples in the Monte Carlo model")
     sizer.add_argument("--mc-samples", type=int, default=200, help="ngspice samples of one unit for A_C")

@@ -10,12 +10,14 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import gdstk
 import matplotlib
 import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from . import benches, model, post, spice
+from . import booster_circuit as booster
 from . import plan as plans
 from .extracted import ExtractedError, logical_lines, value as spice_value
 from .kit import KitError
@@ -40,7 +42,7 @@ MICRONS = re.compile(r"(\d+\.?\d*|\.\d+)(e[-+]?\d+)?u", re.I)
 PLACEMENT = {"2d": "a two-dimensional common-centroid pattern", "1d": "the row-wise ABBA pattern"}
 
 LETTERS = {True: ("P", "N"), False: ("P",)}
-SFDR_FIGURES = ("sfdr_db", "signal_dbfs", "hd2_dbc", "hd3_dbc", "stress_max_v")
+SFDR_FIGURES = ("sfdr_db", "signal_dbfs", "hd2_dbc", "hd3_dbc", "stress_max_v", "vdd_energy_pj")
 ENERGY_FIGURES = ("energy_pj", "energy_least_pj", "energy_most_pj", "energy_units_pj", "energy_rest_pj")
 NOISE_SWEEP = re.compile(r"^\s*noise\s+v\(qp(?:,\s*qn)?\)\s+\w+\s+dec\s+\d+\s+(\S+)\s+\$&(\w+)\s*$", re.I | re.M)
 PLACES = {"ns": 2}
@@ -493,7 +495,7 @@ def settling_wave(folder, corner, bits, letters):
 
 # schematic
 
-def port_table(bits, letters=("P", "N")):
+def port_table(bits, letters=("P", "N"), boosted=False):
     top = bits - 1
     both = len(letters) == 2
 
@@ -515,6 +517,9 @@ def port_table(bits, letters=("P", "N")):
         ("`SAMPLE`, `SAMPLE_B`", ["SAMPLE", "SAMPLE_B"], "input",
          "input switches of every bottom plate, on while SAMPLE is high and SAMPLE_B low"),
         ("`TOPSAMPLE`", ["TOPSAMPLE"], "input", "top-plate switches to VCM, on while high"),
+        *([(label("G{}"), names("G{}"), "output",
+            "boosted gate of the input NMOS of each side, a test pin that only the noise testbench holds")]
+          if boosted else []),
         (label(f"UP{{}}<{top}:0>"), bus("UP{}"), "input",
          "bit k of side P or N to VREFP while low (PMOS gate)" if both else "bit k to VREFP while low (PMOS gate)"),
         (label(f"DN{{}}<{top}:0>"), bus("DN{}"), "input",
@@ -590,7 +595,7 @@ def drawn_switch(devices, role, bit, kind, length, path, letters=("P", "N")):
 def switches(plan, path):
     letters = LETTERS[plan.differential]
     ports, devices = read_schematic(path, plan.name)
-    described = [port for _, names, _, _ in port_table(plan.bits, letters) for port in names]
+    described = [port for _, names, _, _ in port_table(plan.bits, letters, plan.booster) for port in names]
     if sorted(ports) != sorted(described):
         extra = sorted(set(ports) - set(described))
         lacking = sorted(set(described) - set(ports))
@@ -608,6 +613,19 @@ def switches(plan, path):
 
 
 # rendering
+
+def booster_area(plan, path):
+    """The bounding box of the block's booster cell in its GDS, in um^2."""
+    try:
+        library = gdstk.read_gds(str(path))
+    except (OSError, RuntimeError) as error:
+        raise DatasheetError(f"{shown(path)} can't be read: {error}") from None
+    cells = [cell for cell in library.cells if cell.name == f"{plan.name}_booster"]
+    if len(cells) != 1 or cells[0].bounding_box() is None:
+        raise DatasheetError(f"{shown(path)} holds no cell {plan.name}_booster")
+    (x0, y0), (x1, y1) = cells[0].bounding_box()
+    return (x1 - x0) * (y1 - y0)
+
 
 def markdown_table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
@@ -678,7 +696,8 @@ def render(data):
 
     out.append("## Ports\n")
     out.append(markdown_table(["port", "direction", "function"],
-                              [(label, direction, words) for label, _, direction, words in port_table(bits, letters)])
+                              [(label, direction, words)
+                               for label, _, direction, words in port_table(bits, letters, plan.booster)])
                + "\n")
 
     out.append("## Switches\n")
@@ -694,6 +713,22 @@ def render(data):
                                        for bit, sizes in table]) + "\n")
     out.append(f"The top-plate switch{' of each side' if both else ''} is an `sg13_lv_nmos` of {top_plan:g} µm in the "
                f"plan, drawn {top_switch.width:g} µm wide in {top_switch.fingers} fingers.\n")
+
+    if plan.booster:
+        out.append("## Booster\n")
+        out.append(f"The input NMOS of each side have their gates on G{letters[0]}" + (" or GN" if both else "")
+                   + ", which a booster of the side drives. While SAMPLE is low the boost capacitor charges to VDD. "
+                   "SAMPLE_B falls first and the bottom plates pre-track through the PMOS, and when SAMPLE rises the "
+                   "capacitor is placed between the input and the gate, which then sits close to VDD above the input "
+                   "over the whole range. The devices below are those of `cacmatch/booster.py`, drawn in the cell "
+                   f"`{plan.name}_booster` of {data['booster_area']:.0f} µm² a side, and the energy that the boosters "
+                   "draw from VDD is given with the SFDR.\n")
+        name, top, bottom, width, length = booster.CAPACITOR
+        rows = [(name, "`cap_cmim`", f"{width:g} by {length:g}", "", f"{top} to {bottom}")]
+        rows += [(item.instance, f"`sg13_lv_{item.kind}`", f"{item.width:g}", f"{item.length:g} ({item.fingers})",
+                  f"{item.drain}, {item.gate}, {item.source}, {item.bulk}") for item in booster.TRANSISTORS]
+        out.append(markdown_table(["device", "kind", "W (µm)", "L (µm) and fingers", "drain, gate, source, bulk"],
+                                  rows) + "\n")
 
     out.append("## Corners\n")
     out.append(markdown_table(["corner", "process", "resistors", "capacitors", "VDD (V)", "temperature (°C)"],
@@ -809,10 +844,10 @@ def render(data):
                    f"parameters VGS_MAX, VGD_MAX and VDS_MAX of the kit's model file sg13g2_moslv_parm.lib). The "
                    f"`sfdr` row is a stretch row of at least {data['sfdr_limit']:g} dB at every corner.\n")
         out.append(markdown_table(["corner", "SFDR (dB)", "fundamental (dBFS)", "HD2 (dBc)", "HD3 (dBc)",
-                                   "largest device voltage (V)", "row"],
+                                   "largest device voltage (V)", "from VDD (pJ a sample)", "row"],
                                   [(corner, f"{values['sfdr_db']:.2f}", f"{values['signal_dbfs']:.2f}",
                                     f"{values['hd2_dbc']:.1f}", f"{values['hd3_dbc']:.1f}",
-                                    f"{values['stress_max_v']:.3f}",
+                                    f"{values['stress_max_v']:.3f}", f"{values['vdd_energy_pj']:.3f}",
                                     "met" if values["sfdr_db"] >= data["sfdr_limit"] else "missed")
                                    for corner, values in sfdr.items()]) + "\n")
         out.append(f"The spectrum below is that of {worst}, the corner with the least SFDR.\n")
@@ -981,6 +1016,7 @@ def gather(arguments):
                 report=report, corners=corners, rows=rows, plan=plan, typical=corner, weights=weights,
                 dnl=dnl, inl=inl, switches=switches(plan, arguments.schematic), schematic=Path(arguments.schematic),
                 limits=Path(arguments.limits), area=report_figure(report, f"{plan.name}.area_um2"),
+                booster_area=booster_area(plan, Path(arguments.schematic).with_suffix(".gds")) if plan.booster else 0,
                 benches=benches, noise_sweep=noise_sweep(ROOT / benches["noise"]["deck"]),
                 sides=side_figures(spec, rows, corners, letters), slow=place,
                 wave=settling_wave(spec / "settling", place, plan.bits, letters), commit=commit(), ngspice=spice.version())

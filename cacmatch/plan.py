@@ -38,6 +38,10 @@ class Plan:
         return 2 ** (self.bits // 2)
 
     @property
+    def booster(self):
+        return bool(self.switches.get("booster", False))
+
+    @property
     def positions(self):
         """Columns and rows of a side with its dummy rings."""
         return self.columns + 2 * self.dummy_rings, self.rows + 2 * self.dummy_rings
@@ -173,3 +177,5 @@ def check_switches(path, switches, kit, bits):
     top = switches.get("top_w_um")
     if not number(top) or top < least - 1e-9:
         raise PlanError(f"plan {path}: top_w_um {top!r} is below the active width rule {least} um")
+    if not isinstance(switches.get("booster", False), bool):
+        raise PlanError(f"plan {path}: switches booster must be true or false (got {switches['booster']!r})")

@@ -368,6 +368,17 @@ def held_record(text, samples):
     return np.array([found[index] for index in range(samples)])
 
 
+def signed_value(text, name):
+    """One printed value of either sign, which must be there once."""
+    found = [match.group(2) for match in map(PRINTED.match, text.splitlines())
+             if match and match.group(1).lower() == name]
+    if len(found) != 1:
+        raise PostError(f"the log holds {len(found)} values of {name}, not one")
+    if not NUMBER.fullmatch(found[0]):
+        raise PostError(f"{name} is not a number: {found[0]!r}")
+    return float(found[0])
+
+
 def harmonic_bin(order, cycles, samples):
     """The bin from 0 to samples / 2 that harmonic `order` of bin `cycles` aliases into."""
     place = order * cycles % samples
@@ -408,6 +419,7 @@ def check_sfdr(arguments):
     print(f"hd2_dbc = {levels[0]:.6e}")
     print(f"hd3_dbc = {levels[1]:.6e}")
     print(f"spur_bin = {spur_bin}")
+    print(f"vdd_energy_pj = {signed_value(text, 'vdd_pj'):.6e}")
     if arguments.stress:
         check_stress(arguments, text)
 

@@ -1,5 +1,7 @@
 from pathlib import Path
 
+from . import booster_circuit as booster
+
 
 def net_names(plan, letter):
     names = {code: f"B{letter}<{code}>" for code in range(plan.bits)}
@@ -61,8 +63,30 @@ def block_ports(plan):
         for letter in letters:
             controls += [f"{prefix}{letter}<{code}>" for code in range(plan.bits - 1, -1, -1)]
     terminations = [f"{prefix}{letter}T" for letter in letters for prefix in ("UP", "DN")]
+    gates = [f"G{letter}" for letter in letters] if plan.booster else []
     return ([f"TOP{letter}" for letter in letters] + [f"VIN{letter}" for letter in letters]
-            + ["VREFP", "VREFN", "VCM", "SAMPLE", "SAMPLE_B", "TOPSAMPLE", *controls, *terminations, "VDD", "VSS"])
+            + ["VREFP", "VREFN", "VCM", "SAMPLE", "SAMPLE_B", "TOPSAMPLE", *gates, *controls, *terminations,
+               "VDD", "VSS"])
+
+
+def booster_nets(letter):
+    """The booster's nets on one side: the shared controls and supplies keep their names."""
+    nets = {net: net for net in ("SAMPLE", "SAMPLE_B", "VDD", "VSS")}
+    nets["VIN"] = f"VIN{letter}"
+    nets["GATE"] = f"G{letter}"
+    nets.update({net: f"{net}{letter}" for net in booster.INNER_NETS})
+    return nets
+
+
+def booster_lines(letter):
+    nets = booster_nets(letter)
+    name, top, bottom, width, length = booster.CAPACITOR
+    lines = [f"{name}{letter} {nets[top]} {nets[bottom]} cap_cmim w={width:g}u l={length:g}u"]
+    for item in booster.TRANSISTORS:
+        terminals = " ".join(nets[net] for net in (item.drain, item.gate, item.source, item.bulk))
+        lines.append(f"XMB{letter}{item.instance[2:]} {terminals} sg13_lv_{item.kind} "
+                     f"w={item.width:g}u l={item.length:g}u ng={item.fingers}")
+    return lines
 
 
 def write_block(plan, grid, devices, build_dir):
@@ -81,6 +105,7 @@ def write_block(plan, grid, devices, build_dir):
 
     for letter in sides(plan):
         names = net_names(plan, letter)
+        input_gate = f"G{letter}" if plan.booster else "SAMPLE"
         lines += unit_lines(plan, grid, letter)
         for code in range(plan.bits + 1):
             bit = "T" if code == plan.bits else str(code)
@@ -89,9 +114,11 @@ def write_block(plan, grid, devices, build_dir):
             net = names[code]
             mos(f"UP{letter}{bit}", net, up, "VREFP", devices[code, "up"])
             mos(f"DN{letter}{bit}", net, down, "VREFN", devices[code, "down"])
-            mos(f"INN{letter}{bit}", net, "SAMPLE", f"VIN{letter}", devices[code, "input_n"])
+            mos(f"INN{letter}{bit}", net, input_gate, f"VIN{letter}", devices[code, "input_n"])
             mos(f"INP{letter}{bit}", net, "SAMPLE_B", f"VIN{letter}", devices[code, "input_p"])
         mos(f"TOP{letter}", f"TOP{letter}", "TOPSAMPLE", "VCM", devices["top", "top"])
+        if plan.booster:
+            lines += booster_lines(letter)
     lines.append(f".ends {plan.name}")
     out = Path(build_dir) / f"{plan.name}.spice"
     out.write_text("\n".join(lines) + "\n")

@@ -21,6 +21,10 @@ REFERENCE_WIDTH = 1.0
 LARGEST_WIDTH = 1000.0
 BISECTIONS = 40
 GROUPS = ("down", "up", "input", "top")
+# with a booster the top-plate switch takes a sixteenth of its time-constant target: at ss its gate
+# has only VDD/2 of drive, and the top plate then follows the input closely enough to bend the
+# sampled sine (doc/cdac10_sfdr_attempts.md)
+BOOSTED_TOP = 16.0
 
 
 class SizeError(Exception):
@@ -251,7 +255,7 @@ def factors(resistance, load, targets):
             "top": resistance["top"] * load["side"] / targets["top"]}
 
 
-def size_switches(folder, kit, corners, loads, targets, bits, least_width, shares):
+def size_switches(folder, kit, corners, loads, targets, bits, least_width, shares, booster=False):
     def measure(widths, where):
         resistance = {c.name: on_resistance(folder / where, kit, c, widths) for c in corners}
         needs = [factors(resistance[c.name], loads[c.name], targets) for c in corners]
@@ -302,11 +306,15 @@ def size_switches(folder, kit, corners, loads, targets, bits, least_width, share
     if any(factor > 1 for factor in needs.values()):
         raise SizeError(f"the chosen switches miss their time constants ({needs})")
 
-    # the up and down switches scale with each bottom plate's whole load, the input gate with its units
+    # the up and down switches scale with each bottom plate's whole load, the input gate with its units;
+    # with a booster both halves of the input gate scale with the whole load too, so that every plate
+    # tracks, and pre-tracks through its PMOS, with the MSB's time constant, and no bit bends the
+    # sampled sine more than the MSB does
     per_bit = []
     for bit, share in enumerate(shares):
         weight = 2.0 ** (bit if bit < bits else 0) / 2.0 ** (bits - 1)
-        scale = {"up": share, "down": share, "input_nmos": weight, "input_pmos": weight}
+        scale = {"up": share, "down": share, "input_nmos": share if booster else weight,
+                 "input_pmos": share if booster else weight}
         per_bit.append({name: layout.snap_up(max(widths[name] * scale[name], least_width), kit.grid)
                         for name in scale})
     return Switches(msb=widths, ratio=ratio, resistance=resistance, per_bit=per_bit)
@@ -457,7 +465,7 @@ def size(options):
     conversion_tau_count, track_tau_count = settle_constants(bits)
     track_tau = options.track_ns * 1e-9 / (track_tau_count * options.margin)
     targets = {"conversion": settle_limit * 1e-9 / (conversion_tau_count * options.margin),
-               "input": track_tau / 2, "top": track_tau / 2}
+               "input": track_tau / 2, "top": track_tau / 2 / (BOOSTED_TOP if options.booster else 1.0)}
     wiring = read_loads(options.loads, bits) if options.loads else [0.0] * (bits + 1)
 
     def unit_c(corner):
@@ -470,7 +478,7 @@ def size(options):
     loads = {c.name: {"msb": 2 ** (bits - 1) * unit_c(c), "conversion": bottom_load(c, bits - 1),
                       "side": side_capacitance(c, side)} for c in spec.corners}
     switches = size_switches(Path(options.build) / "size", kit, spec.corners, loads, targets, bits,
-                             kit.rule("Act_a"), shares)
+                             kit.rule("Act_a"), shares, options.booster)
     taus = {}
     for c in spec.corners:
         r = switches.resistance[c.name]
@@ -527,6 +535,7 @@ def size(options):
                                                           ("up", "down", "input_nmos", "input_pmos")}}
                      for k, row in enumerate(switches.per_bit)],
             "top_w_um": switches.msb["top"],
+            **({"booster": True} if options.booster else {}),
         },
         "predicted": {
             "noise_uv_rms": {c.name: round(noise[c.name] * 1e6, 2) for c in spec.corners},

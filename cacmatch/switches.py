@@ -13,9 +13,16 @@ ROW_TRIES = 20
 # from the top-plate exit to the top-plate switch
 TOP_CLEARANCE = 1.6
 
-SIDE_NETS = ("VIN",)
+SIDE_NETS = ("VIN", "G")
 SHARED_BUSES = ("VREFP", "SAMPLE_B", "SAMPLE", "VREFN", "VCM", "TOPSAMPLE", "VDD", "VSS")
 BUSES = ("VREFP", "VIN", "SAMPLE_B", "SAMPLE", "VREFN", "VCM", "TOPSAMPLE", "VDD", "VSS")
+# the boosted gate runs beside the input it follows
+BOOSTED_BUSES = ("VREFP", "VIN", "G", "SAMPLE_B", "SAMPLE", "VREFN", "VCM", "TOPSAMPLE", "VDD", "VSS")
+# the bus that each booster port drops onto
+BOOSTER_BUSES = {"SAMPLE": "SAMPLE", "SAMPLE_B": "SAMPLE_B", "VIN": "VIN", "GATE": "G", "VDD": "VDD", "VSS": "VSS"}
+# from the booster to the row's wells and the array, and from the top bus to the booster
+BOOSTER_GAP = 2.0
+BOOSTER_LIFT = 1.0
 
 
 @dataclass
@@ -105,9 +112,16 @@ class Pin:
 
 
 @dataclass
+class Booster:
+    cell: gdstk.Cell
+    marks: dict        # label text -> (x, y) in the cell; the cell itself carries no labels
+
+
+@dataclass
 class Half:
     cell: gdstk.Cell
     pins: list = field(default_factory=list)
+    nets: list = field(default_factory=list)     # labels of inner nets, off the bottom edge
     bus_y: dict = field(default_factory=dict)
     bottom: float = 0.0
     top_x: float = 0.0
@@ -116,7 +130,7 @@ class Half:
 class Switches:
     """The switch rows, fan-out, taps and buses under one array, in the array's own coordinates."""
 
-    def __init__(self, plan, array, devices, cells, letter):
+    def __init__(self, plan, array, devices, cells, letter, booster=None):
         self.plan = plan
         self.kit = plan.kit
         self.rules = array.rules
@@ -125,6 +139,7 @@ class Switches:
         self.cells = cells
         self.geometry = {name: Geometry(cell, self.kit) for name, cell in cells.items()}
         self.letter = letter
+        self.booster = booster
         self.axis = array.axis
         self.cell = gdstk.Cell(f"{plan.name}_switches")
         self.half = Half(self.cell)
@@ -308,7 +323,8 @@ class Switches:
         bus_top = snap(ptap_y - 1.2, self.grid)
         bus_width = 0.8
         bus_pitch = 1.3
-        bus_y = {name: snap(bus_top - bus_width / 2 - n * bus_pitch, self.grid) for n, name in enumerate(BUSES)}
+        buses = BOOSTED_BUSES if self.booster else BUSES
+        bus_y = {name: snap(bus_top - bus_width / 2 - n * bus_pitch, self.grid) for n, name in enumerate(buses)}
         bottom = snap(min(bus_y.values()) - bus_width / 2 - 1.2, self.grid)
         self.half.bus_y = bus_y
         self.half.bottom = bottom
@@ -336,6 +352,7 @@ class Switches:
             self.track(trunk, level, row_n + 0.15)
 
         # switch groups
+        input_gate = "G" if self.booster else "SAMPLE"
         for code, x0, left, right, trunk in placed:
             name = "T" if code == bits else str(code)
             left_tracks = [x0 + left / 2 + (n - 1.5) * pitch for n in range(4)]
@@ -373,12 +390,15 @@ class Switches:
             self.square("via2", right_tracks[0], bus_y["VIN"], self.via)
             self.track(right_tracks[1], input_p[2], bus_y["SAMPLE_B"])
             self.square("via2", right_tracks[1], bus_y["SAMPLE_B"], self.via)
-            self.track(right_tracks[2], input_n[2], bus_y["SAMPLE"])
-            self.square("via2", right_tracks[2], bus_y["SAMPLE"], self.via)
+            self.track(right_tracks[2], input_n[2], bus_y[input_gate])
+            self.square("via2", right_tracks[2], bus_y[input_gate], self.via)
 
         self.draw_top_switch(top_x, edge, row_n, bus_y, bottom)
         self.draw_taps(left_end, vss_x, vdd_x, ntap_y, ptap_y, row_p, tall_p, bus_y)
-        self.draw_buses(left_end, bus_y, bus_width)
+        bus_left = left_end - 0.6
+        if self.booster:
+            bus_left = self.place_booster(bus_left, bus_y, bus_width, bottom)
+        self.draw_buses(bus_left, bus_y, bus_width)
         self.half.top_x = top_x
 
         # the VIN pin of this side
@@ -456,9 +476,39 @@ class Switches:
         self.track(vdd_x, via2, bus_y["VDD"])
         self.square("via2", vdd_x, bus_y["VDD"], self.via)
 
-    def draw_buses(self, left_end, bus_y, width):
+    def draw_buses(self, x0, bus_y, width):
         for name, y in bus_y.items():
             x1 = self.axis - (0.3 if name in SIDE_NETS else 0.0)
-            self.rect("metal2", left_end - 0.6, y - width / 2, x1, y + width / 2)
+            self.rect("metal2", x0, y - width / 2, x1, y + width / 2)
+
+    def place_booster(self, bus_left, bus_y, bus_width, bottom):
+        """The booster left of the row and the array, above the buses, its port tracks dropping onto them.
+
+        Returns the x where the buses must start.
+        """
+        booster = self.booster
+        (x0, y0), (x1, _) = booster.cell.bounding_box()
+        right = min(bus_left, self.info.box[0][0]) - BOOSTER_GAP
+        origin_x = snap(right - x1, self.grid)
+        origin_y = snap(max(bus_y.values()) + bus_width / 2 + BOOSTER_LIFT - y0, self.grid)
+        self.cell.add(gdstk.Reference(booster.cell, (origin_x, origin_y)))
+        reach = self.via / 2 + self.via_end
+
+        # port tracks down to their buses; the boosted gate runs on to the bottom edge as the side's test pin
+        xs = []
+        for name, (x, y) in booster.marks.items():
+            x += origin_x
+            y += origin_y
+            if name not in BOOSTER_BUSES:
+                self.half.nets.append(Pin(f"{name}{self.letter}", "metal3", x, y))
+                continue
+            bus = BOOSTER_BUSES[name]
+            low = bottom if bus == "G" else bus_y[bus] - reach
+            self.rect("metal3", x - self.wire / 2, low, x + self.wire / 2, origin_y + y0 + reach)
+            self.square("via2", x, bus_y[bus], self.via)
+            if bus == "G":
+                self.half.pins.append(Pin(f"G{self.letter}", "metal3", x, bottom))
+            xs.append(x)
+        return snap(min(xs) - reach - 0.3, self.grid)
 
 

@@ -5,7 +5,7 @@ from collections import Counter
 
 import pytest
 
-from cacmatch import benches, schematic, spice
+from cacmatch import benches, booster, schematic, spice
 from cacmatch import plan as plans
 
 from conftest import CASES, ROOT, SUMMARY
@@ -66,6 +66,11 @@ def stand_in(plan):
                       f"sin{name} nin{name} {bottom} sample 0 high"]
         lines += [f"rtop{letter} vcm ntop{letter} {SERIES}",
                   f"stop{letter} ntop{letter} top{letter} topsample 0 high"]
+        if plan.booster:
+            # the boosted gate as an ideal copy of SAMPLE, and the booster's inner nodes tied down,
+            # so that the decks find every node they read
+            lines.append(f"eg{letter} g{letter} 0 sample 0 1")
+            lines += [f"r{net.lower()}{letter} {net.lower()}{letter} 0 1g" for net in booster.INNER_NETS]
 
     # high closes above half of 1.2 V, low below it
     lines += [".model high sw vt=0.6 vh=0 ron=1 roff=1e12",
@@ -133,7 +138,9 @@ def test_every_control_pin_driven_once(case, kind):
     plan = plans.load(PLANS[case])
     netlist, _ = statements(benches.decks(plan)[kind])
     driven = Counter(words[1] for words in netlist if words[0][0].lower() == "v")
-    tops = [f"TOP{letter}" for letter in schematic.sides(plan)]
+    # the top plates and the boosted gates are the block's own nodes, which no deck drives
+    tops = [f"{prefix}{letter}" for letter in schematic.sides(plan) for prefix in ("TOP", "G")
+            if f"{prefix}{letter}" in schematic.block_ports(plan)]
     controls = [port for port in schematic.block_ports(plan) if port not in tops and port != "VSS"]
     assert {port: driven[node(port)] for port in controls} == {port: 1 for port in controls}
     assert {port: driven[node(port)] for port in tops} == {port: 0 for port in tops}

@@ -23,16 +23,18 @@ def lines(cdac10_build):
 def test_ports_in_the_order_of_the_port_table(plan):
     ports = schematic.block_ports(plan)
     assert ports[:10] == ["TOPP", "TOPN", "VINP", "VINN", "VREFP", "VREFN", "VCM", "SAMPLE", "SAMPLE_B", "TOPSAMPLE"]
-    assert ports[10] == "UPP<9>" and ports[19] == "UPP<0>" and ports[-7] == "DNN<0>"
+    assert ports[10:12] == ["GP", "GN"]
+    assert ports[12] == "UPP<9>" and ports[21] == "UPP<0>" and ports[-7] == "DNN<0>"
     assert ports[-7:] == ["DNN<0>", "UPPT", "DNPT", "UPNT", "DNNT", "VDD", "VSS"]
-    assert len(ports) == len(set(ports)) == 56
+    assert len(ports) == len(set(ports)) == 58
 
 
 def test_every_unit_and_switch_its_own_instance(lines):
     units = [line for line in lines if line.endswith("w=2u l=2u") and " cap_cmim " in line]
-    switches = [line for line in lines if " sg13_lv_" in line]
+    switches = [line for line in lines if " sg13_lv_" in line and not line.startswith("XMB")]
     assert len(units) == 2 * 1024
-    # four bottom-plate switches for each of 11 nets a side, and one top-plate switch a side
+    # four bottom-plate switches for each of 11 nets a side, and one top-plate switch a side; the
+    # booster's devices are counted in tests/test_block_booster.py
     assert len(switches) == 2 * (4 * (BITS + 1) + 1)
     assert not [line for line in lines if re.search(r"\bm=", line)]
 
@@ -41,7 +43,7 @@ def test_switch_terminals(lines):
     found = {line.split()[0]: line.split()[1:] for line in lines if " sg13_lv_" in line}
     assert found["XMUPP9"][:5] == ["BP<9>", "UPP<9>", "VREFP", "VDD", "sg13_lv_pmos"]
     assert found["XMDNN9"][:5] == ["BN<9>", "DNN<9>", "VREFN", "VSS", "sg13_lv_nmos"]
-    assert found["XMINNPT"][:5] == ["BPT", "SAMPLE", "VINP", "VSS", "sg13_lv_nmos"]
+    assert found["XMINNPT"][:5] == ["BPT", "GP", "VINP", "VSS", "sg13_lv_nmos"]
     assert found["XMINPN0"][:5] == ["BN<0>", "SAMPLE_B", "VINN", "VDD", "sg13_lv_pmos"]
     assert found["XMTOPN"][:5] == ["TOPN", "TOPSAMPLE", "VCM", "VSS", "sg13_lv_nmos"]
 

@@ -61,7 +61,7 @@ def run(tmp_path):
 
 def generate(capsys, run, out, schematic=SCHEMATIC):
     code = datasheet.main(["--report", str(run / "report.json"), "--out", str(out),
-                           "--plan", str(ROOT / "designs" / "cdac10.yaml"),
+                           "--plan", str(CASES / "datasheet_cdac10.yaml"),
                            "--schematic", str(schematic), "--limits", str(LIMITS), "--config", str(RUN / "config.toml")])
     captured = capsys.readouterr()
     return code, captured.err
@@ -105,7 +105,7 @@ def measured(run):
 
 
 def switch_row(bit, drawn):
-    entry = next(entry for entry in plans.load(ROOT / "designs" / "cdac10.yaml").switches["bits"]
+    entry = next(entry for entry in plans.load(CASES / "datasheet_cdac10.yaml").switches["bits"]
                  if str(entry["bit"]) == str(bit))
     widths = [entry[key] for _, key, _ in datasheet.ROLES]
     return "| " + " | ".join([str(bit)] + [cell for width, size in zip(widths, drawn) for cell in (f"{width:g}", size)]) + " |"
@@ -410,7 +410,7 @@ def test_earlier_run_compared_row_by_row(capsys, run, tmp_path):
     earlier.write_text(json.dumps(report))
     out = tmp_path / "doc" / "cdac10.md"
     code = datasheet.main(["--report", str(run / "report.json"), "--out", str(out),
-                           "--plan", str(ROOT / "designs" / "cdac10.yaml"), "--schematic", str(SCHEMATIC),
+                           "--plan", str(CASES / "datasheet_cdac10.yaml"), "--schematic", str(SCHEMATIC),
                            "--limits", str(LIMITS), "--config", str(RUN / "config.toml"), "--earlier", str(earlier),
                            "--earlier-run", "the run before"])
     assert code == 0, capsys.readouterr().err
@@ -435,7 +435,7 @@ def test_earlier_run_refused(capsys, run, tmp_path, change, words):
         change(report)
     earlier.write_text(json.dumps(report))
     arguments = ["--report", str(run / "report.json"), "--out", str(tmp_path / "doc.md"),
-                 "--plan", str(ROOT / "designs" / "cdac10.yaml"), "--schematic", str(SCHEMATIC),
+                 "--plan", str(CASES / "datasheet_cdac10.yaml"), "--schematic", str(SCHEMATIC),
                  "--limits", str(LIMITS), "--config", str(RUN / "config.toml"), "--earlier", str(earlier)]
     if change:
         arguments += ["--earlier-run", "the run before"]

@@ -29,6 +29,7 @@ def test_the_committed_plan_loads():
     ("plan_switch_narrow.yaml", "bit 3 input_nmos_w_um 0.145 is below the active width rule 0.15 um"),
     ("plan_switch_rows.yaml", "switches need one row for each bit from 0 to 9, then T"),
     ("plan_switch_short.yaml", "switch length 0.125 is below the gate length rule 0.13 um"),
+    ("plan_booster_text.yaml", "switches booster must be true or false (got 'yes')"),
     ("plan_mismatch_source.yaml", "mismatch source must be kit or stated"),
 ])
 def test_bad_plans_fail_clearly(case, message):

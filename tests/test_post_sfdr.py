@@ -17,6 +17,7 @@ def log_text(record, vref=VREF):
     lines = ["No. of Data Rows : 1"]
     lines += [f"h{index} = {value:.6e}" for index, value in enumerate(record)]
     lines.append(f"vref = {vref:.6e}")
+    lines.append("vdd_pj = 3.660000e-01")
     return "\n".join(lines) + "\n"
 
 
@@ -157,3 +158,19 @@ def test_stress_with_a_device_missing_from_the_log_fails(tmp_path, capsys):
     log.write_text("\n".join(line for line in log.read_text().splitlines() if "xminpp9" not in line) + "\n")
     code, _, err = run(capsys, log, "--stress", "--deck", str(deck))
     assert code == 2 and "xminpp9" in err
+
+
+@pytest.mark.parametrize("line, words", [("", "0 values of vdd_pj"), ("vdd_pj = abc\n", "is not a number"),
+                                         ("vdd_pj = 1.0\nvdd_pj = 1.0\n", "2 values of vdd_pj")])
+def test_energy_from_vdd_missing_or_garbled_fails(tmp_path, capsys, line, words):
+    text = log_text(held(third=1e-4)).replace("vdd_pj = 3.660000e-01\n", line)
+    (tmp_path / "run.log").write_text(text)
+    code, _, err = run(capsys, tmp_path / "run.log")
+    assert code == 2 and words in err
+
+
+def test_energy_from_vdd_is_printed(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(log_text(held(third=1e-4)))
+    code, figures, err = run(capsys, tmp_path / "run.log")
+    assert code == 0, err
+    assert figures["vdd_energy_pj"] == pytest.approx(0.366)

@@ -18,7 +18,7 @@ from conftest import CASES, ROOT
 SPEC = ROOT / "signoff" / "cdac10.limits.toml"
 PLAN = ROOT / "designs" / "cdac10.yaml"
 COMMAND = ["--kit", "ihp-sg13g2", "--bits", "10", "--vref", "1.2", "--diff", "--ktc-max", "0.35m", "--dnl3s", "0.5",
-           "--loads", "designs/cdac10_loads.yaml"]
+           "--loads", "designs/cdac10_loads.yaml", "--booster"]
 LOADS = ROOT / "designs" / "cdac10_loads.yaml"
 
 
@@ -272,7 +272,7 @@ def test_committed_plan_matches_its_generator(tmp_path):
 
 def test_committed_cdac8_plan_matches_its_generator(tmp_path):
     # the same specification at 8 bits, with the loads of its own extraction
-    command = [("8" if word == "10" else word) for word in COMMAND[:-1]] + ["designs/cdac8_loads.yaml"]
+    command = [("8" if word == "10" else word) for word in COMMAND[:-2]] + ["designs/cdac8_loads.yaml"]
     out = tmp_path / "cdac8.yaml"
     result = run_size(*command, "--out", str(out), "--build", str(tmp_path / "build"))
     assert result.returncode == 0, result.stderr

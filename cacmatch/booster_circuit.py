@@ -1,0 +1,38 @@
+from dataclasses import dataclass
+
+PORTS = ("SAMPLE", "SAMPLE_B", "VIN", "GATE", "VDD", "VSS")
+INNER_NETS = ("CAPTOP", "CAPBOT", "PGATE", "IDLE", "MID")
+
+
+@dataclass
+class Transistor:
+    instance: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    kind: str
+    width: float
+    length: float
+    fingers: int
+    name: str = ""     # the device cell in the GDS
+
+
+# the boost capacitor: TopMetal1 is CAPTOP and the Metal5 plate CAPBOT, so the plate's larger
+# parasitic hangs on the node that the input drives rather than on the boosted one
+CAPACITOR = ("XCB", "CAPTOP", "CAPBOT", 19.0, 19.0)
+
+TRANSISTORS = (
+    Transistor("XMCHARGE", "CAPTOP", "GATE", "VDD", "CAPTOP", "pmos", 2.0, 0.13, 1),
+    Transistor("XMINVP", "IDLE", "SAMPLE", "VDD", "VDD", "pmos", 1.0, 0.13, 1),
+    Transistor("XMINVN", "IDLE", "SAMPLE", "VSS", "VSS", "nmos", 0.15, 2.0, 1),
+    Transistor("XMBOTTOM", "CAPBOT", "IDLE", "VSS", "VSS", "nmos", 4.0, 0.13, 1),
+    Transistor("XMINPUT", "CAPBOT", "GATE", "VIN", "VSS", "nmos", 4.0, 0.13, 1),
+    Transistor("XMTOP", "GATE", "PGATE", "CAPTOP", "CAPTOP", "pmos", 6.0, 0.13, 2),
+    Transistor("XMRELEASE", "PGATE", "SAMPLE", "VDD", "VDD", "pmos", 0.5, 0.13, 1),
+    Transistor("XMFOLLOW", "PGATE", "GATE", "CAPBOT", "VSS", "nmos", 0.5, 0.13, 1),
+    Transistor("XMKICK", "PGATE", "SAMPLE", "CAPBOT", "VSS", "nmos", 0.5, 0.13, 1),
+    Transistor("XMCASCODE", "GATE", "VDD", "MID", "VSS", "nmos", 2.0, 0.13, 1),
+    Transistor("XMOFF", "MID", "SAMPLE_B", "VSS", "VSS", "nmos", 0.5, 0.13, 1),
+    Transistor("XMHOLD", "VDD", "GATE", "MID", "VSS", "nmos", 0.3, 0.13, 1),
+)

@@ -1,0 +1,83 @@
+import dataclasses
+import re
+
+import pytest
+
+from cacmatch import booster, pattern, schematic, switches
+from cacmatch import plan as plans
+
+from conftest import ROOT, pin_labels, place
+
+SIDES = ("P", "N")
+
+
+@pytest.fixture(scope="module")
+def boosted(cdac10_build):
+    return plans.load(ROOT / "designs" / "cdac10.yaml"), cdac10_build
+
+
+@pytest.fixture(scope="module")
+def devices(boosted):
+    _, folder = boosted
+    lines = (folder / "cdac10.spice").read_text().splitlines()
+    assert not [line for line in lines if re.search(r"\bm=", line)]
+    return {line.split()[0]: line.split()[1:] for line in lines if line.startswith("X")}
+
+
+def test_plan_key(boosted):
+    plan, _ = boosted
+    assert plan.booster
+    assert not plans.load(ROOT / "designs" / "cdac8.yaml").booster
+
+
+def test_gate_ports_follow_topsample(boosted):
+    plan, folder = boosted
+    ports = schematic.block_ports(plan)
+    assert ports[7:12] == ["SAMPLE", "SAMPLE_B", "TOPSAMPLE", "GP", "GN"]
+    header = next(line for line in (folder / "cdac10.spice").read_text().splitlines() if line.startswith(".subckt"))
+    assert header.split()[2:] == ports
+
+
+def test_booster_devices_of_each_side(devices):
+    for letter in SIDES:
+        assert devices[f"XCB{letter}"][:3] == [f"CAPTOP{letter}", f"CAPBOT{letter}", "cap_cmim"]
+        for item in booster.TRANSISTORS:
+            found = devices[f"XMB{letter}{item.instance[2:]}"]
+            assert found[4] == f"sg13_lv_{item.kind}"
+            assert f"w={item.width:g}u" in found and f"ng={item.fingers}" in found
+        assert devices[f"XMB{letter}CHARGE"][:4] == [f"CAPTOP{letter}", f"G{letter}", "VDD", f"CAPTOP{letter}"]
+        assert devices[f"XMB{letter}INPUT"][:4] == [f"CAPBOT{letter}", f"G{letter}", f"VIN{letter}", "VSS"]
+        assert devices[f"XMB{letter}OFF"][:4] == [f"MID{letter}", "SAMPLE_B", "VSS", "VSS"]
+
+
+def test_every_input_nmos_on_the_boosted_gate(devices):
+    inputs = {name: terminals for name, terminals in devices.items() if name.startswith("XMINN")}
+    assert len(inputs) == 2 * 11
+    for name, terminals in inputs.items():
+        assert terminals[1] == f"G{name[5]}", name
+    assert devices["XMINPP9"][1] == "SAMPLE_B"
+
+
+def test_gate_pins_and_inner_labels(boosted):
+    plan, folder = boosted
+    labels, bottom = pin_labels(folder / "cdac10.gds", "cdac10")
+    for port in schematic.block_ports(plan):
+        assert port in labels, port
+        assert min(labels[port]) - bottom < 0.5, port
+    inner = {f"{net}{letter}" for net in booster.INNER_NETS for letter in SIDES}
+    assert inner <= set(labels)
+    # the inner nets are labelled inside the block, away from the pins
+    assert all(min(labels[net]) - bottom > 5.0 for net in inner)
+
+
+def test_schematic_without_the_key_has_no_booster(cdac10_build):
+    plan = plans.load(ROOT / "designs" / "cdac10.yaml")
+    grid = pattern.make(plan.bits, "2d")
+    devices = switches.switch_devices(plan)
+    off = dataclasses.replace(plan, switches={**plan.switches, "booster": False})
+    folder = cdac10_build / "booster_off"
+    folder.mkdir(exist_ok=True)
+    written = schematic.write_block(off, grid, devices, folder).read_text()
+    assert "GP" not in schematic.block_ports(off)
+    assert "\nXMB" not in written and " GP " not in written
+    assert "XMINNP9 BP<9> SAMPLE VINP VSS sg13_lv_nmos" in written

@@ -20,7 +20,7 @@ A block goes from its specification to its sign-off by the commands below, in th
 
     cacmatch size --kit ihp-sg13g2 --bits 9 --vref 1.2 --diff --ktc-max 0.35m --dnl3s 0.5
 
-The command reads the kit's models and mismatch library and the limits of signoff/NAME.limits.toml, or those of signoff/cdac10.limits.toml when the plan's name has no file of its own (`--spec FILE` names another). It writes the plan, here designs/cdac9.yaml, with the unit, the pitch, the pattern, A_C, every switch width and the predicted figures. `--loads FILE` sizes the switches with the wiring on each bottom plate (see make extract and make loads). Sizing of cdac10 gives the method.
+The command reads the kit's models and mismatch library and the limits of signoff/NAME.limits.toml, or those of signoff/cdac10.limits.toml when the plan's name has no file of its own (`--spec FILE` names another). It writes the plan, here designs/cdac9.yaml, with the unit, the pitch, the pattern, A_C, every switch width and the predicted figures. `--loads FILE` sizes the switches with the wiring on each bottom plate (see make extract and make loads). `--booster` gives the plan bootstrapped input NMOS, one booster a side (`booster: true` under `switches`). Both halves of every input gate then scale with the whole load of their plate, wiring included, as the up and down switches do, and the top-plate switch is sized to a sixteenth of its time-constant target. cdac10 is sized with it. Sizing of cdac10 gives the method.
 
 ### cacmatch sens
 
@@ -201,7 +201,9 @@ The cells are built one on another. cacmatch/layout.py places the units of one s
 
 ### Booster
 
-`python -m cacmatch.booster designs/cdac10.yaml --build DIR` draws the bootstrapped gate driver of doc/cdac10_sfdr_attempts.md as a cell of its own, with its schematic, from kit PCells: twelve transistors in one row under a 19 µm by 19 µm `cap_cmim` boost capacitor, the PMOS on the boosted node in an NWell tied to CAPTOP and the others in an NWell on VDD. The inner nets CAPTOP, CAPBOT, PGATE, IDLE and MID are labelled, so extraction keeps their names, and the six ports reach the bottom edge on Metal3. tests/test_booster.py checks the devices, the labels and the two NWells. The cell is not yet part of the block.
+`python -m cacmatch.booster designs/cdac10.yaml --build DIR` draws the bootstrapped gate driver of doc/cdac10_sfdr_attempts.md as a cell of its own, with its schematic, from kit PCells: twelve transistors in one row under a 19 µm by 19 µm `cap_cmim` boost capacitor, the PMOS on the boosted node in an NWell tied to CAPTOP and the others in an NWell on VDD. The inner nets CAPTOP, CAPBOT, PGATE, IDLE and MID are labelled, so extraction keeps their names, and the six ports reach the bottom edge on Metal3. tests/test_booster.py checks the devices, the labels and the two NWells.
+
+With `booster: true` in the plan, `cacmatch place` puts the cell once in each switch half, 2 µm left of the switch row and the array, so the mirror gives side N its own. Each half gains a bus for the boosted gate, between VIN and SAMPLE_B, which every input NMOS gate joins. The boosted gates are ports, GP and GN, after TOPSAMPLE. No circuit outside the block drives them, and the noise testbench holds them. The booster's inner nets are CAPTOPP, CAPBOTP, PGATEP, IDLEP and MIDP on side P and the same with N on side N, and its devices are XMBPCHARGE to XMBPHOLD and XCBP. tests/test_block_booster.py checks the schematic, the pins and the labels.
 
 ## Sizes and blocks
 
@@ -241,6 +243,8 @@ benches/cdac10/linearity.sp samples `VREFN` on every bottom plate through the in
 
 benches/cdac10/noise.sp holds the extracted block in the sampling phase, with both inputs at mid-range, and takes `.noise` on the charge that each top plate holds. That charge over the plate's whole capacitance is `v(TOPx) - sum(C_k / C_total * v(Bx<k>))`, formed by a noiseless B source for each side. The shares `C_k / C_total` are measured first by a transient in the same deck, which steps each bit up and back down on both sides at once with the top plates floating and passes each share to the B source through a DC source. The noise is integrated from 1 kHz to 10 THz on each side and on the difference of the two, and again to 20 THz. `python3 -m cacmatch.post noise` prints `vn_diff_mv` and fails when doubling the upper frequency moves the result by 1 % or more, or when the two sides do not add in power within 10 %. The planted fault `ktc_cut` needs the high limit, because its top plate of about 22 fF makes a network with poles up to several hundred GHz.
 
+With a booster, `.noise` would linearise at a DC operating point where the boosted gates have no path of their own. The deck therefore holds GP and GN at 1.5 VDD, the track value of an ideal booster at mid-range, through a source and a resistor of 1 TΩ on each, which leaves the transient that measures the shares alone, and sets the resistor to 1 mΩ with `alter` before the noise analysis. The comparison with a transient-noise run that design review R16 asks for is not made: ngspice 45 draws transient noise only from `trnoise` sources, not from the kit's devices.
+
 ### Settling
 
 benches/cdac10/settling.sp samples mid-range on both sides. After the top-plate switches open, side P holds bit 8 up and every other bit down, and side N the complement, so the top plates sit near a quarter and three quarters of VREF. At t0 the P-side MSB switches up and the N-side MSB down, with 100 ps edges and the down switch opening 1 ns before the up switch closes. Each top plate then crosses to the other quarter, so neither comes near a supply and the top-plate switch stays off. The deck writes both top plates, both MSB gates and the references with `wrdata`. `python3 -m cacmatch.post settling` takes t0 where the later gate crosses half its swing, the LSB of each side as VREF/1024, and the final value as the last sample 200 ns after t0. It prints `msb_settle_ns`, the later of the times after which each top plate stays within 0.25 LSB of its final value, and refuses a record that ends sooner after the settling instant than the settling time itself.
@@ -253,7 +257,7 @@ The second method is the closed form of conventional switching (cacmatch/energy.
 
 ### SFDR
 
-benches/cdac10/sfdr.sp drives the inputs with a sine of 31 cycles in 64 samples at 1 MS/s (484.375 kHz) at −1 dBFS, in antiphase on the two sides, and samples it through the extracted block once a microsecond with the block's own phases. SAMPLE_B falls and TOPSAMPLE rises 1 ns into each period and SAMPLE 10 ns later, TOPSAMPLE falls at 580 ns and SAMPLE at 585 ns, and the plates then take the first conversion state of the SAR (side P's MSB at VREFP and the rest at VREFN, side N the complement) until the period ends. The held differential top-plate voltage is read 40 ns into that state, which keeps both top plates inside the supply. The first period is discarded, so the run lasts 65 µs. `python3 -m cacmatch.post sfdr` takes the FFT of the 64 held values with no window and prints `sfdr_db`, the fundamental in dBFS, the second and third harmonic in dBc and the bin of the largest spur. It refuses cycles and samples that are not coprime and a missing, duplicated or garbled sample. The maximum time step of 20 ns keeps one corner at about 920 transient iterations a period, so the 65 periods stay below the 65600 iterations of four linearity samples and the longer record is kept. In a run of six periods at tt on the extracted cdac10 the held values moved by at most 1.1e-5 V against a 2 ns step.
+benches/cdac10/sfdr.sp drives the inputs with a sine of 31 cycles in 64 samples at 1 MS/s (484.375 kHz) at −1 dBFS, in antiphase on the two sides, and samples it through the extracted block once a microsecond with the block's own phases. SAMPLE_B falls 1 ns into each period, so the bottom plates pre-track through the input PMOS, TOPSAMPLE rises 2 ns later and SAMPLE, which starts the booster, 20 ns after SAMPLE_B. TOPSAMPLE falls at 580 ns and SAMPLE at 585 ns, and the plates then take the first conversion state of the SAR (side P's MSB at VREFP and the rest at VREFN, side N the complement) until the period ends. The held differential top-plate voltage is read 40 ns into that state, which keeps both top plates inside the supply. The first period is discarded, so the run lasts 65 µs. `python3 -m cacmatch.post sfdr` takes the FFT of the 64 held values with no window and prints `sfdr_db`, the fundamental in dBFS, the second and third harmonic in dBc and the bin of the largest spur. It also prints the energy that VDD gives a sample over the record, which is that of the boosters and the leakage of the PMOS bulks. It refuses cycles and samples that are not coprime and a missing, duplicated or garbled sample. The maximum time step of 20 ns keeps one corner at about 920 transient iterations a period, so the 65 periods stay below the 65600 iterations of four linearity samples and the longer record is kept. In a run of six periods at tt on the extracted cdac10 the held values moved by at most 1.1e-5 V against a 2 ns step.
 
 With `--stress` the same command holds every device of the input network to the kit's rating. The deck lists each device in a `* stress device` line and prints, after the run, the largest |Vgs|, |Vgd| and |Vds| of each over the whole transient, computed in the .control section. cacmatch/stress.py reads the rating from the safe-operating-area parameters VGS_MAX, VGD_MAX and VDS_MAX of the kit's PSP parameter file (sg13g2_moslv_parm.lib), which give 1.6 V for `sg13_lv_nmos` and `sg13_lv_pmos`, and fails when any value exceeds it. It prints `stress_max_v` and `stress_margin_v`. ngspice reads an inner node with brackets, such as `xdut.bp[9]`, only when quoted, which tests/cases/stress_brackets.sp shows. The kit's gate-bulk and drain-bulk ratings are not held, because a bootstrapped NMOS with its bulk on VSS exceeds them while its channel conducts.
 
