@@ -13,7 +13,7 @@ from .switches import Switches
 
 # left to right; the PMOS at each end sit in a well of their own, CAPTOP on the left and VDD on the right
 ROW = ("XMCHARGE", "XMTOP", "XMINPUT", "XMFOLLOW", "XMKICK", "XMBOTTOM", "XMCASCODE", "XMHOLD", "XMOFF",
-       "XMINVN", "XMRELEASE", "XMINVP")
+       "XMKEEP", "XMFASTN", "XMINVN", "XMRELEASE", "XMINVP", "XMFASTP")
 
 # the track that each port runs down to the bottom edge on, and those that the ties and plates join
 PIN_TRACKS = {"SAMPLE": ("XMINVN", "gate"), "SAMPLE_B": ("XMOFF", "gate"), "VIN": ("XMINPUT", "source"),
@@ -21,7 +21,7 @@ PIN_TRACKS = {"SAMPLE": ("XMINVN", "gate"), "SAMPLE_B": ("XMOFF", "gate"), "VIN"
 TIE_TRACKS = {"CAPTOP": ("XMCHARGE", "drain"), "VDD": ("XMRELEASE", "source"), "VSS": ("XMBOTTOM", "source")}
 # buses from the row down; each takes the first row where it fits, so the quiet supplies
 # end up between PGATE and the SAMPLE bus that kicks it
-CHANNEL = ("GATE", "CAPTOP", "CAPBOT", "MID", "VDD", "PGATE", "VSS", "SAMPLE", "IDLE", "VIN", "SAMPLE_B")
+CHANNEL = ("GATE", "CAPTOP", "CAPBOT", "MID", "VDD", "PGATE", "VSS", "SAMPLE", "IDLE", "FAST", "VIN", "SAMPLE_B")
 CAPTOP_TRACK = ("XMTOP", "source")
 CAPBOT_TRACK = ("XMINPUT", "drain")
 

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 PORTS = ("SAMPLE", "SAMPLE_B", "VIN", "GATE", "VDD", "VSS")
-INNER_NETS = ("CAPTOP", "CAPBOT", "PGATE", "IDLE", "MID")
+INNER_NETS = ("CAPTOP", "CAPBOT", "PGATE", "IDLE", "MID", "FAST")
 
 
 @dataclass
@@ -32,7 +32,13 @@ TRANSISTORS = (
     Transistor("XMRELEASE", "PGATE", "SAMPLE", "VDD", "VDD", "pmos", 0.5, 0.13, 1),
     Transistor("XMFOLLOW", "PGATE", "GATE", "CAPBOT", "VSS", "nmos", 0.5, 0.13, 1),
     Transistor("XMKICK", "PGATE", "SAMPLE", "CAPBOT", "VSS", "nmos", 0.5, 0.13, 1),
-    Transistor("XMCASCODE", "GATE", "VDD", "MID", "VSS", "nmos", 2.0, 0.13, 1),
+    Transistor("XMCASCODE", "GATE", "VDD", "MID", "VSS", "nmos", 4.0, 0.13, 2),
     Transistor("XMOFF", "MID", "SAMPLE_B", "VSS", "VSS", "nmos", 0.5, 0.13, 1),
     Transistor("XMHOLD", "VDD", "GATE", "MID", "VSS", "nmos", 0.3, 0.13, 1),
+    # SAMPLE_B falls ahead of SAMPLE and lets XMOFF go, so the keeper holds the gate at VSS until SAMPLE
+    # rises. FAST falls fast to free the boost, and rises slowly so that MID does not drop under a gate
+    # still boosted at the start of the hold.
+    Transistor("XMFASTP", "FAST", "SAMPLE", "VDD", "VDD", "pmos", 0.15, 2.0, 1),
+    Transistor("XMFASTN", "FAST", "SAMPLE", "VSS", "VSS", "nmos", 1.0, 0.13, 1),
+    Transistor("XMKEEP", "MID", "FAST", "VSS", "VSS", "nmos", 4.0, 0.13, 2),
 )

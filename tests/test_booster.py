@@ -19,9 +19,12 @@ XMTOP GATE PGATE CAPTOP CAPTOP sg13_lv_pmos w=6u l=0.13u ng=2
 XMRELEASE PGATE SAMPLE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMFOLLOW PGATE GATE CAPBOT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMKICK PGATE SAMPLE CAPBOT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMCASCODE GATE VDD MID VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMCASCODE GATE VDD MID VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XMOFF MID SAMPLE_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMHOLD VDD GATE MID VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMFASTP FAST SAMPLE VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1
+XMFASTN FAST SAMPLE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMKEEP MID FAST VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 """
 
 

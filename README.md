@@ -201,9 +201,9 @@ The cells are built one on another. cacmatch/layout.py places the units of one s
 
 ### Booster
 
-`python -m cacmatch.booster designs/cdac10.yaml --build DIR` draws the bootstrapped gate driver of doc/cdac10_sfdr_attempts.md as a cell of its own, with its schematic, from kit PCells: twelve transistors in one row under a 19 µm by 19 µm `cap_cmim` boost capacitor, the PMOS on the boosted node in an NWell tied to CAPTOP and the others in an NWell on VDD. The inner nets CAPTOP, CAPBOT, PGATE, IDLE and MID are labelled, so extraction keeps their names, and the six ports reach the bottom edge on Metal3. tests/test_booster.py checks the devices, the labels and the two NWells.
+`python -m cacmatch.booster designs/cdac10.yaml --build DIR` draws the bootstrapped gate driver of doc/cdac10_sfdr_attempts.md as a cell of its own, with its schematic, from kit PCells: fifteen transistors in one row under a 19 µm by 19 µm `cap_cmim` boost capacitor, the PMOS on the boosted node in an NWell tied to CAPTOP and the others in an NWell on VDD. The inner nets CAPTOP, CAPBOT, PGATE, IDLE, MID and FAST are labelled, so extraction keeps their names, and the six ports reach the bottom edge on Metal3. tests/test_booster.py checks the devices, the labels and the two NWells.
 
-With `booster: true` in the plan, `cacmatch place` puts the cell once in each switch half, 2 µm left of the switch row and the array, so the mirror gives side N its own. Each half gains a bus for the boosted gate, between VIN and SAMPLE_B, which every input NMOS gate joins. The boosted gates are ports, GP and GN, after TOPSAMPLE. No circuit outside the block drives them, and the noise testbench holds them. The booster's inner nets are CAPTOPP, CAPBOTP, PGATEP, IDLEP and MIDP on side P and the same with N on side N, and its devices are XMBPCHARGE to XMBPHOLD and XCBP. tests/test_block_booster.py checks the schematic, the pins and the labels.
+With `booster: true` in the plan, `cacmatch place` puts the cell once in each switch half, 2 µm left of the switch row and the array, so the mirror gives side N its own. Each half gains a bus for the boosted gate, between VIN and SAMPLE_B, which every input NMOS gate joins. The boosted gates are ports, GP and GN, after TOPSAMPLE. No circuit outside the block drives them, and the noise testbench holds them. The booster's inner nets are CAPTOPP, CAPBOTP, PGATEP, IDLEP, MIDP and FASTP on side P and the same with N on side N, and its devices are XMBPCHARGE to XMBPKEEP and XCBP. tests/test_block_booster.py checks the schematic, the pins and the labels.
 
 ## Sizes and blocks
 

@@ -42,3 +42,19 @@ In attempt 4 the largest gate-source and drain-source voltage is 1.490 V, on XMH
 | 8 | attempt 7 with a pre-track of 10 ns and TOPSAMPLE with SAMPLE_B, the phases of the schematic-level study | 79.58 | 69.65 | 81.47 | 66.83 | 82.89 | 79.96 | 1.802 V (XMINNP9, ff), 1.814 V at ff_wcs, 1.666 V at tt |
 
 SFDR in dB. The slow corners stay within 1.50 V, and the boosters draw 0.62 pJ a sample from VDD at tt in attempt 8 (0.87 pJ at ff). A probe of attempt 7 at tt shows why the fast corners fail. When SAMPLE_B falls at the start of a track phase it turns XMOFF off, so the boosted gate has no path to VSS until SAMPLE rises. The overlap capacitance of the input NMOS then pulls it to −0.32 V, while the top plate, still floating, dips to −0.24 V and kicks the MSB plate up to 1.20 V when TOPSAMPLE closes. The next attempt holds the boosted gate at VSS until SAMPLE rises. At ss_bcs the top-plate switch 1.75 times wider moved the SFDR only from 66.71 to 66.83 dB, so the top plate no longer limits there. The block with the booster of attempt 6 covers 308.76 µm by 162.245 µm (50095 µm²) against 41401 µm² without it.
+
+**Attempt 9, a keeper on the boosted gate.** In attempt 8, SAMPLE_B falls 10 ns before SAMPLE rises and turns XMOFF off, so the boosted gate floated over that time. The overlap capacitance of the input NMOS pulled it to about -0.3 V while the top-plate reset kicked the MSB plate above VREFP, and the MSB's input NMOS saw 1.67 V from gate to drain at tt, 1.80 V at ff and 1.81 V at ff_wcs. XMKEEP now holds MID at VSS while SAMPLE is low. It sits below XMCASCODE, so it never sees the boosted voltage, and it has an inverter of its own (XMFASTP and XMFASTN, net FAST) rather than IDLE, whose slow fall sets the boost ramp.
+
+    XMCASCODE GATE VDD MID VSS sg13_lv_nmos w=4u l=0.13u ng=2
+    XMFASTP FAST SAMPLE VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1
+    XMFASTN FAST SAMPLE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+    XMKEEP MID FAST VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+
+FAST falls quickly when SAMPLE rises, so the keeper does not fight the boost. It rises slowly at the start of the hold, because a keeper that turned on at once pulled MID to VSS under a gate that was still boosted and put 1.64 V across XMCASCODE at tt. The gate still dips by a few tens of millivolts while SAMPLE_B falls, and the dip adds to the gate-drain voltage of the MSB, so XMKEEP and XMCASCODE are 4 µm wide instead of 1 µm and 2 µm. The cell is 30.94 µm by 32.00 µm and passes DRC and LVS on its own and in the block.
+
+| corner | tt | ss | ff | ss_bcs | ff_wcs | ff_low |
+|---|---|---|---|---|---|---|
+| SFDR (dB) | 79.94 | 70.87 | 81.47 | 68.33 | 82.92 | 79.69 |
+| largest device voltage (V) | 1.431 | 1.308 | 1.584 | 1.308 | 1.595 | 1.295 |
+
+Attempt 9 on the extracted block. The largest device voltage is the gate-drain voltage of the MSB's input NMOS at tt, ff, ff_wcs and ff_low, and the drain-source voltage of XMFASTP (FAST a little below VSS) at ss and ss_bcs. At ff_wcs it leaves 4.7 mV to the 1.6 V rating. Most of it is the MSB plate, which the top-plate reset lifts above VREFP before the input PMOS takes it. With XMKEEP and XMCASCODE doubled in the extracted netlist the figure at ff_wcs fell to 1.585 V, and the MSB's input PMOS, whose gate is SAMPLE_B, reached 1.574 V there, so a wider keeper gains little.
