@@ -257,7 +257,7 @@ The second method is the closed form of conventional switching (cacmatch/energy.
 
 ### SFDR
 
-benches/cdac10/sfdr.sp drives the inputs with a sine of 31 cycles in 64 samples at 1 MS/s (484.375 kHz) at −1 dBFS, in antiphase on the two sides, and samples it through the extracted block once a microsecond with the block's own phases. SAMPLE_B falls 1 ns into each period, so the bottom plates pre-track through the input PMOS, TOPSAMPLE rises 2 ns later and SAMPLE, which starts the booster, 20 ns after SAMPLE_B. TOPSAMPLE falls at 580 ns and SAMPLE at 585 ns, and the plates then take the first conversion state of the SAR (side P's MSB at VREFP and the rest at VREFN, side N the complement) until the period ends. The held differential top-plate voltage is read 40 ns into that state, which keeps both top plates inside the supply. The first period is discarded, so the run lasts 65 µs. `python3 -m cacmatch.post sfdr` takes the FFT of the 64 held values with no window and prints `sfdr_db`, the fundamental in dBFS, the second and third harmonic in dBc and the bin of the largest spur. It also prints the energy that VDD gives a sample over the record, which is that of the boosters and the leakage of the PMOS bulks. It refuses cycles and samples that are not coprime and a missing, duplicated or garbled sample. The maximum time step of 20 ns keeps one corner at about 920 transient iterations a period, so the 65 periods stay below the 65600 iterations of four linearity samples and the longer record is kept. In a run of six periods at tt on the extracted cdac10 the held values moved by at most 1.1e-5 V against a 2 ns step.
+benches/cdac10/sfdr.sp drives the inputs with a sine of 31 cycles in 64 samples at 1 MS/s (484.375 kHz) at −1 dBFS, in antiphase on the two sides, and samples it through the extracted block once a microsecond with the block's own phases. SAMPLE_B falls 1 ns into each period, so the bottom plates pre-track through the input PMOS, TOPSAMPLE rises with it and SAMPLE, which starts the booster, 10 ns after SAMPLE_B. TOPSAMPLE falls at 580 ns and SAMPLE at 585 ns, and the plates then take the first conversion state of the SAR (side P's MSB at VREFP and the rest at VREFN, side N the complement) until the period ends. The held differential top-plate voltage is read 40 ns into that state, which keeps both top plates inside the supply. The first period is discarded, so the run lasts 65 µs. `python3 -m cacmatch.post sfdr` takes the FFT of the 64 held values with no window and prints `sfdr_db`, the fundamental in dBFS, the second and third harmonic in dBc and the bin of the largest spur. It also prints the energy that VDD gives a sample over the record, which is that of the boosters and the leakage of the PMOS bulks. It refuses cycles and samples that are not coprime and a missing, duplicated or garbled sample. The maximum time step of 20 ns keeps one corner at about 920 transient iterations a period, so the 65 periods stay below the 65600 iterations of four linearity samples and the longer record is kept. In a run of six periods at tt on the extracted cdac10 the held values moved by at most 1.1e-5 V against a 2 ns step.
 
 With `--stress` the same command holds every device of the input network to the kit's rating. The deck lists each device in a `* stress device` line and prints, after the run, the largest |Vgs|, |Vgd| and |Vds| of each over the whole transient, computed in the .control section. cacmatch/stress.py reads the rating from the safe-operating-area parameters VGS_MAX, VGD_MAX and VDS_MAX of the kit's PSP parameter file (sg13g2_moslv_parm.lib), which give 1.6 V for `sg13_lv_nmos` and `sg13_lv_pmos`, and fails when any value exceeds it. It prints `stress_max_v` and `stress_margin_v`. ngspice reads an inner node with brackets, such as `xdut.bp[9]`, only when quoted, which tests/cases/stress_brackets.sp shows. The kit's gate-bulk and drain-bulk ratings are not held, because a bootstrapped NMOS with its bulk on VSS exceeds them while its channel conducts.
 
