@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -8,7 +9,7 @@ from . import schematic, stress
 from .kit import KitError
 
 WIDTH = 100
-KINDS = ("linearity", "noise", "settling", "energy", "sfdr")
+KINDS = ("linearity", "noise", "settling", "energy", "sfdr", "track")
 
 
 class BenchError(Exception):
@@ -61,10 +62,12 @@ def supplies(vcm_ac=False):
             "vvcm vcm 0 {vdd/2}" + (" ac 1" if vcm_ac else "")]
 
 
-def sampling(tr="tr"):
-    return ["vtopsample topsample 0 pwl(0 {vdd} 20n {vdd} {20n+%s} 0)" % tr,
-            "vsample sample 0 pwl(0 {vdd} 30n {vdd} {30n+%s} 0)" % tr,
-            "vsample_b sample_b 0 pwl(0 0 30n 0 {30n+%s} {vdd})" % tr]
+def sampling(plan, tr="tr"):
+    lines = ["vtopsample topsample 0 pwl(0 {vdd} 20n {vdd} {20n+%s} 0)" % tr]
+    if boosted(plan):
+        lines.append("vtopsample_b topsample_b 0 pwl(0 0 20n 0 {20n+%s} {vdd})" % tr)
+    return lines + ["vsample sample 0 pwl(0 {vdd} 30n {vdd} {30n+%s} 0)" % tr,
+                    "vsample_b sample_b 0 pwl(0 0 30n 0 {30n+%s} {vdd})" % tr]
 
 
 def params(prefix, names):
@@ -105,7 +108,7 @@ def linearity(plan):
     lines += ["",
               "* every bottom plate samples VREFN through the input switches, the top plates sit at VCM;",
               "* TOPSAMPLE falls first, SAMPLE next, and every down switch turns on at first"]
-    lines += sampling()
+    lines += sampling(plan)
     lines += ["",
               "* bit k of side P goes up and back down, then the termination" + (", then side N;" if both else ";"),
               "* the down switch opens gap before the up switch closes, and the other way round"]
@@ -185,14 +188,16 @@ def noise(plan):
               "* the noise is taken in the sampling phase at time zero, with the input at mid-range;",
               "* the transient after it samples VREFN instead and steps each bit to find its share"]
     lines += [f"vvin{letter} vin{letter} 0 pwl(0 {{vdd/2}} 5n {{vdd/2}} {{5n+tr}} 0)" for letter in letters]
-    lines += sampling()
+    lines += sampling(plan)
     if boosted(plan):
         lines += ["",
                   "* .noise takes its operating point at DC, where the boosted gates have no path, so each is held",
-                  "* at its track value for mid-range, VDD above the input, through a resistor that is open for the",
-                  "* transient and closed before the noise analysis"]
+                  "* at its track value, VDD above the input at mid-range or above VCM, through a resistor that is",
+                  "* open for the transient and closed before the noise analysis"]
         for letter in letters:
-            lines += [f"vg{letter} gforce{letter} 0 {{3*vdd/2}}", f"rg{letter} gforce{letter} g{letter} 1e12"]
+            for gate in ("g", "gt"):
+                lines += [f"v{gate}{letter} {gate}force{letter} 0 {{3*vdd/2}}",
+                          f"r{gate}{letter} {gate}force{letter} {gate}{letter} 1e12"]
     lines += ["", "* bit k goes up on " + ("both sides at once" if both else "its side") + " and back down a state later"]
     for index, name in enumerate(names):
         at = f"s{index}"
@@ -231,7 +236,7 @@ def noise(plan):
     lines += [f"let share_{letter} = {count}*mean(a{letter})" for letter in letters]
     lines += ["print " + " ".join(f"share_{letter}" for letter in letters), ""]
     if boosted(plan):
-        lines += [f"alter rg{letter} = 1m" for letter in letters] + [""]
+        lines += [f"alter r{gate}{letter} = 1m" for gate in ("g", "gt") for letter in letters] + [""]
     lines += ["* integrated noise from far below the sampling network's poles to fmax, and to twice fmax;",
               "* above about 1 THz the models leave a flat floor near 0.9 pV/sqrt(Hz), so fmax is not set higher"]
     for letter in letters:
@@ -259,7 +264,7 @@ def settling(plan):
     lines += [f"vvin{letter} vin{letter} 0 {{vdd/2}}" for letter in letters]
     lines += ["", "* " + ("both sides sample" if both else "the side samples") + " mid-range; TOPSAMPLE falls first, "
               "then SAMPLE"]
-    lines += sampling()
+    lines += sampling(plan)
     if both:
         lines += ["",
                   f"* at state side P holds bit {second} up and the rest down, side N the complement, so the top "
@@ -337,6 +342,11 @@ def pwl(points):
     return words
 
 
+def inverse(points):
+    """The corners of the complement of a control that swings between 0 and {vdd}."""
+    return [(time, "{vdd}" if value == 0 else 0) for time, value in points]
+
+
 def gate_points(periods, wanted, on, off):
     """Corners of a gate that is on while its plate is wanted: it turns on a gap after the
     plate's state begins and off at its end, so that the two switches of a plate never overlap."""
@@ -383,9 +393,10 @@ def energy(plan):
         sample += [(begin + TRACK - 5e-9, "{vdd}"), (begin + TRACK - 5e-9 + EDGE, 0)]
     lines += ["", "* TOPSAMPLE falls first and SAMPLE next in every conversion"]
     lines += wrap(["vtopsample topsample 0"] + pwl(top))
+    if boosted(plan):
+        lines += wrap(["vtopsample_b topsample_b 0"] + pwl(inverse(top)))
     lines += wrap(["vsample sample 0"] + pwl(sample))
-    inverted = [(time, "{vdd}" if value == 0 else 0) for time, value in sample]
-    lines += wrap(["vsample_b sample_b 0"] + pwl(inverted))
+    lines += wrap(["vsample_b sample_b 0"] + pwl(inverse(sample)))
 
     # every plate's state over the steps of every conversion
     lines += ["", "* each step holds the SAR's trial state; a plate's switches are both off while it samples"]
@@ -432,38 +443,41 @@ FULL_SCALE_DB = -1.0
 CONVERSION = 410e-9
 TOP_OPENS = 10e-9
 PRETRACK = 10e-9
-# the top plates return to VCM only once the input switches drive the bottom plates, which would
-# otherwise follow the top plate's step and put up to 1.57 V across an input switch at ff
-TOP_DELAY = 0.0
 
 
-def pulse(first, second, delay, width, period):
-    """A periodic gate: at first, then at second from delay for width, with EDGE-long edges."""
-    return (f"pulse({first} {second} {nanoseconds(delay)} {nanoseconds(EDGE)} {nanoseconds(EDGE)} "
-            f"{nanoseconds(width)} {nanoseconds(period)})")
+def ideal_code(bits, cycles, samples, instant):
+    """The code that an ideal converter gives the SFDR testbench's sine at an instant."""
+    fraction = 0.5 + 10 ** (FULL_SCALE_DB / 20) / 2 * math.sin(2 * math.pi * cycles * RATE / samples * instant)
+    return min(max(int(math.floor(fraction * 2 ** bits)), 0), 2 ** bits - 1)
 
 
 def input_devices(plan):
-    """Every device of the input network as (name, model, drain, gate, source), with the deck's nodes:
-    the bottom plates are inner nodes of the instance, named as Magic extracts them."""
+    """Every device of the sampling network as (name, model, drain, gate, source), with the deck's
+    nodes: the bottom plates and the inner nets of the boosters are inner nodes of the instance,
+    named as Magic extracts them."""
     devices = []
+    ports = set(schematic.block_ports(plan))
     for letter in sides(plan):
         gate = f"g{letter}" if boosted(plan) else "sample"
         for name in codes(plan):
-            plate = f"xdut.b{letter}t" if name == "t" else f"xdut.b{letter}[{name}]"
             bit = name.upper()
-            devices += [(f"xminn{letter}{bit}".lower(), "sg13_lv_nmos", plate, gate, f"vin{letter}"),
-                        (f"xminp{letter}{bit}".lower(), "sg13_lv_pmos", plate, "sample_b", f"vin{letter}")]
-        if boosted(plan):
-            nets = schematic.booster_nets(letter.upper())
-            ports = set(schematic.block_ports(plan))
+            devices += [(f"xminn{letter}{bit}".lower(), "sg13_lv_nmos", plate(letter, name), gate, f"vin{letter}"),
+                        (f"xminp{letter}{bit}".lower(), "sg13_lv_pmos", plate(letter, name), "sample_b",
+                         f"vin{letter}")]
+        devices.append((f"xmtop{letter}", "sg13_lv_nmos", f"top{letter}",
+                        f"gt{letter}" if boosted(plan) else "topsample", "vcm"))
+        if not boosted(plan):
+            continue
+        for top in (False, True):
+            nets = schematic.booster_nets(letter.upper(), top)
 
             def node(terminal):
                 named = nets[terminal]
                 return net(named) if named in ports else f"xdut.{named.lower()}"
 
+            prefix = schematic.booster_prefix(letter.upper(), top).lower()
             for item in booster.TRANSISTORS:
-                devices.append((f"xmb{letter}{item.instance[2:]}".lower(), f"sg13_lv_{item.kind}",
+                devices.append((f"xm{prefix}{item.instance[2:].lower()}", f"sg13_lv_{item.kind}",
                                 node(item.drain), node(item.gate), node(item.source)))
     return devices
 
@@ -489,8 +503,8 @@ def sfdr(plan, cycles=CYCLES, samples=SAMPLES):
 
     # each period tracks first and then holds the first conversion state; the first period is discarded
     top_off, sample_off = track - TOP_OPENS, track - 5e-9
-    lines += ["", f"* in every period of {nanoseconds(period)}s SAMPLE_B falls first, TOPSAMPLE rises "
-              f"{nanoseconds(TOP_DELAY)}s and SAMPLE {nanoseconds(PRETRACK)}s later;",
+    lines += ["", f"* in every period of {nanoseconds(period)}s SAMPLE_B falls and TOPSAMPLE rises first, SAMPLE "
+              f"{nanoseconds(PRETRACK)}s later;",
               f"* TOPSAMPLE falls at {nanoseconds(top_off)}s, SAMPLE at {nanoseconds(sample_off)}s, and the "
               f"first conversion state follows"]
     # each source starts in the track phase, so the operating point has every plate driven. These
@@ -505,21 +519,37 @@ def sfdr(plan, cycles=CYCLES, samples=SAMPLES):
                        (start + period + on + EDGE, high)]
         return pwl(points)
 
-    lines += wrap(["vtopsample topsample 0"] + phases(top_off, GAP + TOP_DELAY, "{vdd}", 0))
+    lines += wrap(["vtopsample topsample 0"] + phases(top_off, GAP, "{vdd}", 0))
+    if boosted(plan):
+        lines += wrap(["vtopsample_b topsample_b 0"] + phases(top_off, GAP, 0, "{vdd}"))
     lines += wrap(["vsample sample 0"] + phases(sample_off, GAP + PRETRACK, "{vdd}", 0))
     lines += wrap(["vsample_b sample_b 0"] + phases(sample_off, GAP, 0, "{vdd}"))
 
-    # the first conversion state, as in a conversion of the SAR
-    lines += ["", "* each plate's switch of the first conversion state is on from the state's start to the period's end"]
-    first = track + GAP
+    # a whole conversion of the SAR a period, on the code that an ideal converter gives the sampled
+    # input: the held charge is read in the first state, and the top plates are back near VCM when
+    # they reset, as after every conversion
+    later = min(STEP, (CONVERSION - STEP) / (plan.bits - 1))
+    lines += ["", f"* each plate steps through the SAR's states for the ideal code of its sample, {nanoseconds(STEP)}s in "
+              "the first state", f"* and {nanoseconds(later)}s in each later one, the last until the period ends"]
     for letter in letters:
-        for name, state in zip(names, conversion_states(plan.bits, 0, letter)[0]):
-            on = pulse("{vdd}", 0, first, period - first - EDGE, period)
-            down = pulse(0, "{vdd}", first, period - first - EDGE, period)
-            if state == "up":
-                lines += [f"vup{letter}{name} up{letter}{name} 0 {on}", f"vdn{letter}{name} dn{letter}{name} 0 0"]
-            else:
-                lines += [f"vup{letter}{name} up{letter}{name} 0 {{vdd}}", f"vdn{letter}{name} dn{letter}{name} 0 {down}"]
+        periods = {(name, state): [] for name in names for state in ("up", "down")}
+        for index in range(samples + 1):
+            begin = index * period
+            code = ideal_code(plan.bits, cycles, samples, begin + sample_off)
+            steps = conversion_states(plan.bits, code, letter)
+            for step, states in enumerate(steps):
+                start = begin + track + (step and STEP + (step - 1) * later)
+                stop = begin + period if step == len(steps) - 1 else start + (later if step else STEP)
+                for name, state in zip(names, states):
+                    held = periods[name, state]
+                    if held and abs(held[-1][1] - start) < 1e-15:
+                        held[-1] = (held[-1][0], stop)
+                    else:
+                        held.append((start, stop))
+        for name in names:
+            lines += wrap([f"vup{letter}{name} up{letter}{name} 0"] + pwl(gate_points(periods[name, "up"], 0, 0, "{vdd}")))
+            lines += wrap([f"vdn{letter}{name} dn{letter}{name} 0"]
+                          + pwl(gate_points(periods[name, "down"], 0, "{vdd}", 0)))
 
     # the held value of every sample, read at the end of the state
     instants = [(index + 1) * period + read for index in range(samples)]
@@ -547,7 +577,80 @@ def sfdr(plan, cycles=CYCLES, samples=SAMPLES):
     return "\n".join(lines) + "\n"
 
 
-WRITERS = {"linearity": linearity, "noise": noise, "settling": settling, "energy": energy, "sfdr": sfdr}
+# track
+
+# a hold first charges any booster, then the block tracks a settled input, and the input steps from
+# one end of the range to the other; the record runs on for RECORD after the step
+HOLD_START = 50e-9
+TRACK_START = 250e-9
+INPUT_STEP = 350e-9
+RECORD = 250e-9
+
+
+def track_vectors(count):
+    """The columns that the track deck of a block of count sides writes, in its order: the input
+    of side P, the sampled error of each side, and the references."""
+    return ("vinp",) + tuple(f"e{letter}" for letter in "pn"[:count]) + ("vrefp", "vrefn")
+
+
+def track(plan):
+    names = codes(plan)
+    letters = sides(plan)
+    both = len(letters) == 2
+    lines = header(plan, "track", "a full-scale input step in the track phase, sampled through the extracted block")
+    lines += [f".param tstop={nanoseconds(INPUT_STEP + RECORD)}", ""]
+    lines += instance(plan) + [""] + supplies()
+
+    # the input of side P rises from VREFN to VREFP, that of side N falls
+    lines += ["", f"* at {nanoseconds(INPUT_STEP)}s the input steps across the whole range in {nanoseconds(EDGE)}s"
+              + (", in antiphase on the two sides" if both else "")]
+    for letter in letters:
+        low, high = ("0", "{vdd}") if letter == "p" else ("{vdd}", "0")
+        lines.append(f"vvin{letter} vin{letter} 0 pwl(0 {low} {nanoseconds(INPUT_STEP)} {low} "
+                     f"{nanoseconds(INPUT_STEP + EDGE)} {high})")
+
+    # track from the operating point, hold with every plate floating, then track again as in
+    # the SFDR testbench: SAMPLE_B falls and TOPSAMPLE rises, SAMPLE follows PRETRACK later
+    top_off, sample_off = HOLD_START, HOLD_START + 5e-9
+    lines += ["", f"* the block holds from {nanoseconds(HOLD_START)}s with every plate floating and tracks again "
+              f"from {nanoseconds(TRACK_START)}s;",
+              f"* SAMPLE rises {nanoseconds(PRETRACK)}s after SAMPLE_B falls"]
+    top = [(0.0, "{vdd}"), (top_off, "{vdd}"), (top_off + EDGE, 0), (TRACK_START, 0), (TRACK_START + EDGE, "{vdd}")]
+    lines += wrap(["vtopsample topsample 0"] + pwl(top))
+    if boosted(plan):
+        lines += wrap(["vtopsample_b topsample_b 0"] + pwl(inverse(top)))
+    lines += wrap(["vsample sample 0"] + pwl([(0.0, "{vdd}"), (sample_off, "{vdd}"), (sample_off + EDGE, 0),
+                                              (TRACK_START + PRETRACK, 0),
+                                              (TRACK_START + PRETRACK + EDGE, "{vdd}")]))
+    lines += wrap(["vsample_b sample_b 0"] + pwl([(0.0, 0), (sample_off, 0), (sample_off + EDGE, "{vdd}"),
+                                                  (TRACK_START, "{vdd}"), (TRACK_START + EDGE, 0)]))
+    lines += ["", "* no switch of the conversion drives a plate"]
+    for letter in letters:
+        for name in names:
+            lines += [f"vup{letter}{name} up{letter}{name} 0 {{vdd}}", f"vdn{letter}{name} dn{letter}{name} 0 0"]
+
+    # the error of the charge that a side would hold, referred to its input: the top plate's distance
+    # from VCM less each bottom plate's distance from the input, weighted by the plate's units
+    total = 2 ** plan.bits
+    lines += ["", settings(), f".tran 10p {{tstop}} 0 50p", "",
+              ".control", "set num_threads=1", "set numdgt=10", "run"]
+    for letter in letters:
+        terms = [f'{2 ** int(name) if name != "t" else 1}*(v("{plate(letter, name)}")-v(vin{letter}))'
+                 for name in names]
+        lines += wrap([f"let e{letter} = v(top{letter}) - v(vcm) - ("] + [term + " +" for term in terms[:-1]]
+                      + [terms[-1], f")/{total}"])
+    lines += ["wrdata track.txt " + " ".join(f"v({name})" if name.startswith("v") else name
+                                             for name in track_vectors(len(letters))),
+              "rusage time", ".endc", "", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def plate(letter, name):
+    """A bottom plate as an inner node of the deck's instance, named as Magic extracts it."""
+    return f"xdut.b{letter}t" if name == "t" else f"xdut.b{letter}[{name}]"
+
+
+WRITERS = {"linearity": linearity, "noise": noise, "settling": settling, "energy": energy, "sfdr": sfdr, "track": track}
 
 
 def decks(plan):

@@ -14,7 +14,7 @@ def draw_shared_pins(top, plan, half, axis):
     pitch = 0.84
     reach = 0.19 / 2 + 0.05
     pins = []
-    for n, name in enumerate(switches.SHARED_BUSES):
+    for n, name in enumerate(switches.shared_buses(plan)):
         x = snap(axis - 1.0 - n * pitch, kit.grid)
         y = half.bus_y[name]
         number, datatype = kit.layer("metal3")

@@ -273,6 +273,35 @@ def check_settling(arguments):
     print(f"msb_settle_ns = {max(settled) * 1e9:.6e}")
 
 
+def check_track(arguments):
+    if not 2 <= arguments.bits <= 16:
+        raise PostError(f"--bits must be 2 to 16, got {arguments.bits}")
+    if not 0 < arguments.band < float("inf"):
+        raise PostError(f"--band must be a positive number of LSB, got {arguments.band}")
+    if arguments.log or os.environ.get("SIGNOFF_DIR"):
+        for line in read(run_file(arguments.log, "run.log", "--log")).splitlines():
+            check_line(line)
+
+    path, text = read_run_file(arguments.data, "track.txt", "--data")
+    names = benches.track_vectors(arguments.sides)
+    time, vectors = read_wrdata(path, text, names)
+    vref = vectors["vrefp"][-1] - vectors["vrefn"][-1]
+    if not vref > 0:
+        raise PostError(f"vrefp must end above vrefn, they end {vref:.4g} V apart")
+
+    # the input of side P must cross most of the range, upwards
+    step = gate_crossing(time, vectors["vinp"], "vinp", falls=False)
+    swing = vectors["vinp"][-1] - vectors["vinp"][0]
+    if swing < 0.9 * vref:
+        raise PostError(f"vinp steps by {swing:.4g} V, less than 0.9 of VREF ({vref:.4g} V)")
+
+    # the error is referred to the input, whose range is VREF on a side and twice that across both
+    error = vectors["ep"] - vectors["en"] if arguments.sides == 2 else vectors["ep"]
+    band = arguments.band * arguments.sides * vref / 2 ** arguments.bits
+    settle = settling_time(time, error, "the sampled error", step, band)
+    print(f"track_settle_ns = {settle * 1e9:.6e}")
+
+
 def check_noise(arguments):
     names = NOISE_NAMES if arguments.sides == 2 else ("vn_p_mv", "vn_band_mv", "vn_wide_mv")
     values = printed(read_log(arguments.log), names)
@@ -453,6 +482,14 @@ def main(argv=None):
     bench.add_argument("--levels", type=int, help="codes in VREF, which sets the LSB; default 2^bits")
     bench.add_argument("--band", type=float, default=0.25, help="settling band in LSB")
     bench.set_defaults(check=check_settling)
+
+    bench = commands.add_parser("track", help="settling of the sampled value after an input step in the track phase")
+    bench.add_argument("--data", help="wrdata output to read instead of $SIGNOFF_DIR/track.txt")
+    bench.add_argument("--log", help="ngspice output to scan instead of $SIGNOFF_DIR/run.log")
+    bench.add_argument("--bits", type=int, default=10, help="bits of the block, which set the LSB")
+    bench.add_argument("--sides", type=int, choices=[1, 2], default=2)
+    bench.add_argument("--band", type=float, default=0.25, help="settling band in LSB")
+    bench.set_defaults(check=check_track)
 
     bench = commands.add_parser("noise", help="differential output noise from the noise testbench")
     bench.add_argument("--log", help="ngspice output to read instead of $SIGNOFF_DIR/run.log")

@@ -63,28 +63,40 @@ def block_ports(plan):
         for letter in letters:
             controls += [f"{prefix}{letter}<{code}>" for code in range(plan.bits - 1, -1, -1)]
     terminations = [f"{prefix}{letter}T" for letter in letters for prefix in ("UP", "DN")]
-    gates = [f"G{letter}" for letter in letters] if plan.booster else []
+    gates = [f"{gate}{letter}" for gate in ("G", "GT") for letter in letters] if plan.booster else []
+    top_controls = ["TOPSAMPLE", "TOPSAMPLE_B"] if plan.booster else ["TOPSAMPLE"]
     return ([f"TOP{letter}" for letter in letters] + [f"VIN{letter}" for letter in letters]
-            + ["VREFP", "VREFN", "VCM", "SAMPLE", "SAMPLE_B", "TOPSAMPLE", *gates, *controls, *terminations,
+            + ["VREFP", "VREFN", "VCM", "SAMPLE", "SAMPLE_B", *top_controls, *gates, *controls, *terminations,
                "VDD", "VSS"])
 
 
-def booster_nets(letter):
-    """The booster's nets on one side: the shared controls and supplies keep their names."""
-    nets = {net: net for net in ("SAMPLE", "SAMPLE_B", "VDD", "VSS")}
-    nets["VIN"] = f"VIN{letter}"
-    nets["GATE"] = f"G{letter}"
-    nets.update({net: f"{net}{letter}" for net in booster.INNER_NETS})
+def booster_nets(letter, top=False):
+    """The nets of a booster on one side, of the input gates or of the top-plate switch: the shared
+    controls and supplies keep their names, and the inner nets of the top-plate booster take a T."""
+    if top:
+        nets = {"SAMPLE": "TOPSAMPLE", "SAMPLE_B": "TOPSAMPLE_B", "VDD": "VDD", "VSS": "VSS", "VIN": "VCM",
+                "GATE": f"GT{letter}"}
+    else:
+        nets = {net: net for net in ("SAMPLE", "SAMPLE_B", "VDD", "VSS")}
+        nets["VIN"] = f"VIN{letter}"
+        nets["GATE"] = f"G{letter}"
+    nets.update({net: f"{'T' if top else ''}{net}{letter}" for net in booster.INNER_NETS})
     return nets
 
 
-def booster_lines(letter):
-    nets = booster_nets(letter)
-    name, top, bottom, width, length = booster.CAPACITOR
-    lines = [f"{name}{letter} {nets[top]} {nets[bottom]} cap_cmim w={width:g}u l={length:g}u"]
+def booster_prefix(letter, top=False):
+    """What follows XM or XC in the names of a booster's devices (XMBP..., XMBTP...)."""
+    return f"B{'T' if top else ''}{letter}"
+
+
+def booster_lines(letter, top=False):
+    nets = booster_nets(letter, top)
+    prefix = booster_prefix(letter, top)
+    name, plate, bottom, width, length = booster.CAPACITOR
+    lines = [f"XC{prefix} {nets[plate]} {nets[bottom]} cap_cmim w={width:g}u l={length:g}u"]
     for item in booster.TRANSISTORS:
         terminals = " ".join(nets[net] for net in (item.drain, item.gate, item.source, item.bulk))
-        lines.append(f"XMB{letter}{item.instance[2:]} {terminals} sg13_lv_{item.kind} "
+        lines.append(f"XM{prefix}{item.instance[2:]} {terminals} sg13_lv_{item.kind} "
                      f"w={item.width:g}u l={item.length:g}u ng={item.fingers}")
     return lines
 
@@ -116,9 +128,10 @@ def write_block(plan, grid, devices, build_dir):
             mos(f"DN{letter}{bit}", net, down, "VREFN", devices[code, "down"])
             mos(f"INN{letter}{bit}", net, input_gate, f"VIN{letter}", devices[code, "input_n"])
             mos(f"INP{letter}{bit}", net, "SAMPLE_B", f"VIN{letter}", devices[code, "input_p"])
-        mos(f"TOP{letter}", f"TOP{letter}", "TOPSAMPLE", "VCM", devices["top", "top"])
+        mos(f"TOP{letter}", f"TOP{letter}", f"GT{letter}" if plan.booster else "TOPSAMPLE", "VCM",
+            devices["top", "top"])
         if plan.booster:
-            lines += booster_lines(letter)
+            lines += booster_lines(letter) + booster_lines(letter, top=True)
     lines.append(f".ends {plan.name}")
     out = Path(build_dir) / f"{plan.name}.spice"
     out.write_text("\n".join(lines) + "\n")

@@ -21,9 +21,9 @@ REFERENCE_WIDTH = 1.0
 LARGEST_WIDTH = 1000.0
 BISECTIONS = 40
 GROUPS = ("down", "up", "input", "top")
-# with a booster the top-plate switch takes a sixteenth of its time-constant target: at ss its gate
-# has only VDD/2 of drive, and the top plate then follows the input closely enough to bend the
-# sampled sine (doc/cdac10_sfdr_attempts.md)
+# with boosters the top-plate switch takes a sixteenth of its time-constant target, its gate boosted
+# to VDD above VCM: with its target alone the top plate follows the input closely enough at ss to
+# bend the sampled sine (doc/cdac10_sfdr_attempts.md)
 BOOSTED_TOP = 16.0
 
 
@@ -196,9 +196,10 @@ xinn inn vdd mid 0 sg13_lv_nmos w={input_nmos}u l={length}u
 vinp inp 0 {near_mid}
 xinp inp 0 mid vdd sg13_lv_pmos w={input_pmos}u l={length}u
 
-* top-plate switch at the common mode
+* top-plate switch at the common mode, its gate at VDD or boosted to VDD above the common mode
+vtopgate topgate 0 {top_gate}
 vtop top 0 {near_mid}
-xtop top vdd mid 0 sg13_lv_nmos w={top}u l={length}u
+xtop top topgate mid 0 sg13_lv_nmos w={top}u l={length}u
 
 .control
 op
@@ -216,7 +217,7 @@ DEVICES = ("down", "up", "input_nmos", "input_pmos", "top")
 PRINTS = ("r_down", "r_up", "r_inn", "r_inp", "r_top")
 
 
-def on_resistance(folder, kit, corner, widths):
+def on_resistance(folder, kit, corner, widths, boosted_top=False):
     """Small-signal on-resistance of each switch at a corner, in ohms."""
     models = kit.path / "libs.tech" / "ngspice" / "models"
     deck = Path(folder) / f"switches_{corner.name}.sp"
@@ -225,6 +226,7 @@ def on_resistance(folder, kit, corner, widths):
         name=corner.name, models=models, process=corner.process, temp=f"{corner.temp:g}",
         vdd=f"{corner.vdd:g}", mid=f"{corner.vdd / 2:g}", probe=f"{PROBE:g}",
         near_vdd=f"{corner.vdd - PROBE:g}", near_mid=f"{corner.vdd / 2 + PROBE:g}", length=f"{LENGTH:g}",
+        top_gate=f"{corner.vdd * (1.5 if boosted_top else 1.0):g}",
         **{name: f"{widths[name]:g}" for name in DEVICES}))
     try:
         log, _ = spice.run(deck, deck.parent / corner.name, transistors=True)
@@ -257,7 +259,7 @@ def factors(resistance, load, targets):
 
 def size_switches(folder, kit, corners, loads, targets, bits, least_width, shares, booster=False):
     def measure(widths, where):
-        resistance = {c.name: on_resistance(folder / where, kit, c, widths) for c in corners}
+        resistance = {c.name: on_resistance(folder / where, kit, c, widths, booster) for c in corners}
         needs = [factors(resistance[c.name], loads[c.name], targets) for c in corners]
         return resistance, {group: max(need[group] for need in needs) for group in GROUPS}
 
@@ -267,8 +269,8 @@ def size_switches(folder, kit, corners, loads, targets, bits, least_width, share
         return widths
 
     # equal conductance of the two gate halves at mid-range, at the corner where the PMOS is weakest
-    reference = {c.name: on_resistance(folder / "reference", kit, c, {name: REFERENCE_WIDTH for name in DEVICES})
-                 for c in corners}
+    reference = {c.name: on_resistance(folder / "reference", kit, c, {name: REFERENCE_WIDTH for name in DEVICES},
+                                       booster) for c in corners}
     ratios = {name: r["input_pmos"] / r["input_nmos"] for name, r in reference.items()}
     ratio = round(ratios[worst(ratios)], 3)
 
@@ -534,7 +536,7 @@ def size(options):
             "bits": [{"bit": "T" if k == bits else k, **{f"{name}_w_um": row[name] for name in
                                                           ("up", "down", "input_nmos", "input_pmos")}}
                      for k, row in enumerate(switches.per_bit)],
-            "top_w_um": switches.msb["top"],
+            "top_w_um": round(switches.msb["top"], 6),
             **({"booster": True} if options.booster else {}),
         },
         "predicted": {

@@ -13,13 +13,19 @@ ROW_TRIES = 20
 # from the top-plate exit to the top-plate switch
 TOP_CLEARANCE = 1.6
 
-SIDE_NETS = ("VIN", "G")
+SIDE_NETS = ("VIN", "G", "GT")
 SHARED_BUSES = ("VREFP", "SAMPLE_B", "SAMPLE", "VREFN", "VCM", "TOPSAMPLE", "VDD", "VSS")
+BOOSTED_SHARED_BUSES = ("VREFP", "SAMPLE_B", "SAMPLE", "VREFN", "VCM", "TOPSAMPLE", "TOPSAMPLE_B", "VDD", "VSS")
 BUSES = ("VREFP", "VIN", "SAMPLE_B", "SAMPLE", "VREFN", "VCM", "TOPSAMPLE", "VDD", "VSS")
-# the boosted gate runs beside the input it follows
-BOOSTED_BUSES = ("VREFP", "VIN", "G", "SAMPLE_B", "SAMPLE", "VREFN", "VCM", "TOPSAMPLE", "VDD", "VSS")
-# the bus that each booster port drops onto
+# each boosted gate runs beside the input it follows
+BOOSTED_BUSES = ("VREFP", "VIN", "G", "SAMPLE_B", "SAMPLE", "VREFN", "VCM", "GT", "TOPSAMPLE", "TOPSAMPLE_B",
+                 "VDD", "VSS")
+# the bus that each port of the input booster and of the top-plate booster drops onto
 BOOSTER_BUSES = {"SAMPLE": "SAMPLE", "SAMPLE_B": "SAMPLE_B", "VIN": "VIN", "GATE": "G", "VDD": "VDD", "VSS": "VSS"}
+TOP_BOOSTER_BUSES = {"SAMPLE": "TOPSAMPLE", "SAMPLE_B": "TOPSAMPLE_B", "VIN": "VCM", "GATE": "GT", "VDD": "VDD",
+                     "VSS": "VSS"}
+# the inner nets of the top-plate booster take this prefix
+TOP_PREFIX = "T"
 # from the booster to the row's wells and the array, and from the top bus to the booster
 BOOSTER_GAP = 2.0
 BOOSTER_LIFT = 1.0
@@ -46,6 +52,11 @@ def device(kind, width, length):
     fingers = max(1, math.ceil(width / FINGER[kind] - 1e-9))
     finger = snap_up(width / fingers, FINGER_GRID)
     return Device(kind, width, fingers, finger, length)
+
+
+def shared_buses(plan):
+    """The buses that run across both halves."""
+    return BOOSTED_SHARED_BUSES if plan.booster else SHARED_BUSES
 
 
 def switch_devices(plan):
@@ -397,12 +408,14 @@ class Switches:
         self.draw_taps(left_end, vss_x, vdd_x, ntap_y, ptap_y, row_p, tall_p, bus_y)
         bus_left = left_end - 0.6
         if self.booster:
-            bus_left = self.place_booster(bus_left, bus_y, bus_width, bottom)
+            right = min(bus_left, self.info.box[0][0]) - BOOSTER_GAP
+            bus_left, right = self.place_booster(right, bus_y, bus_width, bottom, BOOSTER_BUSES, "")
+            bus_left, _ = self.place_booster(right, bus_y, bus_width, bottom, TOP_BOOSTER_BUSES, TOP_PREFIX)
         self.draw_buses(bus_left, bus_y, bus_width)
         self.half.top_x = top_x
 
         # the VIN pin of this side
-        x = self.axis - 1.0 - len(SHARED_BUSES) * pitch * 2
+        x = self.axis - 1.0 - len(shared_buses(self.plan)) * pitch * 2
         self.rect("metal3", x - self.wire / 2, bottom, x + self.wire / 2, bus_y["VIN"] + reach)
         self.square("via2", x, bus_y["VIN"], self.via)
         self.half.pins.append(Pin(f"VIN{self.letter}", "metal3", x, bottom))
@@ -419,8 +432,9 @@ class Switches:
         self.drain_strip(drains + [top_x], row_n)
         self.track(source_x, source_via2, bus_y["VCM"])
         self.square("via2", source_x, bus_y["VCM"], self.via)
-        self.track(gate_x, gate_via2, bus_y["TOPSAMPLE"])
-        self.square("via2", gate_x, bus_y["TOPSAMPLE"], self.via)
+        gate = "GT" if self.booster else "TOPSAMPLE"
+        self.track(gate_x, gate_via2, bus_y[gate])
+        self.square("via2", gate_x, bus_y[gate], self.via)
 
         # the top plate comes down on TopMetal2 and drops through the stack onto the drains
         r = self.rules
@@ -481,34 +495,34 @@ class Switches:
             x1 = self.axis - (0.3 if name in SIDE_NETS else 0.0)
             self.rect("metal2", x0, y - width / 2, x1, y + width / 2)
 
-    def place_booster(self, bus_left, bus_y, bus_width, bottom):
-        """The booster left of the row and the array, above the buses, its port tracks dropping onto them.
+    def place_booster(self, right, bus_y, bus_width, bottom, buses, prefix):
+        """A booster whose right edge is at right, above the buses, its port tracks dropping onto them.
 
-        Returns the x where the buses must start.
+        Returns the x where the buses must start and the right edge for a booster further left.
         """
         booster = self.booster
         (x0, y0), (x1, _) = booster.cell.bounding_box()
-        right = min(bus_left, self.info.box[0][0]) - BOOSTER_GAP
         origin_x = snap(right - x1, self.grid)
         origin_y = snap(max(bus_y.values()) + bus_width / 2 + BOOSTER_LIFT - y0, self.grid)
         self.cell.add(gdstk.Reference(booster.cell, (origin_x, origin_y)))
         reach = self.via / 2 + self.via_end
 
         # port tracks down to their buses; the boosted gate runs on to the bottom edge as the side's test pin
+        gate = buses["GATE"]
         xs = []
         for name, (x, y) in booster.marks.items():
             x += origin_x
             y += origin_y
-            if name not in BOOSTER_BUSES:
-                self.half.nets.append(Pin(f"{name}{self.letter}", "metal3", x, y))
+            if name not in buses:
+                self.half.nets.append(Pin(f"{prefix}{name}{self.letter}", "metal3", x, y))
                 continue
-            bus = BOOSTER_BUSES[name]
-            low = bottom if bus == "G" else bus_y[bus] - reach
+            bus = buses[name]
+            low = bottom if bus == gate else bus_y[bus] - reach
             self.rect("metal3", x - self.wire / 2, low, x + self.wire / 2, origin_y + y0 + reach)
             self.square("via2", x, bus_y[bus], self.via)
-            if bus == "G":
-                self.half.pins.append(Pin(f"G{self.letter}", "metal3", x, bottom))
+            if bus == gate:
+                self.half.pins.append(Pin(f"{gate}{self.letter}", "metal3", x, bottom))
             xs.append(x)
-        return snap(min(xs) - reach - 0.3, self.grid)
+        return snap(min(xs) - reach - 0.3, self.grid), snap(origin_x + x0 - BOOSTER_GAP, self.grid)
 
 

@@ -133,7 +133,7 @@ def top_ohms(folder, corner, plan):
     widths["top"] = plan.switches["top_w_um"]
     point = size.Corner(name=corner, process=mos.removeprefix("mos_"), cap=cap, vdd=vdd, temp=temperature)
     try:
-        return size.on_resistance(folder, plan.kit, point, widths)["top"]
+        return size.on_resistance(folder, plan.kit, point, widths, plan.booster)["top"]
     except size.SizeError as error:
         raise TrackingError(str(error)) from None
 

@@ -67,10 +67,11 @@ def stand_in(plan):
         lines += [f"rtop{letter} vcm ntop{letter} {SERIES}",
                   f"stop{letter} ntop{letter} top{letter} topsample 0 high"]
         if plan.booster:
-            # the boosted gate as an ideal copy of SAMPLE, and the booster's inner nodes tied down,
-            # so that the decks find every node they read
-            lines.append(f"eg{letter} g{letter} 0 sample 0 1")
-            lines += [f"r{net.lower()}{letter} {net.lower()}{letter} 0 1g" for net in booster.INNER_NETS]
+            # the boosted gates as ideal copies of SAMPLE and TOPSAMPLE, and the boosters' inner nodes
+            # tied down, so that the decks find every node they read
+            lines += [f"eg{letter} g{letter} 0 sample 0 1", f"egt{letter} gt{letter} 0 topsample 0 1"]
+            lines += [f"r{top}{net.lower()}{letter} {top}{net.lower()}{letter} 0 1g"
+                      for top in ("", "t") for net in booster.INNER_NETS]
 
     # high closes above half of 1.2 V, low below it
     lines += [".model high sw vt=0.6 vh=0 ron=1 roff=1e12",

@@ -33,7 +33,7 @@ def test_plan_key(boosted):
 def test_gate_ports_follow_topsample(boosted):
     plan, folder = boosted
     ports = schematic.block_ports(plan)
-    assert ports[7:12] == ["SAMPLE", "SAMPLE_B", "TOPSAMPLE", "GP", "GN"]
+    assert ports[7:15] == ["SAMPLE", "SAMPLE_B", "TOPSAMPLE", "TOPSAMPLE_B", "GP", "GN", "GTP", "GTN"]
     header = next(line for line in (folder / "cdac10.spice").read_text().splitlines() if line.startswith(".subckt"))
     assert header.split()[2:] == ports
 
@@ -50,6 +50,21 @@ def test_booster_devices_of_each_side(devices):
         assert devices[f"XMB{letter}OFF"][:4] == [f"MID{letter}", "SAMPLE_B", "VSS", "VSS"]
 
 
+def test_top_booster_devices_of_each_side(devices):
+    # the same circuit on VCM and TOPSAMPLE, its inner nets with a T
+    for letter in SIDES:
+        assert devices[f"XCBT{letter}"][:3] == [f"TCAPTOP{letter}", f"TCAPBOT{letter}", "cap_cmim"]
+        for item in booster.TRANSISTORS:
+            found = devices[f"XMBT{letter}{item.instance[2:]}"]
+            assert found[4] == f"sg13_lv_{item.kind}"
+            assert f"w={item.width:g}u" in found and f"ng={item.fingers}" in found
+        assert devices[f"XMBT{letter}CHARGE"][:4] == [f"TCAPTOP{letter}", f"GT{letter}", "VDD", f"TCAPTOP{letter}"]
+        assert devices[f"XMBT{letter}INPUT"][:4] == [f"TCAPBOT{letter}", f"GT{letter}", "VCM", "VSS"]
+        assert devices[f"XMBT{letter}OFF"][:4] == [f"TMID{letter}", "TOPSAMPLE_B", "VSS", "VSS"]
+        assert devices[f"XMBT{letter}INVP"][1] == "TOPSAMPLE"
+        assert devices[f"XMTOP{letter}"][:4] == [f"TOP{letter}", f"GT{letter}", "VCM", "VSS"]
+
+
 def test_every_input_nmos_on_the_boosted_gate(devices):
     inputs = {name: terminals for name, terminals in devices.items() if name.startswith("XMINN")}
     assert len(inputs) == 2 * 11
@@ -64,7 +79,7 @@ def test_gate_pins_and_inner_labels(boosted):
     for port in schematic.block_ports(plan):
         assert port in labels, port
         assert min(labels[port]) - bottom < 0.5, port
-    inner = {f"{net}{letter}" for net in booster.INNER_NETS for letter in SIDES}
+    inner = {f"{top}{net}{letter}" for top in ("", "T") for net in booster.INNER_NETS for letter in SIDES}
     assert inner <= set(labels)
     # the inner nets are labelled inside the block, away from the pins
     assert all(min(labels[net]) - bottom > 5.0 for net in inner)
@@ -78,6 +93,7 @@ def test_schematic_without_the_key_has_no_booster(cdac10_build):
     folder = cdac10_build / "booster_off"
     folder.mkdir(exist_ok=True)
     written = schematic.write_block(off, grid, devices, folder).read_text()
-    assert "GP" not in schematic.block_ports(off)
-    assert "\nXMB" not in written and " GP " not in written
+    assert "GP" not in schematic.block_ports(off) and "TOPSAMPLE_B" not in schematic.block_ports(off)
+    assert "\nXMB" not in written and " GP " not in written and " GTP " not in written
     assert "XMINNP9 BP<9> SAMPLE VINP VSS sg13_lv_nmos" in written
+    assert "XMTOPP TOPP TOPSAMPLE VCM VSS sg13_lv_nmos" in written

@@ -300,23 +300,30 @@ def test_predicted_figures_by_hand(committed):
     assert predicted["dnl_3sigma_lsb"] <= 0.5 and predicted["inl_3sigma_lsb"] <= 1.0
 
 
-def test_switches_scale_with_the_load(committed):
-    # the input gate with the bit's units, the up and down switches with units and wiring, at
-    # the corner where the share is largest
-    rows = committed.switches["bits"]
+@pytest.mark.parametrize("design, bits", [("cdac10", 10), ("cdac8", 8)])
+def test_switches_scale_with_the_load(design, bits):
+    # the up and down switches with units and wiring, at the corner where the share is largest;
+    # the input gate the same way in a plan with boosters (cdac10), else with the bit's units
+    plan = plans.load(ROOT / "designs" / f"{design}.yaml")
+    rows = plan.switches["bits"]
     msb = rows[-2]
-    wiring = size.read_loads(LOADS, 10)
-    side = committed.unit_w
+    wiring = size.read_loads(ROOT / "designs" / f"{design}_loads.yaml", bits)
+    side = plan.unit_w
+    half = 2 ** (bits - 1)
     corner_units = [area * side ** 2 + 40e-18 * 4 * side for area in (1.35e-15, 1.5e-15, 1.65e-15)]
     for index, row in enumerate(rows):
         units = 1 if row["bit"] == "T" else 2 ** row["bit"]
-        load = max((units * unit + wiring[index]) / (512 * unit + wiring[9]) for unit in corner_units)
+        load = max((units * unit + wiring[index]) / (half * unit + wiring[bits - 1]) for unit in corner_units)
         for key in ("input_nmos_w_um", "input_pmos_w_um"):
-            assert row[key] == pytest.approx(max(msb[key] * units / 512, 0.15), abs=0.005)
+            if plan.booster:
+                assert row[key] == pytest.approx(max(msb[key] * load, 0.15), rel=0.01, abs=0.005)
+            else:
+                assert row[key] == pytest.approx(max(msb[key] * units / half, 0.15), abs=0.005)
         for key in ("up_w_um", "down_w_um"):
             assert row[key] == pytest.approx(max(msb[key] * load, 0.15), rel=0.01, abs=0.005)
     # the wiring triples the load of bit 7 and less than doubles the MSB's
-    assert rows[7]["down_w_um"] > 1.5 * msb["down_w_um"] / 4
+    if design == "cdac10":
+        assert rows[7]["down_w_um"] > 1.5 * msb["down_w_um"] / 4
 
 
 @pytest.mark.parametrize("design, bits", [("cdac10", 10), ("cdac8", 8)])
