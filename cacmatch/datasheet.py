@@ -240,7 +240,7 @@ def read_benches(path):
     data = read_toml(path, "the sign-off configuration")
     entries = {entry.get("name"): entry for entry in data.get("bench", []) if isinstance(entry, dict)}
     benches = {}
-    for name in BENCHES + tuple(name for name in ("energy", "sfdr") if name in entries):
+    for name in BENCHES + tuple(name for name in ("energy", "sfdr", "track") if name in entries):
         entry = entries.get(name, {})
         if not isinstance(entry.get("deck"), str) or not isinstance(entry.get("post"), str):
             raise DatasheetError(f"{shown(path)} has no [[bench]] {name} with a deck and a post command")
@@ -404,6 +404,12 @@ def sfdr_figures(folder, corners, samples):
     return found
 
 
+def track_figures(folder, corners):
+    """The settling time after the input step of the track testbench at every corner, in ns."""
+    return {corner["name"]: signed(corner_run(folder, corner["name"]) / "post.log", ("track_settle_ns",))
+            ["track_settle_ns"] for corner in corners}
+
+
 def spectrum_plot(record, cycles, corner):
     """The held record's spectrum in dBc, one stem a bin, DC left out."""
     power = np.abs(np.fft.rfft(record)) ** 2
@@ -516,9 +522,13 @@ def port_table(bits, letters=("P", "N"), boosted=False):
         ("`VCM`", ["VCM"], "input", "voltage of the top plates during sampling"),
         ("`SAMPLE`, `SAMPLE_B`", ["SAMPLE", "SAMPLE_B"], "input",
          "input switches of every bottom plate, on while SAMPLE is high and SAMPLE_B low"),
-        ("`TOPSAMPLE`", ["TOPSAMPLE"], "input", "top-plate switches to VCM, on while high"),
+        *([("`TOPSAMPLE`, `TOPSAMPLE_B`", ["TOPSAMPLE", "TOPSAMPLE_B"], "input",
+             "top-plate switches to VCM, on while TOPSAMPLE is high and TOPSAMPLE_B low")]
+          if boosted else [("`TOPSAMPLE`", ["TOPSAMPLE"], "input", "top-plate switches to VCM, on while high")]),
         *([(label("G{}"), names("G{}"), "output",
-            "boosted gate of the input NMOS of each side, a test pin that only the noise testbench holds")]
+            "boosted gate of the input NMOS of each side, a test pin that only the noise testbench holds"),
+           (label("GT{}"), names("GT{}"), "output",
+            "boosted gate of the top-plate switch of each side, a test pin that only the noise testbench holds")]
           if boosted else []),
         (label(f"UP{{}}<{top}:0>"), bus("UP{}"), "input",
          "bit k of side P or N to VREFP while low (PMOS gate)" if both else "bit k to VREFP while low (PMOS gate)"),
@@ -720,8 +730,12 @@ def render(data):
                    + ", which a booster of the side drives. While SAMPLE is low the boost capacitor charges to VDD. "
                    "SAMPLE_B falls first and the bottom plates pre-track through the PMOS, and when SAMPLE rises the "
                    "capacitor is placed between the input and the gate, which then sits close to VDD above the input "
-                   "over the whole range. The devices below are those of `cacmatch/booster.py`, drawn in the cell "
-                   f"`{plan.name}_booster` of {data['booster_area']:.0f} µm² a side, and the energy that the boosters "
+                   "over the whole range. A second booster of the same circuit drives the gate of the top-plate "
+                   f"switch, GT{letters[0]}" + (" or GTN" if both else "") + ", from VCM, TOPSAMPLE and TOPSAMPLE_B, so "
+                   "that switch sees VDD from gate to source at every corner, where its gate on TOPSAMPLE would have "
+                   "only VDD/2. The devices below are those of `cacmatch/booster.py`, drawn in the cell "
+                   f"`{plan.name}_booster` of {data['booster_area']:.0f} µm², twice a side (XMBP..., and XMBTP... "
+                   "with inner nets that begin with T for the top-plate switch), and the energy that the boosters "
                    "draw from VDD is given with the SFDR.\n")
         name, top, bottom, width, length = booster.CAPACITOR
         rows = [(name, "`cap_cmim`", f"{width:g} by {length:g}", "", f"{top} to {bottom}")]
@@ -855,6 +869,16 @@ def render(data):
         if data.get("attempts"):
             out.append("### Attempts\n")
             out.append(data["attempts"].strip() + "\n")
+
+    if data.get("track"):
+        out.append("## Track phase\n")
+        out.append(f"The track testbench (`{benches['track']['deck']}`) steps the input across the whole range in "
+                   "0.5 ns while the block tracks, after a hold that charges the boosters. It forms the charge that "
+                   "each side would hold from its top plate and bottom plates, weighted by their units and referred "
+                   f"to the input, and `{benches['track']['post']}` prints the time from the middle of the input's "
+                   "edge after which that sampled value stays within 0.25 LSB of its final value. No row limits it.\n")
+        out.append(markdown_table(["corner", "settling to 0.25 LSB (ns)"],
+                                  [(corner, f"{value:.2f}") for corner, value in data["track"].items()]) + "\n")
 
     out.append("## Area\n")
     out.append(f"The bounding box of the `{plan.name}` layout covers {data['area']:.0f} µm².\n")
@@ -1010,7 +1034,8 @@ def gather(arguments):
                   if entry.get("name") == "sfdr"), None)
     if sfdr and not number(limit):
         raise DatasheetError(f"{shown(arguments.limits)} has no sfdr row with a min")
-    return dict(note=arguments.note, config=Path(arguments.config), energy=energy, sfdr=sfdr, cycles=cycles,
+    track = track_figures(spec / "track", corners) if "track" in benches else {}
+    return dict(note=arguments.note, config=Path(arguments.config), energy=energy, sfdr=sfdr, track=track, cycles=cycles,
                 samples=samples, attempts=attempts, sfdr_limit=limit,
                 sfdr_worst=min(sfdr, key=lambda name: sfdr[name]["sfdr_db"]) if sfdr else None, earlier=earlier, earlier_run=arguments.earlier_run,
                 report=report, corners=corners, rows=rows, plan=plan, typical=corner, weights=weights,

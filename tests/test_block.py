@@ -23,10 +23,10 @@ def lines(cdac10_build):
 def test_ports_in_the_order_of_the_port_table(plan):
     ports = schematic.block_ports(plan)
     assert ports[:10] == ["TOPP", "TOPN", "VINP", "VINN", "VREFP", "VREFN", "VCM", "SAMPLE", "SAMPLE_B", "TOPSAMPLE"]
-    assert ports[10:12] == ["GP", "GN"]
-    assert ports[12] == "UPP<9>" and ports[21] == "UPP<0>" and ports[-7] == "DNN<0>"
+    assert ports[10:15] == ["TOPSAMPLE_B", "GP", "GN", "GTP", "GTN"]
+    assert ports[15] == "UPP<9>" and ports[24] == "UPP<0>" and ports[-7] == "DNN<0>"
     assert ports[-7:] == ["DNN<0>", "UPPT", "DNPT", "UPNT", "DNNT", "VDD", "VSS"]
-    assert len(ports) == len(set(ports)) == 58
+    assert len(ports) == len(set(ports)) == 61
 
 
 def test_every_unit_and_switch_its_own_instance(lines):
@@ -45,7 +45,7 @@ def test_switch_terminals(lines):
     assert found["XMDNN9"][:5] == ["BN<9>", "DNN<9>", "VREFN", "VSS", "sg13_lv_nmos"]
     assert found["XMINNPT"][:5] == ["BPT", "GP", "VINP", "VSS", "sg13_lv_nmos"]
     assert found["XMINPN0"][:5] == ["BN<0>", "SAMPLE_B", "VINN", "VDD", "sg13_lv_pmos"]
-    assert found["XMTOPN"][:5] == ["TOPN", "TOPSAMPLE", "VCM", "VSS", "sg13_lv_nmos"]
+    assert found["XMTOPN"][:5] == ["TOPN", "GTN", "VCM", "VSS", "sg13_lv_nmos"]
 
 
 def test_drawn_widths_against_the_plan(plan):
