@@ -15,7 +15,7 @@ EXTRACTED = $(foreach design,$(DESIGNS),build/$(design)_ext.spice)
 # the views and netlists that pattern rules make are kept, not removed as intermediate files
 .SECONDARY:
 
-.PHONY: all block venv plan loads benches test centroid extract report signoff datasheet verify clean
+.PHONY: all block venv plan loads benches test centroid extract report signoff track datasheet verify clean
 
 all: $(BLOCKS)
 
@@ -77,9 +77,18 @@ signoff: build/$(DESIGN).gds
 verify: $(INSTALLED) build/$(DESIGN).gds
 	$(BIN)/python -m cacmatch verify designs/$(DESIGN).yaml
 
-# the datasheet, committed as doc/$(DESIGN).md, from the last sign-off run
+# the track testbench at every corner; no row uses it, so signoff run leaves it out, and every
+# corner must print its figure
+TRACK = build/track/$(DESIGN)
+track: build/$(DESIGN).gds
+	rm -rf $(TRACK)
+	signoff sim signoff/$(DESIGN).toml track --samples 0 -j $$(nproc) --out $(TRACK)
+	test "$$(grep -l '^track_settle_ns = ' $(TRACK)/spec/track/*/post.log | wc -l)" = \
+		"$$(grep -c '^\[\[corner\]\]' signoff/$(DESIGN).toml signoff/$(DESIGN).limits.toml | awk -F: '{n += $$2} END {print n}')"
+
+# the datasheet, committed as doc/$(DESIGN).md, from the last sign-off run and track runs
 datasheet: $(INSTALLED) build/$(DESIGN).gds
-	$(BIN)/python -m cacmatch.datasheet --design $(DESIGN)
+	$(BIN)/python -m cacmatch.datasheet --design $(DESIGN) --track $(TRACK)/spec/track
 
 clean:
 	rm -rf build

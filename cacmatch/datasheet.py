@@ -1034,7 +1034,7 @@ def gather(arguments):
                   if entry.get("name") == "sfdr"), None)
     if sfdr and not number(limit):
         raise DatasheetError(f"{shown(arguments.limits)} has no sfdr row with a min")
-    track = track_figures(spec / "track", corners) if "track" in benches else {}
+    track = track_figures(Path(arguments.track), corners) if "track" in benches else {}
     return dict(note=arguments.note, config=Path(arguments.config), energy=energy, sfdr=sfdr, track=track, cycles=cycles,
                 samples=samples, attempts=attempts, sfdr_limit=limit,
                 sfdr_worst=min(sfdr, key=lambda name: sfdr[name]["sfdr_db"]) if sfdr else None, earlier=earlier, earlier_run=arguments.earlier_run,
@@ -1088,6 +1088,7 @@ def main(argv=None):
     parser.add_argument("--schematic", help="default build/DESIGN.spice")
     parser.add_argument("--limits", help="default signoff/DESIGN.limits.toml")
     parser.add_argument("--config", help="the sign-off configuration of the run, default signoff/DESIGN.toml")
+    parser.add_argument("--track", help="the runs of make track, default build/track/DESIGN/spec/track")
     parser.add_argument("--note", help="a paragraph put under the title, such as what the run is not")
     parser.add_argument("--earlier", help="report.json of an earlier run of the block, to compare the rows with")
     parser.add_argument("--earlier-run", help="what made the earlier run, for the datasheet's words")
@@ -1095,7 +1096,8 @@ def main(argv=None):
     design = arguments.design
     defaults = {"report": ROOT / "build" / "signoff" / design / "report.json", "out": ROOT / "doc" / f"{design}.md",
                 "plan": ROOT / "designs" / f"{design}.yaml", "schematic": ROOT / "build" / f"{design}.spice",
-                "limits": ROOT / "signoff" / f"{design}.limits.toml", "config": ROOT / "signoff" / f"{design}.toml"}
+                "limits": ROOT / "signoff" / f"{design}.limits.toml", "config": ROOT / "signoff" / f"{design}.toml",
+                "track": ROOT / "build" / "track" / design / "spec" / "track"}
     for key, path in defaults.items():
         if getattr(arguments, key) is None:
             setattr(arguments, key, str(path))

@@ -115,7 +115,6 @@ def configuration_text(plan, folder, build):
     posts = {"linearity": f"python3 -m cacmatch.post linearity --bits {plan.bits}{sides}",
              "noise": f"python3 -m cacmatch.post noise{sides}",
              "settling": f"python3 -m cacmatch.post settling --bits {plan.bits}{sides}",
-             "track": f"python3 -m cacmatch.post track --bits {plan.bits}{sides}",
              "energy": f"python3 -m cacmatch.post energy --cell {plan.name} --bits {plan.bits}{sides}"}
     for kind, post in posts.items():
         lines += ["[[bench]]", f'name = "{kind}"', f'deck = "{folder / "benches" / f"{kind}.sp"}"',

@@ -218,29 +218,33 @@ open item stands in ``signoff/pending``.
        no voltage across a device.
      - Every gate-source and gate-drain voltage stays within the kit's rating over the whole
        cycle, and a project check reads the largest over the SFDR run at every corner.
-     - The check is built, the booster is not yet in the block. ``python3 -m cacmatch.post
-       sfdr --stress`` reads the largest |Vgs|, |Vgd| and |Vds| of every device that the SFDR
-       deck lists, over the whole run at every corner, and fails above the kit's VGS_MAX,
-       VGD_MAX and VDS_MAX (``cacmatch/stress.py``). ``tests/test_stress.py`` holds the
-       ratings read from the kit, a case 1 mV past each rating, the worst of two devices in
-       both orders, broken logs and an ngspice run of ``tests/cases/stress_brackets.sp``, and
+     - Covered. ``python3 -m cacmatch.post sfdr --stress`` reads the largest |Vgs|, |Vgd| and
+       |Vds| of every device that the SFDR deck lists, the input gates, the top-plate switches
+       and both boosters of each side, over the whole run at every corner, and fails above the
+       kit's VGS_MAX, VGD_MAX and VDS_MAX (``cacmatch/stress.py``). ``tests/test_stress.py``
+       holds the ratings read from the kit, a case 1 mV past each rating, the worst of two
+       devices in both orders, broken logs and an ngspice run of
+       ``tests/cases/stress_brackets.sp``, and
        ``tests/test_post_sfdr.py::test_stress_just_past_the_rating_fails`` and its neighbours
-       hold the check as the bench's post command runs it. The input switches are still
-       transmission gates whose gates swing between the rails. The bootstrapped network of
-       ``doc/cdac10_sfdr_attempts.md``, with a pre-track of 10 ns through the PMOS, kept every
-       gate-source, gate-drain and drain-source voltage at or below 1.490 V at schematic level,
-       and its gate-bulk voltage reaches 2.378 V at ff_wcs. In the extracted block on the branch
-       ``booster`` the check fails at tt, ff and ff_wcs, with up to 1.81 V from gate to drain on
-       the MSB's input NMOS, because the boosted gate floats below VSS during the pre-track.
+       hold the check as the bench's post command runs it. The bottom plates pre-track through
+       the input PMOS for 10 ns, a keeper holds each boosted gate at VSS until SAMPLE rises,
+       and the SFDR deck runs a whole conversion a period, so the top plates reset from near
+       VCM. The largest voltage of attempt 10 in ``doc/cdac10_sfdr_attempts.md`` is 1.584 V at
+       ff_wcs. The gate-bulk voltage of the boosted NMOS reaches about 2.4 V at ff_wcs, above
+       the kit's VGB_MAX, which the check does not hold.
    * - R16
      - high
      - ``.noise`` linearises at the DC operating point, where a boosted gate settles near 0 V
        through gmin, so every input switch is off in the noise network.
      - The noise deck holds each boosted gate at its track value through a source on the inner
        node, and the result is compared once with a transient-noise run.
-     - Not covered yet, and not needed while the block has no booster. The booster's inner
-       nodes are named in ``doc/cdac10_sfdr_attempts.md`` (GP, GN, CAPTOP, CAPBOT, PGATE,
-       IDLE, MID), and the noise deck and its transient-noise comparison come with it.
+     - Partly covered. The noise deck holds GP, GN, GTP and GTN at 1.5 VDD through a source and
+       a resistor of 1 TΩ, which ``alter`` sets to 1 mΩ after the transient that measures the
+       shares, so every input switch and top-plate switch is on at the operating point of
+       ``.noise``. ``tests/test_noise_settling.py`` compares the result with kT/C of the summed
+       top-plate capacitance at tt, ss and ff, and the fault ``ktc_cut`` stays caught. The
+       comparison with a transient-noise run is not made: ngspice 45 draws transient noise
+       only from ``trnoise`` sources, not from the kit's devices.
    * - R17
      - medium
      - ``cacmatch size --bits 9`` and ``cacmatch place`` build a block that ``cacmatch verify``

@@ -85,9 +85,8 @@ def test_configuration_of_a_plan(placed):
     data = tomllib.loads(config.read_text())
     assert [cell["name"] for cell in data["cell"]] == ["cdac5se", "cdac5se_array"]
     benches = {bench["name"]: bench for bench in data["bench"]}
-    assert set(benches) == {"linearity", "noise", "settling", "track", "energy"}
+    assert set(benches) == {"linearity", "noise", "settling", "energy"}
     assert benches["linearity"]["post"].endswith("--bits 5 --sides 1")
-    assert benches["track"]["post"].endswith("track --bits 5 --sides 1")
     assert benches["energy"]["post"].endswith("--cell cdac5se --bits 5 --sides 1")
     for bench in benches.values():
         assert (ROOT / bench["deck"]).is_file() or os.path.isfile(bench["deck"])

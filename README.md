@@ -20,7 +20,7 @@ A block goes from its specification to its sign-off by the commands below, in th
 
     cacmatch size --kit ihp-sg13g2 --bits 9 --vref 1.2 --diff --ktc-max 0.35m --dnl3s 0.5
 
-The command reads the kit's models and mismatch library and the limits of signoff/NAME.limits.toml, or those of signoff/cdac10.limits.toml when the plan's name has no file of its own (`--spec FILE` names another). It writes the plan, here designs/cdac9.yaml, with the unit, the pitch, the pattern, A_C, every switch width and the predicted figures. `--loads FILE` sizes the switches with the wiring on each bottom plate (see make extract and make loads). `--booster` gives the plan bootstrapped input NMOS, one booster a side (`booster: true` under `switches`). Both halves of every input gate then scale with the whole load of their plate, wiring included, as the up and down switches do, and the top-plate switch is sized to a sixteenth of its time-constant target. cdac10 is sized with it. Sizing of cdac10 gives the method.
+The command reads the kit's models and mismatch library and the limits of signoff/NAME.limits.toml, or those of signoff/cdac10.limits.toml when the plan's name has no file of its own (`--spec FILE` names another). It writes the plan, here designs/cdac9.yaml, with the unit, the pitch, the pattern, A_C, every switch width and the predicted figures. `--loads FILE` sizes the switches with the wiring on each bottom plate (see make extract and make loads). `--booster` gives the plan bootstrapped input NMOS and a bootstrapped top-plate switch, two boosters a side (`booster: true` under `switches`). Both halves of every input gate then scale with the whole load of their plate, wiring included, as the up and down switches do, and the top-plate switch is sized with its gate VDD above VCM to a sixteenth of its time-constant target. cdac10 is sized with it. Sizing of cdac10 gives the method.
 
 ### cacmatch sens
 
@@ -203,7 +203,7 @@ The cells are built one on another. cacmatch/layout.py places the units of one s
 
 `python -m cacmatch.booster designs/cdac10.yaml --build DIR` draws the bootstrapped gate driver of doc/cdac10_sfdr_attempts.md as a cell of its own, with its schematic, from kit PCells: fifteen transistors in one row under a 19 µm by 19 µm `cap_cmim` boost capacitor, the PMOS on the boosted node in an NWell tied to CAPTOP and the others in an NWell on VDD. The inner nets CAPTOP, CAPBOT, PGATE, IDLE, MID and FAST are labelled, so extraction keeps their names, and the six ports reach the bottom edge on Metal3. tests/test_booster.py checks the devices, the labels and the two NWells.
 
-With `booster: true` in the plan, `cacmatch place` puts the cell once in each switch half, 2 µm left of the switch row and the array, so the mirror gives side N its own. Each half gains a bus for the boosted gate, between VIN and SAMPLE_B, which every input NMOS gate joins. The boosted gates are ports, GP and GN, after TOPSAMPLE. No circuit outside the block drives them, and the noise testbench holds them. The booster's inner nets are CAPTOPP, CAPBOTP, PGATEP, IDLEP, MIDP and FASTP on side P and the same with N on side N, and its devices are XMBPCHARGE to XMBPKEEP and XCBP. tests/test_block_booster.py checks the schematic, the pins and the labels.
+With `booster: true` in the plan, `cacmatch place` puts the cell twice in each switch half, left of the switch row and the array, so the mirror gives side N its own. The first drives the input NMOS from VIN, SAMPLE and SAMPLE_B on a bus G between VIN and SAMPLE_B. The second, further left, drives the top-plate switch from VCM, TOPSAMPLE and TOPSAMPLE_B on a bus GT beside TOPSAMPLE, because a gate on TOPSAMPLE has only VDD/2 of drive at VCM. TOPSAMPLE_B is a port after TOPSAMPLE and must be its complement. The boosted gates are ports too, GP, GN, GTP and GTN. No circuit outside the block drives them, and the noise testbench holds them. The inner nets of the input booster are CAPTOPP, CAPBOTP, PGATEP, IDLEP, MIDP and FASTP on side P, those of the top-plate booster TCAPTOPP to TFASTP, and the same with N on side N. The devices are XMBPCHARGE to XMBPKEEP and XCBP, and XMBTPCHARGE to XMBTPKEEP and XCBTP. tests/test_block_booster.py checks the schematic, the pins and the labels.
 
 ## Sizes and blocks
 
@@ -243,7 +243,7 @@ benches/cdac10/linearity.sp samples `VREFN` on every bottom plate through the in
 
 benches/cdac10/noise.sp holds the extracted block in the sampling phase, with both inputs at mid-range, and takes `.noise` on the charge that each top plate holds. That charge over the plate's whole capacitance is `v(TOPx) - sum(C_k / C_total * v(Bx<k>))`, formed by a noiseless B source for each side. The shares `C_k / C_total` are measured first by a transient in the same deck, which steps each bit up and back down on both sides at once with the top plates floating and passes each share to the B source through a DC source. The noise is integrated from 1 kHz to 10 THz on each side and on the difference of the two, and again to 20 THz. `python3 -m cacmatch.post noise` prints `vn_diff_mv` and fails when doubling the upper frequency moves the result by 1 % or more, or when the two sides do not add in power within 10 %. The planted fault `ktc_cut` needs the high limit, because its top plate of about 22 fF makes a network with poles up to several hundred GHz.
 
-With a booster, `.noise` would linearise at a DC operating point where the boosted gates have no path of their own. The deck therefore holds GP and GN at 1.5 VDD, the track value of an ideal booster at mid-range, through a source and a resistor of 1 TΩ on each, which leaves the transient that measures the shares alone, and sets the resistor to 1 mΩ with `alter` before the noise analysis. The comparison with a transient-noise run that design review R16 asks for is not made: ngspice 45 draws transient noise only from `trnoise` sources, not from the kit's devices.
+With a booster, `.noise` would linearise at a DC operating point where the boosted gates have no path of their own. The deck therefore holds GP, GN, GTP and GTN at 1.5 VDD, the track value of an ideal booster at mid-range and on VCM, through a source and a resistor of 1 TΩ on each, which leaves the transient that measures the shares alone, and sets the resistor to 1 mΩ with `alter` before the noise analysis. The comparison with a transient-noise run that design review R16 asks for is not made: ngspice 45 draws transient noise only from `trnoise` sources, not from the kit's devices.
 
 ### Settling
 
@@ -257,9 +257,11 @@ The second method is the closed form of conventional switching (cacmatch/energy.
 
 ### SFDR
 
-benches/cdac10/sfdr.sp drives the inputs with a sine of 31 cycles in 64 samples at 1 MS/s (484.375 kHz) at −1 dBFS, in antiphase on the two sides, and samples it through the extracted block once a microsecond with the block's own phases. SAMPLE_B falls 1 ns into each period, so the bottom plates pre-track through the input PMOS, TOPSAMPLE rises with it and SAMPLE, which starts the booster, 10 ns after SAMPLE_B. TOPSAMPLE falls at 580 ns and SAMPLE at 585 ns, and the plates then take the first conversion state of the SAR (side P's MSB at VREFP and the rest at VREFN, side N the complement) until the period ends. The held differential top-plate voltage is read 40 ns into that state, which keeps both top plates inside the supply. The first period is discarded, so the run lasts 65 µs. `python3 -m cacmatch.post sfdr` takes the FFT of the 64 held values with no window and prints `sfdr_db`, the fundamental in dBFS, the second and third harmonic in dBc and the bin of the largest spur. It also prints the energy that VDD gives a sample over the record, which is that of the boosters and the leakage of the PMOS bulks. It refuses cycles and samples that are not coprime and a missing, duplicated or garbled sample. The maximum time step of 20 ns keeps one corner at about 920 transient iterations a period, so the 65 periods stay below the 65600 iterations of four linearity samples and the longer record is kept. In a run of six periods at tt on the extracted cdac10 the held values moved by at most 1.1e-5 V against a 2 ns step.
+benches/cdac10/sfdr.sp drives the inputs with a sine of 31 cycles in 64 samples at 1 MS/s (484.375 kHz) at −1 dBFS, in antiphase on the two sides, and samples it through the extracted block once a microsecond with the block's own phases. SAMPLE_B falls 1 ns into each period, so the bottom plates pre-track through the input PMOS, TOPSAMPLE rises with it (TOPSAMPLE_B falls) and SAMPLE, which starts the input booster, 10 ns after SAMPLE_B. TOPSAMPLE falls at 580 ns and SAMPLE at 585 ns, and the plates then step through a whole conversion of the SAR, 40 ns a state, on the code that an ideal converter gives the input at 585 ns. The first state has side P's MSB at VREFP and the rest at VREFN, and side N the complement, and the held differential top-plate voltage is read at its end, which keeps both top plates inside the supply. The last state lasts until the period ends, so the top plates reset from near VCM as after every conversion. A deck that held the first state to the end of the period reset the top plates from up to VREF/2 away from VCM, and the step kicked the MSB plate, held only by its up switch, 0.37 V above VREFP at ff_wcs. The first period is discarded, so the run lasts 65 µs. `python3 -m cacmatch.post sfdr` takes the FFT of the 64 held values with no window and prints `sfdr_db`, the fundamental in dBFS, the second and third harmonic in dBc and the bin of the largest spur. It also prints the energy that VDD gives a sample over the record, which is that of the boosters and the leakage of the PMOS bulks. It refuses cycles and samples that are not coprime and a missing, duplicated or garbled sample. The maximum time step of 20 ns keeps one corner at about 920 transient iterations a period, so the 65 periods stay below the 65600 iterations of four linearity samples and the longer record is kept. In a run of six periods at tt on the extracted cdac10 the held values moved by at most 1.1e-5 V against a 2 ns step.
 
-With `--stress` the same command holds every device of the input network to the kit's rating. The deck lists each device in a `* stress device` line and prints, after the run, the largest |Vgs|, |Vgd| and |Vds| of each over the whole transient, computed in the .control section. cacmatch/stress.py reads the rating from the safe-operating-area parameters VGS_MAX, VGD_MAX and VDS_MAX of the kit's PSP parameter file (sg13g2_moslv_parm.lib), which give 1.6 V for `sg13_lv_nmos` and `sg13_lv_pmos`, and fails when any value exceeds it. It prints `stress_max_v` and `stress_margin_v`. ngspice reads an inner node with brackets, such as `xdut.bp[9]`, only when quoted, which tests/cases/stress_brackets.sp shows. The kit's gate-bulk and drain-bulk ratings are not held, because a bootstrapped NMOS with its bulk on VSS exceeds them while its channel conducts.
+With `--stress` the same command holds every device of the sampling network, the input gates, the top-plate switches and both boosters, to the kit's rating. The deck lists each device in a `* stress device` line and prints, after the run, the largest |Vgs|, |Vgd| and |Vds| of each over the whole transient, computed in the .control section. cacmatch/stress.py reads the rating from the safe-operating-area parameters VGS_MAX, VGD_MAX and VDS_MAX of the kit's PSP parameter file (sg13g2_moslv_parm.lib), which give 1.6 V for `sg13_lv_nmos` and `sg13_lv_pmos`, and fails when any value exceeds it. It prints `stress_max_v` and `stress_margin_v`. ngspice reads an inner node with brackets, such as `xdut.bp[9]`, only when quoted, which tests/cases/stress_brackets.sp shows. The kit's gate-bulk and drain-bulk ratings are not held, because a bootstrapped NMOS with its bulk on VSS exceeds them while its channel conducts.
+
+benches/cdac10/track.sp measures the track phase. The block tracks from the operating point, holds from 50 ns with every plate floating so that the boosters charge, and tracks again from 250 ns with the SFDR testbench's order of phases. At 350 ns the input of side P steps from VREFN to VREFP in 0.5 ns and that of side N the other way. The .control section forms, for each side, the error of the charge that the side would hold, referred to its input: the top plate's distance from VCM less each bottom plate's distance from the input, weighted by the plate's units over 1024. `python3 -m cacmatch.post track` takes the start at the middle of the input's edge and the LSB as 2 VREF / 1024 across both sides, and prints `track_settle_ns`, the time after which the differential error stays within 0.25 LSB of its final value. It refuses a step smaller than 0.9 of VREF, a falling step, a record that ends too soon after the settling instant, and a missing, truncated or garbled record. No row limits the figure, and `signoff run` leaves out a testbench that no row uses, so `make track` runs it with `signoff sim --samples 0` at every corner of the configuration into build/track/DESIGN and fails unless every corner printed its figure. `.ci/run` runs it after each block's sign-off, and `make datasheet` reads it. `cacmatch verify` does not run it.
 
 The bench's own floor was measured on an ideal stand-in of the block with linear switches (tests/test_benches.py): 135.6 dB for cdac10 and 126.2 dB for a 5-bit single-ended plan in a run of that test on commit 3cde308, against the 90 dB that the test requires. The sampling phases are written out point by point. With periodic pulse sources that start in the track phase, ngspice missed the breakpoints of some periods, and single held values of the ideal block moved by up to 0.7 mV, which left a floor of 77.6 dB. ngspice 45 stalls between 8 and 9 µs on the 12-bit stand-in, so that plan is not run. The post-processing is compared with synthetic records whose third harmonic lies at −66.05 and −65.95 dBc (tests/test_post_sfdr.py). cacmatch/tracking.py gives the hand estimate of the third harmonic from the on-resistance of each transmission gate against its input voltage, measured by a DC sweep in ngspice (tests/cases/tg_sweep.sp), with each plate's time constant over its units and wiring. At ss it gives −33.8 dBc against −36.4 dBc from the bench, and tests/test_tracking.py requires 6 dB. At tt it gives −53.5 dBc against −59.9 dBc, 6.4 dB apart, which no test holds. The wiring of designs/cdac10_loads.yaml counts the coupling between bottom plates in full, but during tracking the coupled plates move with the same input. With the wiring left out the estimate is −40.6 dBc at ss and −61.2 dBc at tt, so the bench lies between the two bounds at both corners.
 

@@ -1,4 +1,4 @@
-The `sfdr` row asks for at least 66 dB at every corner. The drawn block misses it at every corner but ff and ff_wcs. A bootstrapped input network meets it at schematic level, and in the extracted block on the branch `booster` it meets the row at all six corners but puts up to 1.81 V across an input NMOS. That network is not on main, so the row is missed. It is a stretch row, which signoff reports as a missed note rather than a failure, and signoff refuses a pending row under which nothing fails, so the miss stands here and in the datasheet rather than in `signoff/pending`.
+The `sfdr` row asks for at least 66 dB at every corner. The block with transmission gates missed it at every corner but ff and ff_wcs (attempt 1). Bootstrapped input NMOS and a bootstrapped top-plate switch meet it at all six corners in the extracted block (attempt 10), with every gate-source, gate-drain and drain-source voltage within the kit's 1.6 V. It is a stretch row, which signoff reports as a note when it is missed, so it has no row in `signoff/pending`.
 
 **Attempt 1, the drawn block.** Each bottom plate samples through a transmission gate, an `sg13_lv_nmos` on SAMPLE and an `sg13_lv_pmos` on SAMPLE_B (13.32 µm and 24.045 µm for the MSB at L = 0.13 µm, scaled by bit), and the top plates are held at VCM by an `sg13_lv_nmos` of 20.785 µm on TOPSAMPLE. The figures are those of the SFDR testbench on the extracted block, listed above for every corner. The third harmonic is the largest spur at every corner, as a time constant that depends on the input predicts. At ss the transmission gate reads 3.0 kΩ at mid-range against 64 Ω near the rails.
 
@@ -58,3 +58,15 @@ FAST falls quickly when SAMPLE rises, so the keeper does not fight the boost. It
 | largest device voltage (V) | 1.431 | 1.308 | 1.584 | 1.308 | 1.595 | 1.295 |
 
 Attempt 9 on the extracted block. The largest device voltage is the gate-drain voltage of the MSB's input NMOS at tt, ff, ff_wcs and ff_low, and the drain-source voltage of XMFASTP (FAST a little below VSS) at ss and ss_bcs. At ff_wcs it leaves 4.7 mV to the 1.6 V rating. Most of it is the MSB plate, which the top-plate reset lifts above VREFP before the input PMOS takes it. With XMKEEP and XMCASCODE doubled in the extracted netlist the figure at ff_wcs fell to 1.585 V, and the MSB's input PMOS, whose gate is SAMPLE_B, reached 1.574 V there, so a wider keeper gains little.
+
+**Attempt 10, a booster on the top-plate switch, and whole conversions in the testbench.** The 157.56 µm top-plate switch of attempts 7 to 9 leaked at ff and 85 C enough to move the MSB's weight by 0.109 LSB against an ideal switch (tests/test_linearity_bench.py::test_leakage_at_ff_drops_out holds 0.02 LSB), its drain junction moved the MSB's weight by 0.08 LSB at tt, and together with the booster it made one linearity sample take 75100 transient iterations against a budget of 16400. A second booster of the same cell now drives the top-plate switch of each side from VCM, TOPSAMPLE and a new port TOPSAMPLE_B, so its gate sits VDD above VCM. Sized with that gate to the same target, the switch is 12.145 µm, and at ss its on-resistance matches that of the 157.56 µm switch on TOPSAMPLE (66 Ω in a DC run of the kit's models). The block grows to 64328 µm².
+
+With that block the testbench of attempt 9 put up to 1.74 V from gate to drain on the MSB's input NMOS at ff_wcs, while a jump from the first conversion state straight to the code's last state kicked the MSB plate, held only by its up switch, 0.33 V above VREFP. A SAR moves the top plate by at most VREF/4 after its first state, so the testbench now steps through every state of the conversion for the ideal code of each sample, 40 ns a state, and the top plates reset from near VCM as after a real conversion.
+
+| corner | tt | ss | ff | ss_bcs | ff_wcs | ff_low |
+|---|---|---|---|---|---|---|
+| SFDR (dB) | 79.48 | 70.42 | 87.81 | 67.27 | 88.85 | 80.45 |
+| largest device voltage (V) | 1.417 | 1.307 | 1.579 | 1.307 | 1.584 | 1.274 |
+| from VDD (pJ a sample) | 1.205 | 0.981 | 1.663 | 0.951 | 1.726 | 1.083 |
+
+Attempt 10 on the extracted block, from `signoff sim signoff/cdac10.toml sfdr --samples 0` on the branch `booster` at commit 3774917. The figures of the sign-off are those of the datasheet.
