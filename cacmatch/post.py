@@ -236,13 +236,10 @@ def settling_vectors(bits, sides):
     return ("topp", "topn", f"upp{msb}", f"dnn{msb}", "vrefp", "vrefn")
 
 
-def check_settling(arguments):
+def stepped_record(arguments, name, names):
+    """The record of a settling or track run, its options checked and its log scanned, and VREF."""
     if not 2 <= arguments.bits <= 16:
         raise PostError(f"--bits must be 2 to 16, got {arguments.bits}")
-    if arguments.levels is None:
-        arguments.levels = 2 ** arguments.bits
-    if arguments.levels < 2:
-        raise PostError(f"--levels must be at least 2, got {arguments.levels}")
     if not 0 < arguments.band < float("inf"):
         raise PostError(f"--band must be a positive number of LSB, got {arguments.band}")
 
@@ -251,12 +248,21 @@ def check_settling(arguments):
         for line in read(run_file(arguments.log, "run.log", "--log")).splitlines():
             check_line(line)
 
-    path, text = read_run_file(arguments.data, "settling.txt", "--data")
-    names = settling_vectors(arguments.bits, arguments.sides)
+    path, text = read_run_file(arguments.data, name, "--data")
     time, vectors = read_wrdata(path, text, names)
     vref = vectors["vrefp"][-1] - vectors["vrefn"][-1]
     if not vref > 0:
         raise PostError(f"vrefp must end above vrefn, they end {vref:.4g} V apart")
+    return time, vectors, vref
+
+
+def check_settling(arguments):
+    names = settling_vectors(arguments.bits, arguments.sides)
+    time, vectors, vref = stepped_record(arguments, "settling.txt", names)
+    if arguments.levels is None:
+        arguments.levels = 2 ** arguments.bits
+    if arguments.levels < 2:
+        raise PostError(f"--levels must be at least 2, got {arguments.levels}")
     band = arguments.band * vref / arguments.levels
 
     # later gate, then every plate
@@ -274,20 +280,7 @@ def check_settling(arguments):
 
 
 def check_track(arguments):
-    if not 2 <= arguments.bits <= 16:
-        raise PostError(f"--bits must be 2 to 16, got {arguments.bits}")
-    if not 0 < arguments.band < float("inf"):
-        raise PostError(f"--band must be a positive number of LSB, got {arguments.band}")
-    if arguments.log or os.environ.get("SIGNOFF_DIR"):
-        for line in read(run_file(arguments.log, "run.log", "--log")).splitlines():
-            check_line(line)
-
-    path, text = read_run_file(arguments.data, "track.txt", "--data")
-    names = benches.track_vectors(arguments.sides)
-    time, vectors = read_wrdata(path, text, names)
-    vref = vectors["vrefp"][-1] - vectors["vrefn"][-1]
-    if not vref > 0:
-        raise PostError(f"vrefp must end above vrefn, they end {vref:.4g} V apart")
+    time, vectors, vref = stepped_record(arguments, "track.txt", benches.track_vectors(arguments.sides))
 
     # the input of side P must cross most of the range, upwards
     step = gate_crossing(time, vectors["vinp"], "vinp", falls=False)

@@ -1,3 +1,4 @@
+import math
 import re
 import subprocess
 import sys
@@ -194,6 +195,19 @@ def test_settling_of_ideal_block(run, tmp_path, case):
     result = post("settling", "--bits", plan.bits, *sides_option(plan), "--data", tmp_path / "settling.txt",
                   "--log", tmp_path / "ngspice.log")
     assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("case", list(PLANS))
+def test_track_of_ideal_block(run, tmp_path, case):
+    # every branch of the stand-in is at most 202 ohm in series with the whole array, so the
+    # sampled error settles within a nanosecond of the input's edge
+    plan, _ = run(PLANS[case], "track")
+    result = post("track", "--bits", plan.bits, *sides_option(plan), "--data", tmp_path / "track.txt",
+                  "--log", tmp_path / "ngspice.log")
+    assert result.returncode == 0, result.stderr
+    settle = float(result.stdout.split(" = ")[1])
+    tau = 2 * (SERIES + 1) * UNIT * 1e-15 * 2 ** plan.bits
+    assert 0 < settle < 1e9 * tau * math.log(2 ** (plan.bits + 4)) + 0.5
 
 
 @pytest.mark.parametrize("case", list(PLANS))

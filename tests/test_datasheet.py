@@ -491,6 +491,36 @@ def test_sfdr_figures_of_a_corner_not_run(tmp_path):
         datasheet.sfdr_figures(tmp_path, [{"name": "tt"}, {"name": "ss"}], 64)
 
 
+def track_run(folder, corner, text):
+    run = folder / corner
+    run.mkdir(parents=True)
+    (run / "post.log").write_text(text)
+
+
+def test_track_figures_of_every_corner(tmp_path):
+    track_run(tmp_path, "tt", "track_settle_ns = 8.5e+00\n")
+    track_run(tmp_path, "ss", "track_settle_ns = 1.48e+01\n")
+    found = datasheet.track_figures(tmp_path, [{"name": "tt"}, {"name": "ss"}])
+    assert found == {"tt": 8.5, "ss": 14.8}
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "lacks track_settle_ns"),
+    ("track_settle_ns = 8.5e+00\ntrack_settle_ns = 8.6e+00\n", "printed twice"),
+    ("track_settle_ns = soon\n", "not a number"),
+])
+def test_track_figures_missing_or_garbled(tmp_path, text, words):
+    track_run(tmp_path, "tt", text)
+    with pytest.raises(datasheet.DatasheetError, match=words):
+        datasheet.track_figures(tmp_path, [{"name": "tt"}])
+
+
+def test_track_figures_of_a_corner_not_run(tmp_path):
+    track_run(tmp_path, "tt", "track_settle_ns = 8.5e+00\n")
+    with pytest.raises(datasheet.DatasheetError, match="no run at ss"):
+        datasheet.track_figures(tmp_path, [{"name": "tt"}, {"name": "ss"}])
+
+
 def test_spectrum_plot_levels(tmp_path):
     # a third harmonic at -60 dBc lands in bin 29 of 64 samples of 31 cycles
     record = sfdr_run(tmp_path, "tt")
