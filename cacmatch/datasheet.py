@@ -738,11 +738,11 @@ def render(data):
                    "with inner nets that begin with T for the top-plate switch), and the energy that the boosters "
                    "draw from VDD is given with the SFDR.\n")
         name, top, bottom, width, length = booster.CAPACITOR
-        rows = [(name, "`cap_cmim`", f"{width:g} by {length:g}", "", f"{top} to {bottom}")]
-        rows += [(item.instance, f"`sg13_lv_{item.kind}`", f"{item.width:g}", f"{item.length:g} ({item.fingers})",
-                  f"{item.drain}, {item.gate}, {item.source}, {item.bulk}") for item in booster.TRANSISTORS]
+        parts = [(name, "`cap_cmim`", f"{width:g} by {length:g}", "", f"{top} to {bottom}")]
+        parts += [(item.instance, f"`sg13_lv_{item.kind}`", f"{item.width:g}", f"{item.length:g} ({item.fingers})",
+                   f"{item.drain}, {item.gate}, {item.source}, {item.bulk}") for item in booster.TRANSISTORS]
         out.append(markdown_table(["device", "kind", "W (µm)", "L (µm) and fingers", "drain, gate, source, bulk"],
-                                  rows) + "\n")
+                                  parts) + "\n")
 
     out.append("## Corners\n")
     out.append(markdown_table(["corner", "process", "resistors", "capacitors", "VDD (V)", "temperature (°C)"],
