@@ -580,11 +580,12 @@ def sfdr(plan, cycles=CYCLES, samples=SAMPLES):
 # track
 
 # a hold first charges any booster, then the block tracks a settled input, and the input steps from
-# one end of the range to the other; the record runs on for RECORD after the step
+# one end of the range to the other; the record runs on for RECORD after the step, which decides a
+# settling time up to half of it (the transmission gates of cdac8 take 240 ns at ss)
 HOLD_START = 50e-9
 TRACK_START = 250e-9
 INPUT_STEP = 350e-9
-RECORD = 250e-9
+RECORD = 1200e-9
 
 
 def track_vectors(count):
@@ -632,7 +633,7 @@ def track(plan):
     # the error of the charge that a side would hold, referred to its input: the top plate's distance
     # from VCM less each bottom plate's distance from the input, weighted by the plate's units
     total = 2 ** plan.bits
-    lines += ["", settings(), f".tran 10p {{tstop}} 0 50p", "",
+    lines += ["", settings(), f".tran 10p {{tstop}} 0 100p", "",
               ".control", "set num_threads=1", "set numdgt=10", "run"]
     for letter in letters:
         terms = [f'{2 ** int(name) if name != "t" else 1}*(v("{plate(letter, name)}")-v(vin{letter}))'
