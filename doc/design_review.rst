@@ -210,7 +210,13 @@ open item stands in ``signoff/pending``.
        testbench took 1163 s, which misses its target of 15 minutes, that of cdac8 340 s and
        the whole run about 37 minutes. The other cores of the machine were busy with other runs
        at the time. ``tests/test_benches.py::test_sfdr_floor_of_ideal_block`` runs the deck on
-       an ideal stand-in in ``make test``.
+       an ideal stand-in in ``make test``. With two boosters a side and a whole conversion a
+       period in the SFDR deck, the sign-off of cdac10 in ``.ci/run`` on a clean clone of
+       b24326a held to two cores took about 38 minutes, while two other runs of ``.ci/run``
+       shared those cores, and the SFDR deck alone took 1896 s of ngspice analysis time over
+       its six corners in the eight-core run of the same commit, against 500 s for the energy
+       deck and 974 s for the 46 linearity runs. The target of 15 minutes is missed. A record
+       of 15 cycles in 32 samples, which this row allows, is not yet tried.
    * - R15
      - high
      - A bootstrapped input switch at ff and -1 dBFS sees about 2.6 V from gate to plate at the

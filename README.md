@@ -257,11 +257,11 @@ The second method is the closed form of conventional switching (cacmatch/energy.
 
 ### SFDR
 
-benches/cdac10/sfdr.sp drives the inputs with a sine of 31 cycles in 64 samples at 1 MS/s (484.375 kHz) at −1 dBFS, in antiphase on the two sides, and samples it through the extracted block once a microsecond with the block's own phases. SAMPLE_B falls 1 ns into each period, so the bottom plates pre-track through the input PMOS, TOPSAMPLE rises with it (TOPSAMPLE_B falls) and SAMPLE, which starts the input booster, 10 ns after SAMPLE_B. TOPSAMPLE falls at 580 ns and SAMPLE at 585 ns, and the plates then step through a whole conversion of the SAR, 40 ns a state, on the code that an ideal converter gives the input at 585 ns. The first state has side P's MSB at VREFP and the rest at VREFN, and side N the complement, and the held differential top-plate voltage is read at its end, which keeps both top plates inside the supply. The last state lasts until the period ends, so the top plates reset from near VCM as after every conversion. A deck that held the first state to the end of the period reset the top plates from up to VREF/2 away from VCM, and the step kicked the MSB plate, held only by its up switch, 0.37 V above VREFP at ff_wcs. The first period is discarded, so the run lasts 65 µs. `python3 -m cacmatch.post sfdr` takes the FFT of the 64 held values with no window and prints `sfdr_db`, the fundamental in dBFS, the second and third harmonic in dBc and the bin of the largest spur. It also prints the energy that VDD gives a sample over the record, which is that of the boosters and the leakage of the PMOS bulks. It refuses cycles and samples that are not coprime and a missing, duplicated or garbled sample. The maximum time step of 20 ns keeps one corner at about 920 transient iterations a period, so the 65 periods stay below the 65600 iterations of four linearity samples and the longer record is kept. In a run of six periods at tt on the extracted cdac10 the held values moved by at most 1.1e-5 V against a 2 ns step.
+benches/cdac10/sfdr.sp drives the inputs with a sine of 31 cycles in 64 samples at 1 MS/s (484.375 kHz) at −1 dBFS, in antiphase on the two sides, and samples it through the extracted block once a microsecond with the block's own phases. SAMPLE_B falls 1 ns into each period, so the bottom plates pre-track through the input PMOS, TOPSAMPLE rises with it (TOPSAMPLE_B falls) and SAMPLE, which starts the input booster, 10 ns after SAMPLE_B. TOPSAMPLE falls at 580 ns and SAMPLE at 585 ns, and the plates then step through a whole conversion of the SAR, 40 ns a state, on the code that an ideal converter gives the input at 585 ns. The first state has side P's MSB at VREFP and the rest at VREFN, and side N the complement, and the held differential top-plate voltage is read at its end, which keeps both top plates inside the supply. The last state lasts until the period ends, so the top plates reset from near VCM as after every conversion. A deck that held the first state to the end of the period reset the top plates from up to VREF/2 away from VCM, and the step kicked the MSB plate, held only by its up switch, 0.37 V above VREFP at ff_wcs. The first period is discarded, so the run lasts 65 µs. `python3 -m cacmatch.post sfdr` takes the FFT of the 64 held values with no window and prints `sfdr_db`, the fundamental in dBFS, the second and third harmonic in dBc and the bin of the largest spur. It also prints the energy that VDD gives a sample over the record, which is that of the boosters and the leakage of the PMOS bulks. It refuses cycles and samples that are not coprime and a missing, duplicated or garbled sample. The maximum time step is 20 ns. With the first conversion state alone a corner took about 920 transient iterations a period, so the 65 periods stayed below the 65600 iterations of four linearity samples and the longer record was kept. With a whole conversion a period a corner takes 304 to 328 s of ngspice analysis time on the extracted cdac10 (`.ci/run` on a clean clone of b24326a), and design review R14 is missed. In a run of six periods at tt on the extracted cdac10 the held values moved by at most 1.1e-5 V against a 2 ns step.
 
 With `--stress` the same command holds every device of the sampling network, the input gates, the top-plate switches and both boosters, to the kit's rating. The deck lists each device in a `* stress device` line and prints, after the run, the largest |Vgs|, |Vgd| and |Vds| of each over the whole transient, computed in the .control section. cacmatch/stress.py reads the rating from the safe-operating-area parameters VGS_MAX, VGD_MAX and VDS_MAX of the kit's PSP parameter file (sg13g2_moslv_parm.lib), which give 1.6 V for `sg13_lv_nmos` and `sg13_lv_pmos`, and fails when any value exceeds it. It prints `stress_max_v` and `stress_margin_v`. ngspice reads an inner node with brackets, such as `xdut.bp[9]`, only when quoted, which tests/cases/stress_brackets.sp shows. The kit's gate-bulk and drain-bulk ratings are not held, because a bootstrapped NMOS with its bulk on VSS exceeds them while its channel conducts.
 
-benches/cdac10/track.sp measures the track phase. The block tracks from the operating point, holds from 50 ns with every plate floating so that the boosters charge, and tracks again from 250 ns with the SFDR testbench's order of phases. At 350 ns the input of side P steps from VREFN to VREFP in 0.5 ns and that of side N the other way. The .control section forms, for each side, the error of the charge that the side would hold, referred to its input: the top plate's distance from VCM less each bottom plate's distance from the input, weighted by the plate's units over 1024. `python3 -m cacmatch.post track` takes the start at the middle of the input's edge and the LSB as 2 VREF / 1024 across both sides, and prints `track_settle_ns`, the time after which the differential error stays within 0.25 LSB of its final value. It refuses a step smaller than 0.9 of VREF, a falling step, a record that ends too soon after the settling instant, and a missing, truncated or garbled record. No row limits the figure, and `signoff run` leaves out a testbench that no row uses, so `make track` runs it with `signoff sim --samples 0` at every corner of the configuration into build/track/DESIGN and fails unless every corner printed its figure. `.ci/run` runs it after each block's sign-off, and `make datasheet` reads it. `cacmatch verify` does not run it.
+benches/cdac10/track.sp measures the track phase. The block tracks from the operating point, holds from 50 ns with every plate floating so that the boosters charge, and tracks again from 250 ns with the SFDR testbench's order of phases. At 350 ns the input of side P steps from VREFN to VREFP in 0.5 ns and that of side N the other way, and the record runs on for 1200 ns with a maximum step of 100 ps. The transmission gates of cdac8 take about 250 ns at ss. The .control section forms, for each side, the error of the charge that the side would hold, referred to its input: the top plate's distance from VCM less each bottom plate's distance from the input, weighted by the plate's units over 1024. `python3 -m cacmatch.post track` takes the start at the middle of the input's edge and the LSB as 2 VREF / 1024 across both sides, and prints `track_settle_ns`, the time after which the differential error stays within 0.25 LSB of its final value. It refuses a step smaller than 0.9 of VREF, a falling step, a record that ends too soon after the settling instant, and a missing, truncated or garbled record. No row limits the figure, and `signoff run` leaves out a testbench that no row uses, so `make track` runs it with `signoff sim --samples 0` at every corner of the configuration into build/track/DESIGN and fails unless every corner printed its figure. `.ci/run` runs it after each block's sign-off, and `make datasheet` reads it. `cacmatch verify` does not run it.
 
 The bench's own floor was measured on an ideal stand-in of the block with linear switches (tests/test_benches.py): 135.6 dB for cdac10 and 126.2 dB for a 5-bit single-ended plan in a run of that test on commit 3cde308, against the 90 dB that the test requires. The sampling phases are written out point by point. With periodic pulse sources that start in the track phase, ngspice missed the breakpoints of some periods, and single held values of the ideal block moved by up to 0.7 mV, which left a floor of 77.6 dB. ngspice 45 stalls between 8 and 9 µs on the 12-bit stand-in, so that plan is not run. The post-processing is compared with synthetic records whose third harmonic lies at −66.05 and −65.95 dBc (tests/test_post_sfdr.py). cacmatch/tracking.py gives the hand estimate of the third harmonic from the on-resistance of each transmission gate against its input voltage, measured by a DC sweep in ngspice (tests/cases/tg_sweep.sp), with each plate's time constant over its units and wiring. At ss it gives −33.8 dBc against −36.4 dBc from the bench, and tests/test_tracking.py requires 6 dB. At tt it gives −53.5 dBc against −59.9 dBc, 6.4 dB apart, which no test holds. The wiring of designs/cdac10_loads.yaml counts the coupling between bottom plates in full, but during tracking the coupled plates move with the same input. With the wiring left out the estimate is −40.6 dBc at ss and −61.2 dBc at tt, so the bench lies between the two bounds at both corners.
 
@@ -359,4 +359,4 @@ These tools come with the machine and are not installed by the project. `PDK_ROO
 
 CI runs .ci/run, which creates the virtual environment, builds every layout from a clean build/, runs `make test` and then the whole sign-off of cdac10 and of cdac8. It then sizes a 6-bit single-ended plan (cdac6se, written to build/verify_plan), places it and runs `cacmatch verify` on it. It fails when the tests, either sign-off or that characterisation fail, and closes with the wall time of one Monte Carlo sample of each linearity testbench, signoff/pending, tests/misses.txt and the time of each stage.
 
-`.ci/run` on a clean clone of commit 4db0a96, held to two cores with `taskset -c 0,1` and run with an empty HOME, passed in 30 min 31 s: 21 s for the virtual environment, 12 s to build, 470 s of `make test`, 881 s for the sign-off of cdac10, 370 s for that of cdac8 and 77 s to size, place and verify cdac6se. The sign-off of cdac10 stays inside its target of 15 minutes on two cores. That of cdac8 took longer than its target of 5 minutes (design review R14) once the three crossing corners and the energy testbench were added, against 236 s with three corners and no energy testbench in the run of 1c798d5. One Monte Carlo sample of the linearity testbench took 16.2 s of wall time for cdac10 and 7.0 s for cdac8.
+`.ci/run` on a clean clone of commit 4db0a96, held to two cores with `taskset -c 0,1` and run with an empty HOME, passed in 30 min 31 s: 21 s for the virtual environment, 12 s to build, 470 s of `make test`, 881 s for the sign-off of cdac10, 370 s for that of cdac8 and 77 s to size, place and verify cdac6se. The sign-off of cdac10 stays inside its target of 15 minutes on two cores. That of cdac8 took longer than its target of 5 minutes (design review R14) once the three crossing corners and the energy testbench were added, against 236 s with three corners and no energy testbench in the run of 1c798d5. One Monte Carlo sample of the linearity testbench took 16.2 s of wall time for cdac10 and 7.0 s for cdac8. With two boosters a side on cdac10, `.ci/run` on a clean clone of b24326a held to two cores with `taskset -c 6,7`, while two eight-core runs of `.ci/run` shared the machine, took 56 min 37 s: 503 s of `make test`, 2294 s for the sign-off of cdac10, 117 s for its track testbench, 304 s for the sign-off of cdac8, 37 s for its track testbench and 108 s for cdac6se. It failed at the track testbench of cdac8, which 262b225 mends. The sign-off of cdac10 misses its target of 15 minutes (design review R14).
