@@ -347,6 +347,14 @@ def inverse(points):
     return [(time, "{vdd}" if value == 0 else 0) for time, value in points]
 
 
+def hold(periods, start, stop):
+    """Adds a stretch to a plate's periods in one state, joined to the last one where they meet."""
+    if periods and abs(periods[-1][1] - start) < 1e-15:
+        periods[-1] = (periods[-1][0], stop)
+    else:
+        periods.append((start, stop))
+
+
 def gate_points(periods, wanted, on, off):
     """Corners of a gate that is on while its plate is wanted: it turns on a gap after the
     plate's state begins and off at its end, so that the two switches of a plate never overlap."""
@@ -407,11 +415,7 @@ def energy(plan):
             for step, states in enumerate(conversion_states(bits, code, letter)):
                 start = first + step * STEP
                 for name, state in zip(names, states):
-                    held = periods[name, state]
-                    if held and abs(held[-1][1] - start) < 1e-15:
-                        held[-1] = (held[-1][0], start + STEP)
-                    else:
-                        held.append((start, start + STEP))
+                    hold(periods[name, state], start, start + STEP)
         for name in names:
             up = gate_points(periods[name, "up"], 0, 0, "{vdd}")
             down = gate_points(periods[name, "down"], 0, "{vdd}", 0)
@@ -501,7 +505,7 @@ def sfdr(plan, cycles=CYCLES, samples=SAMPLES):
         sign = "" if letter == "p" else "-"
         lines.append(f"vvin{letter} vin{letter} 0 sin({{vdd/2}} {{{sign}amp}} {{fin}})")
 
-    # each period tracks first and then holds the first conversion state; the first period is discarded
+    # each period tracks first and then converts; the first period is discarded
     top_off, sample_off = track - TOP_OPENS, track - 5e-9
     lines += ["", f"* in every period of {nanoseconds(period)}s SAMPLE_B falls and TOPSAMPLE rises first, SAMPLE "
               f"{nanoseconds(PRETRACK)}s later;",
@@ -541,11 +545,7 @@ def sfdr(plan, cycles=CYCLES, samples=SAMPLES):
                 start = begin + track + (step and STEP + (step - 1) * later)
                 stop = begin + period if step == len(steps) - 1 else start + (later if step else STEP)
                 for name, state in zip(names, states):
-                    held = periods[name, state]
-                    if held and abs(held[-1][1] - start) < 1e-15:
-                        held[-1] = (held[-1][0], stop)
-                    else:
-                        held.append((start, stop))
+                    hold(periods[name, state], start, stop)
         for name in names:
             lines += wrap([f"vup{letter}{name} up{letter}{name} 0"] + pwl(gate_points(periods[name, "up"], 0, 0, "{vdd}")))
             lines += wrap([f"vdn{letter}{name} dn{letter}{name} 0"]

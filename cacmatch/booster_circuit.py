@@ -2,6 +2,10 @@ from dataclasses import dataclass
 
 PORTS = ("SAMPLE", "SAMPLE_B", "VIN", "GATE", "VDD", "VSS")
 INNER_NETS = ("CAPTOP", "CAPBOT", "PGATE", "IDLE", "MID", "FAST")
+# the same cell on the top-plate switch: the block's nets of its ports (GATE takes the side's letter),
+# and the prefix of its inner nets
+TOP_PORTS = {"SAMPLE": "TOPSAMPLE", "SAMPLE_B": "TOPSAMPLE_B", "VIN": "VCM", "GATE": "GT", "VDD": "VDD", "VSS": "VSS"}
+TOP_PREFIX = "T"
 
 
 @dataclass

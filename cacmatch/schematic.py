@@ -74,19 +74,20 @@ def booster_nets(letter, top=False):
     """The nets of a booster on one side, of the input gates or of the top-plate switch: the shared
     controls and supplies keep their names, and the inner nets of the top-plate booster take a T."""
     if top:
-        nets = {"SAMPLE": "TOPSAMPLE", "SAMPLE_B": "TOPSAMPLE_B", "VDD": "VDD", "VSS": "VSS", "VIN": "VCM",
-                "GATE": f"GT{letter}"}
+        nets = dict(booster.TOP_PORTS)
+        nets["GATE"] += letter
     else:
         nets = {net: net for net in ("SAMPLE", "SAMPLE_B", "VDD", "VSS")}
         nets["VIN"] = f"VIN{letter}"
         nets["GATE"] = f"G{letter}"
-    nets.update({net: f"{'T' if top else ''}{net}{letter}" for net in booster.INNER_NETS})
+    prefix = booster.TOP_PREFIX if top else ""
+    nets.update({net: f"{prefix}{net}{letter}" for net in booster.INNER_NETS})
     return nets
 
 
 def booster_prefix(letter, top=False):
     """What follows XM or XC in the names of a booster's devices (XMBP..., XMBTP...)."""
-    return f"B{'T' if top else ''}{letter}"
+    return f"B{booster.TOP_PREFIX if top else ''}{letter}"
 
 
 def booster_lines(letter, top=False):

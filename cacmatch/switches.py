@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 
 import gdstk
 
+from . import booster_circuit
 from .layout import LayoutError, kit_cells, snap, snap_up
 
 # finger width at most, per row
@@ -20,12 +21,8 @@ BUSES = ("VREFP", "VIN", "SAMPLE_B", "SAMPLE", "VREFN", "VCM", "TOPSAMPLE", "VDD
 # each boosted gate runs beside the input it follows
 BOOSTED_BUSES = ("VREFP", "VIN", "G", "SAMPLE_B", "SAMPLE", "VREFN", "VCM", "GT", "TOPSAMPLE", "TOPSAMPLE_B",
                  "VDD", "VSS")
-# the bus that each port of the input booster and of the top-plate booster drops onto
+# the bus that each port of the input booster drops onto; the top-plate booster's are its nets
 BOOSTER_BUSES = {"SAMPLE": "SAMPLE", "SAMPLE_B": "SAMPLE_B", "VIN": "VIN", "GATE": "G", "VDD": "VDD", "VSS": "VSS"}
-TOP_BOOSTER_BUSES = {"SAMPLE": "TOPSAMPLE", "SAMPLE_B": "TOPSAMPLE_B", "VIN": "VCM", "GATE": "GT", "VDD": "VDD",
-                     "VSS": "VSS"}
-# the inner nets of the top-plate booster take this prefix
-TOP_PREFIX = "T"
 # from the booster to the row's wells and the array, and from the top bus to the booster
 BOOSTER_GAP = 2.0
 BOOSTER_LIFT = 1.0
@@ -410,7 +407,8 @@ class Switches:
         if self.booster:
             right = min(bus_left, self.info.box[0][0]) - BOOSTER_GAP
             bus_left, right = self.place_booster(right, bus_y, bus_width, bottom, BOOSTER_BUSES, "")
-            bus_left, _ = self.place_booster(right, bus_y, bus_width, bottom, TOP_BOOSTER_BUSES, TOP_PREFIX)
+            bus_left, _ = self.place_booster(right, bus_y, bus_width, bottom, booster_circuit.TOP_PORTS,
+                                             booster_circuit.TOP_PREFIX)
         self.draw_buses(bus_left, bus_y, bus_width)
         self.half.top_x = top_x
 
