@@ -693,9 +693,11 @@ def render(data):
                f"units of {plan.unit_w:g} µm by {plan.unit_l:g} µm at {plan.pitch:g} µm pitch, 2^k units for bit k "
                f"and one termination unit, placed in {PLACEMENT.get(plan.centroid, plan.centroid)} inside "
                f"{plan.dummy_rings} dummy rings. Every bottom plate has its own switches, an `sg13_lv_pmos` to VREFP, "
-               f"an `sg13_lv_nmos` to VREFN and a transmission gate to the input{' of its side' if both else ''}. "
-               f"An `sg13_lv_nmos` on {'each top plate connects it' if both else 'the top plate connects it'} "
-               f"to VCM.\n")
+               f"an `sg13_lv_nmos` to VREFN and "
+               + ("an input NMOS with a boosted gate beside an input PMOS" if plan.booster else "a transmission gate")
+               + f" to the input{' of its side' if both else ''}. An `sg13_lv_nmos`"
+               + (" with a boosted gate" if plan.booster else "")
+               + f" on {'each top plate connects it' if both else 'the top plate connects it'} to VCM.\n")
     out.append(f"While SAMPLE is high, the bottom plates {'of each side track its' if both else 'track the'} input, "
                f"and while TOPSAMPLE is high the top plate{'s are' if both else ' is'} held at VCM. During conversion "
                f"bit k {'of side P ' if both else ''}is driven to VREFP (UPP<k> low) or to VREFN (DNP<k> high)"
@@ -872,9 +874,11 @@ def render(data):
 
     if data.get("track"):
         out.append("## Track phase\n")
+        hold = "a hold that charges the boosters" if plan.booster else "a hold with every plate floating"
         out.append(f"The track testbench (`{benches['track']['deck']}`) steps the input across the whole range in "
-                   "0.5 ns while the block tracks, after a hold that charges the boosters. It forms the charge that "
-                   "each side would hold from its top plate and bottom plates, weighted by their units and referred "
+                   f"0.5 ns while the block tracks, after {hold}. It forms the charge that "
+                   f"{'each side' if plan.differential else 'the block'} would hold from its top plate and bottom "
+                   "plates, weighted by their units and referred "
                    f"to the input, and `{benches['track']['post']}` prints the time from the middle of the input's "
                    "edge after which that sampled value stays within 0.25 LSB of its final value. No row limits it.\n")
         out.append(markdown_table(["corner", "settling to 0.25 LSB (ns)"],

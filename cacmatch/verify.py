@@ -1,3 +1,4 @@
+import os
 import re
 import shlex
 import shutil
@@ -7,7 +8,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import benches, extracted
+from . import benches, datasheet, extracted
 from . import plan as plans
 
 BASE = Path("signoff/cdac10.limits.toml")
@@ -19,6 +20,10 @@ OPTIONS = {"--ktc-max": ("ktc_noise", 1e3), "--dnl3s": ("dnl_3sigma", 1.0), "--i
 # rows that no bench of a characterisation measures
 DROPPED = ("sfdr",)
 NOTICE = "this run characterises the plan {name}; it is not the project's sign-off"
+# benches that the datasheet reads from runs of their own, each through the option of its name,
+# and the datasheet's reader of their figures
+OWN_RUNS = {"track": datasheet.track_figures}
+VERDICT = re.compile(r"^SIGNOFF (\w+)")
 
 
 class VerifyError(Exception):
@@ -115,7 +120,8 @@ def configuration_text(plan, folder, build):
     posts = {"linearity": f"python3 -m cacmatch.post linearity --bits {plan.bits}{sides}",
              "noise": f"python3 -m cacmatch.post noise{sides}",
              "settling": f"python3 -m cacmatch.post settling --bits {plan.bits}{sides}",
-             "energy": f"python3 -m cacmatch.post energy --cell {plan.name} --bits {plan.bits}{sides}"}
+             "energy": f"python3 -m cacmatch.post energy --cell {plan.name} --bits {plan.bits}{sides}",
+             "track": f"python3 -m cacmatch.post track --bits {plan.bits}{sides}"}
     for kind, post in posts.items():
         lines += ["[[bench]]", f'name = "{kind}"', f'deck = "{folder / "benches" / f"{kind}.sp"}"',
                   f'post = "{post}"', ""]
@@ -141,6 +147,59 @@ def prepare(plan, build):
     return config, False
 
 
+def read_config(path):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise VerifyError(f"the configuration {path} can't be read: {error}") from None
+
+
+def row_benches(config):
+    """The benches that the rows of a configuration and of the files it includes name."""
+    data = read_config(config)
+    included = data.get("include", [])
+    rows = list(data.get("spec", []))
+    for path in [included] if isinstance(included, str) else included:
+        rows += read_config(path).get("spec", [])
+    return {str(row.get("figure", "")).partition(".")[0] for row in rows}
+
+
+def stream(command):
+    """Runs a command with its output shown as it comes; its exit code and last line."""
+    last = ""
+    with subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) as process:
+        for line in process.stdout:
+            print(line, end="", flush=True)
+            last = line.rstrip("\n") or last
+    return process.returncode, last
+
+
+def own_runs(signoff, config, limits, report):
+    """The folders of the benches that the datasheet reads from runs of their own, and what went
+    wrong. signoff run leaves out a bench that no row names, so signoff sim runs those at every
+    corner of the configuration, and every corner must have printed its figures."""
+    listed = {entry.get("name") for entry in read_config(config).get("bench", [])}
+    folders = {name: report.parent / "spec" / name for name in OWN_RUNS if name in listed}
+    left = [name for name in folders if name not in row_benches(config)]
+    problem = ""
+    if left:
+        out = Path("build") / "track" / config.stem
+        command = [signoff, "sim", str(config), *left, "--samples", "0",
+                   "-j", str(len(os.sched_getaffinity(0))), "--out", str(out)]
+        print(f"cacmatch verify: {' '.join(['signoff'] + command[1:])}", flush=True)
+        code, _ = stream(command)
+        if code:
+            problem = f"signoff sim of the {' and '.join(left)} testbench exited {code}"
+        folders.update((name, out / "spec" / name) for name in left)
+    try:
+        corners, _ = datasheet.read_limits(limits, read_config(config).get("corner", []))
+        for name, folder in folders.items():
+            OWN_RUNS[name](folder, corners)
+    except datasheet.DatasheetError as error:
+        problem = f"{problem} ({error})" if problem else str(error)
+    return folders, problem
+
+
 def run(arguments):
     try:
         plan = plans.load(arguments.plan)
@@ -156,34 +215,44 @@ def run(arguments):
     if not project:
         print(f"cacmatch verify: {NOTICE.format(name=plan.name)}", flush=True)
     print(f"cacmatch verify: signoff run {config}", flush=True)
-    last = ""
     started = time.time()
-    with subprocess.Popen([signoff, "run", str(config)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          text=True) as process:
-        for line in process.stdout:
-            print(line, end="", flush=True)
-            last = line.rstrip("\n") or last
-    code = process.returncode
+    code, last = stream([signoff, "run", str(config)])
 
     # the datasheet, from the report that the run wrote; signoff writes under the project's build/
     report = Path("build") / "signoff" / config.stem / "report.json"
     limits = Path("signoff") / f"{plan.name}.limits.toml" if project else config.parent / f"{plan.name}.limits.toml"
     # a report older than this run is another run's
-    if report.is_file() and report.stat().st_mtime >= started:
+    if not report.is_file() or report.stat().st_mtime < started:
+        folders, problem = {}, f"this run wrote no {report}"
+    else:
+        try:
+            folders, problem = own_runs(signoff, config, limits, report)
+        except VerifyError as error:
+            folders, problem = {}, str(error)
+    if not problem:
         out = Path("doc") / f"{plan.name}.md" if project else config.parent / f"{plan.name}.md"
         command = [sys.executable, "-m", "cacmatch.datasheet", "--report", str(report), "--out", str(out),
                    "--plan", str(plan.source), "--schematic", str(build / f"{plan.name}.spice"),
                    "--limits", str(limits), "--config", str(config)]
+        for bench, folder in folders.items():
+            command += [f"--{bench}", str(folder)]
         if not project:
             command += ["--note", NOTICE.format(name=plan.name).capitalize() + "."]
         written = subprocess.run(command, capture_output=True, text=True)
         print((written.stdout + written.stderr).rstrip(), flush=True)
-        if written.returncode and not code:
-            code = written.returncode
-    else:
-        print(f"cacmatch verify: this run wrote no {report}, so no datasheet was written", flush=True)
-        code = code or 1
+        if written.returncode:
+            lines = written.stderr.strip().splitlines() or [f"it exited {written.returncode}"]
+            problem = f"the datasheet writer stopped ({lines[-1].removeprefix('cacmatch datasheet: ')})"
     if not project:
         print(f"cacmatch verify: {NOTICE.format(name=plan.name)}", flush=True)
+
+    # a sign-off that passed must not end the output when its datasheet was not written
+    if problem:
+        print(f"cacmatch verify: {problem}, so no datasheet was written", flush=True)
+        if not code:
+            match = VERDICT.match(last)
+            verdict = match.group(1) if match else f"'{last}'"
+            last = f"cacmatch verify failed after the sign-off's verdict {verdict}: {problem}"
+            code = 1
     print(last, flush=True)
     return code

@@ -74,7 +74,8 @@ def test_passing_run_without_a_report_fails(placed, tmp_path):
     result = verify_command(plan.source, build, path=stub(tmp_path / "bin", "SIGNOFF PASS cdac5se", 0))
     assert result.returncode == 1
     assert "so no datasheet was written" in result.stdout
-    assert result.stdout.splitlines()[-1] == "SIGNOFF PASS cdac5se"
+    assert result.stdout.splitlines()[-1] == ("cacmatch verify failed after the sign-off's verdict PASS: "
+                                              "this run wrote no build/signoff/cdac5se/report.json")
 
 
 def test_configuration_of_a_plan(placed):
@@ -85,9 +86,10 @@ def test_configuration_of_a_plan(placed):
     data = tomllib.loads(config.read_text())
     assert [cell["name"] for cell in data["cell"]] == ["cdac5se", "cdac5se_array"]
     benches = {bench["name"]: bench for bench in data["bench"]}
-    assert set(benches) == {"linearity", "noise", "settling", "energy"}
+    assert set(benches) == {"linearity", "noise", "settling", "energy", "track"}
     assert benches["linearity"]["post"].endswith("--bits 5 --sides 1")
     assert benches["energy"]["post"].endswith("--cell cdac5se --bits 5 --sides 1")
+    assert benches["track"]["post"] == "python3 -m cacmatch.post track --bits 5 --sides 1"
     for bench in benches.values():
         assert (ROOT / bench["deck"]).is_file() or os.path.isfile(bench["deck"])
     limits = tomllib.loads((config.parent / "cdac5se.limits.toml").read_text())
@@ -169,3 +171,143 @@ def test_a_report_older_than_the_run_is_not_read(placed, tmp_path):
             report.write_bytes(kept)
     assert result.returncode == 1
     assert "so no datasheet was written" in result.stdout
+
+
+FIGURE = "track_settle_ns = 9.330000e+00\n"
+
+
+def stand_in(folder, last, code, track, sim_code=0):
+    """A stand-in for signoff on PATH. Its run writes an empty report and prints a verdict, and its
+    sim writes the post.log of each corner of track (None for no run) and records its arguments."""
+    folder.mkdir(parents=True, exist_ok=True)
+    script = folder / "signoff"
+    script.write_text(f"""#!{sys.executable}
+import shutil, sys
+from pathlib import Path
+words = sys.argv[1:]
+if words[0] == "run":
+    print("signoff stand-in: run", words[1])
+    report = Path("build") / "signoff" / Path(words[1]).stem / "report.json"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text("{{}}")
+    print({last!r})
+    sys.exit({code})
+(Path({str(folder)!r}) / "sim.txt").write_text(" ".join(words))
+out = Path(words[words.index("--out") + 1])
+shutil.rmtree(out, ignore_errors=True)
+for corner, text in {track!r}.items():
+    run = out / "spec" / "track" / corner
+    run.mkdir(parents=True)
+    if text is not None:
+        (run / "post.log").write_text(text)
+print("signoff stand-in: sim done")
+sys.exit({sim_code})
+""")
+    script.chmod(0o755)
+    return f"{folder}:{os.path.dirname(sys.executable)}:/usr/bin:/bin"
+
+
+@pytest.fixture
+def own_folders():
+    """The report and track runs that a stand-in writes under the project's build/, removed after."""
+    report = ROOT / "build" / "signoff" / "cdac5se" / "report.json"
+    kept = report.read_bytes() if report.is_file() else None
+    yield
+    shutil.rmtree(ROOT / "build" / "track" / "cdac5se", ignore_errors=True)
+    if kept is None:
+        report.unlink(missing_ok=True)
+    else:
+        report.write_bytes(kept)
+
+
+def every_corner(text=FIGURE):
+    return {"tt": text, "ss": text, "ff": text}
+
+
+def test_the_track_testbench_runs_through_signoff_sim(placed, tmp_path, own_folders):
+    plan, build = placed
+    path = stand_in(tmp_path / "bin", "SIGNOFF PASS cdac5se", 0, every_corner())
+    result = verify_command(plan.source, build, path=path)
+    words = (tmp_path / "bin" / "sim.txt").read_text().split()
+    config = str(build / "verify" / "cdac5se" / "cdac5se.toml")
+    assert words[:5] == ["sim", config, "track", "--samples", "0"]
+    assert words[words.index("--out") + 1] == "build/track/cdac5se"
+    assert "signoff stand-in: sim done" in result.stdout
+
+    # the stand-in's report is empty, so the datasheet stops after the track runs were read
+    assert result.returncode == 1
+    last = result.stdout.splitlines()[-1]
+    assert last.startswith("cacmatch verify failed after the sign-off's verdict PASS: the datasheet writer stopped (")
+    assert "report.json has no figures and checks" in last
+
+
+@pytest.mark.parametrize("track, says", [
+    ({"tt": FIGURE, "ss": FIGURE}, "there is no run at ff in build/track/cdac5se/spec/track"),
+    ({"tt": FIGURE, "ss": None, "ff": FIGURE}, "the log build/track/cdac5se/spec/track/ss/post.log does not exist"),
+    ({"tt": "cacmatch post: the record ends 2 ns after the step\n", "ss": FIGURE, "ff": FIGURE},
+     "build/track/cdac5se/spec/track/tt/post.log lacks track_settle_ns"),
+    ({"tt": FIGURE, "ss": "track_settle_ns = fast\n", "ff": FIGURE},
+     "build/track/cdac5se/spec/track/ss/post.log: track_settle_ns is printed twice or is not a number"),
+    ({"tt": FIGURE, "ss": FIGURE, "ff": FIGURE + FIGURE},
+     "build/track/cdac5se/spec/track/ff/post.log: track_settle_ns is printed twice or is not a number"),
+])
+def test_a_missing_or_garbled_track_run_fails(placed, tmp_path, own_folders, track, says):
+    plan, build = placed
+    result = verify_command(plan.source, build, path=stand_in(tmp_path / "bin", "SIGNOFF PASS cdac5se", 0, track))
+    assert result.returncode == 1
+    last = result.stdout.splitlines()[-1]
+    assert last == f"cacmatch verify failed after the sign-off's verdict PASS: {says}"
+    assert "SIGNOFF PASS" not in last
+
+
+def test_a_failing_signoff_sim_fails(placed, tmp_path, own_folders):
+    plan, build = placed
+    path = stand_in(tmp_path / "bin", "SIGNOFF OPEN cdac5se", 0, every_corner(), sim_code=1)
+    result = verify_command(plan.source, build, path=path)
+    assert result.returncode == 1
+    assert result.stdout.splitlines()[-1] == ("cacmatch verify failed after the sign-off's verdict OPEN: "
+                                              "signoff sim of the track testbench exited 1")
+
+
+def test_a_failing_sign_off_keeps_its_verdict_last(placed, tmp_path, own_folders):
+    plan, build = placed
+    result = verify_command(plan.source, build, path=stand_in(tmp_path / "bin", "SIGNOFF FAIL cdac5se", 1, {}))
+    assert result.returncode == 1
+    lines = result.stdout.splitlines()
+    assert lines[-1] == "SIGNOFF FAIL cdac5se"
+    assert ("cacmatch verify: there is no run at tt in build/track/cdac5se/spec/track, so no datasheet was written"
+            in lines)
+
+
+def test_a_bench_that_a_row_names_is_read_from_the_sign_off(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "settle"\nfigure = "track.track_settle_ns"\n')
+    config = tmp_path / "config.toml"
+    config.write_text('include = ["limits.toml"]\n[[bench]]\nname = "track"\n')
+    assert verify.row_benches(config) == {"track"}
+    monkeypatch.setattr(verify, "OWN_RUNS", {"track": lambda folder, corners: None})
+    monkeypatch.setattr(verify.datasheet, "read_limits", lambda path, added: ([], []))
+    report = tmp_path / "build" / "signoff" / "config" / "report.json"
+    folders, problem = verify.own_runs("/nonexistent/signoff", config, tmp_path / "limits.toml", report)
+    assert folders == {"track": report.parent / "spec" / "track"} and problem == ""
+
+
+def test_a_configuration_without_the_bench_runs_nothing(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    config = tmp_path / "config.toml"
+    config.write_text('[[bench]]\nname = "noise"\n')
+    monkeypatch.setattr(verify.datasheet, "read_limits", lambda path, added: ([], []))
+    assert verify.own_runs("/nonexistent/signoff", config, tmp_path / "limits.toml", tmp_path / "report.json") \
+        == ({}, "")
+
+
+def test_a_garbled_include_is_refused(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "limits.toml").write_text("[[spec]\n")
+    config = tmp_path / "config.toml"
+    config.write_text('include = "limits.toml"\n')
+    with pytest.raises(verify.VerifyError, match="limits.toml can't be read"):
+        verify.row_benches(config)
+    (tmp_path / "limits.toml").unlink()
+    with pytest.raises(verify.VerifyError, match="limits.toml can't be read"):
+        verify.row_benches(config)

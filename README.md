@@ -68,13 +68,19 @@ tests/cases/klayout_lvs_cdac4se_array.cir is a 4-bit single-ended array written 
 
     python -m cacmatch.benches designs/cdac9.yaml
 
-The generator reads a plan of 4 to 12 bits, single-ended or differential, and writes benches/NAME/linearity.sp, noise.sp, settling.sp, energy.sp and sfdr.sp around the extracted block (`make benches`, `--out` names another folder). The decks of cdac10 and cdac8 are committed, say in their second line what generated them, and a test requires the generator to write them unchanged.
+The generator reads a plan of 4 to 12 bits, single-ended or differential, and writes benches/NAME/linearity.sp, noise.sp, settling.sp, energy.sp, sfdr.sp and track.sp around the extracted block (`make benches`, `--out` names another folder). The decks of cdac10 and cdac8 are committed, say in their second line what generated them, and a test requires the generator to write them unchanged.
 
 ### cacmatch verify
 
     cacmatch verify designs/cdac10.yaml
 
-For cdac10 the command runs `signoff run signoff/cdac10.toml` unchanged and writes doc/cdac10.md, and a plan of cdac8 runs signoff/cdac8.toml in the same way. Any other plan must have been written by `cacmatch size` and built by `cacmatch place`. For such a plan the command writes a configuration under build/verify/NAME/ and runs signoff on it. The configuration holds the limits of the plan's own specification (the values given to `cacmatch size`, and cdac10's rows for the rest), the kit's tt, ss and ff corners, 40 samples and the decks that the generator writes for the plan. The command says that the run characterises the plan and is not the project's sign-off. The configuration also holds the project's six faults of signoff/cdac10.toml, each built by placing the plan, so the same faults run on every design. The command shows signoff's output as it comes, writes the datasheet into build/verify/NAME/NAME.md, ends with signoff's last line and exits with signoff's exit code. A run that writes no report of its own, or a datasheet that can't be written, makes the exit code non-zero.
+For cdac10 the command runs `signoff run signoff/cdac10.toml` unchanged and writes doc/cdac10.md, and a plan of cdac8 runs signoff/cdac8.toml in the same way. Any other plan must have been written by `cacmatch size` and built by `cacmatch place`. For such a plan the command writes a configuration under build/verify/NAME/ and runs signoff on it. The configuration holds the limits of the plan's own specification (the values given to `cacmatch size`, and cdac10's rows for the rest), the kit's tt, ss and ff corners, 40 samples and the generator's decks of the plan other than the SFDR testbench, which has no row there. The command says that the run characterises the plan and is not the project's sign-off. The configuration also holds the project's six faults of signoff/cdac10.toml, each built by placing the plan, so the same faults run on every design. The command shows signoff's output as it comes. `signoff run` leaves out a testbench that no row uses, so the command then runs every such testbench that the datasheet reads (the track testbench today) with `signoff sim CONFIG track --samples 0` into build/track/NAME, at every corner of the configuration, and shows that output too. It writes the datasheet, into doc/NAME.md for a block of the project and into build/verify/NAME/NAME.md for any other plan, ends with signoff's last line and exits with signoff's exit code.
+
+The datasheet is not written when the sign-off wrote no report of its own, when `signoff sim` fails, or when a corner of the track testbench has no run or printed no single `track_settle_ns`. The command then exits non-zero, and where the sign-off had exited 0 its last line names the verdict and what went wrong instead of repeating the verdict, for example:
+
+    cacmatch verify failed after the sign-off's verdict PASS: there is no run at ff in build/track/cdac10/spec/track
+
+A datasheet that can't be written for another reason ends the same way, with the datasheet writer's message.
 
 In `.ci/run` on a clean clone of commit 4db0a96, held to two cores, sizing (20 model sets, 40 unit samples), placing and verifying the 6-bit single-ended plan cdac6se took 77 s and ended in SIGNOFF PASS, every row met at tt, ss and ff and over 40 samples. On the same clone, after that run, `cacmatch verify designs/cdac10.yaml` and `cacmatch verify designs/cdac8.yaml` each ended in SIGNOFF PASS and wrote doc/cdac10.md and doc/cdac8.md, the committed datasheets. The comparison with the earlier run in doc/cdac10.md was then added by `python -m cacmatch.datasheet --design cdac10 --earlier ...`. doc/cdac10.md was written again, with its SFDR section, by `python -m cacmatch.datasheet --design cdac10 --earlier ...` from the sign-off of `.ci/run` on a clean clone of 9650fc9 on eight cores, after a fast-forward of that clone to b32b648, whose commits since 9650fc9 change only documents. Every binding row of that run equals the run of 4db0a96.
 
@@ -93,7 +99,8 @@ In `.ci/run` on a clean clone of commit 4db0a96, held to two cores, sizing (20 m
 | `make report` | extracts the layout of cdac10 and writes doc/cdac10_array.md, the study of its capacitances |
 | `make signoff` | builds the layout when needed and runs `signoff run signoff/DESIGN.toml` |
 | `make verify DESIGN=...` | calls `cacmatch verify designs/DESIGN.yaml` |
-| `make datasheet` | writes doc/DESIGN.md and its two plots from the last sign-off run in build/signoff/DESIGN |
+| `make track` | runs the track testbench of `DESIGN` with `signoff sim` at every corner into build/track/DESIGN |
+| `make datasheet` | writes doc/DESIGN.md and its plots from the last sign-off run in build/signoff/DESIGN and the track runs in build/track/DESIGN |
 | `make clean` | removes build/ |
 
 `DESIGN` is cdac10 unless it is set, as in `make signoff DESIGN=cdac8`. A second `make` does nothing until a source file or the plan changes.
@@ -261,7 +268,7 @@ benches/cdac10/sfdr.sp drives the inputs with a sine of 31 cycles in 64 samples 
 
 With `--stress` the same command holds every device of the sampling network, the input gates, the top-plate switches and both boosters, to the kit's rating. The deck lists each device in a `* stress device` line and prints, after the run, the largest |Vgs|, |Vgd| and |Vds| of each over the whole transient, computed in the .control section. cacmatch/stress.py reads the rating from the safe-operating-area parameters VGS_MAX, VGD_MAX and VDS_MAX of the kit's PSP parameter file (sg13g2_moslv_parm.lib), which give 1.6 V for `sg13_lv_nmos` and `sg13_lv_pmos`, and fails when any value exceeds it. It prints `stress_max_v` and `stress_margin_v`. ngspice reads an inner node with brackets, such as `xdut.bp[9]`, only when quoted, which tests/cases/stress_brackets.sp shows. The kit's gate-bulk and drain-bulk ratings are not held, because a bootstrapped NMOS with its bulk on VSS exceeds them while its channel conducts.
 
-benches/cdac10/track.sp measures the track phase. The block tracks from the operating point, holds from 50 ns with every plate floating so that the boosters charge, and tracks again from 250 ns with the SFDR testbench's order of phases. At 350 ns the input of side P steps from VREFN to VREFP in 0.5 ns and that of side N the other way, and the record runs on for 1200 ns with a maximum step of 100 ps. The transmission gates of cdac8 take about 250 ns at ss. The .control section forms, for each side, the error of the charge that the side would hold, referred to its input: the top plate's distance from VCM less each bottom plate's distance from the input, weighted by the plate's units over 1024. `python3 -m cacmatch.post track` takes the start at the middle of the input's edge and the LSB as 2 VREF / 1024 across both sides, and prints `track_settle_ns`, the time after which the differential error stays within 0.25 LSB of its final value. It refuses a step smaller than 0.9 of VREF, a falling step, a record that ends too soon after the settling instant, and a missing, truncated or garbled record. No row limits the figure, and `signoff run` leaves out a testbench that no row uses, so `make track` runs it with `signoff sim --samples 0` at every corner of the configuration into build/track/DESIGN and fails unless every corner printed its figure. `.ci/run` runs it after each block's sign-off, and `make datasheet` reads it. `cacmatch verify` does not run it.
+benches/cdac10/track.sp measures the track phase. The block tracks from the operating point, holds from 50 ns with every plate floating so that the boosters charge, and tracks again from 250 ns with the SFDR testbench's order of phases. At 350 ns the input of side P steps from VREFN to VREFP in 0.5 ns and that of side N the other way, and the record runs on for 1200 ns with a maximum step of 100 ps. The transmission gates of cdac8 take about 250 ns at ss. The .control section forms, for each side, the error of the charge that the side would hold, referred to its input: the top plate's distance from VCM less each bottom plate's distance from the input, weighted by the plate's units over 1024. `python3 -m cacmatch.post track` takes the start at the middle of the input's edge and the LSB as 2 VREF / 1024 across both sides, and prints `track_settle_ns`, the time after which the differential error stays within 0.25 LSB of its final value. It refuses a step smaller than 0.9 of VREF, a falling step, a record that ends too soon after the settling instant, and a missing, truncated or garbled record. No row limits the figure, and `signoff run` leaves out a testbench that no row uses, so `make track` runs it with `signoff sim --samples 0` at every corner of the configuration into build/track/DESIGN and fails unless every corner printed its figure. `.ci/run` runs it after each block's sign-off, `make datasheet` reads it, and `cacmatch verify` runs it in the same way before it writes the datasheet.
 
 The bench's own floor was measured on an ideal stand-in of the block with linear switches (tests/test_benches.py): 135.6 dB for cdac10 and 126.2 dB for a 5-bit single-ended plan in a run of that test on commit 3cde308, against the 90 dB that the test requires. The sampling phases are written out point by point. With periodic pulse sources that start in the track phase, ngspice missed the breakpoints of some periods, and single held values of the ideal block moved by up to 0.7 mV, which left a floor of 77.6 dB. ngspice 45 stalls between 8 and 9 µs on the 12-bit stand-in, so that plan is not run. The post-processing is compared with synthetic records whose third harmonic lies at −66.05 and −65.95 dBc (tests/test_post_sfdr.py). cacmatch/tracking.py gives the hand estimate of the third harmonic from the on-resistance of each transmission gate against its input voltage, measured by a DC sweep in ngspice (tests/cases/tg_sweep.sp), with each plate's time constant over its units and wiring. At ss it gives −33.8 dBc against −36.4 dBc from the bench, and tests/test_tracking.py requires 6 dB. At tt it gives −53.5 dBc against −59.9 dBc, 6.4 dB apart, which no test holds. The wiring of designs/cdac10_loads.yaml counts the coupling between bottom plates in full, but during tracking the coupled plates move with the same input. With the wiring left out the estimate is −40.6 dBc at ss and −61.2 dBc at tt, so the bench lies between the two bounds at both corners.
 
@@ -357,6 +364,6 @@ These tools come with the machine and are not installed by the project. `PDK_ROO
 
 ## CI
 
-CI runs .ci/run, which creates the virtual environment, builds every layout from a clean build/, runs `make test` and then the whole sign-off of cdac10 and of cdac8. It then sizes a 6-bit single-ended plan (cdac6se, written to build/verify_plan), places it and runs `cacmatch verify` on it. It fails when the tests, either sign-off or that characterisation fail, and closes with the wall time of one Monte Carlo sample of each linearity testbench, signoff/pending, tests/misses.txt and the time of each stage.
+CI runs .ci/run, which creates the virtual environment, builds every layout from a clean build/, runs `make test` and then, for cdac10 and for cdac8, the whole sign-off, the track testbench (`make track`) and the datasheet of that run, written into build/datasheet/ so that the committed one is left as it is. It then sizes a 6-bit single-ended plan (cdac6se, written to build/verify_plan), places it and runs `cacmatch verify` on it. It fails when the tests, either sign-off, a track testbench, a datasheet or that characterisation fail, and closes with the wall time of one Monte Carlo sample of each linearity testbench, signoff/pending, tests/misses.txt and the time of each stage.
 
 `.ci/run` on a clean clone of commit 4db0a96, held to two cores with `taskset -c 0,1` and run with an empty HOME, passed in 30 min 31 s: 21 s for the virtual environment, 12 s to build, 470 s of `make test`, 881 s for the sign-off of cdac10, 370 s for that of cdac8 and 77 s to size, place and verify cdac6se. The sign-off of cdac10 stays inside its target of 15 minutes on two cores. That of cdac8 took longer than its target of 5 minutes (design review R14) once the three crossing corners and the energy testbench were added, against 236 s with three corners and no energy testbench in the run of 1c798d5. One Monte Carlo sample of the linearity testbench took 16.2 s of wall time for cdac10 and 7.0 s for cdac8. With two boosters a side on cdac10, `.ci/run` on a clean clone of b24326a held to two cores with `taskset -c 6,7`, while two eight-core runs of `.ci/run` shared the machine, took 56 min 37 s: 503 s of `make test`, 2294 s for the sign-off of cdac10, 117 s for its track testbench, 304 s for the sign-off of cdac8, 37 s for its track testbench and 108 s for cdac6se. It failed at the track testbench of cdac8, which 262b225 mends. The sign-off of cdac10 misses its target of 15 minutes (design review R14).
