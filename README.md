@@ -82,7 +82,7 @@ The datasheet is not written when the sign-off wrote no report of its own, when 
 
 A datasheet that can't be written for another reason ends the same way, with the datasheet writer's message.
 
-In `.ci/run` on a clean clone of commit 4db0a96, held to two cores, sizing (20 model sets, 40 unit samples), placing and verifying the 6-bit single-ended plan cdac6se took 77 s and ended in SIGNOFF PASS, every row met at tt, ss and ff and over 40 samples. On the same clone, after that run, `cacmatch verify designs/cdac10.yaml` and `cacmatch verify designs/cdac8.yaml` each ended in SIGNOFF PASS and wrote doc/cdac10.md and doc/cdac8.md, the committed datasheets. The comparison with the earlier run in doc/cdac10.md was then added by `python -m cacmatch.datasheet --design cdac10 --earlier ...`. doc/cdac10.md was written again, with its SFDR section, by `python -m cacmatch.datasheet --design cdac10 --earlier ...` from the sign-off of `.ci/run` on a clean clone of 9650fc9 on eight cores, after a fast-forward of that clone to b32b648, whose commits since 9650fc9 change only documents. Every binding row of that run equals the run of 4db0a96.
+In `.ci/run` on a clean clone of commit 4db0a96, held to two cores, sizing (20 model sets, 40 unit samples), placing and verifying the 6-bit single-ended plan cdac6se took 77 s and ended in SIGNOFF PASS, every row met at tt, ss and ff and over 40 samples. On the same clone, after that run, `cacmatch verify designs/cdac10.yaml` and `cacmatch verify designs/cdac8.yaml` each ended in SIGNOFF PASS and wrote doc/cdac10.md and doc/cdac8.md, the committed datasheets. The comparison with the earlier run in doc/cdac10.md was then added by `python -m cacmatch.datasheet --design cdac10 --earlier ...`. doc/cdac10.md was written again, with its SFDR section, by `python -m cacmatch.datasheet --design cdac10 --earlier ...` from the sign-off of `.ci/run` on a clean clone of 9650fc9 on eight cores, after a fast-forward of that clone to b32b648, whose commits since 9650fc9 change only documents. Every binding row of that run equals the run of 4db0a96. The committed doc/cdac10.md and doc/cdac8.md were written last by `make` and then `cacmatch verify designs/cdac10.yaml` (677 s on eight cores) and `cacmatch verify designs/cdac8.yaml` (144 s) on a clean clone of 2476767 with an empty HOME, each of which ended in SIGNOFF PASS with exit 0. They hold the track phase at every corner, and doc/cdac10.md no longer holds the comparison with the run of 1c798d5, which doc/history.md keeps.
 
 ## Makefile targets
 

@@ -96,3 +96,16 @@ The first plan of cdac8 had no wiring on its bottom plates. Its block, extracted
 Every planted fault of cdac10 ran on cdac8 as well and was caught. The `switching_energy` row had no bench then, which signoff noted. The sign-off of cdac8 took 236 s in that run, inside the 5 minutes of its target on two cores, and one Monte Carlo sample of its linearity bench took 5.1 s of ngspice analysis time, against 14.2 s for cdac10. The whole of `.ci/run` took 22 min 20 s, of which `make test` took 518 s, the sign-off of cdac10 552 s and that of cdac8 236 s.
 
 In the same run the second methods of tests/test_cdac8.py gave these figures. The bench weights lay within 0.0047 LSB of the summed capacitances (bit 7). The noise bench read 75.05, 68.16 and 85.91 µV at tt, ss and ff against 69.26, 63.32 and 79.26 µV from sqrt(2kT/C_top), 7.6 to 8.4 % above, where cdac10 reads 6 to 7 % above. The settling bench read 22.14 ns at ss against 19.96 ns by hand.
+
+## cdac10 against the run of 1c798d5
+
+Until 2476767, doc/cdac10.md closed with a comparison of its rows with the earlier sign-off of cdac10 in `.ci/run` on a clean clone of 1c798d5, held to two cores, at tt, ss and ff, which `python -m cacmatch.datasheet --earlier` added. `cacmatch verify` writes the datasheet without it, and the earlier report.json is not kept, so the table is kept here as the datasheet of the run of 262b225 gave it.
+
+| row | run of 1c798d5 | run of 262b225 | change |
+| --- | --- | --- | --- |
+| `dnl_nominal` | 0.0271864 LSB | 0.0264668 LSB | -2.65 % |
+| `inl_nominal` | 0.0165864 LSB | 0.0185559 LSB | +11.9 % |
+| `dnl_3sigma` | 0.264607 LSB | 0.281839 LSB | +6.51 % |
+| `inl_3sigma` | 0.17383 LSB | 0.193019 LSB | +11 % |
+| `ktc_noise` | 0.0427548 mV | 0.0410766 mV | -3.93 % |
+| `msb_settling` | 22.2973 ns | 22.2917 ns | -0.025 % |
