@@ -216,7 +216,11 @@ open item stands in ``signoff/pending``.
        shared those cores, and the SFDR deck alone took 1896 s of ngspice analysis time over
        its six corners in the eight-core run of the same commit, against 500 s for the energy
        deck and 974 s for the 46 linearity runs. The target of 15 minutes is missed. A record
-       of 15 cycles in 32 samples, which this row allows, is not yet tried.
+       of 15 cycles in 32 samples, which this row allows, is not yet tried. In ``.ci/run`` on
+       a clean clone of 24467ad held to two cores, with a six-core run of the same commit on the
+       other cores for its first 27 minutes, the sign-off of cdac10 took 2157 s and its track
+       testbench 178 s, that of cdac8 356 s and 54 s, ``make test`` 588 s and cdac6se 120 s,
+       and the whole run 58 min 14 s.
    * - R15
      - high
      - A bootstrapped input switch at ff and -1 dBFS sees about 2.6 V from gate to plate at the

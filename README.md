@@ -366,4 +366,4 @@ These tools come with the machine and are not installed by the project. `PDK_ROO
 
 CI runs .ci/run, which creates the virtual environment, builds every layout from a clean build/, runs `make test` and then, for cdac10 and for cdac8, the whole sign-off, the track testbench (`make track`) and the datasheet of that run, written into build/datasheet/ so that the committed one is left as it is. It then sizes a 6-bit single-ended plan (cdac6se, written to build/verify_plan), places it and runs `cacmatch verify` on it. It fails when the tests, either sign-off, a track testbench, a datasheet or that characterisation fail, and closes with the wall time of one Monte Carlo sample of each linearity testbench, signoff/pending, tests/misses.txt and the time of each stage.
 
-`.ci/run` on a clean clone of commit 4db0a96, held to two cores with `taskset -c 0,1` and run with an empty HOME, passed in 30 min 31 s: 21 s for the virtual environment, 12 s to build, 470 s of `make test`, 881 s for the sign-off of cdac10, 370 s for that of cdac8 and 77 s to size, place and verify cdac6se. The sign-off of cdac10 stays inside its target of 15 minutes on two cores. That of cdac8 took longer than its target of 5 minutes (design review R14) once the three crossing corners and the energy testbench were added, against 236 s with three corners and no energy testbench in the run of 1c798d5. One Monte Carlo sample of the linearity testbench took 16.2 s of wall time for cdac10 and 7.0 s for cdac8. With two boosters a side on cdac10, `.ci/run` on a clean clone of b24326a held to two cores with `taskset -c 6,7`, while two eight-core runs of `.ci/run` shared the machine, took 56 min 37 s: 503 s of `make test`, 2294 s for the sign-off of cdac10, 117 s for its track testbench, 304 s for the sign-off of cdac8, 37 s for its track testbench and 108 s for cdac6se. It failed at the track testbench of cdac8, which 262b225 mends. The sign-off of cdac10 misses its target of 15 minutes (design review R14).
+`.ci/run` on a clean clone of commit 4db0a96, held to two cores with `taskset -c 0,1` and run with an empty HOME, passed in 30 min 31 s: 21 s for the virtual environment, 12 s to build, 470 s of `make test`, 881 s for the sign-off of cdac10, 370 s for that of cdac8 and 77 s to size, place and verify cdac6se. The sign-off of cdac10 stays inside its target of 15 minutes on two cores. That of cdac8 took longer than its target of 5 minutes (design review R14) once the three crossing corners and the energy testbench were added, against 236 s with three corners and no energy testbench in the run of 1c798d5. One Monte Carlo sample of the linearity testbench took 16.2 s of wall time for cdac10 and 7.0 s for cdac8. With two boosters a side on cdac10, `.ci/run` on a clean clone of b24326a held to two cores with `taskset -c 6,7`, while two eight-core runs of `.ci/run` shared the machine, took 56 min 37 s: 503 s of `make test`, 2294 s for the sign-off of cdac10, 117 s for its track testbench, 304 s for the sign-off of cdac8, 37 s for its track testbench and 108 s for cdac6se. It failed at the track testbench of cdac8, which 262b225 mends. The sign-off of cdac10 misses its target of 15 minutes (design review R14). On a clean clone of 24467ad with an empty HOME, `.ci/run` held to two cores (`taskset -c 0,1`) passed in 58 min 14 s, while a six-core run of the same commit shared the machine for its first 27 minutes. Its stages took 24 s for the virtual environment (target 1 minute), 15 s to build (1 minute), 588 s of `make test` (8 minutes), 2157 s for the sign-off of cdac10 and 178 s for its track testbench (15 minutes together), 356 s for the sign-off of cdac8 and 54 s for its track testbench (5 minutes together), 1 s for each datasheet and 120 s to size, place and verify cdac6se (2 minutes), which now includes its track testbench. `make test` and both blocks miss their targets. The six-core run (`taskset -c 2-7`) passed in 27 min 15 s.
