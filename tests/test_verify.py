@@ -155,20 +155,13 @@ def test_no_project_faults_is_refused(placed, tmp_path, monkeypatch):
         verify.prepare(plan, build)
 
 
-def test_a_report_older_than_the_run_is_not_read(placed, tmp_path):
+def test_a_report_older_than_the_run_is_not_read(placed, tmp_path, own_folders):
     plan, build = placed
     report = ROOT / "build" / "signoff" / "cdac5se" / "report.json"
     report.parent.mkdir(parents=True, exist_ok=True)
-    kept = report.read_bytes() if report.is_file() else None
     report.write_text("{}")
     os.utime(report, (0, 0))
-    try:
-        result = verify_command(plan.source, build, path=stub(tmp_path / "bin", "SIGNOFF PASS cdac5se", 0))
-    finally:
-        if kept is None:
-            report.unlink()
-        else:
-            report.write_bytes(kept)
+    result = verify_command(plan.source, build, path=stub(tmp_path / "bin", "SIGNOFF PASS cdac5se", 0))
     assert result.returncode == 1
     assert "so no datasheet was written" in result.stdout
 
