@@ -15,6 +15,7 @@ KEPT_OUT = ("--out", "--build")
 
 def place(arguments):
     plan = plans.load(arguments.plan)
+    plans.binary_only(plan, "cacmatch place")
     if arguments.centroid:
         plan.centroid = arguments.centroid
     if arguments.dummy_rings is not None:
@@ -70,6 +71,13 @@ def voltage(text):
         raise argparse.ArgumentTypeError(f"'{text}' is not a voltage such as 0.35m") from None
 
 
+def capacitance(text):
+    try:
+        return extracted.value(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a capacitance such as 20f") from None
+
+
 def size_plan(arguments):
     result = size.size(arguments)
     for line in result.lines:
@@ -114,7 +122,7 @@ def sensitivity(arguments):
 
 
 def parser():
-    parser = argparse.ArgumentParser(prog="cacmatch", description="binary capacitor DACs for SAR ADCs")
+    parser = argparse.ArgumentParser(prog="cacmatch", description="capacitor DACs for SAR ADCs")
     commands = parser.add_subparsers(dest="command", required=True)
 
     placer = commands.add_parser("place", help="place and route the capacitor arrays of a plan")
@@ -153,8 +161,15 @@ def parser():
     sizer.add_argument("--mc-samples", type=int, default=200, help="ngspice samples of one unit for A_C")
     sizer.add_argument("--seed", type=int, default=1)
     sizer.add_argument("--step", type=float, default=0.05, help="unit side step, um")
-    sizer.add_argument("--largest", type=float, default=20.0, help="largest unit side tried, um")
-    sizer.add_argument("--dummy-rings", type=int, default=2)
+    sizer.add_argument("--largest", type=float,
+                       help="largest unit side tried, um; default 20, and 40 for the upper unit of a split array")
+    sizer.add_argument("--dummy-rings", type=int, help="dummy rings round each array; default 2, and 1 for a split array")
+    sizer.add_argument("--split", type=int, metavar="LOWER",
+                       help="a split array: LOWER bits in the lower sub-array behind a bridge capacitor, the rest "
+                            "and one redundant step in the upper sub-array, sampled through boosted switches")
+    sizer.add_argument("--cp", type=capacitance,
+                       help="parasitic of the lower top plate for the bridge of a split array, as 20f; "
+                            "default an estimate of 20 fF until the extracted layout gives it")
     sizer.add_argument("--centroid", choices=["2d", "1d"], default="2d")
     sizer.add_argument("--name")
     sizer.add_argument("--out")
