@@ -34,11 +34,16 @@ build/%.gds build/%.spice build/%_array.gds build/%_array.spice build/%_array.pn
 	$(BIN)/python -m cacmatch place designs/$*.yaml --centroid 2d --dummy-rings 2
 
 # the plan is committed, and a test requires this command to write it unchanged; cdac10, the block
-# with an SFDR row, samples through bootstrapped input switches
+# with an SFDR row, samples through bootstrapped input switches. cdac12 is a split array with six lower
+# bits, and its bottom-plate loads wait for its layout
 SIZING_cdac10 = --booster
+SIZING_cdac12 = --split 6
+KTC_MAX = 0.35m
+KTC_MAX_cdac12 = 0.2m
 plan: $(INSTALLED)
-	$(BIN)/python -m cacmatch size --kit ihp-sg13g2 --bits $(BITS) --vref 1.2 --diff --ktc-max 0.35m --dnl3s 0.5 \
-		--loads designs/$(DESIGN)_loads.yaml $(SIZING_$(DESIGN))
+	$(BIN)/python -m cacmatch size --kit ihp-sg13g2 --bits $(BITS) --vref 1.2 --diff \
+		--ktc-max $(or $(KTC_MAX_$(DESIGN)),$(KTC_MAX)) --dnl3s 0.5 \
+		$(if $(wildcard designs/$(DESIGN)_loads.yaml),--loads designs/$(DESIGN)_loads.yaml) $(SIZING_$(DESIGN))
 
 # the wiring on each bottom plate, committed for the sizing; after a layout change run this, then make plan
 loads: $(INSTALLED) build/$(DESIGN)_ext.spice

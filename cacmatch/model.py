@@ -113,16 +113,22 @@ def decide(weights, inputs, scheme, errors=None):
     errors, one a decision where given, is added to the level that decision compares the input with,
     so a positive error is a level too high; each may be an array that broadcasts with the inputs.
     """
-    trial = np.zeros(weights.shape[:-1] + (1,))
-    codes = np.zeros((), dtype=np.int64)
+    shape = np.broadcast_shapes(weights.shape[:-1] + (1,), np.shape(inputs),
+                                *(np.shape(error) for error in errors or () if error is not None))
+    trial = np.zeros(shape)
+    level = np.empty(shape)
+    keep = np.empty(shape, dtype=bool)
+    codes = np.zeros(shape, dtype=np.int64)
     for index in range(scheme.size - 1, -1, -1):
         step = weights[..., index:index + 1]
-        level = trial + held_level(weights, scheme, index) + step
+        # the level is summed in the order thresholds() sums it, so an input at a threshold is kept
+        np.add(trial, held_level(weights, scheme, index), out=level)
+        np.add(level, step, out=level)
         if errors is not None and errors[index] is not None:
-            level = level + errors[index]
-        keep = inputs >= level
-        trial = np.where(keep, trial + step, trial)
-        codes = codes + keep.astype(np.int64) * scheme.digital[index]
+            np.add(level, errors[index], out=level)
+        np.greater_equal(inputs, level, out=keep)
+        trial += step * keep
+        codes += keep * scheme.digital[index]
     return codes
 
 

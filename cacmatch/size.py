@@ -392,8 +392,12 @@ def size(options):
             raise SizeError(f"{name} {value} LSB leaves nothing beyond the systematic allowance "
                             f"of {options.systematic} LSB")
 
+    split = getattr(options, "split", None)
+    if split is not None and (not isinstance(split, int) or not 2 <= split < bits - 1):
+        raise SizeError(f"--split must leave from 2 lower bits to {bits - 2}, so that the upper sub-array has "
+                        f"at least two bits (got {split})")
     try:
-        results = theory.checks()
+        results = theory.checks() + ([] if split is None else theory.split_checks(bits, split))
     except theory.TheoryError as error:
         raise SizeError(f"a symbolic check failed, so nothing was sized: {error}") from None
     say(f"limits from {spec.path}")
@@ -411,7 +415,7 @@ def size(options):
             raise SizeError("--ac must be positive")
         say(f"A_C stated: {ac:.3f} %·um (mismatch sources in the project's own decks only)")
 
-    if getattr(options, "split", None) is not None:
+    if split is not None:
         return size_split(options, spec, kit, ac, read if options.ac is None else None, lines)
 
     # unit side from the model, the noise and the router
@@ -637,11 +641,11 @@ def bridge_sides(unit, capacitance, grid, least):
     return width, length
 
 
-def split_design(kit, unit, upper_side, lower, parasitic):
-    """The lower unit near the upper unit over 2^(lower - 1), and the bridge from the charge balance of the
-    lower top plate, at the corner of unit."""
+def split_design(kit, unit, upper_side, lower, parasitic, least_lower):
+    """The lower unit near the upper unit over 2^(lower - 1), or the least the router takes, and the bridge
+    from the charge balance of the lower top plate, at the corner of unit."""
     upper_unit = unit.capacitance(upper_side * 1e-6, upper_side * 1e-6)
-    lower_side = max(side_for(unit, upper_unit / 2 ** (lower - 1), kit.grid), kit.rule("Mim_a"))
+    lower_side = max(side_for(unit, upper_unit / 2 ** (lower - 1), kit.grid), least_lower)
     lower_unit = unit.capacitance(lower_side * 1e-6, lower_side * 1e-6)
     try:
         ideal = model.bridge_for(upper_unit, lower_unit, 2 ** lower - 1, parasitic)
@@ -729,9 +733,9 @@ def tlp_width(folder, kit, corners, loads, target, least):
 def size_split(options, spec, kit, ac, read, lines):
     say = lines.append
     bits, lower = options.bits, options.split
-    if not isinstance(lower, int) or not 2 <= lower < bits - 1:
-        raise SizeError(f"--split must leave from 2 lower bits to {bits - 2}, so that the upper sub-array has "
-                        f"at least two bits (got {lower})")
+    if options.loads:
+        raise SizeError("--loads holds the wiring of a binary array's bottom plates and does not apply to a split "
+                        "array yet")
     try:
         scheme = model.check_scheme(model.split(bits, lower), bits + 1)
     except model.ModelError as error:
@@ -747,6 +751,7 @@ def size_split(options, spec, kit, ac, read, lines):
     dummy_rings = options.dummy_rings if options.dummy_rings is not None else SPLIT_DUMMY_RINGS
     upper_bits = bits - lower
     names = [str(bit) for bit in range(lower)] + ["R"] + [str(bit) for bit in range(lower, bits)]
+    say("split array")
     say(f"  the digital weights, in the order decided: {', '.join(str(w) for w in reversed(scheme.digital))}, "
         f"adding to {sum(scheme.digital)}, each at most the sum of the later ones plus one")
     say(f"  redundancy of each decision: "
@@ -760,8 +765,14 @@ def size_split(options, spec, kit, ac, read, lines):
     # the upper unit from the model, the noise and the router
     draws = SplitDraws(bits, lower, options.differential, options.sets, options.seed)
 
+    least = max(kit.rule("Mim_a"), options.step)
+    grid = candidates(least, largest, options.step)
+    least_lower = next((s for s in grid if routable(kit, s, lower, options.centroid)), None)
+    if least_lower is None:
+        raise SizeError(f"the placer can route no lower unit up to {largest} um")
+
     def design_of(side):
-        return split_design(kit, units[typical.name], side, lower, parasitic)
+        return split_design(kit, units[typical.name], side, lower, parasitic, least_lower)
 
     def sigmas(design):
         return (ac / 100 / design.upper_side, ac / 100 / design.lower_side,
@@ -772,8 +783,6 @@ def size_split(options, spec, kit, ac, read, lines):
         dnl, inl = draws.statistic(design, sigmas(design))
         return dnl + allowance <= dnl_limit and inl + allowance <= inl_limit
 
-    least = max(kit.rule("Mim_a"), options.step)
-    grid = candidates(least, largest, options.step)
     index = first_meeting(grid, meets)
     if index is None:
         raise SizeError(f"no upper unit up to {largest} um meets {dnl_limit} LSB of DNL and {inl_limit} LSB of "
@@ -806,22 +815,19 @@ def size_split(options, spec, kit, ac, read, lines):
     binding = worst(sides)
     side = sides[binding]
     design = design_of(side)
-    if not routable(kit, design.lower_side, lower, options.centroid):
-        raise SizeError(f"the placer cannot route the lower unit of {design.lower_side:.3f} um")
     pitch = plans.min_pitch(kit, side)
     lower_pitch = plans.min_pitch(kit, design.lower_side)
     upper_sigma, lower_sigma, bridge_sigma = sigmas(design)
     dnl, inl = draws.statistic(design, sigmas(design))
 
-    say("split array")
     say(f"  the model needs an upper unit of {matching_side:.2f} um, the kT/C bound {noise_side:.2f} um, "
         f"the router {route_side:.2f} um")
     say(f"  upper unit cap_cmim {side:.2f} um by {side:.2f} um, set by {binding}, "
         f"{design.upper_unit * 1e15:.1f} fF, sigma {upper_sigma * 100:.4f} %, pitch {pitch:.2f} um")
     say(f"  lower unit cap_cmim {design.lower_side:.3f} um by {design.lower_side:.3f} um, "
         f"{design.lower_unit * 1e15:.2f} fF (the upper unit over {2 ** (lower - 1)} is "
-        f"{design.upper_unit / 2 ** (lower - 1) * 1e15:.2f} fF), sigma {lower_sigma * 100:.3f} %, "
-        f"pitch {lower_pitch:.2f} um")
+        f"{design.upper_unit / 2 ** (lower - 1) * 1e15:.2f} fF, and the router takes {least_lower:.2f} um or more), "
+        f"sigma {lower_sigma * 100:.3f} %, pitch {lower_pitch:.2f} um")
     say(f"  bridge cap_cmim {design.bridge_w:.3f} um by {design.bridge_l:.3f} um, {design.bridge * 1e15:.1f} fF "
         f"at {typical.name}, from C_B = C_H ({2 ** lower - 1} C_L + C_p) / ({2 ** lower} C_L - C_H) with C_p "
         f"{parasitic * 1e15:g} fF, the parasitic of the lower top plate "
@@ -834,6 +840,16 @@ def size_split(options, spec, kit, ac, read, lines):
         f"inside {dummy_rings} dummy ring{'s' if dummy_rings != 1 else ''}; lower sub-array: bits {lower - 1} to 0, "
         f"{2 ** lower - 1} units and one dummy in {columns_l} by {rows_l} inside its own "
         f"{dummy_rings} ring{'s' if dummy_rings != 1 else ''}")
+
+    sides_count = 2 if options.differential else 1
+    mim = sides_count * (upper_positions * side ** 2 + lower_positions * design.lower_side ** 2
+                         + design.bridge_w * design.bridge_l)
+    if mim > kit.rule("Mim_gR"):
+        raise SizeError(f"the MIM area of {mim:.0f} um2 with the dummy rings is above the kit's recommended total "
+                        f"of {kit.rule('Mim_gR'):g} um2 (MIM.gR)")
+    if max(side ** 2, design.bridge_w * design.bridge_l) > kit.rule("Mim_g"):
+        raise SizeError(f"a MIM device of {max(side ** 2, design.bridge_w * design.bridge_l):.0f} um2 is above the "
+                        f"kit's largest of {kit.rule('Mim_g'):g} um2 (MIM.g)")
 
     check = mismatch.monte_carlo(Path(options.build) / "size" / "unit_mc", side, side, samples=options.mc_samples,
                                  seed=options.seed, ac=options.ac)
@@ -895,15 +911,9 @@ def size_split(options, spec, kit, ac, read, lines):
     for c in spec.corners:
         upper, lower_node = side_nodes(c, corners[c.name])
         noise[c.name] = split_noise(c.temp, upper, lower_node, corners[c.name].bridge, options.differential)
-    sides_count = 2 if options.differential else 1
     area = sides_count * (upper_positions * pitch ** 2 + lower_positions * lower_pitch ** 2
                           + (design.bridge_w + 2 * kit.rule("Mim_c") + kit.rule("Mn_e"))
                           * (design.bridge_l + 2 * kit.rule("Mim_c") + kit.rule("Mn_e")))
-    mim = sides_count * (upper_positions * side ** 2 + lower_positions * design.lower_side ** 2
-                         + design.bridge_w * design.bridge_l)
-    if mim > kit.rule("Mim_gR"):
-        raise SizeError(f"the MIM area of {mim:.0f} um2 is above the kit's recommended total of "
-                        f"{kit.rule('Mim_gR'):g} um2 (MIM.gR)")
     energy = split_energy(corners[typical.name], bits, lower, options.differential) * options.vref ** 2
     say("predicted")
     for c in spec.corners:

@@ -211,6 +211,101 @@ def checks():
     return [check() for check in CHECKS]
 
 
+# the split array
+
+C_H, C_L, C_B, C_p, V = sp.symbols("C_H C_L C_B C_p V", positive=True)
+K = sp.Symbol("K", positive=True, integer=True)
+
+
+def top_steps(lower):
+    """Change of the upper top plate when one upper unit, and when one lower unit, steps by V.
+
+    Charge balance on both floating top plates: the upper one holds 2^(N-K) units in all, the lower
+    one 2^K - 1 units and C_p, and the bridge joins them. Only the difference from the sampled state
+    is written, so the charge on each plate stays zero.
+    """
+    top, inner = sp.symbols("v_top v_inner")
+    upper_total = sp.Symbol("C_T", positive=True)
+    lower_total = (2 ** lower - 1) * C_L + C_p
+
+    def solve(upper_step, lower_step):
+        balance = [sp.Eq(upper_total * top - upper_step + C_B * (top - inner), 0),
+                   sp.Eq(lower_total * inner - lower_step + C_B * (inner - top), 0)]
+        return sp.solve(balance, [top, inner], dict=True)[0][top]
+
+    return solve(C_H * V, 0), solve(0, C_L * V)
+
+
+def check_bridge(lower):
+    lower = whole("lower bits", lower)
+    upper_step, lower_step = top_steps(lower)
+    solutions = sp.solve(sp.Eq(lower_step * 2 ** lower, upper_step), C_B)
+    if len(solutions) != 1:
+        raise TheoryError(f"the charge balance gives {len(solutions)} bridges, not one")
+    bridge = sp.simplify(solutions[0])
+    formula = C_H * ((2 ** lower - 1) * C_L + C_p) / (2 ** lower * C_L - C_H)
+    if sp.simplify(bridge - formula) != 0:
+        raise TheoryError(f"the charge balance gives the bridge {bridge}, not {formula}")
+
+    # the bridge is positive only while the lower unit is more than C_H / 2^K
+    denominator = sp.denom(sp.together(formula))
+    if sp.solve(sp.Eq(denominator, 0), C_L) != [C_H / 2 ** lower] or not sp.diff(denominator, C_L).is_positive:
+        raise TheoryError(f"the bridge's denominator {denominator} does not change sign at C_L = C_H / {2 ** lower}")
+
+    # with no parasitic the lower units and the bridge are least at C_L = C_H / 2^(K - 1)
+    total = ((2 ** lower - 1) * C_L + formula).subs(C_p, 0)
+    least = [root for root in sp.solve(sp.diff(total, C_L), C_L) if sp.simplify(root - C_H / 2 ** lower) > 0]
+    if least != [C_H / 2 ** (lower - 1)]:
+        raise TheoryError(f"the lower units and the bridge are least at {least}, not at C_H / {2 ** (lower - 1)}")
+    at_least = sp.simplify(formula.subs({C_p: 0, C_L: C_H / 2 ** (lower - 1)}) / C_H)
+    return Result("bridge",
+                  f"the charge balance of the lower top plate gives C_B = C_H ({2 ** lower - 1} C_L + C_p) / "
+                  f"({2 ** lower} C_L - C_H), positive only for C_L > C_H / {2 ** lower}; the lower units and "
+                  f"the bridge are least at C_L = C_H / {2 ** (lower - 1)}, where C_B is {at_least} C_H with no "
+                  f"parasitic",
+                  float(at_least), "C_H")
+
+
+def split_digital(bits, lower):
+    """Digital weights of a split array in the order decided: the upper bits, R, then the lower bits."""
+    return ([2 ** bit for bit in range(bits - 1, lower - 1, -1)] + [2 ** lower]
+            + [2 ** bit for bit in range(lower - 1, -1, -1)])
+
+
+def check_redundancy(bits, lower):
+    bits, lower = whole("bits", bits), whole("lower bits", lower)
+    if not 2 <= lower < bits - 1:
+        raise TheoryError(f"a split array of {bits} bits needs from 2 to {bits - 2} lower bits, got {lower}")
+
+    # every upper bit k: the later upper bits, R and the lower bits add to 2^k + 2^K - 1
+    j = sp.Symbol("j", integer=True, nonnegative=True)
+    later = sp.Sum(2 ** j, (j, K, k - 1)).doit() + 2 ** K + sp.Sum(2 ** j, (j, 0, K - 1)).doit()
+    slack = sp.simplify(1 + later - 2 ** k)
+    if sp.simplify(slack - 2 ** K) != 0:
+        raise TheoryError(f"the redundancy of an upper bit is {slack}, not 2^K")
+
+    weights = split_digital(bits, lower)
+    slacks = [1 + sum(weights[index + 1:]) - weight for index, weight in enumerate(weights)]
+    expected = [2 ** lower] * (bits - lower) + [0] * (lower + 1)
+    for index, weight in enumerate(weights):
+        if weight > sum(weights[index + 1:]) + 1:
+            raise TheoryError(f"weight {weight}, decision {index + 1}, is more than the later ones plus one")
+    if slacks != expected or slacks[:bits - lower] != [int(slack.subs(K, lower))] * (bits - lower):
+        raise TheoryError(f"the redundancy of the {len(weights)} decisions is {slacks}, not {expected}")
+    if sum(weights) != 2 ** bits + 2 ** lower - 1:
+        raise TheoryError(f"the {len(weights)} weights add to {sum(weights)}, not 2^N + 2^K - 1")
+    return Result("redundancy",
+                  f"the {len(weights)} weights {', '.join(map(str, weights))} add to {sum(weights)} and each is at "
+                  f"most the later ones plus one; every upper bit keeps a redundancy of 2^K = {2 ** lower}, so a "
+                  f"level shift of {2 ** (lower - 1)} LSB corrects a decision error of up to "
+                  f"{2 ** (lower - 1)} LSB either way, while R and the lower bits keep none",
+                  float(2 ** (lower - 1)), "LSB")
+
+
+def split_checks(bits, lower):
+    return [check_bridge(lower), check_redundancy(bits, lower)]
+
+
 # sizing
 
 def rule_sigma(bits):

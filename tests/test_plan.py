@@ -81,3 +81,51 @@ def test_rules_come_from_the_kit():
     assert kit.layer("mim") == (36, 0)
     with pytest.raises(KitError, match="rule NoSuchRule"):
         kit.rule("NoSuchRule")
+
+
+# split plans
+
+def test_the_committed_split_plan_loads():
+    plan = plans.load(ROOT / "designs" / "cdac12.yaml")
+    assert plan.is_split and plan.lower_bits == 6
+    assert plan.decisions == ["0", "1", "2", "3", "4", "5", "R", "6", "7", "8", "9", "10", "11"]
+    assert plan.scheme.digital == (1, 2, 4, 8, 16, 32, 64, 64, 128, 256, 512, 1024, 2048)
+    assert (plan.scheme.held, plan.scheme.release, plan.scheme.codes) == ((5,), 6, 4096)
+    assert [row["bit"] for row in plan.switches["bits"]] == [0, 1, 2, 3, 4, 5, "R", 6, 7, 8, 9, 10, 11]
+    for values in plan.split["capacitance_ff"].values():
+        assert values["lower_unit"] > values["upper_unit"] / 64
+
+
+def test_a_split_plan_written_for_the_tests_loads():
+    plan = plans.load(CASES / "plan_split.yaml")
+    assert plan.split["digital_weights"][0] == 2048 and not plan.switches
+
+
+def test_a_weight_at_the_redundancy_rule_is_accepted():
+    plan = plans.load(CASES / "plan_split_weight_at_rule.yaml")
+    assert plan.scheme.digital[-1] == 2112
+
+
+def test_a_lower_unit_just_above_the_upper_over_64_is_accepted():
+    assert plans.load(CASES / "plan_split_lower_above_limit.yaml").split["capacitance_ff"]["ss"]["lower_unit"] == 20.001
+
+
+@pytest.mark.parametrize("case, message", [
+    ("plan_split_weight_past_rule.yaml", "digital weight 2113 of decision 11 breaks the redundancy rule, since it is "
+                                         "more than the sum of the later weights plus one (2112)"),
+    ("plan_split_lower_at_limit.yaml", "at ss the lower unit of 20 fF is at most the upper unit of 1280 fF over 64"),
+    ("plan_split_weights_text.yaml", "split digital_weights must be 13 positive whole numbers"),
+    ("plan_split_twelve_weights.yaml", "split digital_weights must be 13 positive whole numbers"),
+    ("plan_split_bridge_too_large.yaml", "split bridge of 5626 um2 is above the kit's largest MIM device, 5625 um2"),
+])
+def test_bad_split_plans_fail_clearly(case, message):
+    with pytest.raises(plans.PlanError, match=message.replace("(", r"\(").replace(")", r"\)")):
+        plans.load(CASES / case)
+
+
+def test_the_placer_refuses_a_split_plan(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "cacmatch", "place", str(CASES / "plan_split.yaml"),
+                             "--build", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "is a split array, and cacmatch place does not build split arrays yet" in result.stderr
+    assert not list(tmp_path.iterdir())

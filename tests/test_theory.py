@@ -105,3 +105,36 @@ def test_carry_unit_limit_edges():
 def test_garbled_input_fails(call):
     with pytest.raises(theory.TheoryError):
         call()
+
+
+# the split array
+
+def test_split_checks_pass():
+    results = {result.name: result for result in theory.split_checks(12, 6)}
+    assert list(results) == ["bridge", "redundancy"]
+    assert results["bridge"].figure == pytest.approx(63 / 32)
+    assert results["redundancy"].figure == 32
+    assert "2048, 1024, 512, 256, 128, 64, 64, 32, 16, 8, 4, 2, 1 add to 4159" in results["redundancy"].statement
+
+
+def test_top_steps_by_hand():
+    # one upper unit of 1 on 64 units in all, no bridge: the top plate moves by V / 64 of C_T
+    upper_step, lower_step = theory.top_steps(6)
+    values = {theory.C_H: 1, theory.C_L: sp.Rational(1, 32), theory.C_p: 0, theory.V: 1,
+              sp.Symbol("C_T", positive=True): 64}
+    ratio = sp.simplify((lower_step / upper_step).subs(values))
+    # the lower plate holds 63/32 and the bridge B: a lower unit reaches the top as (1/32) B / (63/32 + B)
+    bridge = sp.Symbol("C_B", positive=True)
+    assert sp.simplify(ratio - sp.Rational(1, 32) * bridge / (sp.Rational(63, 32) + bridge)) == 0
+
+
+def test_split_digital_weights():
+    assert theory.split_digital(12, 6) == [2048, 1024, 512, 256, 128, 64, 64, 32, 16, 8, 4, 2, 1]
+    assert theory.split_digital(8, 4) == [128, 64, 32, 16, 16, 8, 4, 2, 1]
+    assert theory.check_redundancy(8, 4).figure == 8
+
+
+@pytest.mark.parametrize("bits, lower", [(12, 1), (12, 11), (12, 12)])
+def test_a_split_without_two_upper_and_two_lower_bits_fails(bits, lower):
+    with pytest.raises(theory.TheoryError, match="needs from 2 to 10 lower bits"):
+        theory.check_redundancy(bits, lower)
