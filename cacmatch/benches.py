@@ -804,6 +804,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         plan = plans.load(arguments.plan)
+        plans.binary_only(plan, "python -m cacmatch.benches")
         for path in write(plan, arguments.out or Path("benches") / plan.name):
             print(f"wrote {path}")
     except (BenchError, plans.PlanError, KitError) as error:

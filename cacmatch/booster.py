@@ -1,4 +1,5 @@
 import argparse
+import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 from types import SimpleNamespace
@@ -330,7 +331,13 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--cell", default="booster")
     arguments = parser.parse_args(argv)
-    for path in build(plans.load(arguments.plan), arguments.build, arguments.cell):
+    try:
+        plan = plans.load(arguments.plan)
+        plans.binary_only(plan, "python -m cacmatch.booster")
+    except plans.PlanError as error:
+        print(f"cacmatch booster: {error}", file=sys.stderr)
+        return 2
+    for path in build(plan, arguments.build, arguments.cell):
         print(f"wrote {path}")
     return 0
 

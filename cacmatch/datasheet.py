@@ -1075,6 +1075,7 @@ def gather(arguments):
     configuration = read_toml(arguments.config, "the sign-off configuration")
     corners, rows = read_limits(arguments.limits, configuration.get("corner", []))
     plan = plans.load(arguments.plan)
+    plans.binary_only(plan, "the datasheet")
     if not plan.switches:
         raise DatasheetError(f"plan {shown(plan.source)} lists no switches, so it has no block")
     letters = LETTERS[plan.differential]

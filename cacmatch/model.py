@@ -213,7 +213,7 @@ def check_batch(weights):
 
 
 # rows a chunk, so that a chunk holds about this many thresholds
-CHUNK_THRESHOLDS = 2 ** 22
+CHUNK_THRESHOLDS = 2 ** 15
 
 
 def batch_linearity(weights, scheme=None):

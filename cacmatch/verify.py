@@ -203,6 +203,7 @@ def own_runs(signoff, config, limits, report):
 def run(arguments):
     try:
         plan = plans.load(arguments.plan)
+        plans.binary_only(plan, "cacmatch verify")
         if not plan.switches:
             raise VerifyError(f"plan {plan.source} lists no switches, so it has no block to verify")
         build = Path(arguments.build)

@@ -123,9 +123,15 @@ def test_bad_split_plans_fail_clearly(case, message):
         plans.load(CASES / case)
 
 
-def test_the_placer_refuses_a_split_plan(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "cacmatch", "place", str(CASES / "plan_split.yaml"),
-                             "--build", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+@pytest.mark.parametrize("command, name", [
+    (["-m", "cacmatch", "place", "--build"], "cacmatch place"),
+    (["-m", "cacmatch", "verify", "--build"], "cacmatch verify"),
+    (["-m", "cacmatch.benches", "--out"], "python -m cacmatch.benches"),
+])
+def test_the_binary_commands_refuse_a_split_plan(tmp_path, command, name):
+    result = subprocess.run([sys.executable, *command[:-1], str(CASES / "plan_split.yaml"), command[-1], str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 2
-    assert "is a split array, and cacmatch place does not build split arrays yet" in result.stderr
+    assert f"is a split array, and {name} does not build split arrays yet" in result.stderr
+    assert "Traceback" not in result.stderr
     assert not list(tmp_path.iterdir())

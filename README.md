@@ -1,6 +1,6 @@
 # cacmatch
 
-cacmatch sizes, places, routes and verifies binary-weighted capacitor DACs for SAR ADCs on the IHP SG13G2 kit. The units are `cap_cmim` MIM capacitors and the switches are `sg13_lv_nmos` and `sg13_lv_pmos` devices. It serves every resolution from 4 to 12 bits, single-ended or differential. The project's own blocks are cdac10, the 10-bit differential CDAC at 1.2 V of designs/cdac10.yaml, and cdac8, the 8-bit differential CDAC at 1.2 V of designs/cdac8.yaml. Both are signed off with the same rows.
+cacmatch sizes, places, routes and verifies binary-weighted capacitor DACs for SAR ADCs on the IHP SG13G2 kit. The units are `cap_cmim` MIM capacitors and the switches are `sg13_lv_nmos` and `sg13_lv_pmos` devices. It serves every resolution from 4 to 12 bits, single-ended or differential. The project's own blocks are cdac10, the 10-bit differential CDAC at 1.2 V of designs/cdac10.yaml, and cdac8, the 8-bit differential CDAC at 1.2 V of designs/cdac8.yaml. Both are signed off with the same rows. cdac12, a 12-bit split array with a bridge capacitor and one redundant step, is sized and studied (designs/cdac12.yaml, see Split array) but not yet laid out, and `cacmatch place`, `cacmatch verify` and the bench generator refuse its plan.
 
 The history of the design and the figures of earlier runs are kept in doc/history.md.
 
@@ -21,6 +21,10 @@ A block goes from its specification to its sign-off by the commands below, in th
     cacmatch size --kit ihp-sg13g2 --bits 9 --vref 1.2 --diff --ktc-max 0.35m --dnl3s 0.5
 
 The command reads the kit's models and mismatch library and the limits of signoff/NAME.limits.toml, or those of signoff/cdac10.limits.toml when the plan's name has no file of its own (`--spec FILE` names another). It writes the plan, here designs/cdac9.yaml, with the unit, the pitch, the pattern, A_C, every switch width and the predicted figures. `--loads FILE` sizes the switches with the wiring on each bottom plate (see make extract and make loads). `--booster` gives the plan bootstrapped input NMOS and a bootstrapped top-plate switch, two boosters a side (`booster: true` under `switches`). Both halves of every input gate then scale with the whole load of their plate, wiring included, as the up and down switches do, and the top-plate switch is sized with its gate VDD above VCM to a sixteenth of its time-constant target. cdac10 is sized with it. Sizing of cdac10 gives the method.
+
+    cacmatch size --kit ihp-sg13g2 --bits 12 --vref 1.2 --diff --ktc-max 0.2m --dnl3s 0.5 --split 6
+
+`--split LOWER` plans a split array of LOWER bits behind a bridge capacitor and one redundant step, here designs/cdac12.yaml (see Split array). Its input switches and upper top-plate switch are boosted as with `--booster`. `--cp VALUE` gives the parasitic of the lower top plate for the bridge (20 fF when it is not given), one dummy ring surrounds each sub-array unless `--dummy-rings` says otherwise, and the upper unit is searched up to 40 µm (`--largest`).
 
 ### cacmatch sens
 
@@ -90,7 +94,7 @@ In `.ci/run` on a clean clone of commit 4db0a96, held to two cores, sizing (20 m
 | --- | --- |
 | `make` | builds every signed-off block (cdac10 and cdac8) from source into build/ |
 | `make block` | builds the block `DESIGN` alone |
-| `make plan` | writes designs/DESIGN.yaml again with `cacmatch size` from the specification |
+| `make plan` | writes designs/DESIGN.yaml again with `cacmatch size` from the specification (for cdac12, the split array with `--split 6` and a noise limit of 0.2 mV) |
 | `make loads` | writes designs/DESIGN_loads.yaml, the wiring on each bottom plate, from the extracted block |
 | `make benches` | writes the testbench decks of the plan into benches/DESIGN/ |
 | `make test` | runs the tests in tests/ |
@@ -238,6 +242,52 @@ The plans that `cacmatch size --kit ihp-sg13g2 --bits N --vref 1.2 --diff --ktc-
 | 10 | 2.00 µm | 3.44 µm | 32 by 32, 36 by 36 | 30673 µm² | 35.8 µV at tt, 32.6 at ss, 41.1 at ff | 0.432 and 0.311 LSB | 12.407 pJ |
 | 11 | 2.40 µm | 3.84 µm | 64 by 32, 68 by 36 | 72194 µm² | 21.2 µV at tt, 19.3 at ss, 24.3 at ff | 0.496 and 0.354 LSB | 35.458 pJ |
 | 12 | 3.40 µm | 4.84 µm | 64 by 64, 68 by 68 | 216640 µm² | 10.6 µV at tt, 9.7 at ss, 12.2 at ff | 0.497 and 0.349 LSB | 140.594 pJ |
+| 12, split (designs/cdac12.yaml) | 27.85 µm upper, 4.88 µm lower | 29.29 µm and 6.32 µm | 8 by 8 in each sub-array, 10 by 10 with the ring, and the bridge | 182883 µm² | 10.4 µV at tt, 9.5 at ss, 12.0 at ff | 0.500 and 0.355 LSB | 151.762 pJ |
+
+The split plan's row is that of `make plan DESIGN=cdac12` on the tree of commit SPLITCOMMIT, with `--ktc-max 0.2m` from the limits of cdac12 rather than the 0.35 mV of the rows above, and its DNL and INL are in LSB of VREF / 4159 (see Split array). Its area is that of both sides' sub-arrays and bridges, against 216640 µm² for the binary plan above with its two rings.
+
+## Split array
+
+cdac12 is planned as a split array on each side. The upper sub-array holds 64 units of C_H on the top plate: bits 11 to 6 with 32, 16, 8, 4, 2 and 1 units, and one more unit for the redundant step R. The lower sub-array holds bits 5 to 0 with 63 units of C_L on an inner net, and the bridge capacitor C_B joins that net to the top plate. With a parasitic C_p on the inner net, a lower unit is worth exactly one 64th of an upper unit when
+
+    C_B = C_H · (63 · C_L + C_p) / (64 · C_L − C_H)
+
+so C_L must be more than C_H / 64. With no parasitic the lower units and the bridge add up to the least capacitance at C_L = C_H / 32, where C_B is 63/32 of C_H.
+
+A conversion takes 13 decisions, whose digital weights are 2048, 1024, 512, 256, 128, 64, 64 (R), 32, 16, 8, 4, 2 and 1. They add to 4159, so the LSB is VREF / 4159. Bit 5 stays up through the six upper decisions and is released before R, which raises every upper level by 32 LSB above the decided weights. A decision of bits 11 to 6 that is wrong by up to 32 LSB in either direction is then corrected by the later decisions, while R and the lower bits have no redundancy. The output code is the sum of the decisions times their digital weights, which is the input in LSB rounded down, from 0 to 4095.
+
+### Model
+
+cacmatch/model.py converts with any analog weights, any digital weights and a level shift (`model.Scheme`), and the binary plans go through the same code with one decision a bit. The code only changes where an input meets a level that some decision compares with, and there are 2^13 − 1 of those for 13 decisions. The transition of code c is the measure of the inputs from zero whose code is below c. Where the transfer function rises this is the least input that gives c or more, and a missing code gets the transition of the next one. An analog error on a redundant decision can make a code come back after a larger one, and the measure then counts every input that gives it, as the histogram of a ramp would. DNL and INL are taken over codes 0 to 4095 with an endpoint fit. The model's conversion of the ideal weights gives every code from 0 to 4095 exactly once, and tests/test_model.py holds a decision error of 32 LSB at bits 11 and 6 corrected in both directions and 33 LSB not.
+
+### Sizing of cdac12
+
+`cacmatch size` runs two more symbolic checks for a split plan before it sizes anything. The first solves the charge balance of both floating top plates for the bridge and requires the formula above, a denominator that changes sign at C_L = C_H / 64, and the least sum at C_L = C_H / 32. The second requires each of the 13 weights to be at most the sum of the later ones plus one, and finds a redundancy of 64 LSB at every upper bit and none at R and below.
+
+The upper unit is the least that meets the same statistic as a binary plan. The model draws every unit of both sides, a capacitor of n units as one normal of variance n, and the bridge as one device, each with the sigma of its own area at the kit's A_C. It needs the 95th percentile over 200 fixed-seed sets of 40 samples of mean plus three sigma of max |DNL| and |INL|, plus 0.1 LSB for systematic error, to meet `--dnl3s` and the `inl_3sigma` row of signoff/cdac12.limits.toml. For each upper unit it tries, the lower unit is the square on the 5 nm grid nearest C_H / 32 (or the least that the router takes), and the bridge is the square nearest the formula at tt with the stated C_p, so the model draws the array as it would be built. The command refuses a plan whose MIM area, both sides with their rings and bridges, is above the kit's recommended total MIM.gR of 174800 µm², or one with a device above MIM.g, 5625 µm². The plan loader refuses a split plan whose digital weights break the redundancy rule, or whose lower unit is at most the upper unit over 64 at any corner.
+
+The bridge needs C_p before the layout exists, so the plan states 20 fF at every corner until the extraction gives it. The bridge is set at tt, and the MIM capacitances move by about 10 % at ss and ff while the stated C_p does not, so the span of the lower sub-array is off by a few hundredths of an LSB there. The input switches and the upper top-plate switch are boosted, as on cdac10. The switch of the lower top plate is a plain `sg13_lv_nmos` with its gate at VDD, sized to the sampling time constant with the lower units, the parasitic and the bridge as its load. The plan has no bottom-plate wiring yet, because there is no layout to extract it from.
+
+`make plan DESIGN=cdac12` on the tree of commit SPLITCOMMIT (ngspice 45, seed 1), held to two cores, took SPLITTIME and wrote designs/cdac12.yaml with these figures.
+
+| quantity | value |
+| --- | --- |
+| upper unit | `cap_cmim` of 27.85 µm by 27.85 µm, 1167.9 fF at tt, sigma 0.0359 %, pitch 29.29 µm; the model set it, against 1.65 µm for the kT/C bound and 2.00 µm for the router |
+| lower unit | `cap_cmim` of 4.88 µm by 4.88 µm, 36.50 fF at tt, sigma 0.205 %, pitch 6.32 µm |
+| bridge | `cap_cmim` of 39.265 µm by 39.265 µm, 2318.9 fF at tt |
+| span of the lower sub-array, from 63 LSB | −0.0002 LSB at tt, −0.0232 LSB at ss, +0.0278 LSB at ff, with C_p of 20 fF |
+| A_C from 200 ngspice samples of one upper unit | 1.016 %·µm, 95 % interval 0.925 to 1.126 %·µm |
+| upper units of a side | 74.74 pF at tt, 82.19 pF at ss, 67.30 pF at ff |
+| sampled noise, differential | 10.4 µV at tt, 9.5 µV at ss, 12.0 µV at ff, against 0.2 mV |
+| mean + 3 sigma of max \|DNL\| and \|INL\| | 0.500 LSB and 0.355 LSB, with the 0.1 LSB allowance |
+| MSB settling time constant | 2.220 ns at ss, 20.0 ns to 0.25 LSB against 40 ns |
+| area of the arrays | 182883 µm² for both sides with their rings and bridges, switches and routing not counted |
+| MIM area | 162971 µm² against MIM.gR of 174800 µm²; the largest device is the bridge, 1542 µm² |
+| switching energy | 151.762 pJ a conversion at tt, conventional switching with the level shift, the mean over the middle of every code |
+| MSB switches | up PMOS 157.795 µm, down NMOS 12.795 µm, input NMOS 79.300 µm and PMOS 143.140 µm |
+| top-plate switches | upper 142.040 µm (boosted), lower 18.560 µm (gate at VDD) |
+
+The sampled noise is kT over the top plate with the bridge while the lower top plate is held, plus the lower plate's kT over its own capacitance, reduced by C_B / (C_B + C_top) on the way through the bridge. The energy is the charge drawn from VREFP by the two floating top plates of the network, from the sampled input through the 13 steps of each code. The MIM area is close to the kit's total, so a second dummy ring round the upper sub-array would not fit under MIM.gR.
 
 ## Testbenches
 
