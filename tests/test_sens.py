@@ -1,3 +1,4 @@
+import argparse
 import csv
 import functools
 import subprocess
@@ -7,12 +8,14 @@ import numpy as np
 import pytest
 
 from cacmatch import model, pattern, sens
+from cacmatch import plan as plans
 
 from conftest import CASES, ROOT
 
 PITCH = 3.44
 LIMITS = {"dnl": 0.25, "inl": 0.25}
 PNG = b"\x89PNG\r\n\x1a\n"
+SPLIT = CASES / "split12.yaml"
 
 
 def sens_command(*arguments, cwd=ROOT):
@@ -205,3 +208,86 @@ def test_linear_gradient_on_a_rectangle_acts_through_bit_0():
     slopes = np.array([1000.0, -3000.0])
     _, inl = model.batch_worst(sens.gradient_weights(5, moment, slopes))
     assert inl == pytest.approx(np.abs(slopes) * 1e-6 * 0.5 * PITCH, rel=1e-9)
+
+
+# the split array
+
+@functools.cache
+def every_input():
+    return sens.decision_inputs(4096)
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_upper_decision_error_of_32_lsb_is_corrected_and_no_more(sign):
+    # bit 11 is decision 12 of 13, least significant first, and its window of 64 LSB
+    # is centred by the level shift of 32 LSB
+    split = model.split(12, 6)
+    assert list(sens.wrong_codes(split, 12, [sign * 32.0, sign * 32.01], every_input())) == [0, 1]
+    assert sens.decision_tolerance(split, 12, every_input(), 128)[sign] == pytest.approx(32.0, abs=1e-6)
+
+
+def test_no_error_is_corrected_without_r():
+    plain = model.binary(12)
+    assert np.all(sens.wrong_codes(plain, 11, [-0.01, 0.01], every_input()) > 0)
+    found = sens.decision_tolerance(plain, 11, every_input(), 128)
+    assert found[-1] == pytest.approx(0.0, abs=1e-6) and found[1] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_r_has_no_redundancy():
+    split = model.split(12, 6)
+    assert np.all(sens.wrong_codes(split, 6, [-0.01, 0.01], every_input()) > 0)
+    found = sens.decision_tolerance(split, 6, every_input(), 128)
+    assert found[-1] == pytest.approx(0.0, abs=1e-6) and found[1] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_lesser_decision_error_in_both_orders():
+    # with no level shift bit 11 may only be decided late, by the whole window of 64 LSB;
+    # holding all six lower bits up raises its level by 63 LSB, which leaves 63 LSB early and 1 late
+    split = model.split(12, 6)
+    unshifted = model.Scheme(digital=split.digital, codes=split.codes)
+    held = model.Scheme(digital=split.digital, codes=split.codes, held=tuple(range(6)), release=6)
+    found = sens.decision_tolerance(unshifted, 12, every_input(), 128)
+    assert found == {-1: pytest.approx(0.0, abs=1e-6), 1: pytest.approx(64.0, abs=1e-6)}
+    assert sens.lesser(found) == -1
+    found = sens.decision_tolerance(held, 12, every_input(), 128)
+    assert found == {-1: pytest.approx(63.0, abs=1e-6), 1: pytest.approx(1.0, abs=1e-6)}
+    assert sens.lesser(found) == 1
+
+
+def test_decision_error_within_the_window_keeps_dnl_at_zero():
+    dnl, inl = sens.decision_worst(model.split(12, 6), 12, [-32.0, 32.0, 33.0])
+    assert list(dnl) == pytest.approx([0.0, 0.0, 1.0]) and inl[:2] == pytest.approx([0.0, 0.0])
+
+
+@pytest.mark.parametrize("sweep, scans", [
+    ("bridge", {-1: sens.BRIDGE_SCAN, 1: sens.BRIDGE_SCAN}),
+    ("parasitic", sens.parasitic_scans(20.0)),
+])
+def test_bridge_and_parasitic_just_past_their_allowed_values(sweep, scans):
+    plan = plans.load(SPLIT)
+    weigh = functools.partial(getattr(sens, f"{sweep}_weights"), sens.split_design(plan), 12, 6)
+    errors, signs = sens.allowed_of(weigh, plan.scheme, LIMITS, scans)
+    for index, name in enumerate(LIMITS):
+        error = signs[name] * errors[name]
+        figures = sens.worst_figures(weigh([error, error * 1.001]), plan.scheme)[index]
+        assert figures[0] <= 0.25 < figures[1]
+
+
+def test_parasitic_moves_the_lower_span_as_planned():
+    # about 0.015 LSB a fF, so 0.25 LSB of DNL lies about 16 fF from the plan's parasitic
+    plan = plans.load(SPLIT)
+    assert sens.span_per_femtofarad(sens.split_design(plan), 12, 6) == pytest.approx(-0.0157, abs=0.001)
+
+
+@pytest.mark.parametrize("name, error, message", [
+    ("split12_missing.yaml", plans.PlanError, "does not exist"),
+    ("split12_truncated.yaml", plans.PlanError, "not valid YAML"),
+    ("split12_garbled.yaml", plans.PlanError, "needs positive"),
+    ("split12_no_tt.yaml", sens.SensError, "no capacitances at tt"),
+])
+def test_bad_split_plan_fails(name, error, message, tmp_path):
+    options = argparse.Namespace(plan=CASES / name, ac=None, spec=ROOT / "signoff" / "cdac12.limits.toml",
+                                 samples=80, seed=1, cycles=61, points=256, out=tmp_path)
+    with pytest.raises(error, match=message):
+        sens.run(options)
+    assert not list(tmp_path.iterdir())
