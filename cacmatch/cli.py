@@ -200,7 +200,8 @@ def parser():
     checker.add_argument("--build", default="build", help="folder of the placed block")
     checker.set_defaults(run=verifier.run)
 
-    sweeper = commands.add_parser("sens", help="sensitivity of DNL, INL and SFDR to bit errors, mismatch and gradients")
+    sweeper = commands.add_parser("sens", help="sensitivity of DNL, INL and SFDR to bit errors, mismatch and "
+                                               "gradients, and for a split plan to its bridge, C_p and decisions")
     sweeper.add_argument("plan")
     sweeper.add_argument("--ac", type=float, help="A_C in %%·um, in place of the plan's")
     sweeper.add_argument("--spec", help="limits file; default signoff/NAME.limits.toml, else that of cdac10")

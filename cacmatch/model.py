@@ -177,17 +177,22 @@ def thresholds(weights, scheme):
 
 
 def edges_of(weights, scheme):
-    """Transitions of codes 1 to codes - 1 of each row: the measure of the inputs from zero whose code is less.
+    """Transitions of codes 1 to codes - 1 of each row, from every threshold its decisions compare with."""
+    levels_found = np.sort(thresholds(weights, scheme), axis=-1)
+    return edges_at(levels_found, decide(weights, levels_found, scheme), scheme)
+
+
+def edges_at(levels_found, codes, scheme):
+    """Transitions of codes 1 to codes - 1 of each row, from its sorted thresholds and the code at each: the
+    measure of the inputs from zero whose code is less.
 
     The code only changes at a threshold, so the inputs from each threshold to the next share the code of
     the first. Where the transfer function rises this is the least input giving the code or more; a
     missing code gets the transition of the next, and a code that comes back after a larger one counts
     every input that gives it, as a ramp's histogram does.
     """
-    levels_found = np.sort(thresholds(weights, scheme), axis=-1)
     if np.any(levels_found[:, 0] <= 0):
         raise ModelError("a threshold at or below zero leaves no code 0")
-    codes = decide(weights, levels_found, scheme)
     if np.any(codes[:, -1] < scheme.codes - 1):
         raise ModelError(f"the largest input gives a code below {scheme.codes - 1}")
     rows, count = levels_found.shape
@@ -198,6 +203,16 @@ def edges_of(weights, scheme):
     offset = (np.arange(rows) * span)[:, None]
     per_code = np.bincount((below + offset).ravel(), weights=widths.ravel(), minlength=rows * span)
     return np.cumsum(per_code.reshape(rows, span)[:, :scheme.codes - 1], axis=-1)
+
+
+def endpoint_fit(edges):
+    """DNL and INL of each row of transitions, endpoint fit, in LSB."""
+    lsb = (edges[:, -1] - edges[:, 0]) / (edges.shape[1] - 1)
+    if np.any(lsb <= 0):
+        raise ModelError("the end transitions coincide, so no LSB can be fitted")
+    dnl = np.diff(edges, axis=1) / lsb[:, None] - 1
+    inl = (edges - edges[:, :1]) / lsb[:, None] - np.arange(edges.shape[1])
+    return dnl, inl
 
 
 def check_batch(weights):
@@ -220,13 +235,7 @@ def batch_linearity(weights, scheme=None):
     """DNL per code 1 to codes - 2 and INL per code 1 to codes - 1 of every row, endpoint fit, in LSB."""
     weights = check_batch(weights)
     scheme = check_scheme(scheme or binary(weights.shape[1]), weights.shape[1])
-    edges = edges_of(weights, scheme)
-    lsb = (edges[:, -1] - edges[:, 0]) / (edges.shape[1] - 1)
-    if np.any(lsb <= 0):
-        raise ModelError("the end transitions coincide, so no LSB can be fitted")
-    dnl = np.diff(edges, axis=1) / lsb[:, None] - 1
-    inl = (edges - edges[:, :1]) / lsb[:, None] - np.arange(edges.shape[1])
-    return dnl, inl
+    return endpoint_fit(edges_of(weights, scheme))
 
 
 def transitions(weights, scheme=None):

@@ -480,17 +480,7 @@ def decision_worst(scheme, index, errors):
     moved = [None] * scheme.size
     moved[index] = errors[:, None]
     codes = model.decide(weights, levels, scheme, moved)
-
-    rows = errors.size
-    span = sum(scheme.digital) + 1
-    widths = np.diff(levels, axis=-1, prepend=0.0)
-    below = np.concatenate([np.zeros((rows, 1), dtype=np.int64), codes[:, :-1]], axis=-1)
-    offset = (np.arange(rows) * span)[:, None]
-    per_code = np.bincount((below + offset).ravel(), weights=widths.ravel(), minlength=rows * span)
-    edges = np.cumsum(per_code.reshape(rows, span)[:, :scheme.codes - 1], axis=-1)
-    lsb = (edges[:, -1] - edges[:, 0]) / (edges.shape[1] - 1)
-    dnl = np.diff(edges, axis=1) / lsb[:, None] - 1
-    inl = (edges - edges[:, :1]) / lsb[:, None] - np.arange(edges.shape[1])
+    dnl, inl = model.endpoint_fit(model.edges_at(levels, codes, scheme))
     return np.abs(dnl).max(axis=1), np.abs(inl).max(axis=1)
 
 
