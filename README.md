@@ -373,7 +373,32 @@ The run of `cacmatch sens designs/cdac10.yaml` on commit a54ea20, with default o
 
 The mismatch figures carry no allowance for systematic error. `cacmatch size` adds 0.1 LSB for it and takes 200 sets, and reports 0.432 LSB. The 2D pattern is point-symmetric about the array centre, which cancels a linear gradient on every bit but bit 0 and the termination. They are single units on either side of the centre, half a pitch off it in x and in y, so bit 0 alone feels a linear gradient, and only slightly. In x the mirrored side N cancels even that.
 
-tests/test_sens.py and tests/test_model.py check the study against second methods. A synthetic sine with a third harmonic of known size gives the SFDR worked by hand within 0.1 dB. On the 1D pattern a linear gradient in y gives the INL that a hand calculation from bit 0's centroid offset predicts, the other bits being point-symmetric there too, and the tolerances of the two patterns stand in the ratio of bit 0's offsets, 15.5 pitches against 0.5. The tests also hold a case just past each limit, picks of the worst bit, code and sample in both orders, and a missing plan, a garbled plan and a cycle count that is not coprime, each of which must fail.
+### Split plans
+
+For a split plan the same study runs on the 13 capacitors of the network, with the capacitances of the plan at tt. An error of e LSB scales a capacitor by 1 + e over its weight in LSB. The mismatch is drawn as `cacmatch size` draws it, every unit and the bridge of both sides. The gradients are laid over each sub-array's own pattern about its own centre at its own pitch, with R at the termination position of the upper pattern and the dummy at that of the lower one. The offset between the sub-arrays and the position of the bridge are left out. Three sweeps are added.
+
+- **Bridge.** The bridge's error from −5 % to +5 %, against max |DNL| and |INL|, and the error allowed for the nominal limits.
+- **Parasitic.** C_p from 0 to 100 fF with the bridge held at the plan's, and the deviation from the plan's C_p that the nominal limits allow.
+- **Decisions.** For each of the first seven decisions (bits 11 to 6 and R), the largest error of its DAC level, in LSB and of each sign, that still gives every input from 0 to 4096 LSB its code, the input rounded down. The inputs are every whole LSB and the largest number below each, because a level compares with greater-or-equal. The sweep runs with R and the level shift, and again with the same units decided as a binary array of 12 decisions, with R's plate at VREFN and no shift.
+
+NAME_sens_bridge.png plots the first two sweeps and NAME_sens_decisions.png the third. `cacmatch sens designs/cdac12.yaml` on commit SENSCOMMIT took 31 s on one core (`taskset -c 2`) and printed these figures (abridged).
+
+| figure | value |
+| --- | --- |
+| error allowed on one capacitor | 0.25 LSB with DNL binding, except bit 0 (0.170 LSB, INL binding); the MSB's own sigma is 0.092 LSB, 2.7 times less |
+| max \|DNL\|, mean + 3 sigma | 0.406 LSB (mean 0.136, sigma 0.068), against `dnl_3sigma` of 0.5 LSB |
+| max \|INL\|, mean + 3 sigma | 0.259 LSB (mean 0.114, sigma 0.039), against `inl_3sigma` of 1 LSB |
+| SFDR over 2000 samples | median 91.59 dB, 5th percentile 88.67 dB |
+| linear gradient in x | cancelled by both patterns up to 68283 ppm/µm, where a capacitor vanishes |
+| linear gradient in y | 2D: 133 ppm/µm; 1D: 19.0 ppm/µm |
+| bowl | 2D: −0.0712 ppm/µm²; 1D: −0.0356 ppm/µm² |
+| bridge error allowed | −0.79 %, DNL binding, against its own sigma of 0.018 % |
+| C_p allowed | 18.3 fF below the plan's 20 fF; one fF more moves the span of the lower sub-array by −0.0136 LSB, and a bridge 1 % larger by +0.315 LSB |
+| decision errors that still give every code | ±32 LSB at bits 11 to 6 with R, none at R, and none at any decision without R |
+
+The bowl that the 2D pattern allows is 0.0712 ppm/µm² here against 19.3 ppm/µm² on cdac10, so a bowl-shaped gradient is the one to watch when the split array is laid out. Where the factor of 270 comes from was not studied.
+
+tests/test_sens.py and tests/test_model.py check the study against second methods. A synthetic sine with a third harmonic of known size gives the SFDR worked by hand within 0.1 dB. On the 1D pattern a linear gradient in y gives the INL that a hand calculation from bit 0's centroid offset predicts, the other bits being point-symmetric there too, and the tolerances of the two patterns stand in the ratio of bit 0's offsets, 15.5 pitches against 0.5. The tests also hold a case just past each limit, picks of the worst bit, code and sample in both orders, and a missing plan, a garbled plan and a cycle count that is not coprime, each of which must fail. For the split plan they require a decision error of 32 LSB at bit 11 to be corrected in both directions and one a hundredth of an LSB larger not, no correction without R and none at R, the lesser sign picked in both orders (with no level shift bit 11 takes −0 and +64 LSB, and with all six lower bits held −63 and +1 LSB), the bridge and C_p just past their allowed values, the slope of the lower span against the hand figure, and a missing, garbled or truncated split plan and one without a tt corner, each of which must fail.
 
 ## Agreement case
 
@@ -408,6 +433,19 @@ In the same run one Monte Carlo sample took 30.8 µs in the numpy model and 193 
 
 ngspice 45 takes a voltage-controlled switch as open in `.ac` and `.noise`, whatever its control voltage. tests/cases/switch_ac.sp holds 1 kΩ into 1 pF through a closed switch, which should give a gain of 0.99998 at 1 MHz and 64.36 µV of noise, and ngspice gives 1.59e-7 and 20.4 µV. The noise deck therefore replaces each switch by a resistor of its state in the sampling phase. `tests/test_agreement.py::test_ngspice_closes_a_switch_in_ac` and `tests/test_agreement.py::test_sampled_noise_with_the_switches_as_drawn` stay in as listed misses. The blocks of the project have transistor switches, so their noise bench is not touched by this fault.
 
+### Split case
+
+tests/cases/cdac12_split_ideal.spice is one side of the split array of designs/cdac12.yaml with ideal capacitors at the plan's tt values: 64 upper units on `top`, 63 lower units on `tl`, the bridge between them and a 20 fF parasitic from `tl` to ground, each a capacitor of its own. Each switch is a resistor in series with a voltage-controlled switch, every resistor 2 ps over the capacitance it drives, and `top` and `tl` each have a switch to VCM. `python -m cacmatch.split_agreement --write` generates the case from the plan, and a test requires the committed file to equal its output. The decks use the gear method, because with the trapezoidal rule the time step of these decks fell to attoseconds. `make test` runs tests/test_split_agreement.py and prints this table at its end (`python -m cacmatch.split_agreement` prints it too).
+
+| figure | prediction | simulation | band |
+| --- | --- | --- | --- |
+| the 13 weights, no mismatch | `model.split_weights` at the case's values, bridge attenuation included | each bottom plate stepped with both top plates floating, read on `top` | 1e-4 relative |
+| DNL and INL for a fixed set of unit errors (seed 12, sigma 0.05 %) and C_p of 20 fF | the model's conversion of the weights `split_weights` gives with the same errors | the model's conversion of the weights that ngspice steps give | 0.01 LSB at every code |
+| the 127 levels of the first seven decisions | `model.thresholds` of the predicted weights, bit 5 held up through bits 11 to 6 | `top` in each of those states | 0.01 LSB at every level |
+| change of the lower sub-array's span with C_p, in LSB of R's weight over 64 | the hand figure −63 / (63 C_L + C_p + C_B) at 20 fF | the spans that ngspice steps give at 19 and 21 fF | 10 % |
+
+DNL and INL are compared through the model's conversion on both sides, so ngspice checks the weights there and the levels row checks how the model composes them with the level shift. In the run of `make test` on commit AGREECOMMIT every row agreed: the worst weight (bit 0) 2.0e-10 apart relative, DNL and INL (0.2685 and 0.1952 LSB at their worst codes) within 2.2e-9 LSB at every code, the 127 levels within 1.2e-6 LSB, and the slope −0.01358 LSB/fF against a hand figure of −0.01358 LSB/fF. The plan's review quotes about 0.015 LSB per fF for an upper unit of about 1.1 pF, and the same formula gives 0.0136 LSB per fF at the 1168 fF of the committed plan, which is the figure held. The five ngspice runs take about 2 s together.
+
 The settling comparison bears on `cacmatch size`. The size command times the MSB as its up switch into the MSB's own capacitance. On this case that gives 2.40 ns to 0.25 LSB, against 1.48 ns for the whole network, because the floating top plate puts the rest of the array in series with the MSB. On the ideal array the rule is conservative by a factor of 1.6. On the extracted cdac10 at ss the kick onto every other bottom plate slows the step, and the rule gives less than the settling bench (doc/history.md gives the figures). So it is an estimate there, not a bound.
 
 ## Checks and tests
@@ -423,6 +461,8 @@ The settling comparison bears on `cacmatch size`. The size command times the MSB
 | tests/test_sizes.py | the sweep of every size (see Sizes and blocks) |
 | tests/test_sens.py, tests/test_model.py | the sensitivity study (see Sensitivity) |
 | tests/test_agreement.py | the agreement case |
+| tests/test_split_agreement.py | the split case (see Agreement case) |
+| tests/test_size.py, tests/test_plan.py, tests/test_theory.py | the split plan: its capacitances, noise, MIM area and the span of the lower sub-array against hand figures, the refusals of the command and of the plan loader, and the symbolic checks |
 | tests/test_methods.py | the bands of the cheaper decks (see Cheaper decks), on written records |
 
 A limit on the linearity sample is a count of iterations, so the wall time of the sample is not tested, and `make test` prints it at its end.
