@@ -19,11 +19,34 @@ EXTRACTED = ROOT / "build" / "cdac10_ext.spice"
 SUMMARY = []
 
 
+# the split plan takes about a minute to size on one core, so its run starts as soon as its test is
+# collected and goes on beside the other tests, which leave a core idle much of the time
+SPLIT_SIZING = {"test": "test_committed_split_plan_matches_its_generator",
+                "folder": ROOT / "build" / "split_sizing",
+                "command": ["--kit", "ihp-sg13g2", "--bits", "12", "--vref", "1.2", "--diff", "--ktc-max", "0.2m",
+                            "--dnl3s", "0.5", "--split", "6"]}
+
+
 def pytest_collection_modifyitems(config, items):
     listed = {line.strip() for line in MISSES.read_text().splitlines() if line.strip() and not line.startswith("#")}
     for item in items:
         if item.nodeid in listed:
             item.add_marker(pytest.mark.xfail(reason="a known miss, listed in tests/misses.txt", strict=False))
+    if any(item.name == SPLIT_SIZING["test"] for item in items):
+        folder = SPLIT_SIZING["folder"]
+        shutil.rmtree(folder, ignore_errors=True)
+        folder.mkdir(parents=True)
+        command = [sys.executable, "-m", "cacmatch", "size", *SPLIT_SIZING["command"],
+                   "--out", str(folder / "cdac12.yaml"), "--build", str(folder / "build")]
+        with open(folder / "stdout", "w") as stdout, open(folder / "stderr", "w") as stderr:
+            SPLIT_SIZING["process"] = subprocess.Popen(command, cwd=ROOT, stdout=stdout, stderr=stderr)
+
+
+def pytest_sessionfinish(session):
+    process = SPLIT_SIZING.get("process")
+    if process is not None and process.poll() is None:
+        process.kill()
+        process.wait()
 
 
 def pytest_terminal_summary(terminalreporter):
