@@ -130,8 +130,20 @@ class Case:
 ROLES = {"vrefp": "up", "vrefn": "down", "vin": "input", "vcm": "top"}
 
 
-def read_case(path=CASE):
-    """The cell of an ideal case: units by bottom plate, and each switch traced to its port."""
+@dataclass
+class Cell:
+    path: Path
+    name: str
+    ports: list
+    body: list          # (line number, text) of the cell body
+    models: dict        # sw model name -> vt, ron, roff
+    capacitors: list    # (name, node, node, farad, where)
+    resistors: list     # (node, node, ohm, where)
+    switches: list
+
+
+def parse_cell(path):
+    """The one cell of an ideal case, line by line: capacitors, resistors, switches and their models."""
     path = Path(path)
     if not path.is_file():
         raise AgreementError(f"case {path} does not exist")
@@ -162,7 +174,8 @@ def read_case(path=CASE):
                 raise AgreementError(f"{where}: only sw models with vt, ron and roff are known, not '{line}'")
             models[tokens[1].lower()] = {key: number_of(settings[key], where, line) for key in ("vt", "ron", "roff")}
         elif head[0] == "c" and len(tokens) == 4:
-            capacitors.append((tokens[0], tokens[1].lower(), tokens[2].lower(), number_of(tokens[3], where, line)))
+            capacitors.append((tokens[0], tokens[1].lower(), tokens[2].lower(), number_of(tokens[3], where, line),
+                               where))
         elif head[0] == "r" and len(tokens) == 4:
             resistors.append((tokens[1].lower(), tokens[2].lower(), number_of(tokens[3], where, line), where))
         elif head[0] == "s" and len(tokens) == 6:
@@ -172,11 +185,41 @@ def read_case(path=CASE):
             raise AgreementError(f"{where}: unparsed line '{line}'")
     else:
         raise AgreementError(f"{path}: no complete .subckt")
+    return Cell(path, cell, cell_ports, body, models, capacitors, resistors, switches)
+
+
+def traced(switch, cell, plates, roles):
+    """The plate a switch closes on, the port its resistor ends on, and the resistance of the path.
+
+    Each switch joins one resistor, from a port to the switch's inner node, to a plate.
+    """
+    if switch.model_name not in cell.models:
+        raise AgreementError(f"{switch.where}: no .model {switch.model_name}")
+    switch.model = cell.models[switch.model_name]
+    one, other = switch.nodes
+    plate = next((node for node in (one, other) if plates(node)), None)
+    inner = other if plate == one else one
+    feeding = [resistor for resistor in cell.resistors if inner in resistor[:2]]
+    if plate is None or len(feeding) != 1:
+        raise AgreementError(f"{switch.where}: a switch must join one resistor to a plate")
+    first, second, ohms, _ = feeding[0]
+    port = second if first == inner else first
+    if port not in roles:
+        raise AgreementError(f"{switch.where}: the switch's resistor ends on {port}, not on a reference, the input "
+                             f"or VCM")
+    return plate, port, ohms + switch.model["ron"]
+
+
+def read_case(path=CASE):
+    """The cell of an ideal case: units by bottom plate, and each switch traced to its port."""
+    cell = parse_cell(path)
+    path, cell_ports, body, switches = cell.path, cell.ports, cell.body, cell.switches
+    capacitors = cell.capacitors
 
     # units by bottom plate
     branches = {}
     grounded = 0.0
-    for name, one, other, farad in capacitors:
+    for name, one, other, farad, _ in capacitors:
         if farad <= 0:
             raise AgreementError(f"{path}: {name} is not a positive capacitance")
         if "top" not in (one, other):
@@ -199,27 +242,15 @@ def read_case(path=CASE):
     # each switch: a resistor from a port to its inner node, the switch from there to a plate
     top_ohms = None
     for switch in switches:
-        (one, other), where = switch.nodes, switch.where
-        if switch.model_name not in models:
-            raise AgreementError(f"{where}: no .model {switch.model_name}")
-        switch.model = models[switch.model_name]
-        plate = next((node for node in (one, other) if node == "top" or re.fullmatch(r"b(\d+|t)", node)), None)
-        inner = other if plate == one else one
-        feeding = [r for r in resistors if inner in r[:2]]
-        if plate is None or len(feeding) != 1:
-            raise AgreementError(f"{where}: a switch must join one resistor to a plate")
-        first, second, ohms, _ = feeding[0]
-        port = second if first == inner else first
-        if port not in ROLES:
-            raise AgreementError(f"{where}: the switch's resistor ends on {port}, not on a reference, the input "
-                                 f"or VCM")
+        plate, port, ohms = traced(switch, cell, lambda node: node == "top" or re.fullmatch(r"b(\d+|t)", node),
+                                   ROLES)
         role = ROLES[port]
         if (plate == "top") != (role == "top"):
-            raise AgreementError(f"{where}: {plate} is switched to {port}")
+            raise AgreementError(f"{switch.where}: {plate} is switched to {port}")
         if role == "top":
-            top_ohms = ohms + switch.model["ron"]
+            top_ohms = ohms
         else:
-            branches[plate[1:]].ohms[role] = ohms + switch.model["ron"]
+            branches[plate[1:]].ohms[role] = ohms
     if top_ohms is None:
         raise AgreementError(f"{path}: no top-plate switch")
     for name, branch in branches.items():
@@ -227,8 +258,8 @@ def read_case(path=CASE):
         if missing:
             raise AgreementError(f"{path}: b{name} has no {', '.join(missing)} switch")
     if cell_ports != ports(bits):
-        raise AgreementError(f"{path}: the ports of {cell} must be {' '.join(ports(bits))}")
-    return Case(path, cell, cell_ports, bits, branches, top_ohms, grounded, body, switches)
+        raise AgreementError(f"{path}: the ports of {cell.name} must be {' '.join(ports(bits))}")
+    return Case(path, cell.name, cell_ports, bits, branches, top_ohms, grounded, body, switches)
 
 
 def number_of(text, where, line):
@@ -330,11 +361,12 @@ def deck(title, cell_text, case, sources, control, options=OPTIONS):
 class Switching:
     """Gate waveforms of every switch: down, up or neither on each bottom plate."""
 
-    def __init__(self, case):
-        self.bits = case.bits
-        self.up = {name: [(0.0, VREF)] for name in names(case.bits)}
-        self.down = {name: [(0.0, 0.0)] for name in names(case.bits)}
-        self.state = {name: None for name in names(case.bits)}
+    def __init__(self, plates, rise=RISE, gap=GAP):
+        self.plates = list(plates)
+        self.rise, self.gap = rise, gap
+        self.up = {name: [(0.0, VREF)] for name in self.plates}
+        self.down = {name: [(0.0, 0.0)] for name in self.plates}
+        self.state = {name: None for name in self.plates}
 
     def set(self, name, state, when):
         """Break before make: the switch on is let go at when, the new one closes a gap later."""
@@ -342,19 +374,19 @@ class Switching:
         if old == state:
             return
         if old == "up":
-            self.up[name] += [(when, 0.0), (when + RISE, VREF)]
+            self.up[name] += [(when, 0.0), (when + self.rise, VREF)]
         if old == "down":
-            self.down[name] += [(when, VREF), (when + RISE, 0.0)]
-        later = when + (GAP if old else 0.0)
+            self.down[name] += [(when, VREF), (when + self.rise, 0.0)]
+        later = when + (self.gap if old else 0.0)
         if state == "up":
-            self.up[name] += [(later, VREF), (later + RISE, 0.0)]
+            self.up[name] += [(later, VREF), (later + self.rise, 0.0)]
         if state == "down":
-            self.down[name] += [(later, 0.0), (later + RISE, VREF)]
+            self.down[name] += [(later, 0.0), (later + self.rise, VREF)]
         self.state[name] = state
 
     def sources(self):
         lines = []
-        for name in names(self.bits):
+        for name in self.plates:
             lines.append(f"vup{name} up{name} 0 {pwl(self.up[name])}")
             lines.append(f"vdn{name} dn{name} 0 {pwl(self.down[name])}")
         return lines
@@ -371,7 +403,7 @@ def sampled_at_vrefn(case, switching, start):
 
 def levels_deck(case, cell_text):
     """Every code in turn on the floating top plate, counting up, one state a code."""
-    switching = Switching(case)
+    switching = Switching(names(case.bits))
     start = 10e-9
     sources = sampled_at_vrefn(case, switching, start)
     for code in range(1, 2 ** case.bits):
@@ -386,7 +418,7 @@ def levels_deck(case, cell_text):
 
 def steps_deck(case, cell_text, seed=None):
     """Each bottom plate up and back down in turn, for the weights."""
-    switching = Switching(case)
+    switching = Switching(names(case.bits))
     start = 10e-9
     sources = sampled_at_vrefn(case, switching, start)
     order = names(case.bits)
@@ -402,7 +434,7 @@ def steps_deck(case, cell_text, seed=None):
 
 
 def settling_deck(case, cell_text):
-    switching = Switching(case)
+    switching = Switching(names(case.bits))
     start = 10e-9
     sources = sampled_at_vrefn(case, switching, start)
     msb = str(case.bits - 1)
@@ -461,7 +493,7 @@ def noise_deck(case, cell_text):
 def energy_deck(case, cell_text):
     """A complete conventional conversion of every code, each input at the middle of its code."""
     bits = case.bits
-    switching = Switching(case)
+    switching = Switching(names(case.bits))
     states = model.trial_states(bits)
     period = TRACK + bits * STEP
     lsb = VREF / 2 ** bits

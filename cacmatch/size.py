@@ -178,6 +178,19 @@ def routable(kit, side, bits, centroid):
     return True
 
 
+def least_sides(grid, matching_side, quiet, routes, unit, ktc_max):
+    """The least side that each limit allows: the model's, the first of the grid quiet enough, the first
+    the router takes."""
+    noise_side = next((side for side in grid if quiet(side)), None)
+    if noise_side is None:
+        raise SizeError(f"no {unit} up to {grid[-1]} um meets the kT/C bound of {ktc_max} V rms")
+    route_side = next((side for side in grid if routes(side)), None)
+    if route_side is None:
+        raise SizeError(f"the placer can route no {unit} up to {grid[-1]} um")
+    return {"the DNL and INL model": matching_side, "the kT/C bound": noise_side,
+            "the trunk routing under the plate": route_side}
+
+
 # switches
 
 SWITCH_DECK = """switch on-resistance at {name}
@@ -357,6 +370,16 @@ def write_loads(path, netlist, cell, bits, command_line):
 
 # the command
 
+def plan_head(options, kit, side, pitch, dummy_rings, ac):
+    """The keys that every plan starts with."""
+    name = options.name or f"cdac{options.bits}"
+    return {"name": name, "cell": f"{name}_array", "kit": kit.name, "bits": options.bits,
+            "differential": options.differential, "vref": options.vref,
+            "unit": {"device": "cap_cmim", "w_um": side, "l_um": side}, "pitch_um": round(pitch, 6),
+            "dummy_rings": dummy_rings, "centroid": options.centroid,
+            "mismatch": {"ac_pct_um": round(ac, 6), "source": "kit" if options.ac is None else "stated"}}
+
+
 @dataclass
 class Result:
     lines: list
@@ -433,15 +456,10 @@ def size(options):
         return 2 ** bits * units[corner.name].capacitance(side * 1e-6, side * 1e-6)
 
     bounds = {c.name: ktc_bound(c.temp, options.ktc_max, options.differential) for c in spec.corners}
-    noise_side = next((s for s in grid if all(side_capacitance(c, s) >= bounds[c.name] for c in spec.corners)),
-                      None)
-    if noise_side is None:
-        raise SizeError(f"no unit up to {largest} um meets the kT/C bound of {options.ktc_max} V rms")
-    route_side = next((s for s in grid if routable(kit, s, bits, options.centroid)), None)
-    if route_side is None:
-        raise SizeError(f"the placer can route no unit up to {largest} um")
-    sides = {"the DNL and INL model": matching_side, "the kT/C bound": noise_side,
-             "the trunk routing under the plate": route_side}
+    sides = least_sides(grid, matching_side, lambda s: all(side_capacitance(c, s) >= bounds[c.name]
+                                                           for c in spec.corners),
+                        lambda s: routable(kit, s, bits, options.centroid), "unit", options.ktc_max)
+    noise_side, route_side = sides["the kT/C bound"], sides["the trunk routing under the plate"]
     binding = worst(sides)
     side = sides[binding]
     pitch = plans.min_pitch(kit, side)
@@ -531,17 +549,7 @@ def size(options):
     say(f"  switching energy {energy * 1e12:.3f} pJ a conversion at {typical.name}, conventional switching")
 
     plan = {
-        "name": options.name or f"cdac{bits}",
-        "cell": f"{options.name or f'cdac{bits}'}_array",
-        "kit": kit.name,
-        "bits": bits,
-        "differential": options.differential,
-        "vref": options.vref,
-        "unit": {"device": "cap_cmim", "w_um": side, "l_um": side},
-        "pitch_um": round(pitch, 6),
-        "dummy_rings": dummy_rings,
-        "centroid": options.centroid,
-        "mismatch": {"ac_pct_um": round(ac, 6), "source": "kit" if options.ac is None else "stated"},
+        **plan_head(options, kit, side, pitch, dummy_rings, ac),
         "switches": {
             "l_um": LENGTH,
             "bits": [{"bit": "T" if k == bits else k, **{f"{name}_w_um": row[name] for name in
@@ -804,14 +812,9 @@ def size_split(options, spec, kit, ac, read, lines):
                 return False
         return True
 
-    noise_side = next((s for s in grid if quiet(s)), None)
-    if noise_side is None:
-        raise SizeError(f"no upper unit up to {largest} um meets the kT/C bound of {options.ktc_max} V rms")
-    route_side = next((s for s in grid if routable(kit, s, upper_bits, options.centroid)), None)
-    if route_side is None:
-        raise SizeError(f"the placer can route no upper unit up to {largest} um")
-    sides = {"the DNL and INL model": matching_side, "the kT/C bound": noise_side,
-             "the trunk routing under the plate": route_side}
+    sides = least_sides(grid, matching_side, quiet, lambda s: routable(kit, s, upper_bits, options.centroid),
+                        "upper unit", options.ktc_max)
+    noise_side, route_side = sides["the kT/C bound"], sides["the trunk routing under the plate"]
     binding = worst(sides)
     side = sides[binding]
     design = design_of(side)
@@ -932,19 +935,8 @@ def size_split(options, spec, kit, ac, read, lines):
     say(f"  switching energy {energy * 1e12:.3f} pJ a conversion at {typical.name}, conventional switching with the "
         f"level shift, the mean over the middle of every code")
 
-    name = options.name or f"cdac{bits}"
     plan = {
-        "name": name,
-        "cell": f"{name}_array",
-        "kit": kit.name,
-        "bits": bits,
-        "differential": options.differential,
-        "vref": options.vref,
-        "unit": {"device": "cap_cmim", "w_um": side, "l_um": side},
-        "pitch_um": round(pitch, 6),
-        "dummy_rings": dummy_rings,
-        "centroid": options.centroid,
-        "mismatch": {"ac_pct_um": round(ac, 6), "source": "kit" if options.ac is None else "stated"},
+        **plan_head(options, kit, side, pitch, dummy_rings, ac),
         "split": {
             "lower_bits": lower,
             "lower_unit": {"w_um": design.lower_side, "l_um": design.lower_side},
@@ -956,7 +948,7 @@ def size_split(options, spec, kit, ac, read, lines):
                                         "parasitic": round(parasitic * 1e15, 4)} for c in spec.corners},
             "parasitic_source": ("given by --cp" if options.cp is not None else
                                  f"estimated at {PARASITIC * 1e15:g} fF") + ", until the extracted layout gives it",
-            "residual_lsb": {name_: round(value, 5) for name_, value in residual.items()},
+            "residual_lsb": {corner: round(value, 5) for corner, value in residual.items()},
             "decisions": list(reversed(names)),
             "digital_weights": [int(weight) for weight in reversed(scheme.digital)],
             "level_shift": {"held": str(lower - 1), "released_before": "R", "lsb": 2 ** (lower - 1)},

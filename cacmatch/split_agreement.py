@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from . import extracted, model, plan, sens
-from .agreement import AgreementError, Row, deck, number_of, percent, pwl, read_wave, relative, simulate, worst_apart
+from .agreement import (AgreementError, Row, Switching, deck, parse_cell, percent, pwl, read_wave, relative, simulate,
+                        traced, worst_apart)
 from .agreement import table as agreement_table
 
 CASE = Path("tests/cases/cdac12_split_ideal.spice")
@@ -136,46 +137,8 @@ ROLES = {"vrefp": "up", "vrefn": "down", "vin": "input", "vcm": "vcm"}
 
 def read_case(path=CASE):
     """The cell of the split case: units by plate, the bridge, the parasitic and every switch's resistance."""
-    path = Path(path)
-    if not path.is_file():
-        raise AgreementError(f"case {path} does not exist")
-    try:
-        lines = extracted.logical_lines(path.read_text())
-    except (OSError, UnicodeDecodeError, extracted.ExtractedError) as error:
-        raise AgreementError(f"cannot read {path}: {error}") from None
-
-    cell, cell_ports, body, models = None, [], [], {}
-    capacitors, resistors, switches = [], [], []
-    for number, line in lines:
-        tokens = line.split()
-        head = tokens[0].lower()
-        where = f"{path}:{number}"
-        if head == ".subckt":
-            if cell is not None or len(tokens) < 3:
-                raise AgreementError(f"{where}: unparsed line '{line}'")
-            cell, cell_ports = tokens[1], [token.lower() for token in tokens[2:]]
-            continue
-        if cell is None:
-            raise AgreementError(f"{where}: '{line}' lies outside the cell")
-        if head == ".ends":
-            break
-        body.append((number, line))
-        if head == ".model":
-            settings = dict(re.findall(r"(\w+)=(\S+)", line.lower()))
-            if len(tokens) < 3 or tokens[2].lower() != "sw" or not {"vt", "ron", "roff"} <= set(settings):
-                raise AgreementError(f"{where}: only sw models with vt, ron and roff are known, not '{line}'")
-            models[tokens[1].lower()] = {key: number_of(settings[key], where, line) for key in ("vt", "ron", "roff")}
-        elif head[0] == "c" and len(tokens) == 4:
-            capacitors.append((tokens[0], tokens[1].lower(), tokens[2].lower(), number_of(tokens[3], where, line),
-                               where))
-        elif head[0] == "r" and len(tokens) == 4:
-            resistors.append((tokens[1].lower(), tokens[2].lower(), number_of(tokens[3], where, line)))
-        elif head[0] == "s" and len(tokens) == 6:
-            switches.append((tokens[1].lower(), tokens[2].lower(), tokens[5].lower(), where))
-        else:
-            raise AgreementError(f"{where}: unparsed line '{line}'")
-    else:
-        raise AgreementError(f"{path}: no complete .subckt")
+    cell = parse_cell(path)
+    path, cell_ports, body, capacitors = cell.path, cell.ports, cell.body, cell.capacitors
 
     # units by bottom plate, the bridge and the parasitic
     units = {name: [] for name in NAMES}
@@ -203,24 +166,13 @@ def read_case(path=CASE):
 
     # each switch: a resistor from a port to its inner node, the switch from there to a plate
     ohms = {}
-    for one, other, model_name, where in switches:
-        if model_name not in models:
-            raise AgreementError(f"{where}: no .model {model_name}")
-        plate = next((node for node in (one, other) if node in ("top", "tl") or re.fullmatch(r"b(\d+|r)", node)),
-                     None)
-        inner = other if plate == one else one
-        feeding = [resistor for resistor in resistors if inner in resistor[:2]]
-        if plate is None or len(feeding) != 1:
-            raise AgreementError(f"{where}: a switch must join one resistor to a plate")
-        first, second, resistance = feeding[0]
-        port = second if first == inner else first
-        if port not in ROLES:
-            raise AgreementError(f"{where}: the switch's resistor ends on {port}, not on a reference, the input "
-                                 f"or VCM")
+    for switch in cell.switches:
+        plate, port, resistance = traced(
+            switch, cell, lambda node: node in ("top", "tl") or re.fullmatch(r"b(\d+|r)", node), ROLES)
         role = ROLES[port]
         if (plate in ("top", "tl")) != (role == "vcm"):
-            raise AgreementError(f"{where}: {plate} is switched to {port}")
-        ohms.setdefault(plate if role == "vcm" else plate[1:], {})[role] = resistance + models[model_name]["ron"]
+            raise AgreementError(f"{switch.where}: {plate} is switched to {port}")
+        ohms.setdefault(plate if role == "vcm" else plate[1:], {})[role] = resistance
     for plate in ("top", "tl"):
         if plate not in ohms:
             raise AgreementError(f"{path}: no switch from {plate} to vcm")
@@ -229,8 +181,8 @@ def read_case(path=CASE):
         if missing:
             raise AgreementError(f"{path}: b{name} has no {', '.join(missing)} switch")
     if cell_ports != ports():
-        raise AgreementError(f"{path}: the ports of {cell} must be {' '.join(ports())}")
-    return Case(path, cell, cell_ports, units, bridges[0], parasitics[0], ohms, body)
+        raise AgreementError(f"{path}: the ports of {cell.name} must be {' '.join(ports())}")
+    return Case(path, cell.name, cell_ports, units, bridges[0], parasitics[0], ohms, body)
 
 
 def unit_errors(case, seed=FIXED_SEED, sigma=SIGMA_UNIT):
@@ -296,37 +248,6 @@ def predicted_levels(weights):
 
 # decks
 
-class Switching:
-    """Gate waveforms of the up and down switches, break before make."""
-
-    def __init__(self):
-        self.up = {name: [(0.0, VREF)] for name in NAMES}
-        self.down = {name: [(0.0, 0.0)] for name in NAMES}
-        self.state = {name: None for name in NAMES}
-
-    def set(self, name, state, when):
-        old = self.state[name]
-        if old == state:
-            return
-        if old == "up":
-            self.up[name] += [(when, 0.0), (when + RISE, VREF)]
-        if old == "down":
-            self.down[name] += [(when, VREF), (when + RISE, 0.0)]
-        later = when + (GAP if old else 0.0)
-        if state == "up":
-            self.up[name] += [(later, VREF), (later + RISE, 0.0)]
-        if state == "down":
-            self.down[name] += [(later, 0.0), (later + RISE, VREF)]
-        self.state[name] = state
-
-    def sources(self):
-        lines = []
-        for name in NAMES:
-            lines.append(f"vup{name} up{name} 0 {pwl(self.up[name])}")
-            lines.append(f"vdn{name} dn{name} 0 {pwl(self.down[name])}")
-        return lines
-
-
 def released(switching):
     """Every plate samples 0 V with top and tl at VCM; both let go, then the input, then every plate goes down."""
     for name in NAMES:
@@ -338,7 +259,7 @@ def released(switching):
 
 def states_deck(case, text, states, title):
     """The plates of each state up and the rest down, one state after the other, read on top."""
-    switching = Switching()
+    switching = Switching(NAMES, RISE, GAP)
     sources = released(switching)
     for position, plates in enumerate(states, 1):
         for index, name in enumerate(NAMES):

@@ -244,7 +244,7 @@ The plans that `cacmatch size --kit ihp-sg13g2 --bits N --vref 1.2 --diff --ktc-
 | 12 | 3.40 µm | 4.84 µm | 64 by 64, 68 by 68 | 216640 µm² | 10.6 µV at tt, 9.7 at ss, 12.2 at ff | 0.497 and 0.349 LSB | 140.594 pJ |
 | 12, split (designs/cdac12.yaml) | 27.85 µm upper, 4.88 µm lower | 29.29 µm and 6.32 µm | 8 by 8 in each sub-array, 10 by 10 with the ring, and the bridge | 182883 µm² | 10.4 µV at tt, 9.5 at ss, 12.0 at ff | 0.500 and 0.355 LSB | 151.762 pJ |
 
-The split plan's row is that of `make plan DESIGN=cdac12` on the tree of commit SPLITCOMMIT, with `--ktc-max 0.2m` from the limits of cdac12 rather than the 0.35 mV of the rows above, and its DNL and INL are in LSB of VREF / 4159 (see Split array). Its area is that of both sides' sub-arrays and bridges, against 216640 µm² for the binary plan above with its two rings.
+The split plan's row is that of `make plan DESIGN=cdac12` on the tree of commit 3aa3760, with `--ktc-max 0.2m` from the limits of cdac12 rather than the 0.35 mV of the rows above, and its DNL and INL are in LSB of VREF / 4159 (see Split array). Its area is that of both sides' sub-arrays and bridges, against 216640 µm² for the binary plan above with its two rings.
 
 ## Split array
 
@@ -268,7 +268,7 @@ The upper unit is the least that meets the same statistic as a binary plan. The 
 
 The bridge needs C_p before the layout exists, so the plan states 20 fF at every corner until the extraction gives it. The bridge is set at tt, and the MIM capacitances move by about 10 % at ss and ff while the stated C_p does not, so the span of the lower sub-array is off by a few hundredths of an LSB there. The input switches and the upper top-plate switch are boosted, as on cdac10. The switch of the lower top plate is a plain `sg13_lv_nmos` with its gate at VDD, sized to the sampling time constant with the lower units, the parasitic and the bridge as its load. The plan has no bottom-plate wiring yet, because there is no layout to extract it from.
 
-`make plan DESIGN=cdac12` on the tree of commit SPLITCOMMIT (ngspice 45, seed 1), held to two cores, took SPLITTIME and wrote designs/cdac12.yaml with these figures.
+`make plan DESIGN=cdac12` on the tree of commit 3aa3760 (ngspice 45, seed 1), held to two cores (`taskset -c 2,3`), took 1 min 10 s and wrote designs/cdac12.yaml with these figures. A test in tests/test_size.py runs the same command in every `make test`, beside the other tests, and requires the same file.
 
 | quantity | value |
 | --- | --- |
@@ -381,7 +381,7 @@ For a split plan the same study runs on the 13 capacitors of the network, with t
 - **Parasitic.** C_p from 0 to 100 fF with the bridge held at the plan's, and the deviation from the plan's C_p that the nominal limits allow.
 - **Decisions.** For each of the first seven decisions (bits 11 to 6 and R), the largest error of its DAC level, in LSB and of each sign, that still gives every input from 0 to 4096 LSB its code, the input rounded down. The inputs are every whole LSB and the largest number below each, because a level compares with greater-or-equal. The sweep runs with R and the level shift, and again with the same units decided as a binary array of 12 decisions, with R's plate at VREFN and no shift.
 
-NAME_sens_bridge.png plots the first two sweeps and NAME_sens_decisions.png the third. `cacmatch sens designs/cdac12.yaml` on commit SENSCOMMIT took 31 s on one core (`taskset -c 2`) and printed these figures (abridged).
+NAME_sens_bridge.png plots the first two sweeps and NAME_sens_decisions.png the third. `cacmatch sens designs/cdac12.yaml` on commit 3b0faa8 took 31 s on one core (`taskset -c 2`) and printed these figures (abridged).
 
 | figure | value |
 | --- | --- |
@@ -444,7 +444,7 @@ tests/cases/cdac12_split_ideal.spice is one side of the split array of designs/c
 | the 127 levels of the first seven decisions | `model.thresholds` of the predicted weights, bit 5 held up through bits 11 to 6 | `top` in each of those states | 0.01 LSB at every level |
 | change of the lower sub-array's span with C_p, in LSB of R's weight over 64 | the hand figure −63 / (63 C_L + C_p + C_B) at 20 fF | the spans that ngspice steps give at 19 and 21 fF | 10 % |
 
-DNL and INL are compared through the model's conversion on both sides, so ngspice checks the weights there and the levels row checks how the model composes them with the level shift. In the run of `make test` on commit AGREECOMMIT every row agreed: the worst weight (bit 0) 2.0e-10 apart relative, DNL and INL (0.2685 and 0.1952 LSB at their worst codes) within 2.2e-9 LSB at every code, the 127 levels within 1.2e-6 LSB, and the slope −0.01358 LSB/fF against a hand figure of −0.01358 LSB/fF. The plan's review quotes about 0.015 LSB per fF for an upper unit of about 1.1 pF, and the same formula gives 0.0136 LSB per fF at the 1168 fF of the committed plan, which is the figure held. The five ngspice runs take about 2 s together.
+DNL and INL are compared through the model's conversion on both sides, so ngspice checks the weights there and the levels row checks how the model composes them with the level shift. In the run of `python -m cacmatch.split_agreement` on commit 3b0faa8 every row agreed: the worst weight (bit 0) 2.0e-10 apart relative, DNL and INL (0.2685 and 0.1952 LSB at their worst codes) within 2.2e-9 LSB at every code, the 127 levels within 1.2e-6 LSB, and the slope −0.01358 LSB/fF against a hand figure of −0.01358 LSB/fF. The plan quotes about 0.015 LSB per fF for an upper unit of about 1.1 pF, and the same formula gives 0.0136 LSB per fF at the 1168 fF of the committed plan, which is the figure held. The five ngspice runs take about 2 s together.
 
 The settling comparison bears on `cacmatch size`. The size command times the MSB as its up switch into the MSB's own capacitance. On this case that gives 2.40 ns to 0.25 LSB, against 1.48 ns for the whole network, because the floating top plate puts the rest of the array in series with the MSB. On the ideal array the rule is conservative by a factor of 1.6. On the extracted cdac10 at ss the kick onto every other bottom plate slows the step, and the rule gives less than the settling bench (doc/history.md gives the figures). So it is an estimate there, not a bound.
 
