@@ -7,9 +7,9 @@ severity, the failing case, the fix and the test or run that covers it, or the i
 The third round gives no severities, so those of R18 to R22 are set here on the scale of the
 earlier rows. cdac10 has boosted input and top-plate switches. Their booster is described in
 ``cacmatch/booster_circuit.py``, drawn by ``cacmatch/booster.py`` and signed off with the block
-(``doc/cdac10.md``). The split cdac12 and the comparator are not built yet, so the rows that
-need one of them name the issue that will cover them, and each open item stands in
-``signoff/pending``.
+(``doc/cdac10.md``). The split cdac12 is planned and studied (``designs/cdac12.yaml``) but not
+laid out, and the comparator is not built, so the rows that need one of them name the issue that
+will cover them, and each open item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -326,11 +326,11 @@ need one of them name the issue that will cover them, and each open item stands 
      - For cdac12 ``ktc_cut`` detaches every upper unit and the bridge from ``TOPP`` and trims
        the straps, with the extracted ``TOPP`` below 150 fF at every corner. The unit-enlarged
        faults grow a one-unit step by 1.5 % in side (3 % for LVS, about 1.9 LSB of weight).
-     - Not covered yet. The split cdac12 is neither planned nor built, and ``tests/faults/``
-       holds the patches of cdac10 alone. The issues "cdac12 planned: the split array with its
-       bridge and redundant step, sized, modelled and studied" and "cdac12 laid out and signed
-       off" will cover it. ``unbuilt:cell:cdac12_split`` and ``unbuilt:cell:cdac12`` stand open
-       in ``signoff/pending``.
+     - Not covered yet. The committed plan of cdac12 has an upper unit of 27.85 um square,
+       1.05 to 1.28 pF over the capacitor corners, at a pitch of 29.29 um, so the failing case
+       holds for it too. It is not laid out, and ``tests/faults/`` holds the patches of cdac10
+       alone. The issue "cdac12 laid out and signed off" will cover it, and
+       ``unbuilt:cell:cdac12`` stands open in ``signoff/pending``.
    * - R19
      - high
      - A fixed 4kTγ/gm per device read at mid-integration is infinite or negative for the

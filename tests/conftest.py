@@ -27,6 +27,8 @@ SPLIT_SIZING = {"test": "test_committed_split_plan_matches_its_generator",
                             "--dnl3s", "0.5", "--split", "6"]}
 
 
+# last, so that the items are those that -k and -m leave
+@pytest.hookimpl(trylast=True)
 def pytest_collection_modifyitems(config, items):
     listed = {line.strip() for line in MISSES.read_text().splitlines() if line.strip() and not line.startswith("#")}
     for item in items:

@@ -580,9 +580,11 @@ def test_split_command_refuses_a_mim_area_above_the_kits_total(tmp_path):
 
 
 def test_a_small_split_plan_sizes_and_loads(tmp_path):
+    # the limits of one corner, tt, which keeps the ngspice runs of the switches to a third
     out = tmp_path / "cdac8split.yaml"
     result = run_size("--kit", "ihp-sg13g2", "--bits", "8", "--vref", "1.2", "--diff", "--ktc-max", "0.35m",
-                      "--dnl3s", "0.5", "--split", "4", "--sets", "4", "--mc-samples", "40", "--name", "cdac8split",
+                      "--dnl3s", "0.5", "--inl3s", "1.0", "--settle-ns", "40", "--split", "4", "--sets", "4",
+                      "--mc-samples", "40", "--name", "cdac8split", "--spec", str(CASES / "spec_no_sfdr.toml"),
                       "--out", str(out), "--build", str(tmp_path / "build"))
     assert result.returncode == 0, result.stderr
     plan = plans.load(out)
