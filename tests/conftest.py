@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 import sys
@@ -41,7 +42,9 @@ def pytest_collection_modifyitems(config, items):
         command = [sys.executable, "-m", "cacmatch", "size", *SPLIT_SIZING["command"],
                    "--out", str(folder / "cdac12.yaml"), "--build", str(folder / "build")]
         with open(folder / "stdout", "w") as stdout, open(folder / "stderr", "w") as stderr:
-            SPLIT_SIZING["process"] = subprocess.Popen(command, cwd=ROOT, stdout=stdout, stderr=stderr)
+            # niced, so that it takes the idle time and leaves the tests their pace
+            SPLIT_SIZING["process"] = subprocess.Popen(command, cwd=ROOT, stdout=stdout, stderr=stderr,
+                                                       preexec_fn=lambda: os.nice(10))
 
 
 def pytest_sessionfinish(session):

@@ -3,6 +3,7 @@ import sys
 
 import pytest
 
+from cacmatch import benches, cli
 from cacmatch import plan as plans
 from cacmatch.kit import Kit, KitError
 
@@ -123,15 +124,14 @@ def test_bad_split_plans_fail_clearly(case, message):
         plans.load(CASES / case)
 
 
-@pytest.mark.parametrize("command, name", [
-    (["-m", "cacmatch", "place", "--build"], "cacmatch place"),
-    (["-m", "cacmatch", "verify", "--build"], "cacmatch verify"),
-    (["-m", "cacmatch.benches", "--out"], "python -m cacmatch.benches"),
+@pytest.mark.parametrize("main, command, name", [
+    (cli.main, ["place", "--build"], "cacmatch place"),
+    (cli.main, ["verify", "--build"], "cacmatch verify"),
+    (benches.main, ["--out"], "python -m cacmatch.benches"),
 ])
-def test_the_binary_commands_refuse_a_split_plan(tmp_path, command, name):
-    result = subprocess.run([sys.executable, *command[:-1], str(CASES / "plan_split.yaml"), command[-1], str(tmp_path)],
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 2
-    assert f"is a split array, and {name} does not build split arrays yet" in result.stderr
-    assert "Traceback" not in result.stderr
+def test_the_binary_commands_refuse_a_split_plan(tmp_path, capsys, monkeypatch, main, command, name):
+    monkeypatch.chdir(ROOT)
+    assert main([*command[:-1], str(CASES / "plan_split.yaml"), command[-1], str(tmp_path)]) == 2
+    errors = capsys.readouterr().err
+    assert f"is a split array, and {name} does not build split arrays yet" in errors
     assert not list(tmp_path.iterdir())

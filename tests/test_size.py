@@ -28,6 +28,14 @@ def run_size(*options, env=None, cwd=ROOT):
     return subprocess.run(command, cwd=cwd, capture_output=True, text=True, env=env)
 
 
+def size_here(capsys, monkeypatch, *options):
+    """The size command in this process, from the top of the tree: exit code, output and errors."""
+    monkeypatch.chdir(ROOT)
+    code = cli.main(["size", *options])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
 @pytest.fixture(scope="module")
 def kit():
     return Kit("ihp-sg13g2")
@@ -564,32 +572,34 @@ def test_split_draws_without_mismatch_give_no_dnl(split_plan):
     (["--split", "11"], "--split must leave from 2 lower bits to 10"),
     (["--split", "6", "--loads", "designs/cdac10_loads.yaml"], "--loads holds the wiring of a binary array"),
 ])
-def test_split_command_refuses(tmp_path, options, message):
+def test_split_command_refuses(tmp_path, capsys, monkeypatch, options, message):
     command = [word for word in SPLIT_COMMAND if word not in ("--split", "6")] + options
-    result = run_size(*command, "--out", str(tmp_path / "plan.yaml"), "--build", str(tmp_path / "build"))
-    assert result.returncode == 2 and message in result.stderr, result.stderr
+    code, _, errors = size_here(capsys, monkeypatch, *command, "--out", str(tmp_path / "plan.yaml"),
+                                "--build", str(tmp_path / "build"))
+    assert code == 2 and message in errors, errors
     assert not (tmp_path / "plan.yaml").exists()
 
 
-def test_split_command_refuses_a_mim_area_above_the_kits_total(tmp_path):
+def test_split_command_refuses_a_mim_area_above_the_kits_total(tmp_path, capsys, monkeypatch):
     # a stated A_C of 2 %·um needs an upper unit near 56 um, four times the MIM area
-    result = run_size(*SPLIT_COMMAND, "--ac", "2", "--sets", "4", "--largest", "80", "--out", str(tmp_path / "p.yaml"),
-                      "--build", str(tmp_path / "build"))
-    assert result.returncode == 2, result.stdout
-    assert "with the dummy rings is above the kit's recommended total of 174800 um2 (MIM.gR)" in result.stderr
+    code, output, errors = size_here(capsys, monkeypatch, *SPLIT_COMMAND, "--ac", "2", "--sets", "4", "--largest",
+                                     "80", "--out", str(tmp_path / "p.yaml"), "--build", str(tmp_path / "build"))
+    assert code == 2, output
+    assert "with the dummy rings is above the kit's recommended total of 174800 um2 (MIM.gR)" in errors
 
 
-def test_a_small_split_plan_sizes_and_loads(tmp_path):
+def test_a_small_split_plan_sizes_and_loads(tmp_path, capsys, monkeypatch):
     # the limits of one corner, tt, which keeps the ngspice runs of the switches to a third
     out = tmp_path / "cdac8split.yaml"
-    result = run_size("--kit", "ihp-sg13g2", "--bits", "8", "--vref", "1.2", "--diff", "--ktc-max", "0.35m",
-                      "--dnl3s", "0.5", "--inl3s", "1.0", "--settle-ns", "40", "--split", "4", "--sets", "4",
-                      "--mc-samples", "40", "--name", "cdac8split", "--spec", str(CASES / "spec_no_sfdr.toml"),
-                      "--out", str(out), "--build", str(tmp_path / "build"))
-    assert result.returncode == 0, result.stderr
+    code, output, errors = size_here(capsys, monkeypatch, "--kit", "ihp-sg13g2", "--bits", "8", "--vref", "1.2",
+                                     "--diff", "--ktc-max", "0.35m", "--dnl3s", "0.5", "--inl3s", "1.0",
+                                     "--settle-ns", "40", "--split", "4", "--sets", "4", "--mc-samples", "40",
+                                     "--name", "cdac8split", "--spec", str(CASES / "spec_no_sfdr.toml"),
+                                     "--out", str(out), "--build", str(tmp_path / "build"))
+    assert code == 0, errors
     plan = plans.load(out)
     assert plan.decisions == ["0", "1", "2", "3", "R", "4", "5", "6", "7"]
     assert plan.split["digital_weights"] == [128, 64, 32, 16, 16, 8, 4, 2, 1]
-    assert "redundancy of each decision: 7 16, 6 16, 5 16, 4 16, R 0, 3 0, 2 0, 1 0, 0 0" in result.stdout
+    assert "redundancy of each decision: 7 16, 6 16, 5 16, 4 16, R 0, 3 0, 2 0, 1 0, 0 0" in output
     values = plan.split["capacitance_ff"]["tt"]
     assert values["upper_unit"] / 16 < values["lower_unit"] and plan.split["lower_unit"]["w_um"] >= 1.14
