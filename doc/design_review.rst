@@ -400,8 +400,15 @@ will cover them, and each open item stands in ``signoff/pending``.
        SIGNOFF PASS for cdac10, cdac8 and the 6-bit plan. The cdac10 stage misses its target by
        468 s and the whole run misses 32 minutes by 4 min 19 s. The best time of the cdac10
        stage on two cores remains that of the run of 8d113b0, 1051 s with its track testbench,
-       on the network that R15 replaced. cdac12 and the
-       comparator have no stage yet (``unbuilt:cell:cdac12``, ``unbuilt:cell:comparator``).
+       on the network that R15 replaced. With the split plan of cdac12 and its study, whose
+       tests run in ``make test`` and size ``designs/cdac12.yaml`` again beside the others,
+       ``.ci/run`` on clean clones held to two cores with an empty HOME passed in 39 min 24 s
+       (0fd8730) and 40 min 44 s (da577d1). ``make test`` took 482 s and 494 s against its
+       8 minutes, the sign-off of cdac10 1490 s and 1511 s and its track testbench 32 s and
+       39 s, with the decks of 3fd880a. Stages that the change does not touch took longer than
+       in the run of 3fd880a as well (the build 22 s against 16 s in the second run), so the
+       machine ran slower in that session. cdac12 and the comparator have no stage yet
+       (``unbuilt:cell:cdac12``, ``unbuilt:cell:comparator``).
    * - R22
      - high
      - At 12 bits 0.001 LSB is 0.29 uV, while the 10-bit decks set ``vntol`` to 1 uV. cdac10's

@@ -484,4 +484,4 @@ These tools come with the machine and are not installed by the project. `PDK_ROO
 
 CI runs .ci/run, which creates the virtual environment, builds every layout from a clean build/, runs `make test` and then, for cdac10 and for cdac8, the whole sign-off, the track testbench (`make track`) and the datasheet of that run, written into build/datasheet/ so that the committed one is left as it is. It then sizes a 6-bit single-ended plan (cdac6se, written to build/verify_plan), places it and runs `cacmatch verify` on it. It fails when the tests, either sign-off, a track testbench, a datasheet or that characterisation fail, and closes with the wall time of one Monte Carlo sample of each linearity testbench, signoff/pending, tests/misses.txt and the time of each stage.
 
-`.ci/run` on a clean clone of commit 4db0a96, held to two cores with `taskset -c 0,1` and run with an empty HOME, passed in 30 min 31 s: 21 s for the virtual environment, 12 s to build, 470 s of `make test`, 881 s for the sign-off of cdac10, 370 s for that of cdac8 and 77 s to size, place and verify cdac6se. The sign-off of cdac10 stays inside its target of 15 minutes on two cores. That of cdac8 took longer than its target of 5 minutes (design review R14) once the three crossing corners and the energy testbench were added, against 236 s with three corners and no energy testbench in the run of 1c798d5. One Monte Carlo sample of the linearity testbench took 16.2 s of wall time for cdac10 and 7.0 s for cdac8. With two boosters a side on cdac10, `.ci/run` on a clean clone of b24326a held to two cores with `taskset -c 6,7`, while two eight-core runs of `.ci/run` shared the machine, took 56 min 37 s: 503 s of `make test`, 2294 s for the sign-off of cdac10, 117 s for its track testbench, 304 s for the sign-off of cdac8, 37 s for its track testbench and 108 s for cdac6se. It failed at the track testbench of cdac8, which 262b225 mends. The sign-off of cdac10 misses its target of 15 minutes (design review R14). On a clean clone of 24467ad with an empty HOME, `.ci/run` held to two cores (`taskset -c 0,1`) passed in 58 min 14 s, while a six-core run of the same commit shared the machine for its first 27 minutes. Its stages took 24 s for the virtual environment (target 1 minute), 15 s to build (1 minute), 588 s of `make test` (8 minutes), 2157 s for the sign-off of cdac10 and 178 s for its track testbench (15 minutes together), 356 s for the sign-off of cdac8 and 54 s for its track testbench (5 minutes together), 1 s for each datasheet and 120 s to size, place and verify cdac6se (2 minutes), which now includes its track testbench. `make test` and both blocks miss their targets. The six-core run (`taskset -c 2-7`) passed in 27 min 15 s. With the cheaper decks (see Cheaper decks), `.ci/run` on a clean clone of 20ed1be held to two cores passed in 34 min 24 s, with 439 s of `make test`, 1221 s for the sign-off of cdac10 and 49 s for its track testbench, 180 s and 17 s for cdac8 and 117 s for cdac6se. With `trtol=10` in every deck, longer steps in the linearity and energy decks and a shorter track record, `.ci/run` on a clean clone of 8d113b0 with an empty HOME, held to two cores (`taskset -c 0,1`) while the other cores ran only short commands, passed in 29 min 46 s against the target of 32 minutes: 22 s for the virtual environment (target 1 minute), 15 s to build (1 minute), 413 s of `make test` (8 minutes), 1024 s for the sign-off of cdac10 and 27 s for its track testbench (15 minutes together, missed by 151 s), 174 s for the sign-off of cdac8 and 14 s for its track testbench (5 minutes together), 1 s for each datasheet and 95 s to size, place and verify cdac6se (2 minutes). Every binding row held at six corners, the six faults of each block were caught and the SFDR of cdac10 was 67.30 dB at its worst corner, ss_bcs. The SFDR deck takes about two thirds of the ngspice time of the sign-off of cdac10, and the attempts to make it cheaper are in Cheaper decks and design review R21. A Monte Carlo sample of the linearity testbench took 6.6 s of wall time for cdac10 and 1.7 s for cdac8. With the isolated p-wells of the booster and the reset before each track phase in the SFDR deck (design review R15), `.ci/run` on a clean clone of 3fd880a with an empty HOME, held to two cores while the other cores ran only short commands, passed in 36 min 19 s: 24 s for the virtual environment, 16 s to build, 470 s of `make test` (1119 tests), 1338 s for the sign-off of cdac10 and 30 s for its track testbench (15 minutes together, missed by 468 s), 173 s for the sign-off of cdac8 and 14 s for its track testbench, 1 s for each datasheet and 112 s to size, place and verify cdac6se (2 minutes). Every binding row held at six corners, the six faults of each block were caught, and the SFDR of cdac10 was 74.52 dB at its worst corner, ss_bcs. doc/cdac10.md and doc/cdac8.md are the datasheets of that run. With the split plan and its study (95 more tests, among them the sizing of designs/cdac12.yaml again beside the others), `.ci/run` on a clean clone of 0fd8730 with an empty HOME, held to two cores while the other cores ran only short commands, passed in 39 min 24 s: 23 s for the virtual environment, 16 s to build, 482 s of `make test` (1214 tests, 2 s past its target of 8 minutes), 1490 s for the sign-off of cdac10 and 32 s for its track testbench (15 minutes together, missed by 622 s), 184 s and 17 s for cdac8, 1 s for each datasheet and 118 s for cdac6se. The decks of cdac10 were those of the run of 3fd880a, and its six SFDR runs took 285 to 303 s of ngspice analysis time each. The 94 new tests besides the sizing took 21 s together when run apart on two cores, and the sizing of the split plan takes about 70 s of one core beside the other tests.
+`.ci/run` on a clean clone of commit 4db0a96, held to two cores with `taskset -c 0,1` and run with an empty HOME, passed in 30 min 31 s: 21 s for the virtual environment, 12 s to build, 470 s of `make test`, 881 s for the sign-off of cdac10, 370 s for that of cdac8 and 77 s to size, place and verify cdac6se. The sign-off of cdac10 stays inside its target of 15 minutes on two cores. That of cdac8 took longer than its target of 5 minutes (design review R14) once the three crossing corners and the energy testbench were added, against 236 s with three corners and no energy testbench in the run of 1c798d5. One Monte Carlo sample of the linearity testbench took 16.2 s of wall time for cdac10 and 7.0 s for cdac8. With two boosters a side on cdac10, `.ci/run` on a clean clone of b24326a held to two cores with `taskset -c 6,7`, while two eight-core runs of `.ci/run` shared the machine, took 56 min 37 s: 503 s of `make test`, 2294 s for the sign-off of cdac10, 117 s for its track testbench, 304 s for the sign-off of cdac8, 37 s for its track testbench and 108 s for cdac6se. It failed at the track testbench of cdac8, which 262b225 mends. The sign-off of cdac10 misses its target of 15 minutes (design review R14). On a clean clone of 24467ad with an empty HOME, `.ci/run` held to two cores (`taskset -c 0,1`) passed in 58 min 14 s, while a six-core run of the same commit shared the machine for its first 27 minutes. Its stages took 24 s for the virtual environment (target 1 minute), 15 s to build (1 minute), 588 s of `make test` (8 minutes), 2157 s for the sign-off of cdac10 and 178 s for its track testbench (15 minutes together), 356 s for the sign-off of cdac8 and 54 s for its track testbench (5 minutes together), 1 s for each datasheet and 120 s to size, place and verify cdac6se (2 minutes), which now includes its track testbench. `make test` and both blocks miss their targets. The six-core run (`taskset -c 2-7`) passed in 27 min 15 s. With the cheaper decks (see Cheaper decks), `.ci/run` on a clean clone of 20ed1be held to two cores passed in 34 min 24 s, with 439 s of `make test`, 1221 s for the sign-off of cdac10 and 49 s for its track testbench, 180 s and 17 s for cdac8 and 117 s for cdac6se. With `trtol=10` in every deck, longer steps in the linearity and energy decks and a shorter track record, `.ci/run` on a clean clone of 8d113b0 with an empty HOME, held to two cores (`taskset -c 0,1`) while the other cores ran only short commands, passed in 29 min 46 s against the target of 32 minutes: 22 s for the virtual environment (target 1 minute), 15 s to build (1 minute), 413 s of `make test` (8 minutes), 1024 s for the sign-off of cdac10 and 27 s for its track testbench (15 minutes together, missed by 151 s), 174 s for the sign-off of cdac8 and 14 s for its track testbench (5 minutes together), 1 s for each datasheet and 95 s to size, place and verify cdac6se (2 minutes). Every binding row held at six corners, the six faults of each block were caught and the SFDR of cdac10 was 67.30 dB at its worst corner, ss_bcs. The SFDR deck takes about two thirds of the ngspice time of the sign-off of cdac10, and the attempts to make it cheaper are in Cheaper decks and design review R21. A Monte Carlo sample of the linearity testbench took 6.6 s of wall time for cdac10 and 1.7 s for cdac8. With the isolated p-wells of the booster and the reset before each track phase in the SFDR deck (design review R15), `.ci/run` on a clean clone of 3fd880a with an empty HOME, held to two cores while the other cores ran only short commands, passed in 36 min 19 s: 24 s for the virtual environment, 16 s to build, 470 s of `make test` (1119 tests), 1338 s for the sign-off of cdac10 and 30 s for its track testbench (15 minutes together, missed by 468 s), 173 s for the sign-off of cdac8 and 14 s for its track testbench, 1 s for each datasheet and 112 s to size, place and verify cdac6se (2 minutes). Every binding row held at six corners, the six faults of each block were caught, and the SFDR of cdac10 was 74.52 dB at its worst corner, ss_bcs. doc/cdac10.md and doc/cdac8.md are the datasheets of that run. With the split plan and its study (95 more tests, among them the sizing of designs/cdac12.yaml again beside the others), `.ci/run` on a clean clone of 0fd8730 with an empty HOME, held to two cores while the other cores ran only short commands, passed in 39 min 24 s: 23 s for the virtual environment, 16 s to build, 482 s of `make test` (1214 tests, 2 s past its target of 8 minutes), 1490 s for the sign-off of cdac10 and 32 s for its track testbench (15 minutes together, missed by 622 s), 184 s and 17 s for cdac8, 1 s for each datasheet and 118 s for cdac6se. The decks of cdac10 were those of the run of 3fd880a, and its six SFDR runs took 285 to 303 s of ngspice analysis time each. The 94 new tests besides the sizing took 21 s together when run apart on two cores, and the sizing of the split plan takes about 70 s of one core beside the other tests. With the refusals of the split plan run in the test process and the sizing niced, `.ci/run` on a clean clone of da577d1 in the same way passed in 40 min 44 s: 30 s for the virtual environment, 22 s to build, 494 s of `make test` (14 s past its target), 1511 s for the sign-off of cdac10 and 39 s for its track testbench, 196 s and 15 s for cdac8, 2 s for each datasheet and 133 s for cdac6se. The stages that the change does not touch took longer too than in the run of 3fd880a (the virtual environment 30 s against 24 s, the build 22 s against 16 s, cdac6se 133 s against 112 s, and the six SFDR runs of cdac10 282 to 312 s each with the same decks), so the machine ran slower in this session, but how much of the miss of `make test` that explains was not measured.
