@@ -246,12 +246,13 @@ def check_split(path, split, kit, bits):
             isinstance(weight, int) and not isinstance(weight, bool) and weight > 0 for weight in weights):
         raise PlanError(f"plan {path}: split digital_weights must be {bits + 1} positive whole numbers, "
                         f"one a decision in the order decided")
-    for index, weight in enumerate(weights):
-        later = sum(weights[index + 1:])
-        if weight > later + 1:
-            raise PlanError(f"plan {path}: digital weight {weight} of decision {names[-1 - index]} breaks the "
-                            f"redundancy rule, since it is more than the sum of the later weights plus one "
-                            f"({later + 1}), so some codes can never be reached")
+    # the first decision that breaks the rule, in the order decided
+    slacks = model.redundancy(list(reversed(weights)))
+    for index in range(bits, -1, -1):
+        if slacks[index] < 0:
+            raise PlanError(f"plan {path}: digital weight {weights[bits - index]} of decision {names[index]} breaks "
+                            f"the redundancy rule, since it is more than the sum of the later weights plus one "
+                            f"({slacks[index] + weights[bits - index]}), so some codes can never be reached")
     if sum(weights) < 2 ** bits - 1:
         raise PlanError(f"plan {path}: the digital weights add to {sum(weights)}, short of {2 ** bits - 1}")
     shift = split["level_shift"]

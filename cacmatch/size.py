@@ -758,7 +758,7 @@ def size_split(options, spec, kit, ac, read, lines):
     largest = options.largest if options.largest is not None else SPLIT_LARGEST_SIDE
     dummy_rings = options.dummy_rings if options.dummy_rings is not None else SPLIT_DUMMY_RINGS
     upper_bits = bits - lower
-    names = [str(bit) for bit in range(lower)] + ["R"] + [str(bit) for bit in range(lower, bits)]
+    names = plans.split_names(bits, lower)
     say("split array")
     say(f"  the digital weights, in the order decided: {', '.join(str(w) for w in reversed(scheme.digital))}, "
         f"adding to {sum(scheme.digital)}, each at most the sum of the later ones plus one")
@@ -797,7 +797,7 @@ def size_split(options, spec, kit, ac, read, lines):
                         f"INL at A_C {ac} %·um")
     matching_side = grid[index]
 
-    def side_nodes(corner, design):
+    def side_nodes(design):
         upper = design.upper_unit * 2 ** upper_bits
         return upper, design.lower_unit * (2 ** lower - 1) + design.parasitic
 
@@ -807,7 +807,7 @@ def size_split(options, spec, kit, ac, read, lines):
         design = design_of(side)
         for c in spec.corners:
             here = at_corner(design, units[c.name], parasitic)
-            upper, lower_node = side_nodes(c, here)
+            upper, lower_node = side_nodes(here)
             if split_noise(c.temp, upper, lower_node, here.bridge, options.differential) > options.ktc_max:
                 return False
         return True
@@ -912,7 +912,7 @@ def size_split(options, spec, kit, ac, read, lines):
     # predictions
     noise = {}
     for c in spec.corners:
-        upper, lower_node = side_nodes(c, corners[c.name])
+        upper, lower_node = side_nodes(corners[c.name])
         noise[c.name] = split_noise(c.temp, upper, lower_node, corners[c.name].bridge, options.differential)
     area = sides_count * (upper_positions * pitch ** 2 + lower_positions * lower_pitch ** 2
                           + (design.bridge_w + 2 * kit.rule("Mim_c") + kit.rule("Mn_e"))
@@ -920,7 +920,7 @@ def size_split(options, spec, kit, ac, read, lines):
     energy = split_energy(corners[typical.name], bits, lower, options.differential) * options.vref ** 2
     say("predicted")
     for c in spec.corners:
-        upper, lower_node = side_nodes(c, corners[c.name])
+        upper, lower_node = side_nodes(corners[c.name])
         say(f"  {c.name}: {upper * 1e12:.2f} pF of upper units a side against a kT/C bound of "
             f"{bounds[c.name] * 1e15:.1f} fF at {c.temp:g} C, sampled noise {noise[c.name] * 1e6:.1f} uV rms")
     say(f"  mean + 3 sigma of max |DNL| over {GROUP} samples {dnl + allowance:.3f} LSB and of max |INL| "
