@@ -112,6 +112,17 @@ def read_text(path, what):
         raise DatasheetError(f"cannot read {shown(path)}: {error.strerror}") from None
 
 
+def conditions_of_use(name, folder=ROOT / "doc"):
+    """The drive and the conversion time under which the device voltages and the other figures of a
+    block hold, from doc/NAME_use.md, which the datasheet gives after its opening description. A
+    datasheet with the SFDR testbench's device voltages is not written without them."""
+    path = Path(folder) / f"{name}_use.md"
+    text = read_text(path, "the conditions of use").strip()
+    if not text:
+        raise DatasheetError(f"the conditions of use {shown(path)} are empty")
+    return text
+
+
 def read_toml(path, what):
     try:
         return tomllib.loads(read_text(path, what))
@@ -754,6 +765,8 @@ def render(data):
                f"VREFP − VREFN = {plan.vref:g} V. The up and down switches of one plate must not be on together, "
                f"because they would short VREFP to VREFN. In conventional switching the termination unit stays "
                f"at VREFN.\n")
+    if data.get("use"):
+        out.append(data["use"].strip() + "\n")
 
     out.append("## Ports\n")
     out.append(markdown_table(["port", "direction", "function"],
@@ -1088,7 +1101,7 @@ def gather(arguments):
     weights, dnl, inl = tt_curves(spec / "linearity", corner, plan.bits)
     benches = read_benches(arguments.config)
     energy = energy_figures(spec / "energy", corners) if "energy" in benches else {}
-    cycles, samples, sfdr, attempts, breakdown = 0, 0, {}, "", None
+    cycles, samples, sfdr, attempts, breakdown, use = 0, 0, {}, "", None, ""
     if "sfdr" in benches:
         deck = read_text(ROOT / benches["sfdr"]["deck"], "the SFDR testbench")
         match = re.search(r"^\S+ sfdr: a sine of (\d+) cycles in (\d+) samples", deck)
@@ -1102,6 +1115,7 @@ def gather(arguments):
             raise DatasheetError(str(error)) from None
         written = ROOT / "doc" / f"{plan.name}_sfdr_attempts.md"
         attempts = written.read_text() if written.is_file() else ""
+        use = conditions_of_use(plan.name)
 
     earlier = None
     if arguments.earlier:
@@ -1117,7 +1131,7 @@ def gather(arguments):
         raise DatasheetError(f"{shown(arguments.limits)} has no sfdr row with a min")
     track = track_figures(Path(arguments.track), corners) if "track" in benches else {}
     return dict(note=arguments.note, config=Path(arguments.config), energy=energy, sfdr=sfdr, track=track, cycles=cycles,
-                samples=samples, attempts=attempts, sfdr_limit=limit, breakdown=breakdown,
+                samples=samples, attempts=attempts, use=use, sfdr_limit=limit, breakdown=breakdown,
                 sfdr_worst=min(sfdr, key=lambda name: sfdr[name]["sfdr_db"]) if sfdr else None, earlier=earlier, earlier_run=arguments.earlier_run,
                 report=report, corners=corners, rows=rows, plan=plan, typical=corner, weights=weights,
                 dnl=dnl, inl=inl, switches=switches(plan, arguments.schematic), schematic=Path(arguments.schematic),

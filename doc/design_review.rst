@@ -266,7 +266,9 @@ will cover them, and each open item stands in ``signoff/pending``.
        start of every track phase, while the plate still sits at 0 V, and ``signoff`` checks
        no voltage across a device.
      - Every gate-source and gate-drain voltage stays within the kit's rating over the whole
-       cycle, and a project check reads the largest over the SFDR run at every corner.
+       cycle when each conversion state sets one trial bit and clears at most the bit before
+       it, and when the down switches of the reset turn on over 20 ns, as in the SFDR
+       testbench, and a project check reads the largest over the SFDR run at every corner.
      - Covered. ``python3 -m cacmatch.post sfdr --stress`` reads the largest \|Vgs\|, \|Vgd\|,
        \|Vds\|, \|Vgb\|, \|Vdb\| and \|Vsb\| of every device that the SFDR deck lists, the input
        switches, the top-plate switches and both boosters of each side, with the bulk that the
@@ -287,7 +289,12 @@ will cover them, and each open item stands in ``signoff/pending``.
        row held, the six faults were caught and the SFDR read 74.57 dB at ss_bcs and 76.96 to
        93.79 dB at the other corners. The largest device voltage was 1.572 V at ff, the largest
        gate-bulk voltage 1.372 V and the largest reverse voltage of a well junction 2.214 V, the
-       NWell on CAPTOPP at ff_wcs.
+       NWell on CAPTOPP at ff_wcs. A step of many bits at once fails the kit's 1.6 V rating at
+       ff, and a faster reset reached 1.601 V there (attempt 12), so ``doc/cdac10.md`` gives the
+       drive as a condition of use. It also gives conversions at 1 MS/s, as in the SFDR
+       testbench: the top plates float during a conversion and the top-plate switches leak into
+       them, most at ff and 85 C, and a conversion with trials ten times longer misses the
+       0.25 LSB INL of the specification at ff.
    * - R16
      - high
      - ``.noise`` linearises at the DC operating point, where a boosted gate settles near 0 V

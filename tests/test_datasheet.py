@@ -6,7 +6,7 @@ import xml.etree.ElementTree as ElementTree
 import numpy as np
 import pytest
 
-from cacmatch import datasheet, post
+from cacmatch import benches, datasheet, post
 from cacmatch import plan as plans
 
 from conftest import CASES, ROOT
@@ -130,6 +130,8 @@ def test_fixture_run(capsys, run, tmp_path):
     assert "The verdict of the sign-off run is PASS." in text
     assert "These items did not pass." not in text
     assert "![DNL and INL against code at tt](cdac10_linearity.svg)" in text
+    # without the SFDR testbench the datasheet gives no device voltages and no conditions for them
+    assert "The device voltages below hold" not in text
 
     # noise and settling
     assert text.index("## Linearity") < text.index("## Noise and settling") < text.index("## Area")
@@ -562,14 +564,19 @@ def test_sfdr_figures_of_a_corner_not_run(tmp_path):
         datasheet.sfdr_figures(tmp_path, [{"name": "tt"}, {"name": "ss"}], 64)
 
 
-def test_fixture_run_with_sfdr(capsys, run, tmp_path):
-    # the fixture's configuration with the SFDR testbench of cdac10, and its runs at the three corners
+def with_sfdr(run, tmp_path):
+    """The fixture's configuration with the SFDR testbench of cdac10, and its runs at the three corners."""
     config = tmp_path / "config.toml"
     config.write_text((RUN / "config.toml").read_text() + '\n[[bench]]\nname = "sfdr"\n'
                       'deck = "benches/cdac10/sfdr.sp"\n'
                       'post = "python3 -m cacmatch.post sfdr --stress --deck benches/cdac10/sfdr.sp"\n')
     for corner in ("tt", "ss", "ff"):
         sfdr_run(run / "spec" / "sfdr", corner)
+    return config
+
+
+def test_fixture_run_with_sfdr(capsys, run, tmp_path):
+    config = with_sfdr(run, tmp_path)
     out = tmp_path / "doc" / "cdac10.md"
     code, err = generate(capsys, run, out, config=config)
     assert code == 0, err
@@ -583,10 +590,40 @@ def test_fixture_run_with_sfdr(capsys, run, tmp_path):
     assert "| ss | 2.200 in `nw_captopp` | -0.010 in `pw_midn` |" in text
     assert "reverse voltage of each junction to 11.64 V and the largest forward voltage to 0.3 V" in text
     assert text.index("| corner | Vgs (V)") < text.index("| corner | largest reverse (V)") < text.index("## Area")
+    conditions = datasheet.conditions_of_use("cdac10")
+    assert text.index("must not be on together") < text.index(conditions) < text.index("## Ports")
 
     # a corner whose post.log lacks a voltage writes nothing
     (run / "spec" / "sfdr" / "ss" / "post.log").write_text("\n".join(figures_with(STRESS_LINES[3], None)) + "\n")
     refused(capsys, run, tmp_path / "again", "lacks stress_vgb_v", config=config)
+
+
+def test_fixture_run_with_sfdr_and_no_conditions_of_use(capsys, run, tmp_path, monkeypatch):
+    config = with_sfdr(run, tmp_path)
+    conditions = datasheet.conditions_of_use
+    monkeypatch.setattr(datasheet, "conditions_of_use", lambda name: conditions(name, tmp_path / "nothing"))
+    refused(capsys, run, tmp_path, "the conditions of use", config=config)
+
+
+@pytest.mark.parametrize("text, words", [(None, "does not exist"), (" \n\n", "are empty")])
+def test_conditions_of_use_missing_or_empty(tmp_path, text, words):
+    if text is not None:
+        (tmp_path / "cdac10_use.md").write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match=words):
+        datasheet.conditions_of_use("cdac10", tmp_path)
+
+
+def test_conditions_of_cdac10_name_the_sfdr_testbench_and_the_specification():
+    # the drive and the rate that doc/cdac10_use.md states are those of the SFDR deck, and its INL
+    # and corner those of the specification
+    text = datasheet.conditions_of_use("cdac10")
+    limits = datasheet.read_toml(ROOT / "signoff" / "cdac10.limits.toml", "the limits file")
+    inl = next(entry["max"] for entry in limits["spec"] if entry["name"] == "inl_nominal")
+    ff = next(entry for entry in limits["corner"] if entry["name"] == "ff")
+    assert f"turn on over {benches.SLOW_EDGE * 1e9:g} ns" in text
+    assert f"conversions at {benches.RATE / 1e6:g} MS/s, as in the SFDR testbench" in text
+    assert f"the {inl:g} LSB INL of the specification at ff" in text
+    assert f"most at ff and {ff['temp']:g} C" in text
 
 
 def track_run(folder, corner, text):

@@ -131,7 +131,7 @@ The linearity, noise and settling testbenches measure their rows on the extracte
 
 | document | contents |
 | --- | --- |
-| doc/cdac10.md | datasheet of the block: ports, switch sizes, the linearity rows at each corner and over mismatch, weights, DNL and INL against code, the noise and settling rows, the MSB settling waveform at ss, the switching energy, and the SFDR and the largest of the six device voltages at six corners with the spectrum at the worst corner and the attempts at the sampling network |
+| doc/cdac10.md | datasheet of the block: the drive and the conversion time under which its figures hold (written in doc/cdac10_use.md, which the datasheet of any block with the SFDR testbench needs), ports, switch sizes, the linearity rows at each corner and over mismatch, weights, DNL and INL against code, the noise and settling rows, the MSB settling waveform at ss, the switching energy, and the SFDR and the largest of the six device voltages at six corners with the spectrum at the worst corner and the attempts at the sampling network |
 | doc/cdac8.md | the same for cdac8 |
 | doc/cdac10_array.md | extracted capacitances of the arrays, bit errors, systematic DNL and INL, and the time of one transient |
 | doc/design_review.rst | the findings of the plan's review, with the test or run that covers each |

@@ -104,6 +104,6 @@ Attempt 11 on the extracted block before the loads' fixed point, from `signoff s
 | largest device voltage (V) | 1.410 | 1.272 | 1.572 | 1.268 | 1.572 | 1.272 |
 | from VDD (pJ a sample) | 1.236 | 0.991 | 1.717 | 0.960 | 1.789 | 1.106 |
 
-Attempt 13 on the extracted block of the fixed point, from `signoff sim` of the SFDR deck on a scratch configuration, with the circuit and decks of the sign-off above. The largest voltage is the gate-drain and drain-bulk voltage of the input NMOS of bit 7 at tt, ff, ff_wcs and ff_low, where the plate overshoots VREFP during a conversion step, and the drain-source voltage of XMFASTP at ss and ss_bcs. The largest gate-bulk voltage is 1.372 V (XMBOTTOM at ff). Every voltage that the kit rates stays within 1.6 V at all six corners, and the SFDR is at least 74.57 dB.
+Attempt 13 on the extracted block of the fixed point, from `signoff sim` of the SFDR deck on a scratch configuration, with the circuit and decks of the sign-off above. The largest voltage is the gate-drain and drain-bulk voltage of the input NMOS of bit 7 at tt, ff, ff_wcs and ff_low, where the plate overshoots VREFP during a conversion step, and the drain-source voltage of XMFASTP at ss and ss_bcs. The largest gate-bulk voltage is 1.372 V (XMBOTTOM at ff). Every voltage that the kit rates stays within 1.6 V at all six corners with the testbench's drive, and the SFDR is at least 74.57 dB.
 
 Attempts 12 and 13 ran on the layout of attempt 11 at the fixed point, so their area is that of attempt 11. The extraction holds no well junction, so the capacitance of each p-well to its nBuLay, which loads CAPBOT and TCAPBOT, is not in the simulated netlist. The kit models no such junction either. As a bound, a schematic-level run of attempt 13 at ss_bcs with 1 pF from each of CAPBOTP, CAPBOTN, TCAPBOTP and TCAPBOTN to VDD read 88.64 dB against 88.01 dB without it, and lowered the largest gate-bulk voltage of the MSB's input NMOS from 1.026 V to 0.952 V.
