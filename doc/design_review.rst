@@ -103,10 +103,10 @@ will cover them, and each open item stands in ``signoff/pending``.
        held values. ``tests/test_post_sfdr.py`` holds the post-processing with synthetic
        records whose third harmonic lies at -66.05 and -65.95 dBc, and
        ``tests/test_benches.py::test_sfdr_floor_of_ideal_block`` requires at least 90 dB from
-       the deck on ideal stand-ins of cdac10 and of a 5-bit single-ended plan. In the sign-off
-       of ``.ci/run`` on a clean clone of 3fd880a, from which ``doc/cdac10.md`` was written,
-       the row read 74.52 dB at ss_bcs, its worst corner, and 77.07 to 93.76 dB at the other
-       five, with the isolated p-wells of R15. ``post sfdr --stress`` now
+       the deck on ideal stand-ins of cdac10 and of a 5-bit single-ended plan. In the sign-offs
+       of ``.ci/run`` on clean clones of 3fd880a and of 7d4faa4, from the second of which
+       ``doc/cdac10.md`` was written, the row read 74.52 dB at ss_bcs, its worst corner, and
+       77.07 to 93.76 dB at the other five, with the isolated p-wells of R15. ``post sfdr --stress`` now
        holds all six voltages of the top-plate switches, their junctions included, and the
        well junctions of their p-wells (R15).
    * - R7
